@@ -1,0 +1,83 @@
+array_ac: dtc_driver + dtc_array, admittance at 790 MHz at each of the 32 codes
+* The array's RF port is driven by an AC voltage source (the admittance port): Y = I/V, C = Im(Y)/w, Q = Im(Y)/Re(Y).
+* The code reaches the driver as DC levels on B4..B0 through 1 kohm (the logic's output resistance, roughly).
+* VOFF: a plain DC source of 0.55 x VDD (~1.0 V mid-rail, as bias_ref's follower gives) through 2 kohm,
+* which stands in for that follower's output resistance.
+* Writes array_ac.txt (code re(Y) im(Y), one line a code); the post script (benches/post_array_ac.py,
+* slot-tune's measurement package) prints cmax_over_cmin, q_cmax, step_error_lsb and C at each code.
+
+Vdd vdd 0 {vdd}
+Vvoff voffs 0 {0.55*vdd}
+Rvoff voffs voff 2k
+Vb4 b4s 0 0
+Vb3 b3s 0 0
+Vb2 b2s 0 0
+Vb1 b1s 0 0
+Vb0 b0s 0 0
+Rb4 b4s b4 1k
+Rb3 b3s b3 1k
+Rb2 b2s b2 1k
+Rb1 b1s b1 1k
+Rb0 b0s b0 1k
+Xdrv vdd 0 voff b4 b3 b2 b1 b0 g4 g3 g2 g1 g0 ch4 ch3 ch2 ch1 ch0 dtc_driver
+Xarr rf 0 vdd g4 g3 g2 g1 g0 ch4 ch3 ch2 ch1 ch0 dtc_array
+Vrf rf 0 dc 0 ac 1
+* more DC iterations: at ff and 85 C the default 100 fell back to gmin stepping at some codes, whose result
+* left high-impedance bias nodes off their true point (C off by up to 0.2 pF, a non-monotonic code)
+.option itl1=1000
+* Each unit's p-well starts its operating-point search at VSS, where R_W holds it: at ff and 85 C the search
+* otherwise lands on a false point with the 16-unit bit's wells above VDD and VOFF pulled 0.4 V high (design notes).
+.nodeset v(xarr.xu4_0.pw)=0 v(xarr.xu4_1.pw)=0 v(xarr.xu4_2.pw)=0 v(xarr.xu4_3.pw)=0
++ v(xarr.xu4_4.pw)=0 v(xarr.xu4_5.pw)=0 v(xarr.xu4_6.pw)=0 v(xarr.xu4_7.pw)=0 v(xarr.xu4_8.pw)=0
++ v(xarr.xu4_9.pw)=0 v(xarr.xu4_10.pw)=0 v(xarr.xu4_11.pw)=0 v(xarr.xu4_12.pw)=0 v(xarr.xu4_13.pw)=0
++ v(xarr.xu4_14.pw)=0 v(xarr.xu4_15.pw)=0 v(xarr.xu3_0.pw)=0 v(xarr.xu3_1.pw)=0 v(xarr.xu3_2.pw)=0
++ v(xarr.xu3_3.pw)=0 v(xarr.xu3_4.pw)=0 v(xarr.xu3_5.pw)=0 v(xarr.xu3_6.pw)=0 v(xarr.xu3_7.pw)=0
++ v(xarr.xu2_0.pw)=0 v(xarr.xu2_1.pw)=0 v(xarr.xu2_2.pw)=0 v(xarr.xu2_3.pw)=0 v(xarr.xu1_0.pw)=0
++ v(xarr.xu1_1.pw)=0 v(xarr.xu0_0.pw)=0
+
+.control
+set numdgt=12
+shell rm -f array_ac.txt
+op
+let vd = v(vdd)
+set vdtxt = "$&vd"
+* loop counters and results live in the const plot, which every analysis plot can read
+setplot const
+destroy all
+let vd = $vdtxt
+let w = 2*pi*790e6
+let k = 0
+while k < 32
+  let b4 = floor(k/16)
+  let r = k - 16*b4
+  let b3 = floor(r/8)
+  let r = r - 8*b3
+  let b2 = floor(r/4)
+  let r = r - 4*b2
+  let b1 = floor(r/2)
+  let b0 = r - 2*b1
+  let x4 = vd*b4
+  let x3 = vd*b3
+  let x2 = vd*b2
+  let x1 = vd*b1
+  let x0 = vd*b0
+  * a fresh operating point for each code: without reset, at ff and 85 C some codes' points drifted from the
+  * previous code's (C off by up to 0.2 pF); with it each code matches a deck run at that code alone
+  reset
+  alter vb4 dc = $&x4
+  alter vb3 dc = $&x3
+  alter vb2 dc = $&x2
+  alter vb1 dc = $&x1
+  alter vb0 dc = $&x0
+  ac lin 1 790meg 790meg
+  let yre = -real(i(vrf))
+  let yim = -imag(i(vrf))
+  set yretxt = "$&yre"
+  set yimtxt = "$&yim"
+  setplot const
+  destroy all
+  echo "$&k $yretxt $yimtxt" >> array_ac.txt
+  let k = k + 1
+end
+.endc
+.end

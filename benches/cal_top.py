@@ -1,0 +1,223 @@
+"""Command bench cal_top: the whole core calibrating with its logic, at one corner.
+
+1. The reference: 32 AC analyses at 790 MHz of one core with a DC supply, its code from DC
+   sources and the detector in its calibration state, in a deck of its own (design review DR1);
+   the best code is the argmax of |V(RF)|, and a flat sweep is refused.
+2. The transient: one core with the logic through d_cosim (Icarus), the supply ramping in 1 us,
+   RST_N rising 3 us after the supply reaches 95%, the 0 dBm tone from 100 ns before that, a
+   20 MHz clock; every control with real edges through a source impedance.
+It prints code_error, power_mw, the bias drift over the calibration, the edge at which the final
+code lands, DP and DN extremes, and exits non-zero when a simulation or a measurement fails.
+Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from slotmeas import MeasurementError  # noqa: E402
+from slotmeas.calibration import best_code, landing, mean_power, rising_edges  # noqa: E402
+
+F_TONE = 790e6
+# The coil is fixed in the bench (not per corner): it resonates at 790 MHz with the core's
+# capacitance at code 15.5 at typical, Q = 30 as a series resistance (architecture, "Budgets").
+# L comes from `python3 benches/cal_top.py --coil` at tt (see docs/design-notes.md for the run).
+L_COIL = float(os.environ.get("SLOT_TUNE_LCOIL", "17.9e-9"))
+Q_COIL = 30.0
+R_SOURCE, R_SERIES = 50.0, 1000.0
+V_TONE = math.sqrt(8 * R_SOURCE * 1e-3)  # 0 dBm available from 50 ohm: open-circuit peak volts
+T_RAMP = 1e-6           # supply ramp
+T_RELEASE = 0.95 * T_RAMP + 3e-6   # RST_N rises 3 us after the supply reaches 95%
+T_TONE = T_RELEASE - 100e-9        # the tone starts 100 ns before (CI time, DR10)
+T_CLK = 50e-9
+CLK_DELAY = 10e-9       # first rising clock edge; RST_N's midpoint lies 9.5 ns before an edge
+EDGE = 32
+# The tone's phase (degrees) at its start; a recorded make target reruns at another (DR6).
+TONE_PHASE = float(os.environ.get("SLOT_TUNE_TONE_PHASE", "0"))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_ngspice(deck_text, name, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                              timeout=3600)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|error:)", line)
+           or "simulation(s) aborted" in line or "Timestep too small" in line]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:3]}")
+    return text
+
+
+def bits(code):
+    return [(code >> b) & 1 for b in range(4, -1, -1)]  # B4..B0
+
+
+UNITS = [f"xu4_{i}" for i in range(16)] + [f"xu3_{i}" for i in range(8)] + [f"xu2_{i}" for i in range(4)] + [
+    "xu1_0", "xu1_1", "xu0_0"]
+# Each unit's p-well starts the operating-point search at VSS, where R_W holds it (at ff, 85 C the search
+# otherwise finds a false point with wells above VDD; design notes).
+WELL_NODESET = [".nodeset " + " ".join(f"v(xcore.xarr.{u}.pw)=0" for u in UNITS)]
+
+
+def ac_deck(header, netlist, vdd):
+    """32 AC analyses of the core in its calibration state, written as 'code |V(RF)|'."""
+    lines = [f"* cal_top: best-code reference, 32 AC analyses at {F_TONE:g} Hz",
+             f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
+             f".param vdd={vdd}",
+             "VDD VDD 0 {vdd}",
+             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHT SHB CMPCK CMPO slot_tune_core",
+             f"LCOIL RF LX {L_COIL:.6g}", f"RCOIL LX 0 {2 * math.pi * F_TONE * L_COIL / Q_COIL:.6g}",
+             f"VTONE T 0 dc 0 ac {V_TONE:.6g}", f"RSRC T T1 {R_SOURCE:g}", f"RSER T1 RF {R_SERIES:g}",
+             # The detector in its calibration state: enabled, acquiring, S/H tracking, comparator reset.
+             "VEN EN 0 {vdd}", "VDRST DRST 0 0", "VSHT SHT 0 {vdd}", "VSHB SHB 0 {vdd}", "VCK CMPCK 0 0",
+             *[f"VB{b} B{b} 0 0" for b in range(5)],
+             *WELL_NODESET, ".control", "set numdgt=10", "setplot const", "let k = 0", "while k < 32"]
+    for b in range(5):
+        lines.append(f"  let x{b} = (floor(k / {2 ** b}) - 2 * floor(k / {2 ** (b + 1)})) * {vdd}")
+        lines.append(f"  alter VB{b} dc = $&x{b}")
+    # A fresh operating point for each code; loop variables live in the const plot.
+    lines += ["  reset", "  ac lin 1 790meg 790meg", "  let mag = abs(v(rf))", '  set magtxt = "$&mag"',
+              "  setplot const", "  destroy all", '  echo "$&k $magtxt" >> cal_ac.txt',
+              "  let k = k + 1", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_ac(path):
+    rows = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise BenchError(f"{path}: garbled line {line!r}")
+        rows[int(float(words[0]))] = float(words[1])
+    if sorted(rows) != list(range(32)):
+        raise BenchError(f"{path}: codes {sorted(rows)} are not 0..31")
+    return [rows[k] for k in range(32)]
+
+
+SAVED = ["clk", "rstn", "xcore.g4", "xcore.g3", "xcore.g2", "xcore.g1", "xcore.g0", "xcore.dp", "xcore.dn",
+         "xcore.vcm", "xcore.vbd", "xcore.voff", "shb", "sht", "cmpck", "en", "vdd"]
+
+
+def tran_deck(header, netlist, vdd, vvp):
+    t_stop = T_RELEASE + CLK_DELAY + (EDGE + 1) * T_CLK + 20e-9
+    lines = [f"* cal_top: the core calibrating with its logic through d_cosim",
+             f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
+             f".param vdd={vdd}",
+             # Supply: ramps in 1 us, through 0.5 ohm of package and grid.
+             f"VSUP VS 0 pwl(0 0 {T_RAMP:g} {{vdd}})", "RSUP VS VDD 0.5",
+             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHT SHB CMPCK CMPO slot_tune_core",
+             f"LCOIL RF LX {L_COIL:.6g}", f"RCOIL LX 0 {2 * math.pi * F_TONE * L_COIL / Q_COIL:.6g}",
+             f"VTONE T 0 sin(0 {V_TONE:.6g} {F_TONE:g} {T_TONE:.6g} 0 {TONE_PHASE:g})", f"RSRC T T1 {R_SOURCE:g}",
+             f"RSER T1 RF {R_SERIES:g}",
+             # Clock and reset from the bench, with 200 ps edges through 1 kohm.
+             f"VCLK CLKS 0 pulse(0 {{vdd}} {CLK_DELAY:g} 200p 200p {T_CLK / 2 - 200e-12:g} {T_CLK:g})",
+             "RCLK CLKS CLK 1k", "CCLK CLK 0 5f",
+             f"VRST RSTS 0 pwl(0 0 {T_RELEASE - 0.1e-9:g} 0 {T_RELEASE + 0.1e-9:g} {{vdd}})",
+             "RRST RSTS RSTN 1k", "CRST RSTN 0 5f",
+             # The logic: thresholds at mid-rail in, sky130_fd_sc_hd-like 150 ps edges out, each
+             # output through 1 kohm (an hd buffer's output resistance) into the core.
+             ".model adcb adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p",
+             ".model dacb dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=2f t_rise=150p t_fall=150p",
+             # d_cosim runs the logic in Icarus through its wrapper (din = {cmp, rst_n, clk},
+             # dout = {cmp_clk, sh_bot, sh_top, det_rst, en, code}, MSB first in the brackets),
+             # with 350 ps from a clock edge to its outputs, about a flop's clock-to-output delay.
+             f'.model cosim d_cosim simulation="ivlng" delay=350p sim_args=["./{vvp.name}"]',
+             "AIN [CMPO RSTN CLK] [cmp_d rstn_d clk_d] adcb",
+             "ACAL [cmp_d rstn_d clk_d] [cmpck_d shb_d sht_d drst_d en_d c4_d c3_d c2_d c1_d c0_d] cosim",
+             "AOUT [cmpck_d shb_d sht_d drst_d en_d c4_d c3_d c2_d c1_d c0_d] "
+             "[cmpck shb sht drst en b4 b3 b2 b1 b0] dacb",
+             "RCK cmpck CMPCK 1k", "RSB shb SHB 1k", "RST sht SHT 1k", "RDR drst DRST 1k", "REN en EN 1k",
+             *[f"RB{b} b{b} B{b} 1k" for b in range(5)],
+             f".tran 25p {t_stop:.6g}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)",
+             "run", "wrdata tran.txt " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
+        raise BenchError(f"{path}: {data.shape} does not match its {len(names)} columns")
+    return {name.lower(): data[:, k] for k, name in enumerate(names)}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vvp_built = ROOT / "build" / "rtl" / "slot_tune_cal.vvp"
+    if not vvp_built.exists():
+        raise BenchError(f"{vvp_built} is missing: run make rtl")
+    vvp = folder / "cal.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(vvp_built)
+
+    (folder / "cal_ac.txt").unlink(missing_ok=True)
+    run_ngspice(ac_deck(header, netlist, vdd), "cal_ac", folder)
+    mags = read_ac(folder / "cal_ac.txt")
+    best, ratio = best_code(mags)
+    print(f"best_code = {best}")
+    print(f"sweep_max_over_min = {ratio:.6g}")
+    if "--coil" in sys.argv or os.environ.get("SLOT_TUNE_ONLY_AC"):
+        return 0
+
+    run_ngspice(tran_deck(header, netlist, vdd, vvp), "cal_tran", folder)
+    w = read_table(folder / "tran.txt")
+    t = w["time"]
+    bits_msb = [w[f"v(xcore.g{b})"] for b in range(4, -1, -1)]
+    reset_rise = rising_edges(t, w["v(rstn)"], vdd / 2)[0]
+    final, landed = landing(t, w["v(clk)"], bits_msb, reset_rise, vdd, EDGE)
+    edges = [e for e in rising_edges(t, w["v(clk)"], vdd / 2) if e > reset_rise]
+    t_end = edges[EDGE - 1]
+    power = mean_power(t, w["v(vdd)"], -w["i(vsup)"], reset_rise, t_end)
+    window = (t >= reset_rise) & (t <= t_end)
+    # Bias drift that a decision sees: each bias's change between the sample of k (SHB falls)
+    # and the decision (CMPCK rises), worst over the comparisons.
+    samples = [x for x in _falling(t, w["v(shb)"], vdd / 2) if reset_rise < x < t_end]
+    decisions = [x for x in rising_edges(t, w["v(cmpck)"], vdd / 2) if reset_rise < x < t_end]
+    if len(samples) < 5 or len(decisions) < 5:
+        raise BenchError(f"{len(samples)} samples and {len(decisions)} decisions seen; 5 of each expected")
+    drift = {}
+    for name in ("vcm", "vbd", "voff"):
+        v = w[f"v(xcore.{name})"]
+        drift[name] = max(abs(np.interp(d, t, v) - np.interp(s, t, v)) for s, d in zip(samples, decisions))
+    print(f"final_code = {final}")
+    print(f"code_error = {abs(final - best)}")
+    print(f"landing_edge = {landed}")
+    print(f"power_mw = {power * 1e3:.6g}")
+    for name, value in drift.items():
+        print(f"drift_{name}_mv = {value * 1e3:.6g}")
+    print(f"bias_drift_mv = {max(drift.values()) * 1e3:.6g}")
+    for node in ("dp", "dn"):
+        v = w[f"v(xcore.{node})"][window]
+        print(f"{node}_min_v = {v.min():.6g}")
+        print(f"{node}_max_v = {v.max():.6g}")
+    return 0
+
+
+def _falling(t, v, threshold):
+    return rising_edges(t, -np.asarray(v), -threshold)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasurementError, subprocess.TimeoutExpired, KeyError, OSError) as error:
+        print(f"cal_top: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,76 @@
+"""Best code from an AC sweep, the code on the array at a clock edge, and mean supply power."""
+import math
+
+import numpy as np
+
+from . import MeasurementError
+
+
+def best_code(magnitudes, min_ratio=1.05):
+    """The code of the largest |V(RF)|. A sweep whose max/min is under min_ratio is flat (no
+    operating point, no tone, or a dead tank) and gives no best code."""
+    mags = [float(m) for m in magnitudes]
+    if len(mags) < 2 or not all(math.isfinite(m) and m >= 0 for m in mags):
+        raise MeasurementError("best code needs at least two finite, non-negative magnitudes")
+    low, high = min(mags), max(mags)
+    if low <= 0 or high / low < min_ratio:
+        raise MeasurementError(f"the sweep is flat (max/min = {high / low if low > 0 else float('inf'):.4g}, "
+                               f"needs {min_ratio:g}): no best code")
+    return mags.index(high), high / low
+
+
+def rising_edges(time, volts, threshold):
+    """Times at which volts crosses threshold upwards, by linear interpolation."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasurementError("edges need two equal, one-dimensional arrays with time not decreasing")
+    below = volts[:-1] < threshold
+    above = volts[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], volts[index], volts[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def code_at(time, bits_msb_first, when, threshold):
+    """The code that the bit waveforms (MSB first) hold at time `when`."""
+    if not time[0] <= when <= time[-1]:
+        raise MeasurementError(f"t = {when:g} s is outside the waveform")
+    code = 0
+    for volts in bits_msb_first:
+        code = 2 * code + int(np.interp(when, time, volts) >= threshold)
+    return code
+
+
+def landing(time, clock, bits_msb_first, reset_rise, vdd, edge=32):
+    """Read the code after the `edge`-th rising clock edge that follows reset_rise.
+
+    Returns (code read half a period after that edge, the number of the first edge after
+    reset_rise from which the code no longer changes up to that reading).
+    """
+    edges = [t for t in rising_edges(time, clock, vdd / 2) if t > reset_rise]
+    if len(edges) < edge + 1:
+        raise MeasurementError(f"only {len(edges)} rising edges after reset; need {edge + 1}")
+    period = edges[edge] - edges[edge - 1]
+    when = edges[edge - 1] + period / 2
+    final = code_at(time, bits_msb_first, when, vdd / 2)
+    landed = edge
+    for n in range(edge - 1, 0, -1):
+        if code_at(time, bits_msb_first, edges[n - 1] + period / 2, vdd / 2) != final:
+            break
+        landed = n
+    return final, landed
+
+
+def mean_power(time, volts, amps_delivered, start, stop):
+    """Mean of v * i between start and stop (trapezoids), in W; amps_delivered is the current out
+    of the supply into the circuit (ngspice's i(Vsource) is its negative)."""
+    time = np.asarray(time, float)
+    power = np.asarray(volts, float) * np.asarray(amps_delivered, float)
+    if time.shape != power.shape or time.ndim != 1 or not stop > start:
+        raise MeasurementError("power needs equal arrays and stop after start")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("the power window is outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, power)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))

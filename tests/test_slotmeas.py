@@ -1,0 +1,172 @@
+"""Short tests of slot-tune's own measurements (benches/slotmeas): known answers tight enough to
+catch a factor of 2 or a swapped sign or edge, worst-picking in both orders, and refused inputs."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+from slotmeas import MeasurementError  # noqa: E402
+from slotmeas.admittance import array_figures, c_and_q, read_sweep, step_error_lsb  # noqa: E402
+from slotmeas.calibration import best_code, code_at, landing, mean_power, rising_edges  # noqa: E402
+from slotmeas.spectrum import hd3_dbc  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+W = 2 * math.pi * 790e6
+
+
+# ---- C and Q from admittance ----
+
+def test_c_and_q_known_answer():
+    c, q = c_and_q(W * 1e-12 / 25, W * 1e-12, 790e6)  # 1 pF, Q 25
+    assert c == pytest.approx(1e-12, rel=1e-9)
+    assert q == pytest.approx(25, rel=1e-9)
+
+
+@pytest.mark.parametrize("y_re, y_im", [(1e-4, -5e-3), (-1e-4, 5e-3), (float("nan"), 5e-3), (1e-4, 0.0)])
+def test_c_and_q_refuses_non_capacitive_or_garbled(y_re, y_im):
+    with pytest.raises(MeasurementError):
+        c_and_q(y_re, y_im, 790e6)
+
+
+# ---- step error ----
+
+def test_step_error_known_answer_and_position():
+    caps = [1.0 + 0.1 * k + (0.04 if k >= 10 else 0) for k in range(32)]
+    worst, at = step_error_lsb(caps)
+    lsb = 3.14 / 31
+    assert worst == pytest.approx((0.14 - lsb) / lsb, rel=1e-9)
+    assert at == 9
+
+
+def test_step_error_picks_worst_in_either_order():
+    def caps(steps):
+        return [sum(steps[:k]) for k in range(len(steps) + 1)]
+    a = caps([1, 1.2, 1, 1, 1, 0.6, 1])  # a long step at 1 and a short one, further off, at 5
+    b = caps([1, 0.6, 1, 1, 1, 1.2, 1])  # the same two, the other way round
+    lsb = 6.8 / 7
+    assert step_error_lsb(a) == (pytest.approx((lsb - 0.6) / lsb, rel=1e-9), 5)
+    assert step_error_lsb(b) == (pytest.approx((lsb - 0.6) / lsb, rel=1e-9), 1)
+
+
+def test_step_error_refuses_falling_or_short():
+    with pytest.raises(MeasurementError):
+        step_error_lsb([3.0, 2.0, 1.0])
+    with pytest.raises(MeasurementError):
+        step_error_lsb([1.0, 2.0])
+
+
+# ---- the array_ac sweep file ----
+
+def test_array_figures_from_known_sweep():
+    figures = array_figures(read_sweep(os.path.join(CASES, "array_ac_known.txt")), 790e6)
+    assert figures["cmax_over_cmin"] == pytest.approx(4.14, rel=1e-6)
+    assert figures["q_cmax"] == pytest.approx(40, rel=1e-6)
+    assert figures["step_error_lsb"] == pytest.approx(0.38217, rel=1e-3)
+    assert figures["step_error_code"] == 9
+    assert figures["c_min_pf"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["array_ac_garbled.txt", "array_ac_short.txt", "no_such_file.txt"])
+def test_sweep_refuses_garbled_short_or_missing(name):
+    with pytest.raises(MeasurementError):
+        read_sweep(os.path.join(CASES, name))
+
+
+# ---- HD3 by a coherent DFT ----
+
+def _tone(hd3_db, sign=1.0, points=20000, periods=40):
+    t = np.sort(np.random.default_rng(1).uniform(0, periods / 790e6, points))
+    a3 = sign * 10 ** (hd3_db / 20)
+    return t, np.sin(W * t) + a3 * np.sin(3 * W * t + 0.3) + 0.2 * np.sin(2 * W * t)
+
+
+@pytest.mark.parametrize("level", [-40.0, -55.0])
+def test_hd3_known_answer(level):
+    t, v = _tone(level)
+    assert hd3_dbc(t, v, 790e6, 20) == pytest.approx(level, abs=0.1)
+
+
+def test_hd3_catches_a_factor_of_two():
+    t, v = _tone(-50.0)
+    t2, v2 = _tone(-50.0 + 20 * math.log10(2))
+    assert hd3_dbc(t2, v2, 790e6, 20) - hd3_dbc(t, v, 790e6, 20) == pytest.approx(6.02, abs=0.1)
+
+
+def test_hd3_refuses_short_or_garbled_input():
+    t, v = _tone(-50.0, periods=5)
+    with pytest.raises(MeasurementError):
+        hd3_dbc(t, v, 790e6, 20)
+    v[3] = float("nan")
+    with pytest.raises(MeasurementError):
+        hd3_dbc(t, v, 790e6, 2)
+    with pytest.raises(MeasurementError):
+        hd3_dbc(t[::-1], v, 790e6, 2)
+
+
+# ---- best code ----
+
+def test_best_code_known_answer_both_orders():
+    sweep = [2.0 - 0.05 * abs(k - 10) for k in range(32)]
+    assert best_code(sweep)[0] == 10
+    assert best_code(sweep[::-1])[0] == 21
+
+
+def test_best_code_refuses_a_flat_sweep():
+    with pytest.raises(MeasurementError):
+        best_code([1.0] * 31 + [1.001])
+    with pytest.raises(MeasurementError):
+        best_code([1.0, float("nan"), 2.0])
+
+
+# ---- edges, code at the 32nd edge, power ----
+
+def _clock(period=50e-9, stop=2e-6, vdd=1.8, step=1e-9):
+    t = np.arange(0, stop, step)
+    return t, np.where((t % period) < period / 2, vdd, 0.0)
+
+
+def test_rising_edges_are_rising_not_falling():
+    t, v = _clock()
+    edges = rising_edges(t, v, 0.9)
+    assert np.allclose(np.diff(edges), 50e-9, rtol=1e-6)
+    assert edges[0] == pytest.approx(49.5e-9, abs=1e-9)  # the clock starts high, so the first rise is at the period
+
+
+def test_landing_reads_after_the_32nd_edge_and_finds_the_landing_edge():
+    t, clk = _clock()
+    reset = 10e-9
+    edges = rising_edges(t, clk, 0.9)
+    # code 5 until the 31st edge after reset, then 22 (binary 10110)
+    final = np.where(t >= edges[30] + 1e-9, 22, 5)
+    bits = [np.where((final >> b) & 1, 1.8, 0.0) for b in range(4, -1, -1)]
+    code, landed = landing(t, clk, bits, reset, 1.8)
+    assert code == 22 and landed == 31
+    late = np.where(t >= edges[32] + 1e-9, 22, 5)  # changing only at the 33rd edge: the 32nd reads 5
+    bits = [np.where((late >> b) & 1, 1.8, 0.0) for b in range(4, -1, -1)]
+    assert landing(t, clk, bits, reset, 1.8)[0] == 5
+
+
+def test_landing_refuses_too_few_edges():
+    t, clk = _clock(stop=0.5e-6)
+    with pytest.raises(MeasurementError):
+        landing(t, clk, [clk] * 5, 0.0, 1.8)
+
+
+def test_code_at_msb_first():
+    t = np.array([0.0, 1.0])
+    ones, zeros = np.array([1.8, 1.8]), np.array([0.0, 0.0])
+    assert code_at(t, [ones, zeros, zeros, zeros, zeros], 0.5, 0.9) == 16
+    assert code_at(t, [zeros, zeros, zeros, zeros, ones], 0.5, 0.9) == 1
+
+
+def test_mean_power_known_answer_and_window():
+    t = np.linspace(0, 2e-6, 2001)
+    i = np.where(t < 1e-6, 100e-6, 300e-6)
+    assert mean_power(t, 1.8 * np.ones_like(t), i, 0.5e-6, 1.5e-6) == pytest.approx(1.8 * 200e-6, rel=2e-3)
+    assert mean_power(t, 1.8 * np.ones_like(t), i, 1.2e-6, 1.8e-6) == pytest.approx(1.8 * 300e-6, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        mean_power(t, 1.8 * np.ones_like(t), i, 1.5e-6, 2.5e-6)
