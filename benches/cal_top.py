@@ -28,7 +28,7 @@ F_TONE = 790e6
 # The coil is fixed in the bench (not per corner): it resonates at 790 MHz with the core's
 # capacitance at code 15.5 at typical, Q = 30 as a series resistance (architecture, "Budgets").
 # L comes from `python3 benches/cal_top.py --coil` at tt (see docs/design-notes.md for the run).
-L_COIL = float(os.environ.get("SLOT_TUNE_LCOIL", "17.9e-9"))
+L_COIL = float(os.environ.get("SLOT_TUNE_LCOIL", "16.52e-9"))
 Q_COIL = 30.0
 R_SOURCE, R_SERIES = 50.0, 1000.0
 V_TONE = math.sqrt(8 * R_SOURCE * 1e-3)  # 0 dBm available from 50 ohm: open-circuit peak volts
@@ -85,13 +85,35 @@ def ac_deck(header, netlist, vdd):
              "VEN EN 0 {vdd}", "VDRST DRST 0 0", "VSHT SHT 0 {vdd}", "VSHB SHB 0 {vdd}", "VCK CMPCK 0 0",
              *[f"VB{b} B{b} 0 0" for b in range(5)],
              *WELL_NODESET, ".control", "set numdgt=10", "setplot const", "let k = 0", "while k < 32"]
+    # A fresh operating point for each code (reset first: it undoes alter); loop variables live in the
+    # const plot.
+    lines.append("  reset")
     for b in range(5):
         lines.append(f"  let x{b} = (floor(k / {2 ** b}) - 2 * floor(k / {2 ** (b + 1)})) * {vdd}")
         lines.append(f"  alter VB{b} dc = $&x{b}")
-    # A fresh operating point for each code; loop variables live in the const plot.
-    lines += ["  reset", "  ac lin 1 790meg 790meg", "  let mag = abs(v(rf))", '  set magtxt = "$&mag"',
+    lines += ["  ac lin 1 790meg 790meg", "  let mag = abs(v(rf))", '  set magtxt = "$&mag"',
               "  setplot const", "  destroy all", '  echo "$&k $magtxt" >> cal_ac.txt',
               "  let k = k + 1", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def coil_deck(header, netlist, vdd):
+    """The core's admittance at RF at codes 15 and 16 (calibration state, no coil): the coil that
+    resonates with their mean capacitance at 790 MHz is the bench's L_COIL."""
+    lines = [f"* cal_top: the core's capacitance at codes 15 and 16, for the bench's coil",
+             f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
+             f".param vdd={vdd}", "VDD VDD 0 {vdd}",
+             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHT SHB CMPCK CMPO slot_tune_core",
+             "VPORT RF 0 dc 0 ac 1",
+             "VEN EN 0 {vdd}", "VDRST DRST 0 0", "VSHT SHT 0 {vdd}", "VSHB SHB 0 {vdd}", "VCK CMPCK 0 0",
+             *[f"VB{b} B{b} 0 0" for b in range(5)], *WELL_NODESET,
+             ".control", "set numdgt=10"]
+    for code in (15, 16):
+        lines.append("reset")
+        lines += [f"alter VB{b} dc = {((code >> b) & 1) * vdd}" for b in range(5)]
+        lines += ["ac lin 1 790meg 790meg", "let y = -i(vport)", f"let c{code} = imag(y) / (2 * pi * 790e6)",
+                  f'echo "c_code{code} = $&c{code}"']
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -108,7 +130,8 @@ def read_ac(path):
 
 
 SAVED = ["clk", "rstn", "xcore.g4", "xcore.g3", "xcore.g2", "xcore.g1", "xcore.g0", "xcore.dp", "xcore.dn",
-         "xcore.vcm", "xcore.vbd", "xcore.voff", "shb", "sht", "cmpck", "en", "vdd"]
+         "xcore.vcm", "xcore.vbd", "xcore.voff", "xcore.dout", "xcore.dlp", "rf", "drst", "shb", "sht",
+         "cmpck", "en", "vdd"]
 
 
 def tran_deck(header, netlist, vdd, vvp):
@@ -141,7 +164,10 @@ def tran_deck(header, netlist, vdd, vvp):
              "[cmpck shb sht drst en b4 b3 b2 b1 b0] dacb",
              "RCK cmpck CMPCK 1k", "RSB shb SHB 1k", "RST sht SHT 1k", "RDR drst DRST 1k", "REN en EN 1k",
              *[f"RB{b} b{b} B{b} 1k" for b in range(5)],
-             f".tran 25p {t_stop:.6g}",
+             # Steps of at most 1 ns, ngspice's error control taking them down where the tone runs: against
+             # a 100 ps ceiling DP, DN and VCM agreed within 0.1 mV to 4.25 us at a third of the time
+             # (design notes).
+             f".tran 1n {t_stop:.6g}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)",
              "run", "wrdata tran.txt " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)", ".endc", ".end"]
@@ -168,13 +194,22 @@ def main():
     vvp.unlink(missing_ok=True)
     vvp.symlink_to(vvp_built)
 
+    if "--coil" in sys.argv:
+        text = run_ngspice(coil_deck(header, netlist, vdd), "cal_coil", folder)
+        caps = [float(v) for v in re.findall(r"(?m)^c_code1[56] = (\S+)", text)]
+        if len(caps) != 2:
+            raise BenchError("the coil deck printed no capacitance at codes 15 and 16")
+        c_mid = sum(caps) / 2
+        print(f"c_code15_5_pf = {c_mid * 1e12:.6g}")
+        print(f"l_coil_nh = {1e9 / ((2 * math.pi * F_TONE) ** 2 * c_mid):.6g}")
+        return 0
     (folder / "cal_ac.txt").unlink(missing_ok=True)
     run_ngspice(ac_deck(header, netlist, vdd), "cal_ac", folder)
     mags = read_ac(folder / "cal_ac.txt")
     best, ratio = best_code(mags)
     print(f"best_code = {best}")
     print(f"sweep_max_over_min = {ratio:.6g}")
-    if "--coil" in sys.argv or os.environ.get("SLOT_TUNE_ONLY_AC"):
+    if os.environ.get("SLOT_TUNE_ONLY_AC"):
         return 0
 
     run_ngspice(tran_deck(header, netlist, vdd, vvp), "cal_tran", folder)

@@ -1,14 +1,17 @@
-* cmp_sa: StrongARM latch comparator with a NAND SR latch, for the slot-tune detector, SKY130.
+* cmp_sa: StrongARM latch comparator with an SR latch, for the slot-tune detector, SKY130.
 * CK = 0: reset, P, Q, XA, XB precharged to VDD, tail off; the SR latch holds the last decision on OUT.
 * CK = 1: the input pair discharges P and Q, the cross-coupled pair regenerates, XA (INP > INN) or XB falls,
 * and the SR latch (NOR pair behind two inverters) sets OUT = 1 (INP > INN) or OUT = 0, always at a rail.
+* At an exact tie (no tone) the decision still resolves within a few ns (simulated: the opposite of the previous one),
+* so OUT is at a rail when the logic reads it (DR9).
 * Ports: VDD VSS INP INN CK OUT   (input common mode ~0.9 V, from sh_bp)
 .subckt cmp_sa VDD VSS INP INN CK OUT
 
 * ---- input pair: W L = 40 um^2 each ----
 * sigma_Vth = 3.36 mV um / sqrt(40) = 0.53 mV per device, 0.75 mV for the pair (budget 1 mV with the S/H and latch);
 * L = 4 um: low gm/Cgs does not matter with 25 ns to decide, and the pair works near weak inversion (high gm/I), so the
-* latch's own mismatch is divided by a large integration gain
+* latch's own mismatch is divided by a large integration gain. Its ~0.12 pF input (tail off) sets sh_bp's alpha ~0.8,
+* and its kickback (~160 mV common mode on DP/DN as the tail turns on) is why sh_bp holds X on a capacitor
 XM1 P INP TS VSS sky130_fd_pr__nfet_01v8 L=4 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ input, INP side
 XM2 Q INN TS VSS sky130_fd_pr__nfet_01v8 L=4 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ input, INN side
 * tail: W/L = 2/0.5 limits the peak current to ~50 uA (supply spike, kickback into the S/H outputs)

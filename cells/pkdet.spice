@@ -1,13 +1,14 @@
 * pkdet: AC-coupled NMOS source-follower peak detector on the tank node, SKY130.
-* IN - C_S - input switch (two nfet_01v8 in a deep n-well, EN) - follower gate FG (DC = VBD) ;
-* follower (nfet_01v8 in its own p-well tied to OUT) charges the hold node OUT at the tone's peaks,
+* IN - C_S - input switch (two nfet_01v8_lvt in a deep n-well, EN) - follower gate FG (DC = VBD) ;
+* follower (nfet_01v8_lvt in its own p-well tied to OUT) charges the hold node OUT at the tone's peaks,
 * a mirror sink (gate IBD) discharges it; DRST = 1 cuts the follower's drain and pulls OUT to VSS.
 * Calibration (EN = 1): switch gates at VDD, channel at VBD -> OUT ~ VBD + peak(FG) - Vgs(follower).
 * After DONE (EN = 0): switch gates at 0 V, channel nodes at VOFF, gates and p-well ride on bootstrap
 * capacitors, so the off stack floats at RF with each device at Vgs ~ -VOFF (design review, second round, case 1).
 * Ports: VDD VSS IN OUT EN DRST IBD VBD VOFF
 *  IBD: gate voltage of an nfet_01v8 W=1 L=2 mirror unit carrying 1 uA (bias_ref); this block sinks 12 units (12 uA while DRST = 0).
-*  VBD: follower gate bias, 0.7 V (no DC current drawn). VOFF: off level of the switch channel, ~1.0 V.
+*  VBD: follower gate bias, 0.7 V (no DC current drawn). VOFF: off level of the switch channel, ~1.0 V (0.55 VDD).
+*  OUT: ~0.36 V at 0.3 V peak on IN (tt); feeds sh_bp through the core's filter resistor (res_high_po W=0.35 L=8).
 .subckt pkdet VDD VSS IN OUT EN DRST IBD VBD VOFF
 
 * ---- series capacitor: cap_mim_m3_1, met3 bottom plate (c1) on IN so its plate parasitic loads RF, not FG ----
@@ -16,8 +17,9 @@
 XCS A IN sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 $ 300 fF ((12.1+0.15)^2 um^2 at 2 fF/um^2)
 
 * ---- input switch: two nfet_01v8 in series, one shared p-well PWS in a deep n-well on VDD ----
-* Two devices: off at +10 dBm the node A swings ~1.8 V peak while FG stays quiet; split over two devices each sees
-* ~0.9 V, so |Vgs|,|Vgd| <= VOFF + 0.45 V and Vgs stays ~0.55 V below turn-on; one device would reach VOFF + 0.9 V.
+* Two devices: off at +10 dBm the node A swings ~1.86 V peak while FG stays quiet; split over two devices (0.7/1.0 V
+* simulated) |Vgs|,|Vgd| <= 1.55 V and Vgs stays <= -0.40 V; one device would reach VOFF + 0.9 V ~ 1.9 V.
+* lvt: on at Vgs = VDD - VBD ~ 0.9 V even with the body at VSS (Vsb = VBD) at the slow corner.
 * W = 4 um: on at Vgs = VDD - VBD ~ 1.0-1.2 V, ~0.6-1 kohm each; with ~20 fF on FG the pole is > 5 GHz.
 XMS1 A NG1 M PWS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, IN side
 XMS2 M NG2 FG PWS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, follower side
@@ -27,9 +29,14 @@ XCG1A NG1 A sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9.2 fF gate 1 to A
 XCG1M NG1 M sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9.2 fF gate 1 to M
 XCG2M NG2 M sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9.2 fF gate 2 to M
 XCG2F NG2 FG sky130_fd_pr__cap_mim_m3_1 W=2 L=2 $ 9.2 fF gate 2 to FG
-* p-well bootstrap to the middle node: 34 fF against the well's ~17 fF to the deep n-well, so the well follows M
-* (~a/2) and the junctions on A and FG stay reverse biased at the swing's extremes
-XCPW PWS M sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ 34 fF p-well to M
+* p-well bootstrap to the middle node: 60 fF against the well's ~17 fF to the deep n-well, so the well follows M
+* (~a/2) and the junctions on A and FG stay reverse biased at the swing's extremes (34 fF left A's junction 0.05 V
+* forward at +10 dBm)
+XCPW PWS M sky130_fd_pr__cap_mim_m3_1 W=5.33 L=5.33 $ 60 fF p-well to M
+* balance: M also carries the well's load (~13 fF through XCPW) and R_CH's substrate half, so without this it sat
+* at ~a/4 and the IN-side device took 1.5 V of the 1.86 V (|Vgd| 1.92 V); 34 fF A-M brings the split to ~0.7/1.0 V.
+* On, the switch shorts A to M: no cost
+XCAM A M sky130_fd_pr__cap_mim_m3_1 W=4 L=4 $ 34 fF A to M
 * p-well ~6 x 4 um (two W = 4 um devices and a tap), deep n-well ~10 x 8 um
 XDPWS PWS VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=24 perim=20 $ switch p-well to deep n-well
 XDNWS VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36 $ switch deep n-well to substrate

@@ -4,10 +4,16 @@
 * SHB opens: the output floats and keeps that charge (the sample of V(k)); SHT opens ~1 ns later (delay below), so
 * its charge injection never reaches the held charge. SHT closes again: X goes to V(k+1) and the output moves by
 * alpha (V(k+1) - V(k)), alpha = C_H / (C_H + output parasitics + comparator input).
-* DN is the dummy half: the same switches, capacitor and controls, its input on VSS through a replica of the core's
-* ripple filter, so both outputs see the same impedances when SHB opens and their injection cancels in DP - DN.
+* DN is the dummy half: the same switches, capacitors and controls, its input on VSS through a replica of the core's
+* filter resistor, so both outputs see the same impedances when SHB opens and their injection cancels in DP - DN.
 * (With the dummy input on VCM instead, every switch edge that disturbs VCM reached DP - DN differentially: 0.6 mV at
 * a tie with VCM from 5 kohm, 11 mV from 20 kohm; on VSS it is < 0.05 mV and < 0.15 mV.)
+* The ripple filter's capacitor is C_X on each half's plate X, here, not in the core: the comparator's ~160 mV
+* common-mode kickback reaches X through C_H, and with X held only through the T switch (whose on-resistance depends
+* on X's level, ~0.45 V on the signal half, 0 V on the dummy) the halves took it differently: 5.7 mV of offset per volt
+* of level difference. With C_X directly on X: 0.3 mV per volt.
+* The core's filter is then the resistor alone: OUT(pkdet) - R (res_high_po W=0.35 L=8, ~8.1 kohm) - IN;
+* tau = (R + R_T) (C_X + C_H) ~ 9 ns while T is closed.
 * Ports: VDD VSS IN VCM SHT SHB DP DN  (SHT/SHB = 1: switch closed; VCM ~0.9 V, the comparator's input common mode;
 * VCM sees only the common-mode kicks of the B switches, ~0.1 mV differential error from 20 kohm)
 .subckt sh_bp VDD VSS IN VCM SHT SHB DP DN
@@ -18,9 +24,12 @@
 XCHP DP XP sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 0.5 pF ((15.66+0.15)^2 um^2 at 2 fF/um^2), signal half
 XCHN DN XN sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 0.5 pF, dummy half, own instance
 
-* ---- replica of the core's ripple filter for the dummy input (must stay equal to the core's XRLP/XCLP) ----
+* ---- ripple-filter capacitors on X (0.5 pF): with the core's 8.1 kohm, tau ~ 9 ns cuts the detector's 790 MHz
+* ripple ~45x (DR6); they hold X stiff against the comparator's kickback on both halves alike ----
+XCXP XP VSS sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 0.5 pF filter capacitor, signal half, bottom plate on VSS
+XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 0.5 pF, dummy half
+* ---- replica of the core's filter resistor for the dummy input (must stay equal to the core's XRLP) ----
 XRRP VSS XR VSS sky130_fd_pr__res_high_po W=0.35 L=8 $ ~8.1 kohm, as the core's filter resistor
-XCRP XR VSS sky130_fd_pr__cap_mim_m3_1 W=8.794 L=8.794 $ 160 fF, as the core's filter capacitor
 
 * ---- switches: transmission gates, the same in both halves ----
 * T: X from ~0 (detector reset) to ~0.5 V; nfet W = 2 carries the low end, pfet W = 2 the top; ~1-2 kohm, adds to the

@@ -7,10 +7,11 @@
 XDRV VDD VSS VOFF B4 B3 B2 B1 B0 G4 G3 G2 G1 G0 CH4 CH3 CH2 CH1 CH0 dtc_driver
 XARR RF VSS VDD G4 G3 G2 G1 G0 CH4 CH3 CH2 CH1 CH0 dtc_array
 XDET VDD VSS RF DOUT EN DRST IBD VBD VOFF pkdet
-* Ripple filter between the detector and the S/H (design review DR6): tau = R C ~ 5 ns keeps the
-* detector's 790 MHz droop ripple under 0.5 mV p-p at the S/H input while settling in 75 ns.
-XRLP DOUT DLP VSS sky130_fd_pr__res_high_po W=0.35 L=15.5 $ ~15 kohm with its heads
-XCLP DLP VSS sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 $ ~160 fF; with the S/H input ~5 ns
+* Ripple filter between the detector and the S/H (design review DR6): this resistor and the 0.5 pF filter
+* capacitor on sh_bp's plate node (inside sh_bp, where it also holds the plate against the comparator's
+* kickback) make tau ~ 9 ns while SHT is closed. sh_bp's dummy half carries a replica of this resistor:
+* keep the two equal.
+XRLP DOUT DLP VSS sky130_fd_pr__res_high_po W=0.35 L=8 $ ~8.3 kohm with its heads
 XSH VDD VSS DLP VCM SHT SHB DP DN sh_bp
 XCMP VDD VSS DP DN CMPCK CMPO cmp_sa
 XREF VDD VSS EN IBD VBD VCM VOFF bias_ref
