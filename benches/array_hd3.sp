@@ -4,8 +4,8 @@ array_hd3: the whole core in shunt across a port, +10 dBm available from 50 ohms
 * off; DRST, SHT, SHB held high and CMPCK low, as the logic parks them), its code from DC levels
 * through 1 kohm (the logic's output resistance). The port: 2 V peak open circuit (+10 dBm available)
 * through 50 ohm into RF, with no other load (the worst swing on the array).
-* Codes 0, 16 and 31 in turn: 40 periods to let the bias nodes settle under the tone, then the last
-* 20 periods are written with every switch device's terminal nodes to hd3_codeK.txt; the post script
+* Codes 0, 16 and 31 in turn: 36 periods at steps of at most T/128; the bias nodes settle under the tone for 18, the last
+* 18 periods are written with every switch device's terminal nodes to hd3_codeK.txt; the post script
 * takes H3/H1 of v(rf) by a coherent DFT and the peak |Vgs|, |Vgd|, |Vds| of every switch device.
 
 .param fin = 790e6
@@ -51,9 +51,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 let per = 1/790e6
-let tstop = 40*per
-let tmax = per/200
-let tstart = 20*per
+let tstop = 36*per
+let tmax = per/128
+let tstart = 18*per
 set codes = ( 0 16 31 )
 foreach code $codes
   let b4 = floor($code/16)
@@ -77,7 +77,7 @@ foreach code $codes
   alter vb0 dc = $&x0
   save v(rf) v(xcore.xarr.xu4_0.t) v(xcore.xarr.xu4_0.m) v(xcore.xarr.xu4_0.b) v(xcore.xarr.xu4_0.g1) v(xcore.xarr.xu4_0.g2) v(xcore.xarr.xu4_0.pw) v(xcore.xarr.xu4_1.t) v(xcore.xarr.xu4_1.m) v(xcore.xarr.xu4_1.b) v(xcore.xarr.xu4_1.g1) v(xcore.xarr.xu4_1.g2) v(xcore.xarr.xu4_1.pw) v(xcore.xarr.xu4_2.t) v(xcore.xarr.xu4_2.m) v(xcore.xarr.xu4_2.b) v(xcore.xarr.xu4_2.g1) v(xcore.xarr.xu4_2.g2) v(xcore.xarr.xu4_2.pw) v(xcore.xarr.xu4_3.t) v(xcore.xarr.xu4_3.m) v(xcore.xarr.xu4_3.b) v(xcore.xarr.xu4_3.g1) v(xcore.xarr.xu4_3.g2) v(xcore.xarr.xu4_3.pw) v(xcore.xarr.xu4_4.t) v(xcore.xarr.xu4_4.m) v(xcore.xarr.xu4_4.b) v(xcore.xarr.xu4_4.g1) v(xcore.xarr.xu4_4.g2) v(xcore.xarr.xu4_4.pw) v(xcore.xarr.xu4_5.t) v(xcore.xarr.xu4_5.m) v(xcore.xarr.xu4_5.b) v(xcore.xarr.xu4_5.g1) v(xcore.xarr.xu4_5.g2) v(xcore.xarr.xu4_5.pw) v(xcore.xarr.xu4_6.t) v(xcore.xarr.xu4_6.m) v(xcore.xarr.xu4_6.b) v(xcore.xarr.xu4_6.g1) v(xcore.xarr.xu4_6.g2) v(xcore.xarr.xu4_6.pw) v(xcore.xarr.xu4_7.t) v(xcore.xarr.xu4_7.m) v(xcore.xarr.xu4_7.b) v(xcore.xarr.xu4_7.g1) v(xcore.xarr.xu4_7.g2) v(xcore.xarr.xu4_7.pw) v(xcore.xarr.xu4_8.t) v(xcore.xarr.xu4_8.m) v(xcore.xarr.xu4_8.b) v(xcore.xarr.xu4_8.g1) v(xcore.xarr.xu4_8.g2) v(xcore.xarr.xu4_8.pw) v(xcore.xarr.xu4_9.t) v(xcore.xarr.xu4_9.m) v(xcore.xarr.xu4_9.b) v(xcore.xarr.xu4_9.g1) v(xcore.xarr.xu4_9.g2) v(xcore.xarr.xu4_9.pw) v(xcore.xarr.xu4_10.t) v(xcore.xarr.xu4_10.m) v(xcore.xarr.xu4_10.b) v(xcore.xarr.xu4_10.g1) v(xcore.xarr.xu4_10.g2) v(xcore.xarr.xu4_10.pw) v(xcore.xarr.xu4_11.t) v(xcore.xarr.xu4_11.m) v(xcore.xarr.xu4_11.b) v(xcore.xarr.xu4_11.g1) v(xcore.xarr.xu4_11.g2) v(xcore.xarr.xu4_11.pw) v(xcore.xarr.xu4_12.t) v(xcore.xarr.xu4_12.m) v(xcore.xarr.xu4_12.b) v(xcore.xarr.xu4_12.g1) v(xcore.xarr.xu4_12.g2) v(xcore.xarr.xu4_12.pw) v(xcore.xarr.xu4_13.t) v(xcore.xarr.xu4_13.m) v(xcore.xarr.xu4_13.b) v(xcore.xarr.xu4_13.g1) v(xcore.xarr.xu4_13.g2) v(xcore.xarr.xu4_13.pw) v(xcore.xarr.xu4_14.t) v(xcore.xarr.xu4_14.m) v(xcore.xarr.xu4_14.b) v(xcore.xarr.xu4_14.g1) v(xcore.xarr.xu4_14.g2) v(xcore.xarr.xu4_14.pw) v(xcore.xarr.xu4_15.t) v(xcore.xarr.xu4_15.m) v(xcore.xarr.xu4_15.b) v(xcore.xarr.xu4_15.g1) v(xcore.xarr.xu4_15.g2) v(xcore.xarr.xu4_15.pw) v(xcore.xarr.xu3_0.t) v(xcore.xarr.xu3_0.m) v(xcore.xarr.xu3_0.b) v(xcore.xarr.xu3_0.g1) v(xcore.xarr.xu3_0.g2) v(xcore.xarr.xu3_0.pw) v(xcore.xarr.xu3_1.t) v(xcore.xarr.xu3_1.m) v(xcore.xarr.xu3_1.b) v(xcore.xarr.xu3_1.g1) v(xcore.xarr.xu3_1.g2) v(xcore.xarr.xu3_1.pw) v(xcore.xarr.xu3_2.t) v(xcore.xarr.xu3_2.m) v(xcore.xarr.xu3_2.b) v(xcore.xarr.xu3_2.g1) v(xcore.xarr.xu3_2.g2) v(xcore.xarr.xu3_2.pw) v(xcore.xarr.xu3_3.t) v(xcore.xarr.xu3_3.m) v(xcore.xarr.xu3_3.b) v(xcore.xarr.xu3_3.g1) v(xcore.xarr.xu3_3.g2) v(xcore.xarr.xu3_3.pw) v(xcore.xarr.xu3_4.t) v(xcore.xarr.xu3_4.m) v(xcore.xarr.xu3_4.b) v(xcore.xarr.xu3_4.g1) v(xcore.xarr.xu3_4.g2) v(xcore.xarr.xu3_4.pw) v(xcore.xarr.xu3_5.t) v(xcore.xarr.xu3_5.m) v(xcore.xarr.xu3_5.b) v(xcore.xarr.xu3_5.g1) v(xcore.xarr.xu3_5.g2) v(xcore.xarr.xu3_5.pw) v(xcore.xarr.xu3_6.t) v(xcore.xarr.xu3_6.m) v(xcore.xarr.xu3_6.b) v(xcore.xarr.xu3_6.g1) v(xcore.xarr.xu3_6.g2) v(xcore.xarr.xu3_6.pw) v(xcore.xarr.xu3_7.t) v(xcore.xarr.xu3_7.m) v(xcore.xarr.xu3_7.b) v(xcore.xarr.xu3_7.g1) v(xcore.xarr.xu3_7.g2) v(xcore.xarr.xu3_7.pw) v(xcore.xarr.xu2_0.t) v(xcore.xarr.xu2_0.m) v(xcore.xarr.xu2_0.b) v(xcore.xarr.xu2_0.g1) v(xcore.xarr.xu2_0.g2) v(xcore.xarr.xu2_0.pw) v(xcore.xarr.xu2_1.t) v(xcore.xarr.xu2_1.m) v(xcore.xarr.xu2_1.b) v(xcore.xarr.xu2_1.g1) v(xcore.xarr.xu2_1.g2) v(xcore.xarr.xu2_1.pw) v(xcore.xarr.xu2_2.t) v(xcore.xarr.xu2_2.m) v(xcore.xarr.xu2_2.b) v(xcore.xarr.xu2_2.g1) v(xcore.xarr.xu2_2.g2) v(xcore.xarr.xu2_2.pw) v(xcore.xarr.xu2_3.t) v(xcore.xarr.xu2_3.m) v(xcore.xarr.xu2_3.b) v(xcore.xarr.xu2_3.g1) v(xcore.xarr.xu2_3.g2) v(xcore.xarr.xu2_3.pw) v(xcore.xarr.xu1_0.t) v(xcore.xarr.xu1_0.m) v(xcore.xarr.xu1_0.b) v(xcore.xarr.xu1_0.g1) v(xcore.xarr.xu1_0.g2) v(xcore.xarr.xu1_0.pw) v(xcore.xarr.xu1_1.t) v(xcore.xarr.xu1_1.m) v(xcore.xarr.xu1_1.b) v(xcore.xarr.xu1_1.g1) v(xcore.xarr.xu1_1.g2) v(xcore.xarr.xu1_1.pw) v(xcore.xarr.xu0_0.t) v(xcore.xarr.xu0_0.m) v(xcore.xarr.xu0_0.b) v(xcore.xarr.xu0_0.g1) v(xcore.xarr.xu0_0.g2) v(xcore.xarr.xu0_0.pw)
   tran $&tmax $&tstop $&tstart $&tmax
-  wrdata hd3_code$code.txt v(rf) v(xcore.xarr.xu4_0.t) v(xcore.xarr.xu4_0.m) v(xcore.xarr.xu4_0.b) v(xcore.xarr.xu4_0.g1) v(xcore.xarr.xu4_0.g2) v(xcore.xarr.xu4_0.pw) v(xcore.xarr.xu4_1.t) v(xcore.xarr.xu4_1.m) v(xcore.xarr.xu4_1.b) v(xcore.xarr.xu4_1.g1) v(xcore.xarr.xu4_1.g2) v(xcore.xarr.xu4_1.pw) v(xcore.xarr.xu4_2.t) v(xcore.xarr.xu4_2.m) v(xcore.xarr.xu4_2.b) v(xcore.xarr.xu4_2.g1) v(xcore.xarr.xu4_2.g2) v(xcore.xarr.xu4_2.pw) v(xcore.xarr.xu4_3.t) v(xcore.xarr.xu4_3.m) v(xcore.xarr.xu4_3.b) v(xcore.xarr.xu4_3.g1) v(xcore.xarr.xu4_3.g2) v(xcore.xarr.xu4_3.pw) v(xcore.xarr.xu4_4.t) v(xcore.xarr.xu4_4.m) v(xcore.xarr.xu4_4.b) v(xcore.xarr.xu4_4.g1) v(xcore.xarr.xu4_4.g2) v(xcore.xarr.xu4_4.pw) v(xcore.xarr.xu4_5.t) v(xcore.xarr.xu4_5.m) v(xcore.xarr.xu4_5.b) v(xcore.xarr.xu4_5.g1) v(xcore.xarr.xu4_5.g2) v(xcore.xarr.xu4_5.pw) v(xcore.xarr.xu4_6.t) v(xcore.xarr.xu4_6.m) v(xcore.xarr.xu4_6.b) v(xcore.xarr.xu4_6.g1) v(xcore.xarr.xu4_6.g2) v(xcore.xarr.xu4_6.pw) v(xcore.xarr.xu4_7.t) v(xcore.xarr.xu4_7.m) v(xcore.xarr.xu4_7.b) v(xcore.xarr.xu4_7.g1) v(xcore.xarr.xu4_7.g2) v(xcore.xarr.xu4_7.pw) v(xcore.xarr.xu4_8.t) v(xcore.xarr.xu4_8.m) v(xcore.xarr.xu4_8.b) v(xcore.xarr.xu4_8.g1) v(xcore.xarr.xu4_8.g2) v(xcore.xarr.xu4_8.pw) v(xcore.xarr.xu4_9.t) v(xcore.xarr.xu4_9.m) v(xcore.xarr.xu4_9.b) v(xcore.xarr.xu4_9.g1) v(xcore.xarr.xu4_9.g2) v(xcore.xarr.xu4_9.pw) v(xcore.xarr.xu4_10.t) v(xcore.xarr.xu4_10.m) v(xcore.xarr.xu4_10.b) v(xcore.xarr.xu4_10.g1) v(xcore.xarr.xu4_10.g2) v(xcore.xarr.xu4_10.pw) v(xcore.xarr.xu4_11.t) v(xcore.xarr.xu4_11.m) v(xcore.xarr.xu4_11.b) v(xcore.xarr.xu4_11.g1) v(xcore.xarr.xu4_11.g2) v(xcore.xarr.xu4_11.pw) v(xcore.xarr.xu4_12.t) v(xcore.xarr.xu4_12.m) v(xcore.xarr.xu4_12.b) v(xcore.xarr.xu4_12.g1) v(xcore.xarr.xu4_12.g2) v(xcore.xarr.xu4_12.pw) v(xcore.xarr.xu4_13.t) v(xcore.xarr.xu4_13.m) v(xcore.xarr.xu4_13.b) v(xcore.xarr.xu4_13.g1) v(xcore.xarr.xu4_13.g2) v(xcore.xarr.xu4_13.pw) v(xcore.xarr.xu4_14.t) v(xcore.xarr.xu4_14.m) v(xcore.xarr.xu4_14.b) v(xcore.xarr.xu4_14.g1) v(xcore.xarr.xu4_14.g2) v(xcore.xarr.xu4_14.pw) v(xcore.xarr.xu4_15.t) v(xcore.xarr.xu4_15.m) v(xcore.xarr.xu4_15.b) v(xcore.xarr.xu4_15.g1) v(xcore.xarr.xu4_15.g2) v(xcore.xarr.xu4_15.pw) v(xcore.xarr.xu3_0.t) v(xcore.xarr.xu3_0.m) v(xcore.xarr.xu3_0.b) v(xcore.xarr.xu3_0.g1) v(xcore.xarr.xu3_0.g2) v(xcore.xarr.xu3_0.pw) v(xcore.xarr.xu3_1.t) v(xcore.xarr.xu3_1.m) v(xcore.xarr.xu3_1.b) v(xcore.xarr.xu3_1.g1) v(xcore.xarr.xu3_1.g2) v(xcore.xarr.xu3_1.pw) v(xcore.xarr.xu3_2.t) v(xcore.xarr.xu3_2.m) v(xcore.xarr.xu3_2.b) v(xcore.xarr.xu3_2.g1) v(xcore.xarr.xu3_2.g2) v(xcore.xarr.xu3_2.pw) v(xcore.xarr.xu3_3.t) v(xcore.xarr.xu3_3.m) v(xcore.xarr.xu3_3.b) v(xcore.xarr.xu3_3.g1) v(xcore.xarr.xu3_3.g2) v(xcore.xarr.xu3_3.pw) v(xcore.xarr.xu3_4.t) v(xcore.xarr.xu3_4.m) v(xcore.xarr.xu3_4.b) v(xcore.xarr.xu3_4.g1) v(xcore.xarr.xu3_4.g2) v(xcore.xarr.xu3_4.pw) v(xcore.xarr.xu3_5.t) v(xcore.xarr.xu3_5.m) v(xcore.xarr.xu3_5.b) v(xcore.xarr.xu3_5.g1) v(xcore.xarr.xu3_5.g2) v(xcore.xarr.xu3_5.pw) v(xcore.xarr.xu3_6.t) v(xcore.xarr.xu3_6.m) v(xcore.xarr.xu3_6.b) v(xcore.xarr.xu3_6.g1) v(xcore.xarr.xu3_6.g2) v(xcore.xarr.xu3_6.pw) v(xcore.xarr.xu3_7.t) v(xcore.xarr.xu3_7.m) v(xcore.xarr.xu3_7.b) v(xcore.xarr.xu3_7.g1) v(xcore.xarr.xu3_7.g2) v(xcore.xarr.xu3_7.pw) v(xcore.xarr.xu2_0.t) v(xcore.xarr.xu2_0.m) v(xcore.xarr.xu2_0.b) v(xcore.xarr.xu2_0.g1) v(xcore.xarr.xu2_0.g2) v(xcore.xarr.xu2_0.pw) v(xcore.xarr.xu2_1.t) v(xcore.xarr.xu2_1.m) v(xcore.xarr.xu2_1.b) v(xcore.xarr.xu2_1.g1) v(xcore.xarr.xu2_1.g2) v(xcore.xarr.xu2_1.pw) v(xcore.xarr.xu2_2.t) v(xcore.xarr.xu2_2.m) v(xcore.xarr.xu2_2.b) v(xcore.xarr.xu2_2.g1) v(xcore.xarr.xu2_2.g2) v(xcore.xarr.xu2_2.pw) v(xcore.xarr.xu2_3.t) v(xcore.xarr.xu2_3.m) v(xcore.xarr.xu2_3.b) v(xcore.xarr.xu2_3.g1) v(xcore.xarr.xu2_3.g2) v(xcore.xarr.xu2_3.pw) v(xcore.xarr.xu1_0.t) v(xcore.xarr.xu1_0.m) v(xcore.xarr.xu1_0.b) v(xcore.xarr.xu1_0.g1) v(xcore.xarr.xu1_0.g2) v(xcore.xarr.xu1_0.pw) v(xcore.xarr.xu1_1.t) v(xcore.xarr.xu1_1.m) v(xcore.xarr.xu1_1.b) v(xcore.xarr.xu1_1.g1) v(xcore.xarr.xu1_1.g2) v(xcore.xarr.xu1_1.pw) v(xcore.xarr.xu0_0.t) v(xcore.xarr.xu0_0.m) v(xcore.xarr.xu0_0.b) v(xcore.xarr.xu0_0.g1) v(xcore.xarr.xu0_0.g2) v(xcore.xarr.xu0_0.pw)
+  wrdata hd3_code{$code}.txt v(rf) v(xcore.xarr.xu4_0.t) v(xcore.xarr.xu4_0.m) v(xcore.xarr.xu4_0.b) v(xcore.xarr.xu4_0.g1) v(xcore.xarr.xu4_0.g2) v(xcore.xarr.xu4_0.pw) v(xcore.xarr.xu4_1.t) v(xcore.xarr.xu4_1.m) v(xcore.xarr.xu4_1.b) v(xcore.xarr.xu4_1.g1) v(xcore.xarr.xu4_1.g2) v(xcore.xarr.xu4_1.pw) v(xcore.xarr.xu4_2.t) v(xcore.xarr.xu4_2.m) v(xcore.xarr.xu4_2.b) v(xcore.xarr.xu4_2.g1) v(xcore.xarr.xu4_2.g2) v(xcore.xarr.xu4_2.pw) v(xcore.xarr.xu4_3.t) v(xcore.xarr.xu4_3.m) v(xcore.xarr.xu4_3.b) v(xcore.xarr.xu4_3.g1) v(xcore.xarr.xu4_3.g2) v(xcore.xarr.xu4_3.pw) v(xcore.xarr.xu4_4.t) v(xcore.xarr.xu4_4.m) v(xcore.xarr.xu4_4.b) v(xcore.xarr.xu4_4.g1) v(xcore.xarr.xu4_4.g2) v(xcore.xarr.xu4_4.pw) v(xcore.xarr.xu4_5.t) v(xcore.xarr.xu4_5.m) v(xcore.xarr.xu4_5.b) v(xcore.xarr.xu4_5.g1) v(xcore.xarr.xu4_5.g2) v(xcore.xarr.xu4_5.pw) v(xcore.xarr.xu4_6.t) v(xcore.xarr.xu4_6.m) v(xcore.xarr.xu4_6.b) v(xcore.xarr.xu4_6.g1) v(xcore.xarr.xu4_6.g2) v(xcore.xarr.xu4_6.pw) v(xcore.xarr.xu4_7.t) v(xcore.xarr.xu4_7.m) v(xcore.xarr.xu4_7.b) v(xcore.xarr.xu4_7.g1) v(xcore.xarr.xu4_7.g2) v(xcore.xarr.xu4_7.pw) v(xcore.xarr.xu4_8.t) v(xcore.xarr.xu4_8.m) v(xcore.xarr.xu4_8.b) v(xcore.xarr.xu4_8.g1) v(xcore.xarr.xu4_8.g2) v(xcore.xarr.xu4_8.pw) v(xcore.xarr.xu4_9.t) v(xcore.xarr.xu4_9.m) v(xcore.xarr.xu4_9.b) v(xcore.xarr.xu4_9.g1) v(xcore.xarr.xu4_9.g2) v(xcore.xarr.xu4_9.pw) v(xcore.xarr.xu4_10.t) v(xcore.xarr.xu4_10.m) v(xcore.xarr.xu4_10.b) v(xcore.xarr.xu4_10.g1) v(xcore.xarr.xu4_10.g2) v(xcore.xarr.xu4_10.pw) v(xcore.xarr.xu4_11.t) v(xcore.xarr.xu4_11.m) v(xcore.xarr.xu4_11.b) v(xcore.xarr.xu4_11.g1) v(xcore.xarr.xu4_11.g2) v(xcore.xarr.xu4_11.pw) v(xcore.xarr.xu4_12.t) v(xcore.xarr.xu4_12.m) v(xcore.xarr.xu4_12.b) v(xcore.xarr.xu4_12.g1) v(xcore.xarr.xu4_12.g2) v(xcore.xarr.xu4_12.pw) v(xcore.xarr.xu4_13.t) v(xcore.xarr.xu4_13.m) v(xcore.xarr.xu4_13.b) v(xcore.xarr.xu4_13.g1) v(xcore.xarr.xu4_13.g2) v(xcore.xarr.xu4_13.pw) v(xcore.xarr.xu4_14.t) v(xcore.xarr.xu4_14.m) v(xcore.xarr.xu4_14.b) v(xcore.xarr.xu4_14.g1) v(xcore.xarr.xu4_14.g2) v(xcore.xarr.xu4_14.pw) v(xcore.xarr.xu4_15.t) v(xcore.xarr.xu4_15.m) v(xcore.xarr.xu4_15.b) v(xcore.xarr.xu4_15.g1) v(xcore.xarr.xu4_15.g2) v(xcore.xarr.xu4_15.pw) v(xcore.xarr.xu3_0.t) v(xcore.xarr.xu3_0.m) v(xcore.xarr.xu3_0.b) v(xcore.xarr.xu3_0.g1) v(xcore.xarr.xu3_0.g2) v(xcore.xarr.xu3_0.pw) v(xcore.xarr.xu3_1.t) v(xcore.xarr.xu3_1.m) v(xcore.xarr.xu3_1.b) v(xcore.xarr.xu3_1.g1) v(xcore.xarr.xu3_1.g2) v(xcore.xarr.xu3_1.pw) v(xcore.xarr.xu3_2.t) v(xcore.xarr.xu3_2.m) v(xcore.xarr.xu3_2.b) v(xcore.xarr.xu3_2.g1) v(xcore.xarr.xu3_2.g2) v(xcore.xarr.xu3_2.pw) v(xcore.xarr.xu3_3.t) v(xcore.xarr.xu3_3.m) v(xcore.xarr.xu3_3.b) v(xcore.xarr.xu3_3.g1) v(xcore.xarr.xu3_3.g2) v(xcore.xarr.xu3_3.pw) v(xcore.xarr.xu3_4.t) v(xcore.xarr.xu3_4.m) v(xcore.xarr.xu3_4.b) v(xcore.xarr.xu3_4.g1) v(xcore.xarr.xu3_4.g2) v(xcore.xarr.xu3_4.pw) v(xcore.xarr.xu3_5.t) v(xcore.xarr.xu3_5.m) v(xcore.xarr.xu3_5.b) v(xcore.xarr.xu3_5.g1) v(xcore.xarr.xu3_5.g2) v(xcore.xarr.xu3_5.pw) v(xcore.xarr.xu3_6.t) v(xcore.xarr.xu3_6.m) v(xcore.xarr.xu3_6.b) v(xcore.xarr.xu3_6.g1) v(xcore.xarr.xu3_6.g2) v(xcore.xarr.xu3_6.pw) v(xcore.xarr.xu3_7.t) v(xcore.xarr.xu3_7.m) v(xcore.xarr.xu3_7.b) v(xcore.xarr.xu3_7.g1) v(xcore.xarr.xu3_7.g2) v(xcore.xarr.xu3_7.pw) v(xcore.xarr.xu2_0.t) v(xcore.xarr.xu2_0.m) v(xcore.xarr.xu2_0.b) v(xcore.xarr.xu2_0.g1) v(xcore.xarr.xu2_0.g2) v(xcore.xarr.xu2_0.pw) v(xcore.xarr.xu2_1.t) v(xcore.xarr.xu2_1.m) v(xcore.xarr.xu2_1.b) v(xcore.xarr.xu2_1.g1) v(xcore.xarr.xu2_1.g2) v(xcore.xarr.xu2_1.pw) v(xcore.xarr.xu2_2.t) v(xcore.xarr.xu2_2.m) v(xcore.xarr.xu2_2.b) v(xcore.xarr.xu2_2.g1) v(xcore.xarr.xu2_2.g2) v(xcore.xarr.xu2_2.pw) v(xcore.xarr.xu2_3.t) v(xcore.xarr.xu2_3.m) v(xcore.xarr.xu2_3.b) v(xcore.xarr.xu2_3.g1) v(xcore.xarr.xu2_3.g2) v(xcore.xarr.xu2_3.pw) v(xcore.xarr.xu1_0.t) v(xcore.xarr.xu1_0.m) v(xcore.xarr.xu1_0.b) v(xcore.xarr.xu1_0.g1) v(xcore.xarr.xu1_0.g2) v(xcore.xarr.xu1_0.pw) v(xcore.xarr.xu1_1.t) v(xcore.xarr.xu1_1.m) v(xcore.xarr.xu1_1.b) v(xcore.xarr.xu1_1.g1) v(xcore.xarr.xu1_1.g2) v(xcore.xarr.xu1_1.pw) v(xcore.xarr.xu0_0.t) v(xcore.xarr.xu0_0.m) v(xcore.xarr.xu0_0.b) v(xcore.xarr.xu0_0.g1) v(xcore.xarr.xu0_0.g2) v(xcore.xarr.xu0_0.pw)
   destroy all
 end
 .endc

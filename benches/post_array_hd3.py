@@ -1,5 +1,5 @@
 """Post script of bench array_hd3: for codes 0, 16 and 31 reads hd3_codeK.txt (time, v(rf) and
-the terminal nodes of every switch device, written by the deck over the last 20 periods) and prints
+the terminal nodes of every switch device, written by the deck over the last 18 periods, of which the last 16 are used) and prints
 hd3_codeK_dbc (third harmonic of the port voltage against the fundamental, coherent DFT) and the
 peak |Vgs|, |Vgd|, |Vds| over every switch device of the array (stress_vgs_codeK_v and so on), with
 the worst device named in the log. Fails on a missing or garbled file."""
@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.spectrum import hd3_dbc  # noqa: E402
 
-FREQ_HZ, PERIODS, CODES = 790e6, 18, (0, 16, 31)
+FREQ_HZ, PERIODS, CODES = 790e6, 16, (0, 16, 31)
 # The two devices of a dtc_unit stack, as (drain, gate, source) nodes of the unit.
 DEVICES = {"m1": ("t", "g1", "m"), "m2": ("m", "g2", "b")}
 
