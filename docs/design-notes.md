@@ -29,6 +29,53 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
 6. **Each code's operating point depended on the previous code's** in the 32-code AC loop at ff, 85 C.
    Fix: `reset` before each code, and item 2.
 
+## The detector chain (pkdet, sh_bp, cmp_sa)
+
+1. **The follower had no headroom**: `nfet_01v8` needs ~0.65 V of Vgs at these currents, so OUT sat at
+   ~40 mV and the sink went into triode (a slow creep). Fix: lvt follower and switch, VBD 0.7 V.
+2. **The follower at W = 4 um reached moderate inversion at the peaks** (n Vt 59 mV, slow acquisition).
+   Fix: W = 16 um (46 mV).
+3. **The SHB switch was too weak**: at W = 1/2 um mid-rail (~20 kohm) DP was still 1.2 mV off VCM 73 ns
+   after X stepped. Fix: W = 4/8 um (0.04 mV).
+4. **SHT's delay was 2.3 ns** with MIM loads on the delay inverters. Fix: loads removed, 0.9 ns.
+5. **The dummy half's input on VCM** brought every switch edge that disturbed VCM into DP - DN (0.6 mV
+   with VCM from 5 kohm, 11 mV from 20 kohm). Fix: the dummy input on VSS through a replica of the
+   core's filter resistor.
+6. **A NAND SR latch on XA/XB** loaded them by its stored state, so the comparator repeated its last
+   decision against 1 mV inputs. Fix: identical inverters, then a NOR latch.
+7. **Kickback offset**: the comparator's ~160 mV common-mode kickback met the S/H plate X held only
+   through the T switch, whose resistance depends on X's level: 5.7 mV of offset per volt of level
+   difference between the halves. Fix: the filter capacitor on X inside sh_bp (0.3 mV per volt); the
+   core's filter is then its resistor alone.
+8. **The off input switch split the swing unevenly** (one device 1.5 V of 1.86 V, |Vg| 1.92 V, a junction
+   0.55 V forward) because the well bootstrap loaded the middle node. Fix: an A-M balance capacitor and a
+   60 fF well capacitor (0.68/0.97 V, |Vg| 1.55 V, junctions reverse-biased at tt and fast).
+9. **The +10 dBm after-DONE test would not start from t = 0 inside `pkdet_tb`** at a T/256 step
+   ("timestep too small" at ~0.3 ns). Fix: its own deck, `pkdet_off`.
+10. **Not fixed: acquisition speed against ripple against power, and the offset.** With 30 uW for the
+    detector a first-order filter cannot give 0.5 mV ripple and 0.3 mV settling in 75 ns: `pkdet_tb` at
+    tt gives 7.5 mV p-p at X over the last 20 ns of an acquisition (mostly X still rising) and 0.61 mV of
+    settling error; the comparator and S/H offset over 30 mismatch samples is 1.42 mV sigma (1 mV budget).
+    Both stand in `signoff/pending`. Next: a second-order filter, less S/H capacitance, OUT reset nearer its
+    final level; latch nfets to ~8 um^2 and minimum precharge devices for the offset.
+11. **At slow the two reads of equal amplitude differ by 56 mV** (`pkdet_tb`, slow: `dp_dn_equal_mv`),
+    against 2.1 mV at tt, and `cal_top` at slow lands at code 31 against a best code of 13. Cause not yet
+    found (the acquisition is slowest at slow, cold); corners are the next issue's work.
+
+## The whole core (cal_top)
+
+1. **The first 32-code reference sweep was flat** (max/min = 1.00): in the AC loop `reset` came after
+   `alter` and undid it, so every code ran at code 0. The best-code measurement refused it, as designed
+   (design review DR1). Fix: `reset`, then `alter`.
+2. **The transient ran for over 17 minutes without finishing**: `.tran 25p` makes 25 ps ngspice's largest
+   step over all 5.6 us, ~225,000 steps of ~9 ms. Fix: `.tran 1n`, with ngspice's error control taking the
+   steps down while the tone runs; against a 100 ps ceiling DP, DN and VCM agreed within 0.1 mV up to
+   4.25 us (scratch runs at tt), and the whole transient takes ~5 minutes at tt.
+3. **All five decisions came out "rose" (code 31)** with the first RC filter (15 kohm and 160 fF in the
+   core) in front of an S/H whose plate was held only through its switch. Fix: the detector chain's item 7
+   (the filter's capacitor on the S/H plate, 8.3 kohm in the core); `cal_top` at tt then landed on the best
+   code.
+
 ## The reference
 
 1. **The start-up could lock in a dead state at slow, cold**: the injector ran from VP into VN and pinned VP
