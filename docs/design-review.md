@@ -19,7 +19,7 @@ the run that gave it. "Pending" means not yet shown; every pending row also stan
 | DR7 | Decision margin set at the tank at typical | `cmp_offset` over 30 mismatch samples prints the offset of the S/H and comparator (project row `cmp_sh_offset_sigma`, sigma at most 1 mV); `model_yield` | `cmp_offset`: 1.42 mV sigma over 30 samples at tt (**unmet**, 1 mV), pending; `model_yield` not built |
 | DR8 | +10 dBm overstress; the detector on RF | `array_hd3` runs the whole core after DONE and prints each switch device's peak terminal voltages; rows `hd3_*` | `array_hd3` at tt and slow: worst HD3 -48.6 dBc at code 0 (met, -45); peak |Vgd| 2.13 V at 1.98 V (over the 1.98 V design target, pending); fast not finished within its 30-minute limit (pending) |
 | DR9 | No tone, and exact ties | `cmp_zero` shows the comparator's output at a rail with zero input (project row `cmp_tie_rail`); the no-tone flag of the logic is stage 3 | `cmp_zero`: within 10 uV of a rail at tt, slow, fast (met); the no-tone flag is stage 3 (pending) |
-| DR10 | CI time | CI's log prints each configuration's wall time and the whole run's | `cal_top` at tt: sweep max/min 4.19, best code 15; a flat sweep (max/min 1.00, from a deck that ran every code at code 0) was refused during design (design notes); test passes. Power integrates `VSUP` of the transient only0 |
+| DR10 | CI time | CI's log prints each configuration's wall time and the whole run's | `signoff run signoff/slot_tune.toml` on 2026-12-20: 46 minutes on 8 cores (**over the 30-minute aim**), pending (ci_time) |
 | DR11 | The model near code 0 | `model_agreement` (stage 3) | pending: the Verilog-A model is not built |
 | DR12 | Stage 2 is large | stage 2's landing | pending: stage 2 not begun |
 
