@@ -32,11 +32,17 @@ def prepare():
     return header, cells, folder / "cal_ac.txt"
 
 
+# ngspice's start-up file that signoff writes for its runs (ngbehavior=hsa, one thread and so on):
+# the sweeps' runs use it too, so that they simulate as signoff's own runs do.
+SPICEINIT = ROOT / "build" / "signoff" / "slot_tune.sim.cal_top" / "spice"
+
+
 def run_point(name, header, cells, extra):
     folder = ROOT / "build" / "sweeps" / name
     folder.mkdir(parents=True, exist_ok=True)
     env = os.environ | extra | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
-                                "SIGNOFF_NETLIST": str(cells), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+                                "SIGNOFF_NETLIST": str(cells), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt",
+                                "SPICE_USERINIT_DIR": str(SPICEINIT)}
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "cal_top.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=7200)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
@@ -46,6 +52,8 @@ def run_point(name, header, cells, extra):
 
 def main(what):
     header, cells, _ = prepare()
+    if not (SPICEINIT / ".spiceinit").exists():
+        sys.exit(f"sweeps: no ngspice start-up file in {SPICEINIT}")
     if what == "coil":
         # The core's capacitance at each code, from array_ac-like AC in cal_top's reference deck, is
         # not stored; the coil for code c is scaled from the bench's coil by the array's C(c)/C(15.5),

@@ -75,6 +75,10 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    core) in front of an S/H whose plate was held only through its switch. Fix: the detector chain's item 7
    (the filter's capacitor on the S/H plate, 8.3 kohm in the core); `cal_top` at tt then landed on the best
    code.
+4. **The first recorded tone-phase run simulated without signoff's ngspice start-up file**
+   (`ngbehavior=hsa`): its reference sweep read max/min 4.18975 where signoff's run reads 4.19086.
+   Fix: `benches/sweeps.py` points ngspice at the start-up file that signoff writes, and refuses to run
+   without it; the rerun matched signoff's sweep to the digit.
 
 ## The reference
 

@@ -15,7 +15,7 @@ the run that gave it. "Pending" means not yet shown; every pending row also stan
 | DR3 | Unsettled reference, no synchronizer, no spare edge | `cal_top` prints `bias_drift_mv` and `landing_edge`; the logic's bench releases reset at 7 phases around the clock for each of the 32 best codes (`make test-logic`) | logic bench: 224 passed, 0 failed (32 codes x 7 phases), code and DONE at the 31st edge; `cal_top` tt: `landing_edge` 28 (final code 15 on the array from edge 28), `bias_drift_mv` 117 (VOFF; VCM 22, VBD 1.0): **over the 0.3 mV budget**, in `signoff/pending` (bias_drift_budget) |
 | DR4 | DRST rising while SHT is closed and SHB open | `cal_top` prints `dp_min_v`, `dp_max_v`, `dn_min_v`, `dn_max_v` over the calibration (project rows `cal_dp_floor`, `cal_dn_floor` at tt) | at tt DP and DN stay within 0.028-0.918 V, inside the rails (the low end is after DONE, when EN = 0 parks the S/H); at slow 0.074-0.931 V. Rows met at tt |
 | DR5 | A code-change transient held as the peak | `array_settle` prints `switch_ns` (all branches past their switching point) at slow; `cal_landing` at slow; `make coil-sweep` moves the coil so the best code visits 0..31 (recorded in `runs/coil_sweep.csv`) | `array_settle` at slow: settle 92 ns; switching point **not found** within 150 ns after 31 -> 0 (prints 10000), pending; `cal_landing` at slow **unmet** (error 18); `make coil-sweep` exists, **not run** |
-| DR6 | Detector ripple read in anti-phase | `pkdet_tb` prints the ripple at the S/H input (project row `pkdet_ripple`); `make tone-phase` reruns `cal_top` at a second tone phase (recorded in `runs/tone_phase.csv`) | `pkdet_tb`: 7.5 mV p-p at tt (**unmet**, 0.5 mV), pending; `make tone-phase` exists, **not run** |
+| DR6 | Detector ripple read in anti-phase | `pkdet_tb` prints the ripple at the S/H input (project row `pkdet_ripple`); `make tone-phase` reruns `cal_top` at a second tone phase (recorded in `runs/tone_phase.csv`) | `pkdet_tb`: 7.5 mV p-p at tt (**unmet**, 0.5 mV), pending; `make tone-phase` (`runs/tone_phase.csv`, 2026-12-20): at a 90-degree tone phase `cal_top` at tt lands on code 15 against a best code of 15 (error 0), bias drift 119 mV (VOFF) |
 | DR7 | Decision margin set at the tank at typical | `cmp_offset` over 30 mismatch samples prints the offset of the S/H and comparator (project row `cmp_sh_offset_sigma`, sigma at most 1 mV); `model_yield` | `cmp_offset`: 1.42 mV sigma over 30 samples at tt (**unmet**, 1 mV), pending; `model_yield` not built |
 | DR8 | +10 dBm overstress; the detector on RF | `array_hd3` runs the whole core after DONE and prints each switch device's peak terminal voltages; rows `hd3_*` | `array_hd3` at tt and slow: worst HD3 -48.6 dBc at code 0 (met, -45); peak |Vgd| 2.13 V at 1.98 V (over the 1.98 V design target, pending); fast not finished within its 30-minute limit (pending) |
 | DR9 | No tone, and exact ties | `cmp_zero` shows the comparator's output at a rail with zero input (project row `cmp_tie_rail`); the no-tone flag of the logic is stage 3 | `cmp_zero`: within 10 uV of a rail at tt, slow, fast (met); the no-tone flag is stage 3 (pending) |
