@@ -100,7 +100,7 @@ def ac_deck(header, netlist, vdd):
 def coil_deck(header, netlist, vdd):
     """The core's admittance at RF at codes 15 and 16 (calibration state, no coil): the coil that
     resonates with their mean capacitance at 790 MHz is the bench's L_COIL."""
-    lines = [f"* cal_top: the core's capacitance at codes 15 and 16, for the bench's coil",
+    lines = ["* cal_top: the core's capacitance at codes 15 and 16, for the bench's coil",
              f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
              f".param vdd={vdd}", "VDD VDD 0 {vdd}",
              "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHT SHB CMPCK CMPO slot_tune_core",
@@ -136,7 +136,7 @@ SAVED = ["clk", "rstn", "xcore.g4", "xcore.g3", "xcore.g2", "xcore.g1", "xcore.g
 
 def tran_deck(header, netlist, vdd, vvp):
     t_stop = T_RELEASE + CLK_DELAY + (EDGE + 1) * T_CLK + 20e-9
-    lines = [f"* cal_top: the core calibrating with its logic through d_cosim",
+    lines = ["* cal_top: the core calibrating with its logic through d_cosim",
              f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
              f".param vdd={vdd}",
              # Supply: ramps in 1 us, through 0.5 ohm of package and grid.

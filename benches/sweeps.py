@@ -8,7 +8,6 @@ Each point runs cal_top.py in a folder of its own, on the header and netlist tha
 failures too).
 """
 import csv
-import math
 import os
 import re
 import subprocess

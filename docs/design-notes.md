@@ -75,7 +75,13 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    core) in front of an S/H whose plate was held only through its switch. Fix: the detector chain's item 7
    (the filter's capacitor on the S/H plate, 8.3 kohm in the core); `cal_top` at tt then landed on the best
    code.
-4. **The first recorded tone-phase run simulated without signoff's ngspice start-up file**
+4. **Not fixed: at the fast corner the transients crawl.** In `signoff run`, `array_hd3` at ff did not
+   write even its first code's waveform within the 30-minute run limit (at tt the whole run takes ~5
+   minutes), and `cal_top` at ff did not finish within its 40 minutes. One change was tried: pkdet's two
+   deep n-wells moved off the ideal supply behind estimated tap resistors, as in dtc_unit; a 10-minute
+   scratch run at ff still had not finished its first code, so the change was not kept. Cause not found;
+   in `signoff/pending`.
+5. **The first recorded tone-phase run simulated without signoff's ngspice start-up file**
    (`ngbehavior=hsa`): its reference sweep read max/min 4.18975 where signoff's run reads 4.19086.
    Fix: `benches/sweeps.py` points ngspice at the start-up file that signoff writes, and refuses to run
    without it; the rerun matched signoff's sweep to the digit.
