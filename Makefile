@@ -7,6 +7,10 @@
 #   make check           test, then signoff: the README's test command, which CI runs
 #   make coil-sweep      recorded sweep: the coil moved so the best code visits 0..31 (long)
 #   make tone-phase      recorded run: cal_top at a second tone phase (long)
+#   make cal-mismatch    recorded run: cal_top at slow over 8 fixed mismatch seeds (long)
+#   make crossings       recorded run: cal_top and array_hd3 at ss hot 1.98 V and ff cold 1.62 V (long)
+#   make layout          draws the array in Magic (build/layout/)
+# `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
 PYTHON ?= python3
 CORNER ?= tt
@@ -16,7 +20,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase clean
+.PHONY: deps build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings clean
+
+# What the project imports from outside the machine's image: NumPy and pytest for the measurements.
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 build: rtl
 
@@ -30,20 +39,20 @@ $(BUILD)/rtl/tb_slot_tune_cal.vvp: tests/logic/tb_slot_tune_cal.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-cal: build
+cal: deps build
 	signoff sim $(CONFIG) cal_top --corner tt
 
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: build
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  signoff run $$config; \
+	  signoff run $$config || status=1; \
 	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
-	done
+	done; exit $$status
 
-test: test-python test-logic
+test: deps test-python test-logic
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -51,13 +60,21 @@ test-python:
 test-logic: $(BUILD)/rtl/tb_slot_tune_cal.vvp
 	vvp -n $<
 
-check: build test signoff
+check: deps build test signoff
 
 coil-sweep: build
 	$(PYTHON) benches/sweeps.py coil
 
 tone-phase: build
 	$(PYTHON) benches/sweeps.py phase
+
+# The recorded runs below write runs/NAME.csv through benches/recorded.py, failures too.
+cal-mismatch: deps build
+	$(PYTHON) benches/recorded.py cal_mismatch runs/cal_mismatch.toml cal_top slow --samples 8
+
+crossings: deps build
+	$(PYTHON) benches/recorded.py crossings_cal runs/crossings.toml cal_top ss_hot_hv,ff_cold_lv
+	$(PYTHON) benches/recorded.py crossings_hd3 runs/crossings.toml array_hd3 ss_hot_hv,ff_cold_lv
 
 clean:
 	rm -rf $(BUILD)
