@@ -1,14 +1,15 @@
 array_ac: dtc_driver + dtc_array, admittance at 790 MHz at each of the 32 codes
 * The array's RF port is driven by an AC voltage source (the admittance port): Y = I/V, C = Im(Y)/w, Q = Im(Y)/Re(Y).
 * The code reaches the driver as DC levels on B4..B0 through 1 kohm (the logic's output resistance, roughly).
-* VOFF: a plain DC source of 0.55 x VDD (~1.0 V mid-rail, as bias_ref's follower gives) through 2 kohm,
-* which stands in for that follower's output resistance.
+* VOFF: bias_ref's own follower (design review L5: no ideal source stands in for it); bias_ref's EN is low, as
+* after DONE (VOFF is always on; IBD, VBD and VCM are then off and unloaded here).
 * Writes array_ac.txt (code re(Y) im(Y), one line a code); the post script (benches/post_array_ac.py,
 * slot-tune's measurement package) prints cmax_over_cmin, q_cmax, step_error_lsb and C at each code.
 
 Vdd vdd 0 {vdd}
-Vvoff voffs 0 {0.55*vdd}
-Rvoff voffs voff 2k
+Xref vdd 0 en ibd vbd vcm voff bias_ref
+Ven ens 0 0
+Ren ens en 1k
 Vb4 b4s 0 0
 Vb3 b3s 0 0
 Vb2 b2s 0 0

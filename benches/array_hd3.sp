@@ -1,16 +1,21 @@
 array_hd3: the whole core in shunt across a port, +10 dBm available from 50 ohms at 790 MHz
-* The hd3_* rows: slot_tune_core (array, drivers, detector, S/H, comparator, reference) in its state
-* after calibration (DONE: EN = 0, so the detector's input switch is open and the detector chain is
-* off; DRST, SHT, SHB held high and CMPCK low, as the logic parks them), its code from DC levels
-* through 1 kohm (the logic's output resistance). The port: 2 V peak open circuit (+10 dBm available)
-* through 50 ohm into RF, with no other load (the worst swing on the array).
-* Codes 0, 16 and 31 in turn: 36 periods at steps of at most T/128; the bias nodes settle under the tone for 18, the last
-* 18 periods are written with every switch device's terminal nodes to hd3_codeK.txt; the post script
-* takes H3/H1 of v(rf) by a coherent DFT and the peak |Vgs|, |Vgd|, |Vds| of every switch device.
+* The hd3_* rows and the project's rows on switch stress and junction bias at the RF peaks (design review L3, L6, L7,
+* DR8): slot_tune_core (array, drivers, detector, S/H, comparator, reference) in the state the logic parks it in
+* after DONE: EN = 0 (the detector's input switch open and the detector chain off), SHR = 1, DRST = 1,
+* SHP = SHN = 0, CMPCK = 0; its code from DC levels through 1 kohm (the logic's output resistance). VOFF is
+* bias_ref's, inside the core. The port: 2 V peak open circuit (+10 dBm available) through 50 ohm into RF, with no
+* other load (the worst swing on the array).
+* Codes 0, 16 and 31 in turn, each from its own operating point: 28 periods at steps of at most T/128 with Gear
+* integration (under the default trapezoidal rule a forward-biased p-well pumped and the fast corner stalled;
+* design notes). The bias nodes
+* settle under the tone for 11 periods (the review found HD3 steady from the fourth); the last 17 are written,
+* with every switch device's terminal nodes and the detector switch's, to hd3_codeK.txt. The post script
+* (benches/post_array_hd3.py) takes H3/H1 of v(rf) over the last 16 periods (coherent DFT) and the peak
+* |Vgs|, |Vgd|, |Vds| and junction bias of every switch device.
 
 .param fin = 790e6
 VDD VDD 0 {vdd}
-XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHT SHB CMPCK CMPO slot_tune_core
+XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHR SHP SHN CMPCK CMPO slot_tune_core
 .include ../cells/slot_tune_core.spice
 VB4 B4S 0 0
 VB3 B3S 0 0
@@ -22,38 +27,81 @@ RB3 B3S B3 1k
 RB2 B2S B2 1k
 RB1 B1S B1 1k
 RB0 B0S B0 1k
+* the parked levels after DONE, each through 1 kohm
 VEN ENS 0 0
 REN ENS EN 1k
 VDRST DRSTS 0 {vdd}
 RDRST DRSTS DRST 1k
-VSHT SHTS 0 {vdd}
-RSHT SHTS SHT 1k
-VSHB SHBS 0 {vdd}
-RSHB SHBS SHB 1k
+VSHR SHRS 0 {vdd}
+RSHR SHRS SHR 1k
+VSHP SHPS 0 0
+RSHP SHPS SHP 1k
+VSHN SHNS 0 0
+RSHN SHNS SHN 1k
 VCK CKS 0 0
 RCK CKS CMPCK 1k
 VSIG SRC 0 dc 0 sin(0 2 {fin})
 RPORT SRC RF 50
+.options method=gear abstol=1e-10 vntol=1e-7 rshunt=1e12
+* With the defaults the whole core stopped with 'timestep too small' on a bench source's branch (CMPCK, SHP, B0)
+* at fast, -40 C, 1.62 V, code 0, after 4-30 ns, though the array with its driver and bias_ref alone ran through.
+* abstol = 1e-10 A (from 1e-12) alone moved the stop; with vntol = 1e-7 V (from 1e-6) codes 16 and 31 ran and
+* code 0 stopped at 6.6 ns; 1e12 ohm from every node to ground (1 pA at 1 V: nodes of the parked detector
+* chain that only off devices and capacitors hold) let all three run (design notes). runs/hd3_step.csv shows the
+* figures unchanged at half the step ceiling.
 
 * Each unit's p-well starts its operating-point search at VSS, where R_W holds it: at ff and 85 C the search
-* otherwise lands on a false point with the 16-unit bit's wells above VDD and VOFF pulled 0.4 V high (design notes).
-.nodeset v(xcore.xarr.xu4_0.pw)=0 v(xcore.xarr.xu4_1.pw)=0 v(xcore.xarr.xu4_2.pw)=0
-+ v(xcore.xarr.xu4_3.pw)=0 v(xcore.xarr.xu4_4.pw)=0 v(xcore.xarr.xu4_5.pw)=0 v(xcore.xarr.xu4_6.pw)=0
-+ v(xcore.xarr.xu4_7.pw)=0 v(xcore.xarr.xu4_8.pw)=0 v(xcore.xarr.xu4_9.pw)=0
-+ v(xcore.xarr.xu4_10.pw)=0 v(xcore.xarr.xu4_11.pw)=0 v(xcore.xarr.xu4_12.pw)=0
-+ v(xcore.xarr.xu4_13.pw)=0 v(xcore.xarr.xu4_14.pw)=0 v(xcore.xarr.xu4_15.pw)=0
-+ v(xcore.xarr.xu3_0.pw)=0 v(xcore.xarr.xu3_1.pw)=0 v(xcore.xarr.xu3_2.pw)=0 v(xcore.xarr.xu3_3.pw)=0
-+ v(xcore.xarr.xu3_4.pw)=0 v(xcore.xarr.xu3_5.pw)=0 v(xcore.xarr.xu3_6.pw)=0 v(xcore.xarr.xu3_7.pw)=0
-+ v(xcore.xarr.xu2_0.pw)=0 v(xcore.xarr.xu2_1.pw)=0 v(xcore.xarr.xu2_2.pw)=0 v(xcore.xarr.xu2_3.pw)=0
-+ v(xcore.xarr.xu1_0.pw)=0 v(xcore.xarr.xu1_1.pw)=0 v(xcore.xarr.xu0_0.pw)=0
+* otherwise landed on a false point with the 16-unit bit's wells above VDD and VOFF pulled 0.4 V high (design notes).
+.nodeset
++ v(xcore.xarr.xu4_0.pw)=0 v(xcore.xarr.xu4_1.pw)=0 v(xcore.xarr.xu4_2.pw)=0 v(xcore.xarr.xu4_3.pw)=0 v(xcore.xarr.xu4_4.pw)=0 v(xcore.xarr.xu4_5.pw)=0
++ v(xcore.xarr.xu4_6.pw)=0 v(xcore.xarr.xu4_7.pw)=0 v(xcore.xarr.xu4_8.pw)=0 v(xcore.xarr.xu4_9.pw)=0 v(xcore.xarr.xu4_10.pw)=0 v(xcore.xarr.xu4_11.pw)=0
++ v(xcore.xarr.xu4_12.pw)=0 v(xcore.xarr.xu4_13.pw)=0 v(xcore.xarr.xu4_14.pw)=0 v(xcore.xarr.xu4_15.pw)=0 v(xcore.xarr.xu3_0.pw)=0 v(xcore.xarr.xu3_1.pw)=0
++ v(xcore.xarr.xu3_2.pw)=0 v(xcore.xarr.xu3_3.pw)=0 v(xcore.xarr.xu3_4.pw)=0 v(xcore.xarr.xu3_5.pw)=0 v(xcore.xarr.xu3_6.pw)=0 v(xcore.xarr.xu3_7.pw)=0
++ v(xcore.xarr.xu2_0.pw)=0 v(xcore.xarr.xu2_1.pw)=0 v(xcore.xarr.xu2_2.pw)=0 v(xcore.xarr.xu2_3.pw)=0 v(xcore.xarr.xu1_0.pw)=0 v(xcore.xarr.xu1_1.pw)=0
++ v(xcore.xarr.xu0_0.pw)=0
+
+* only what the figures need: the port, every array switch's terminals and the detector's input switch
+.save v(rf)
+.save v(xcore.xarr.xu4_0.t) v(xcore.xarr.xu4_0.m) v(xcore.xarr.xu4_0.b) v(xcore.xarr.xu4_0.g1) v(xcore.xarr.xu4_0.g2) v(xcore.xarr.xu4_0.pw)
+.save v(xcore.xarr.xu4_1.t) v(xcore.xarr.xu4_1.m) v(xcore.xarr.xu4_1.b) v(xcore.xarr.xu4_1.g1) v(xcore.xarr.xu4_1.g2) v(xcore.xarr.xu4_1.pw)
+.save v(xcore.xarr.xu4_2.t) v(xcore.xarr.xu4_2.m) v(xcore.xarr.xu4_2.b) v(xcore.xarr.xu4_2.g1) v(xcore.xarr.xu4_2.g2) v(xcore.xarr.xu4_2.pw)
+.save v(xcore.xarr.xu4_3.t) v(xcore.xarr.xu4_3.m) v(xcore.xarr.xu4_3.b) v(xcore.xarr.xu4_3.g1) v(xcore.xarr.xu4_3.g2) v(xcore.xarr.xu4_3.pw)
+.save v(xcore.xarr.xu4_4.t) v(xcore.xarr.xu4_4.m) v(xcore.xarr.xu4_4.b) v(xcore.xarr.xu4_4.g1) v(xcore.xarr.xu4_4.g2) v(xcore.xarr.xu4_4.pw)
+.save v(xcore.xarr.xu4_5.t) v(xcore.xarr.xu4_5.m) v(xcore.xarr.xu4_5.b) v(xcore.xarr.xu4_5.g1) v(xcore.xarr.xu4_5.g2) v(xcore.xarr.xu4_5.pw)
+.save v(xcore.xarr.xu4_6.t) v(xcore.xarr.xu4_6.m) v(xcore.xarr.xu4_6.b) v(xcore.xarr.xu4_6.g1) v(xcore.xarr.xu4_6.g2) v(xcore.xarr.xu4_6.pw)
+.save v(xcore.xarr.xu4_7.t) v(xcore.xarr.xu4_7.m) v(xcore.xarr.xu4_7.b) v(xcore.xarr.xu4_7.g1) v(xcore.xarr.xu4_7.g2) v(xcore.xarr.xu4_7.pw)
+.save v(xcore.xarr.xu4_8.t) v(xcore.xarr.xu4_8.m) v(xcore.xarr.xu4_8.b) v(xcore.xarr.xu4_8.g1) v(xcore.xarr.xu4_8.g2) v(xcore.xarr.xu4_8.pw)
+.save v(xcore.xarr.xu4_9.t) v(xcore.xarr.xu4_9.m) v(xcore.xarr.xu4_9.b) v(xcore.xarr.xu4_9.g1) v(xcore.xarr.xu4_9.g2) v(xcore.xarr.xu4_9.pw)
+.save v(xcore.xarr.xu4_10.t) v(xcore.xarr.xu4_10.m) v(xcore.xarr.xu4_10.b) v(xcore.xarr.xu4_10.g1) v(xcore.xarr.xu4_10.g2) v(xcore.xarr.xu4_10.pw)
+.save v(xcore.xarr.xu4_11.t) v(xcore.xarr.xu4_11.m) v(xcore.xarr.xu4_11.b) v(xcore.xarr.xu4_11.g1) v(xcore.xarr.xu4_11.g2) v(xcore.xarr.xu4_11.pw)
+.save v(xcore.xarr.xu4_12.t) v(xcore.xarr.xu4_12.m) v(xcore.xarr.xu4_12.b) v(xcore.xarr.xu4_12.g1) v(xcore.xarr.xu4_12.g2) v(xcore.xarr.xu4_12.pw)
+.save v(xcore.xarr.xu4_13.t) v(xcore.xarr.xu4_13.m) v(xcore.xarr.xu4_13.b) v(xcore.xarr.xu4_13.g1) v(xcore.xarr.xu4_13.g2) v(xcore.xarr.xu4_13.pw)
+.save v(xcore.xarr.xu4_14.t) v(xcore.xarr.xu4_14.m) v(xcore.xarr.xu4_14.b) v(xcore.xarr.xu4_14.g1) v(xcore.xarr.xu4_14.g2) v(xcore.xarr.xu4_14.pw)
+.save v(xcore.xarr.xu4_15.t) v(xcore.xarr.xu4_15.m) v(xcore.xarr.xu4_15.b) v(xcore.xarr.xu4_15.g1) v(xcore.xarr.xu4_15.g2) v(xcore.xarr.xu4_15.pw)
+.save v(xcore.xarr.xu3_0.t) v(xcore.xarr.xu3_0.m) v(xcore.xarr.xu3_0.b) v(xcore.xarr.xu3_0.g1) v(xcore.xarr.xu3_0.g2) v(xcore.xarr.xu3_0.pw)
+.save v(xcore.xarr.xu3_1.t) v(xcore.xarr.xu3_1.m) v(xcore.xarr.xu3_1.b) v(xcore.xarr.xu3_1.g1) v(xcore.xarr.xu3_1.g2) v(xcore.xarr.xu3_1.pw)
+.save v(xcore.xarr.xu3_2.t) v(xcore.xarr.xu3_2.m) v(xcore.xarr.xu3_2.b) v(xcore.xarr.xu3_2.g1) v(xcore.xarr.xu3_2.g2) v(xcore.xarr.xu3_2.pw)
+.save v(xcore.xarr.xu3_3.t) v(xcore.xarr.xu3_3.m) v(xcore.xarr.xu3_3.b) v(xcore.xarr.xu3_3.g1) v(xcore.xarr.xu3_3.g2) v(xcore.xarr.xu3_3.pw)
+.save v(xcore.xarr.xu3_4.t) v(xcore.xarr.xu3_4.m) v(xcore.xarr.xu3_4.b) v(xcore.xarr.xu3_4.g1) v(xcore.xarr.xu3_4.g2) v(xcore.xarr.xu3_4.pw)
+.save v(xcore.xarr.xu3_5.t) v(xcore.xarr.xu3_5.m) v(xcore.xarr.xu3_5.b) v(xcore.xarr.xu3_5.g1) v(xcore.xarr.xu3_5.g2) v(xcore.xarr.xu3_5.pw)
+.save v(xcore.xarr.xu3_6.t) v(xcore.xarr.xu3_6.m) v(xcore.xarr.xu3_6.b) v(xcore.xarr.xu3_6.g1) v(xcore.xarr.xu3_6.g2) v(xcore.xarr.xu3_6.pw)
+.save v(xcore.xarr.xu3_7.t) v(xcore.xarr.xu3_7.m) v(xcore.xarr.xu3_7.b) v(xcore.xarr.xu3_7.g1) v(xcore.xarr.xu3_7.g2) v(xcore.xarr.xu3_7.pw)
+.save v(xcore.xarr.xu2_0.t) v(xcore.xarr.xu2_0.m) v(xcore.xarr.xu2_0.b) v(xcore.xarr.xu2_0.g1) v(xcore.xarr.xu2_0.g2) v(xcore.xarr.xu2_0.pw)
+.save v(xcore.xarr.xu2_1.t) v(xcore.xarr.xu2_1.m) v(xcore.xarr.xu2_1.b) v(xcore.xarr.xu2_1.g1) v(xcore.xarr.xu2_1.g2) v(xcore.xarr.xu2_1.pw)
+.save v(xcore.xarr.xu2_2.t) v(xcore.xarr.xu2_2.m) v(xcore.xarr.xu2_2.b) v(xcore.xarr.xu2_2.g1) v(xcore.xarr.xu2_2.g2) v(xcore.xarr.xu2_2.pw)
+.save v(xcore.xarr.xu2_3.t) v(xcore.xarr.xu2_3.m) v(xcore.xarr.xu2_3.b) v(xcore.xarr.xu2_3.g1) v(xcore.xarr.xu2_3.g2) v(xcore.xarr.xu2_3.pw)
+.save v(xcore.xarr.xu1_0.t) v(xcore.xarr.xu1_0.m) v(xcore.xarr.xu1_0.b) v(xcore.xarr.xu1_0.g1) v(xcore.xarr.xu1_0.g2) v(xcore.xarr.xu1_0.pw)
+.save v(xcore.xarr.xu1_1.t) v(xcore.xarr.xu1_1.m) v(xcore.xarr.xu1_1.b) v(xcore.xarr.xu1_1.g1) v(xcore.xarr.xu1_1.g2) v(xcore.xarr.xu1_1.pw)
+.save v(xcore.xarr.xu0_0.t) v(xcore.xarr.xu0_0.m) v(xcore.xarr.xu0_0.b) v(xcore.xarr.xu0_0.g1) v(xcore.xarr.xu0_0.g2) v(xcore.xarr.xu0_0.pw)
+.save v(xcore.xdet.a) v(xcore.xdet.ng1) v(xcore.xdet.m) v(xcore.xdet.ng2) v(xcore.xdet.fg) v(xcore.xdet.pws)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
 let per = 1/790e6
-let tstop = 36*per
+let tstop = 28*per
 let tmax = per/128
-let tstart = 18*per
+let tstart = 11*per
 set codes = ( 0 16 31 )
 foreach code $codes
   let b4 = floor($code/16)
@@ -75,9 +123,8 @@ foreach code $codes
   alter vb2 dc = $&x2
   alter vb1 dc = $&x1
   alter vb0 dc = $&x0
-  save v(rf) v(xcore.xarr.xu4_0.t) v(xcore.xarr.xu4_0.m) v(xcore.xarr.xu4_0.b) v(xcore.xarr.xu4_0.g1) v(xcore.xarr.xu4_0.g2) v(xcore.xarr.xu4_0.pw) v(xcore.xarr.xu4_1.t) v(xcore.xarr.xu4_1.m) v(xcore.xarr.xu4_1.b) v(xcore.xarr.xu4_1.g1) v(xcore.xarr.xu4_1.g2) v(xcore.xarr.xu4_1.pw) v(xcore.xarr.xu4_2.t) v(xcore.xarr.xu4_2.m) v(xcore.xarr.xu4_2.b) v(xcore.xarr.xu4_2.g1) v(xcore.xarr.xu4_2.g2) v(xcore.xarr.xu4_2.pw) v(xcore.xarr.xu4_3.t) v(xcore.xarr.xu4_3.m) v(xcore.xarr.xu4_3.b) v(xcore.xarr.xu4_3.g1) v(xcore.xarr.xu4_3.g2) v(xcore.xarr.xu4_3.pw) v(xcore.xarr.xu4_4.t) v(xcore.xarr.xu4_4.m) v(xcore.xarr.xu4_4.b) v(xcore.xarr.xu4_4.g1) v(xcore.xarr.xu4_4.g2) v(xcore.xarr.xu4_4.pw) v(xcore.xarr.xu4_5.t) v(xcore.xarr.xu4_5.m) v(xcore.xarr.xu4_5.b) v(xcore.xarr.xu4_5.g1) v(xcore.xarr.xu4_5.g2) v(xcore.xarr.xu4_5.pw) v(xcore.xarr.xu4_6.t) v(xcore.xarr.xu4_6.m) v(xcore.xarr.xu4_6.b) v(xcore.xarr.xu4_6.g1) v(xcore.xarr.xu4_6.g2) v(xcore.xarr.xu4_6.pw) v(xcore.xarr.xu4_7.t) v(xcore.xarr.xu4_7.m) v(xcore.xarr.xu4_7.b) v(xcore.xarr.xu4_7.g1) v(xcore.xarr.xu4_7.g2) v(xcore.xarr.xu4_7.pw) v(xcore.xarr.xu4_8.t) v(xcore.xarr.xu4_8.m) v(xcore.xarr.xu4_8.b) v(xcore.xarr.xu4_8.g1) v(xcore.xarr.xu4_8.g2) v(xcore.xarr.xu4_8.pw) v(xcore.xarr.xu4_9.t) v(xcore.xarr.xu4_9.m) v(xcore.xarr.xu4_9.b) v(xcore.xarr.xu4_9.g1) v(xcore.xarr.xu4_9.g2) v(xcore.xarr.xu4_9.pw) v(xcore.xarr.xu4_10.t) v(xcore.xarr.xu4_10.m) v(xcore.xarr.xu4_10.b) v(xcore.xarr.xu4_10.g1) v(xcore.xarr.xu4_10.g2) v(xcore.xarr.xu4_10.pw) v(xcore.xarr.xu4_11.t) v(xcore.xarr.xu4_11.m) v(xcore.xarr.xu4_11.b) v(xcore.xarr.xu4_11.g1) v(xcore.xarr.xu4_11.g2) v(xcore.xarr.xu4_11.pw) v(xcore.xarr.xu4_12.t) v(xcore.xarr.xu4_12.m) v(xcore.xarr.xu4_12.b) v(xcore.xarr.xu4_12.g1) v(xcore.xarr.xu4_12.g2) v(xcore.xarr.xu4_12.pw) v(xcore.xarr.xu4_13.t) v(xcore.xarr.xu4_13.m) v(xcore.xarr.xu4_13.b) v(xcore.xarr.xu4_13.g1) v(xcore.xarr.xu4_13.g2) v(xcore.xarr.xu4_13.pw) v(xcore.xarr.xu4_14.t) v(xcore.xarr.xu4_14.m) v(xcore.xarr.xu4_14.b) v(xcore.xarr.xu4_14.g1) v(xcore.xarr.xu4_14.g2) v(xcore.xarr.xu4_14.pw) v(xcore.xarr.xu4_15.t) v(xcore.xarr.xu4_15.m) v(xcore.xarr.xu4_15.b) v(xcore.xarr.xu4_15.g1) v(xcore.xarr.xu4_15.g2) v(xcore.xarr.xu4_15.pw) v(xcore.xarr.xu3_0.t) v(xcore.xarr.xu3_0.m) v(xcore.xarr.xu3_0.b) v(xcore.xarr.xu3_0.g1) v(xcore.xarr.xu3_0.g2) v(xcore.xarr.xu3_0.pw) v(xcore.xarr.xu3_1.t) v(xcore.xarr.xu3_1.m) v(xcore.xarr.xu3_1.b) v(xcore.xarr.xu3_1.g1) v(xcore.xarr.xu3_1.g2) v(xcore.xarr.xu3_1.pw) v(xcore.xarr.xu3_2.t) v(xcore.xarr.xu3_2.m) v(xcore.xarr.xu3_2.b) v(xcore.xarr.xu3_2.g1) v(xcore.xarr.xu3_2.g2) v(xcore.xarr.xu3_2.pw) v(xcore.xarr.xu3_3.t) v(xcore.xarr.xu3_3.m) v(xcore.xarr.xu3_3.b) v(xcore.xarr.xu3_3.g1) v(xcore.xarr.xu3_3.g2) v(xcore.xarr.xu3_3.pw) v(xcore.xarr.xu3_4.t) v(xcore.xarr.xu3_4.m) v(xcore.xarr.xu3_4.b) v(xcore.xarr.xu3_4.g1) v(xcore.xarr.xu3_4.g2) v(xcore.xarr.xu3_4.pw) v(xcore.xarr.xu3_5.t) v(xcore.xarr.xu3_5.m) v(xcore.xarr.xu3_5.b) v(xcore.xarr.xu3_5.g1) v(xcore.xarr.xu3_5.g2) v(xcore.xarr.xu3_5.pw) v(xcore.xarr.xu3_6.t) v(xcore.xarr.xu3_6.m) v(xcore.xarr.xu3_6.b) v(xcore.xarr.xu3_6.g1) v(xcore.xarr.xu3_6.g2) v(xcore.xarr.xu3_6.pw) v(xcore.xarr.xu3_7.t) v(xcore.xarr.xu3_7.m) v(xcore.xarr.xu3_7.b) v(xcore.xarr.xu3_7.g1) v(xcore.xarr.xu3_7.g2) v(xcore.xarr.xu3_7.pw) v(xcore.xarr.xu2_0.t) v(xcore.xarr.xu2_0.m) v(xcore.xarr.xu2_0.b) v(xcore.xarr.xu2_0.g1) v(xcore.xarr.xu2_0.g2) v(xcore.xarr.xu2_0.pw) v(xcore.xarr.xu2_1.t) v(xcore.xarr.xu2_1.m) v(xcore.xarr.xu2_1.b) v(xcore.xarr.xu2_1.g1) v(xcore.xarr.xu2_1.g2) v(xcore.xarr.xu2_1.pw) v(xcore.xarr.xu2_2.t) v(xcore.xarr.xu2_2.m) v(xcore.xarr.xu2_2.b) v(xcore.xarr.xu2_2.g1) v(xcore.xarr.xu2_2.g2) v(xcore.xarr.xu2_2.pw) v(xcore.xarr.xu2_3.t) v(xcore.xarr.xu2_3.m) v(xcore.xarr.xu2_3.b) v(xcore.xarr.xu2_3.g1) v(xcore.xarr.xu2_3.g2) v(xcore.xarr.xu2_3.pw) v(xcore.xarr.xu1_0.t) v(xcore.xarr.xu1_0.m) v(xcore.xarr.xu1_0.b) v(xcore.xarr.xu1_0.g1) v(xcore.xarr.xu1_0.g2) v(xcore.xarr.xu1_0.pw) v(xcore.xarr.xu1_1.t) v(xcore.xarr.xu1_1.m) v(xcore.xarr.xu1_1.b) v(xcore.xarr.xu1_1.g1) v(xcore.xarr.xu1_1.g2) v(xcore.xarr.xu1_1.pw) v(xcore.xarr.xu0_0.t) v(xcore.xarr.xu0_0.m) v(xcore.xarr.xu0_0.b) v(xcore.xarr.xu0_0.g1) v(xcore.xarr.xu0_0.g2) v(xcore.xarr.xu0_0.pw)
   tran $&tmax $&tstop $&tstart $&tmax
-  wrdata hd3_code{$code}.txt v(rf) v(xcore.xarr.xu4_0.t) v(xcore.xarr.xu4_0.m) v(xcore.xarr.xu4_0.b) v(xcore.xarr.xu4_0.g1) v(xcore.xarr.xu4_0.g2) v(xcore.xarr.xu4_0.pw) v(xcore.xarr.xu4_1.t) v(xcore.xarr.xu4_1.m) v(xcore.xarr.xu4_1.b) v(xcore.xarr.xu4_1.g1) v(xcore.xarr.xu4_1.g2) v(xcore.xarr.xu4_1.pw) v(xcore.xarr.xu4_2.t) v(xcore.xarr.xu4_2.m) v(xcore.xarr.xu4_2.b) v(xcore.xarr.xu4_2.g1) v(xcore.xarr.xu4_2.g2) v(xcore.xarr.xu4_2.pw) v(xcore.xarr.xu4_3.t) v(xcore.xarr.xu4_3.m) v(xcore.xarr.xu4_3.b) v(xcore.xarr.xu4_3.g1) v(xcore.xarr.xu4_3.g2) v(xcore.xarr.xu4_3.pw) v(xcore.xarr.xu4_4.t) v(xcore.xarr.xu4_4.m) v(xcore.xarr.xu4_4.b) v(xcore.xarr.xu4_4.g1) v(xcore.xarr.xu4_4.g2) v(xcore.xarr.xu4_4.pw) v(xcore.xarr.xu4_5.t) v(xcore.xarr.xu4_5.m) v(xcore.xarr.xu4_5.b) v(xcore.xarr.xu4_5.g1) v(xcore.xarr.xu4_5.g2) v(xcore.xarr.xu4_5.pw) v(xcore.xarr.xu4_6.t) v(xcore.xarr.xu4_6.m) v(xcore.xarr.xu4_6.b) v(xcore.xarr.xu4_6.g1) v(xcore.xarr.xu4_6.g2) v(xcore.xarr.xu4_6.pw) v(xcore.xarr.xu4_7.t) v(xcore.xarr.xu4_7.m) v(xcore.xarr.xu4_7.b) v(xcore.xarr.xu4_7.g1) v(xcore.xarr.xu4_7.g2) v(xcore.xarr.xu4_7.pw) v(xcore.xarr.xu4_8.t) v(xcore.xarr.xu4_8.m) v(xcore.xarr.xu4_8.b) v(xcore.xarr.xu4_8.g1) v(xcore.xarr.xu4_8.g2) v(xcore.xarr.xu4_8.pw) v(xcore.xarr.xu4_9.t) v(xcore.xarr.xu4_9.m) v(xcore.xarr.xu4_9.b) v(xcore.xarr.xu4_9.g1) v(xcore.xarr.xu4_9.g2) v(xcore.xarr.xu4_9.pw) v(xcore.xarr.xu4_10.t) v(xcore.xarr.xu4_10.m) v(xcore.xarr.xu4_10.b) v(xcore.xarr.xu4_10.g1) v(xcore.xarr.xu4_10.g2) v(xcore.xarr.xu4_10.pw) v(xcore.xarr.xu4_11.t) v(xcore.xarr.xu4_11.m) v(xcore.xarr.xu4_11.b) v(xcore.xarr.xu4_11.g1) v(xcore.xarr.xu4_11.g2) v(xcore.xarr.xu4_11.pw) v(xcore.xarr.xu4_12.t) v(xcore.xarr.xu4_12.m) v(xcore.xarr.xu4_12.b) v(xcore.xarr.xu4_12.g1) v(xcore.xarr.xu4_12.g2) v(xcore.xarr.xu4_12.pw) v(xcore.xarr.xu4_13.t) v(xcore.xarr.xu4_13.m) v(xcore.xarr.xu4_13.b) v(xcore.xarr.xu4_13.g1) v(xcore.xarr.xu4_13.g2) v(xcore.xarr.xu4_13.pw) v(xcore.xarr.xu4_14.t) v(xcore.xarr.xu4_14.m) v(xcore.xarr.xu4_14.b) v(xcore.xarr.xu4_14.g1) v(xcore.xarr.xu4_14.g2) v(xcore.xarr.xu4_14.pw) v(xcore.xarr.xu4_15.t) v(xcore.xarr.xu4_15.m) v(xcore.xarr.xu4_15.b) v(xcore.xarr.xu4_15.g1) v(xcore.xarr.xu4_15.g2) v(xcore.xarr.xu4_15.pw) v(xcore.xarr.xu3_0.t) v(xcore.xarr.xu3_0.m) v(xcore.xarr.xu3_0.b) v(xcore.xarr.xu3_0.g1) v(xcore.xarr.xu3_0.g2) v(xcore.xarr.xu3_0.pw) v(xcore.xarr.xu3_1.t) v(xcore.xarr.xu3_1.m) v(xcore.xarr.xu3_1.b) v(xcore.xarr.xu3_1.g1) v(xcore.xarr.xu3_1.g2) v(xcore.xarr.xu3_1.pw) v(xcore.xarr.xu3_2.t) v(xcore.xarr.xu3_2.m) v(xcore.xarr.xu3_2.b) v(xcore.xarr.xu3_2.g1) v(xcore.xarr.xu3_2.g2) v(xcore.xarr.xu3_2.pw) v(xcore.xarr.xu3_3.t) v(xcore.xarr.xu3_3.m) v(xcore.xarr.xu3_3.b) v(xcore.xarr.xu3_3.g1) v(xcore.xarr.xu3_3.g2) v(xcore.xarr.xu3_3.pw) v(xcore.xarr.xu3_4.t) v(xcore.xarr.xu3_4.m) v(xcore.xarr.xu3_4.b) v(xcore.xarr.xu3_4.g1) v(xcore.xarr.xu3_4.g2) v(xcore.xarr.xu3_4.pw) v(xcore.xarr.xu3_5.t) v(xcore.xarr.xu3_5.m) v(xcore.xarr.xu3_5.b) v(xcore.xarr.xu3_5.g1) v(xcore.xarr.xu3_5.g2) v(xcore.xarr.xu3_5.pw) v(xcore.xarr.xu3_6.t) v(xcore.xarr.xu3_6.m) v(xcore.xarr.xu3_6.b) v(xcore.xarr.xu3_6.g1) v(xcore.xarr.xu3_6.g2) v(xcore.xarr.xu3_6.pw) v(xcore.xarr.xu3_7.t) v(xcore.xarr.xu3_7.m) v(xcore.xarr.xu3_7.b) v(xcore.xarr.xu3_7.g1) v(xcore.xarr.xu3_7.g2) v(xcore.xarr.xu3_7.pw) v(xcore.xarr.xu2_0.t) v(xcore.xarr.xu2_0.m) v(xcore.xarr.xu2_0.b) v(xcore.xarr.xu2_0.g1) v(xcore.xarr.xu2_0.g2) v(xcore.xarr.xu2_0.pw) v(xcore.xarr.xu2_1.t) v(xcore.xarr.xu2_1.m) v(xcore.xarr.xu2_1.b) v(xcore.xarr.xu2_1.g1) v(xcore.xarr.xu2_1.g2) v(xcore.xarr.xu2_1.pw) v(xcore.xarr.xu2_2.t) v(xcore.xarr.xu2_2.m) v(xcore.xarr.xu2_2.b) v(xcore.xarr.xu2_2.g1) v(xcore.xarr.xu2_2.g2) v(xcore.xarr.xu2_2.pw) v(xcore.xarr.xu2_3.t) v(xcore.xarr.xu2_3.m) v(xcore.xarr.xu2_3.b) v(xcore.xarr.xu2_3.g1) v(xcore.xarr.xu2_3.g2) v(xcore.xarr.xu2_3.pw) v(xcore.xarr.xu1_0.t) v(xcore.xarr.xu1_0.m) v(xcore.xarr.xu1_0.b) v(xcore.xarr.xu1_0.g1) v(xcore.xarr.xu1_0.g2) v(xcore.xarr.xu1_0.pw) v(xcore.xarr.xu1_1.t) v(xcore.xarr.xu1_1.m) v(xcore.xarr.xu1_1.b) v(xcore.xarr.xu1_1.g1) v(xcore.xarr.xu1_1.g2) v(xcore.xarr.xu1_1.pw) v(xcore.xarr.xu0_0.t) v(xcore.xarr.xu0_0.m) v(xcore.xarr.xu0_0.b) v(xcore.xarr.xu0_0.g1) v(xcore.xarr.xu0_0.g2) v(xcore.xarr.xu0_0.pw)
+  wrdata hd3_code{$code}.txt all
   destroy all
 end
 .endc

@@ -6,7 +6,8 @@ array_settle: dtc_driver + dtc_array, capacitance against time after code change
 * its 790 MHz capacitance. The tone's amplitude is small against the bias (junctions stay reverse biased).
 * Code changes stress the carries: 15 -> 16 at 20 ns, 16 -> 15 at 170 ns, 15 -> 0 at 320 ns, 0 -> 31 at 470 ns,
 * 31 -> 0 at 620 ns; each has 150 ns. B4..B0 have 200 ps edges through 1 kohm.
-* VOFF: a plain DC source of 0.55 x VDD (~1.0 V mid-rail) through 2 kohm, which stands in for bias_ref's follower.
+* VOFF: bias_ref's own follower (design review L4, L5), EN low as after DONE (VOFF is always on); its dip on a
+* 16-unit turn-off is part of what this bench measures.
 * Figures:
 *   settle_ns: worst over the changes of the time from the code change (mid-edge of B) until C stays within 1% of
 *              its final value (mean over the last 18 ns of that change's 150 ns); the window's end time is used.
@@ -19,8 +20,9 @@ array_settle: dtc_driver + dtc_array, capacitance against time after code change
 
 .param tper = {1/790e6}
 Vdd vdd 0 {vdd}
-Vvoff voffs 0 {0.55*vdd}
-Rvoff voffs voff 2k
+Xref vdd 0 en ibd vbd vcm voff bias_ref
+Ven ens 0 0
+Ren ens en 1k
 * codes: 15, 16 @20n, 15 @170n, 0 @320n, 31 @470n, 0 @620n
 Vb4 b4s 0 pwl(0 0 20n 0 20.2n {vdd} 170n {vdd} 170.2n 0 470n 0 470.2n {vdd} 620n {vdd} 620.2n 0)
 Vb3 b3s 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 170n 0 170.2n {vdd} 320n {vdd} 320.2n 0 470n 0 470.2n {vdd} 620n {vdd} 620.2n 0)

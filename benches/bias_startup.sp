@@ -2,14 +2,14 @@ bias_startup: bias_ref from all nodes at 0 V, supply ramp {tramp}, then its outp
 * Figures: settle_us (reference current within 5% of its final value, from the supply reaching 95%),
 * iref_ua (core branch), idet_ua (the detector's sink on IBD), vbd_v, vcm_v, voff_v, idd_ua, power_uw (bias_ref
 * alone, 3 us after the supply reaches 95%, when cal_top releases reset), vbd_drift_uv and ibd_drift_uv (over the
-* 150 ns after that instant), vcm_drift_mv (worst change of VCM over the 150 ns from an S/H sample to its decision,
-* the S/H switching), voff_dip_mv, voff_err125_mv and voff_rec_ns (a 16-unit turn-off drawn from VOFF: the dip,
+* 150 ns after that instant: both move DP - DN, through the detector's output between its two reads), vcm_drift_mv
+* (worst change of VCM from a freeze to its decision, the S/H switching: common mode only after the freeze), voff_dip_mv, voff_err125_mv and voff_rec_ns (a 16-unit turn-off drawn from VOFF: the dip,
 * the deficit 125 ns after the change, when the detector's value is read, and the time back to within 10 mV).
 * Loads: pkdet's sink (nfet_01v8 W=12 L=2) on IBD with its drain at 0.4 V and its follower's gate on VBD;
-* stand-ins (first-cut values, stated here): an S/H bottom plate pair on VCM (0.5 pF per half, 10 mV of signal);
+* sh_bp and cmp_sa on VCM through two comparisons of the sequence (10 mV of signal in the second);
 * on VOFF one driver inverter feeding 16 units' channel nodes, lumped as 1.5 kohm (16 x 24 kohm R_CH) and
 * 10.9 pF (16 x ~0.68 pF of C_top + C_bot).
-* Times: t95 = 0.95 tramp; trel = t95 + 3 us (reset release in cal_top); S/H cycles of 300 ns from trel;
+* Times: t95 = 0.95 tramp; trel = t95 + 3 us (reset release in cal_top); comparisons of 250 ns from trel;
 * the VOFF burst at trel + 0.9 us; EN falls at ten = tramp + 4.9 us. The final value of the reference is its mean
 * over the 0.5 us before ten, and settle_us looks at t95 .. ten. With EN = 0 (last 0.2 us): idd_en0_ua, and
 * ibd_en0_mv, vbd_en0_mv, vcm_en0_mv (all to VSS) and voff_en0_v (kept).
@@ -52,23 +52,30 @@ BDETS vdet 0 v = min(0.4, v(vdd))
 * ---- VBD load: pkdet's follower gate (nfet_01v8_lvt W=16 L=0.15, source and drain on VSS: its gate capacitance) ----
 XMFOL 0 vbd 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* ---- VCM load: the S/H's two bottom-plate switches and sampling capacitors ----
-* SHB is 1 (closed) in reset, opens at t = 125 ns and closes at t = 300 ns of each comparison; 150 ps edges
-* through 1 kohm (a logic output on VDD: the supply times a 0/1 pattern). The top plate of the signal half
-* moves 10 mV between the reads of k and k+1.
-VSHBL shb_l 0 pwl(0 1 {trel+125n} 1 {trel+125.15n} 0 {trel+300n} 0 {trel+300.15n} 1
-+ {trel+425n} 1 {trel+425.15n} 0 {trel+600n} 0 {trel+600.15n} 1)
-BSHB shb_s 0 v = v(vdd)*v(shb_l)
-RSHB shb_s shb 1k
-VTOPD topd 0 pwl(0 0 {trel+250n} 0 {trel+251n} 0.01 {trel+300n} 0.01 {trel+301n} 0
-+ {trel+550n} 0 {trel+551n} -0.01 {trel+600n} -0.01 {trel+601n} 0)
-BTOP top_s 0 v = min(v(vdd), 0.5) + v(topd)
-RTOP top_s top 1k
-XMSBP dp shb vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCSP top dp sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-XMSBN dn shb vcm 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCSN topn dn sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65
-RTOPN topn 0 1k
+* ---- VCM load: sh_bp and cmp_sa themselves (the IP's transistors), through two comparisons of the sequence ----
+* (architecture, "One comparison": SHR 0-25 ns, DRST 25-50 and 125-150, SHP 25-100, SHN 125-200, CK 225-250), each
+* control from a 0/VDD source with 0.15 ns edges through 1 kohm, high from the ramp where the reset state holds it
+* high. sh_bp's input is the core's filter resistor from a node held at 0.4 V while a half reads and at VSS during
+* DRST (a logic-level source standing in for the detector's output, not for a bias).
+VSHRS shr_s 0 pwl(0 0 {tramp} {vdd} {trel+25n} {vdd} {trel+25.15n} 0 {trel+250n} 0 {trel+250.15n} {vdd}
++ {trel+275n} {vdd} {trel+275.15n} 0)
+RSHR shr_s shr 1k
+VSHPS shp_s 0 pwl(0 0 {trel+25n} 0 {trel+25.15n} {vdd} {trel+100n} {vdd} {trel+100.15n} 0
++ {trel+275n} 0 {trel+275.15n} {vdd} {trel+350n} {vdd} {trel+350.15n} 0)
+RSHP shp_s shp 1k
+VSHNS shn_s 0 pwl(0 0 {trel+125n} 0 {trel+125.15n} {vdd} {trel+200n} {vdd} {trel+200.15n} 0
++ {trel+375n} 0 {trel+375.15n} {vdd} {trel+450n} {vdd} {trel+450.15n} 0)
+RSHN shn_s shn 1k
+VCKS ck_s 0 pwl(0 0 {trel+225n} 0 {trel+225.15n} {vdd} {trel+250n} {vdd} {trel+250.15n} 0
++ {trel+475n} 0 {trel+475.15n} {vdd} {trel+500n} {vdd} {trel+500.15n} 0)
+RCK ck_s ck 1k
+VDETS det_s 0 pwl(0 0 {trel+50n} 0 {trel+51n} 0.4 {trel+125n} 0.4 {trel+126n} 0 {trel+150n} 0 {trel+151n} 0.4
++ {trel+275n} 0.4 {trel+276n} 0 {trel+300n} 0 {trel+301n} 0.4 {trel+375n} 0.4 {trel+376n} 0 {trel+400n} 0
++ {trel+401n} 0.41)
+XRLP det_s shin 0 sky130_fd_pr__res_high_po W=0.35 L=8
+XSH vdd_dut 0 shin vcm shr shp shn dp dn sh_bp
+XCMP vdd_dut 0 dn dp ck cmpo cmp_sa
+CLOGIC cmpo 0 5f
 
 * ---- VOFF load: one driver inverter (pfet from VOFF) on 16 units' channel nodes ----
 * The pull-up is an lvt pfet: a pfet_01v8 with its source at VOFF ~1.0 V has |V_GS| ~ |V_th| and takes ~250 ns
@@ -134,15 +141,16 @@ meas tran vbd_rel150 find v(vbd) at=trel+150n
 meas tran ibd_rel find v(ibd) at=trel
 meas tran ibd_rel150 find v(ibd) at=trel+150n
 
-* VCM: change over the 150 ns from each sample (SHB opens, t = 125 ns) to its decision (t = 275 ns)
+* VCM: change over the 200 ns from each freeze (SHR falls, t = 25 ns) to its decision (t = 225 ns); after the common
+* freeze it moves only the common mode of DP and DN
 let vcm_sample1 = 0
 let vcm_decide1 = 0
 let vcm_sample2 = 0
 let vcm_decide2 = 0
-meas tran vcm_sample1 find v(vcm) at=trel+125n
-meas tran vcm_decide1 find v(vcm) at=trel+275n
-meas tran vcm_sample2 find v(vcm) at=trel+425n
-meas tran vcm_decide2 find v(vcm) at=trel+575n
+meas tran vcm_sample1 find v(vcm) at=trel+25n
+meas tran vcm_decide1 find v(vcm) at=trel+225n
+meas tran vcm_sample2 find v(vcm) at=trel+275n
+meas tran vcm_decide2 find v(vcm) at=trel+475n
 let dc1 = abs(vcm_decide1 - vcm_sample1)
 let dc2 = abs(vcm_decide2 - vcm_sample2)
 let vcmdrift = dc1

@@ -6,8 +6,10 @@
 2. The transient: one core with the logic through d_cosim (Icarus), the supply ramping in 1 us,
    RST_N rising 3 us after the supply reaches 95%, the 0 dBm tone from 100 ns before that, a
    20 MHz clock; every control with real edges through a source impedance.
-It prints code_error, power_mw, the bias drift over the calibration, the edge at which the final
-code lands, DP and DN extremes, and exits non-zero when a simulation or a measurement fails.
+It prints code_error, power_mw, the drift of the detector biases between the two reads of a comparison
+(what moves DP - DN), the edge at which the final code lands, DP and DN extremes, the detuning between the
+detector calibrating and parked (best code and capacitance in LSB), and exits non-zero when a simulation or a
+measurement fails.
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
 """
 import math
@@ -72,18 +74,25 @@ UNITS = [f"xu4_{i}" for i in range(16)] + [f"xu3_{i}" for i in range(8)] + [f"xu
 WELL_NODESET = [".nodeset " + " ".join(f"v(xcore.xarr.{u}.pw)=0" for u in UNITS)]
 
 
-def ac_deck(header, netlist, vdd):
-    """32 AC analyses of the core in its calibration state, written as 'code |V(RF)|'."""
+# The detector's states seen from RF: calibrating (enabled, acquiring, P's half reading, comparator reset) and
+# parked after DONE (EN = 0, DRST = 1, SHR = 1, SHP = SHN = 0, CMPCK = 0).
+STATES = {
+    "cal": ["VEN EN 0 {vdd}", "VDRST DRST 0 0", "VSHR SHR 0 0", "VSHP SHP 0 {vdd}", "VSHN SHN 0 0", "VCK CMPCK 0 0"],
+    "parked": ["VEN EN 0 0", "VDRST DRST 0 {vdd}", "VSHR SHR 0 {vdd}", "VSHP SHP 0 0", "VSHN SHN 0 0",
+               "VCK CMPCK 0 0"],
+}
+
+
+def ac_deck(header, netlist, vdd, state="cal", out="cal_ac.txt"):
+    """32 AC analyses of the core in a detector state, written to `out` as 'code |V(RF)|'."""
     lines = [f"* cal_top: best-code reference, 32 AC analyses at {F_TONE:g} Hz",
              f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
              f".param vdd={vdd}",
              "VDD VDD 0 {vdd}",
-             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHT SHB CMPCK CMPO slot_tune_core",
+             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHR SHP SHN CMPCK CMPO slot_tune_core",
              f"LCOIL RF LX {L_COIL:.6g}", f"RCOIL LX 0 {2 * math.pi * F_TONE * L_COIL / Q_COIL:.6g}",
              f"VTONE T 0 dc 0 ac {V_TONE:.6g}", f"RSRC T T1 {R_SOURCE:g}", f"RSER T1 RF {R_SERIES:g}",
-             # The detector in its calibration state: enabled, acquiring, S/H tracking, comparator reset.
-             "VEN EN 0 {vdd}", "VDRST DRST 0 0", "VSHT SHT 0 {vdd}", "VSHB SHB 0 {vdd}", "VCK CMPCK 0 0",
-             *[f"VB{b} B{b} 0 0" for b in range(5)],
+             *STATES[state], *[f"VB{b} B{b} 0 0" for b in range(5)],
              *WELL_NODESET, ".control", "set numdgt=10", "setplot const", "let k = 0", "while k < 32"]
     # A fresh operating point for each code (reset first: it undoes alter); loop variables live in the
     # const plot.
@@ -92,7 +101,7 @@ def ac_deck(header, netlist, vdd):
         lines.append(f"  let x{b} = (floor(k / {2 ** b}) - 2 * floor(k / {2 ** (b + 1)})) * {vdd}")
         lines.append(f"  alter VB{b} dc = $&x{b}")
     lines += ["  ac lin 1 790meg 790meg", "  let mag = abs(v(rf))", '  set magtxt = "$&mag"',
-              "  setplot const", "  destroy all", '  echo "$&k $magtxt" >> cal_ac.txt',
+              "  setplot const", "  destroy all", f'  echo "$&k $magtxt" >> {out}',
               "  let k = k + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -103,16 +112,35 @@ def coil_deck(header, netlist, vdd):
     lines = ["* cal_top: the core's capacitance at codes 15 and 16, for the bench's coil",
              f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
              f".param vdd={vdd}", "VDD VDD 0 {vdd}",
-             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHT SHB CMPCK CMPO slot_tune_core",
-             "VPORT RF 0 dc 0 ac 1",
-             "VEN EN 0 {vdd}", "VDRST DRST 0 0", "VSHT SHT 0 {vdd}", "VSHB SHB 0 {vdd}", "VCK CMPCK 0 0",
-             *[f"VB{b} B{b} 0 0" for b in range(5)], *WELL_NODESET,
+             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHR SHP SHN CMPCK CMPO slot_tune_core",
+             "VPORT RF 0 dc 0 ac 1", *STATES["cal"], *[f"VB{b} B{b} 0 0" for b in range(5)], *WELL_NODESET,
              ".control", "set numdgt=10"]
     for code in (15, 16):
         lines.append("reset")
         lines += [f"alter VB{b} dc = {((code >> b) & 1) * vdd}" for b in range(5)]
         lines += ["ac lin 1 790meg 790meg", "let y = -i(vport)", f"let c{code} = imag(y) / (2 * pi * 790e6)",
                   f'echo "c_code{code} = $&c{code}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def state_deck(header, netlist, vdd):
+    """The core's capacitance at RF at codes 0, 15 and 31, detector calibrating and parked (no coil)."""
+    lines = ["* cal_top: the core's capacitance with the detector calibrating and parked",
+             f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
+             f".param vdd={vdd}", "VDD VDD 0 {vdd}",
+             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHR SHP SHN CMPCK CMPO slot_tune_core",
+             "VPORT RF 0 dc 0 ac 1", *STATES["cal"], *[f"VB{b} B{b} 0 0" for b in range(5)], *WELL_NODESET,
+             ".control", "set numdgt=10"]
+    parked = dict(zip(["VEN", "VDRST", "VSHR", "VSHP", "VSHN", "VCK"], [0, vdd, vdd, 0, 0, 0]))
+    cal = dict(zip(["VEN", "VDRST", "VSHR", "VSHP", "VSHN", "VCK"], [vdd, 0, 0, vdd, 0, 0]))
+    for name, levels in (("cal", cal), ("parked", parked)):
+        for code in (0, 15, 31):
+            lines.append("reset")
+            lines += [f"alter {src} dc = {v}" for src, v in levels.items()]
+            lines += [f"alter VB{b} dc = {((code >> b) & 1) * vdd}" for b in range(5)]
+            lines += ["ac lin 1 790meg 790meg", "let y = -i(vport)", "let c = imag(y) / (2 * pi * 790e6)",
+                      f'echo "c_{name}_{code} = $&c"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -130,7 +158,7 @@ def read_ac(path):
 
 
 SAVED = ["clk", "rstn", "xcore.g4", "xcore.g3", "xcore.g2", "xcore.g1", "xcore.g0", "xcore.dp", "xcore.dn",
-         "xcore.vcm", "xcore.vbd", "xcore.voff", "xcore.dout", "xcore.dlp", "rf", "drst", "shb", "sht",
+         "xcore.vcm", "xcore.vbd", "xcore.ibd", "xcore.voff", "xcore.dout", "xcore.dlp", "rf", "drst", "shr", "shp", "shn",
          "cmpck", "en", "vdd"]
 
 
@@ -141,7 +169,7 @@ def tran_deck(header, netlist, vdd, vvp):
              f".param vdd={vdd}",
              # Supply: ramps in 1 us, through 0.5 ohm of package and grid.
              f"VSUP VS 0 pwl(0 0 {T_RAMP:g} {{vdd}})", "RSUP VS VDD 0.5",
-             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHT SHB CMPCK CMPO slot_tune_core",
+             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHR SHP SHN CMPCK CMPO slot_tune_core",
              f"LCOIL RF LX {L_COIL:.6g}", f"RCOIL LX 0 {2 * math.pi * F_TONE * L_COIL / Q_COIL:.6g}",
              f"VTONE T 0 sin(0 {V_TONE:.6g} {F_TONE:g} {T_TONE:.6g} 0 {TONE_PHASE:g})", f"RSRC T T1 {R_SOURCE:g}",
              f"RSER T1 RF {R_SERIES:g}",
@@ -155,14 +183,15 @@ def tran_deck(header, netlist, vdd, vvp):
              ".model adcb adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p",
              ".model dacb dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=2f t_rise=150p t_fall=150p",
              # d_cosim runs the logic in Icarus through its wrapper (din = {cmp, rst_n, clk},
-             # dout = {cmp_clk, sh_bot, sh_top, det_rst, en, code}, MSB first in the brackets),
+             # dout = {cmp_clk, sh_n, sh_p, sh_r, det_rst, en, code}, MSB first in the brackets),
              # with 350 ps from a clock edge to its outputs, about a flop's clock-to-output delay.
              f'.model cosim d_cosim simulation="ivlng" delay=350p sim_args=["./{vvp.name}"]',
              "AIN [CMPO RSTN CLK] [cmp_d rstn_d clk_d] adcb",
-             "ACAL [cmp_d rstn_d clk_d] [cmpck_d shb_d sht_d drst_d en_d c4_d c3_d c2_d c1_d c0_d] cosim",
-             "AOUT [cmpck_d shb_d sht_d drst_d en_d c4_d c3_d c2_d c1_d c0_d] "
-             "[cmpck shb sht drst en b4 b3 b2 b1 b0] dacb",
-             "RCK cmpck CMPCK 1k", "RSB shb SHB 1k", "RST sht SHT 1k", "RDR drst DRST 1k", "REN en EN 1k",
+             "ACAL [cmp_d rstn_d clk_d] [cmpck_d shn_d shp_d shr_d drst_d en_d c4_d c3_d c2_d c1_d c0_d] cosim",
+             "AOUT [cmpck_d shn_d shp_d shr_d drst_d en_d c4_d c3_d c2_d c1_d c0_d] "
+             "[cmpck shn shp shr drst en b4 b3 b2 b1 b0] dacb",
+             "RCK cmpck CMPCK 1k", "RSN shn SHN 1k", "RSP shp SHP 1k", "RSR shr SHR 1k", "RDR drst DRST 1k",
+             "REN en EN 1k",
              *[f"RB{b} b{b} B{b} 1k" for b in range(5)],
              # Steps of at most 1 ns, ngspice's error control taking them down where the tone runs: against
              # a 100 ps ceiling DP, DN and VCM agreed within 0.1 mV to 4.25 us at a third of the time
@@ -209,6 +238,19 @@ def main():
     best, ratio = best_code(mags)
     print(f"best_code = {best}")
     print(f"sweep_max_over_min = {ratio:.6g}")
+    # Detuning after DONE (design review L8): the best code with the detector parked, and the capacitance that
+    # parking takes off RF, in LSB of the array ((C(31) - C(0)) / 31, calibrating)
+    (folder / "cal_ac_parked.txt").unlink(missing_ok=True)
+    run_ngspice(ac_deck(header, netlist, vdd, "parked", "cal_ac_parked.txt"), "cal_ac_parked", folder)
+    best_parked, _ = best_code(read_ac(folder / "cal_ac_parked.txt"))
+    text = run_ngspice(state_deck(header, netlist, vdd), "cal_state", folder)
+    caps = {k: float(v) for k, v in re.findall(r"(?m)^c_(\w+_\d+) = (\S+)", text)}
+    if len(caps) != 6:
+        raise BenchError("the state deck printed no capacitance for every state and code")
+    lsb = (caps["cal_31"] - caps["cal_0"]) / 31
+    print(f"best_code_parked = {best_parked}")
+    print(f"detune_lsb = {(caps['cal_15'] - caps['parked_15']) / lsb:.4g}")
+    print(f"detector_on_ff = {(caps['cal_15'] - caps['parked_15']) * 1e15:.4g}")
     if os.environ.get("SLOT_TUNE_ONLY_AC"):
         return 0
 
@@ -222,16 +264,23 @@ def main():
     t_end = edges[EDGE - 1]
     power = mean_power(t, w["v(vdd)"], -w["i(vsup)"], reset_rise, t_end)
     window = (t >= reset_rise) & (t <= t_end)
-    # Bias drift that a decision sees: each bias's change between the sample of k (SHB falls)
-    # and the decision (CMPCK rises), worst over the comparisons.
-    samples = [x for x in _falling(t, w["v(shb)"], vdd / 2) if reset_rise < x < t_end]
+    # Bias drift that moves DP - DN (design review L8): after the common freeze VCM reaches only the common mode;
+    # what moves the difference is a detector bias (VBD, the follower's gate; IBD, its sink's gate) that changes
+    # between the two reads. Each bias's change from P's T opening (SHP falls) to N's (SHN falls), worst over the
+    # comparisons; VCM's change from the freeze to the decision is printed beside it, as common mode.
+    p_end = [x for x in _falling(t, w["v(shp)"], vdd / 2) if reset_rise < x < t_end]
+    n_end = [x for x in _falling(t, w["v(shn)"], vdd / 2) if reset_rise < x < t_end]
+    freezes = [x for x in _falling(t, w["v(shr)"], vdd / 2) if reset_rise < x < t_end]
     decisions = [x for x in rising_edges(t, w["v(cmpck)"], vdd / 2) if reset_rise < x < t_end]
-    if len(samples) < 5 or len(decisions) < 5:
-        raise BenchError(f"{len(samples)} samples and {len(decisions)} decisions seen; 5 of each expected")
+    if min(len(p_end), len(n_end), len(freezes), len(decisions)) < 5:
+        raise BenchError(f"{len(p_end)}/{len(n_end)} reads, {len(freezes)} freezes and {len(decisions)} decisions "
+                         "seen; 5 of each expected")
     drift = {}
-    for name in ("vcm", "vbd", "voff"):
+    for name in ("vbd", "ibd"):
         v = w[f"v(xcore.{name})"]
-        drift[name] = max(abs(np.interp(d, t, v) - np.interp(s, t, v)) for s, d in zip(samples, decisions))
+        drift[name] = max(abs(np.interp(n, t, v) - np.interp(p, t, v)) for p, n in zip(p_end, n_end))
+    v = w["v(xcore.vcm)"]
+    vcm_cm = max(abs(np.interp(d, t, v) - np.interp(f, t, v)) for f, d in zip(freezes, decisions))
     print(f"final_code = {final}")
     print(f"code_error = {abs(final - best)}")
     print(f"landing_edge = {landed}")
@@ -239,10 +288,12 @@ def main():
     for name, value in drift.items():
         print(f"drift_{name}_mv = {value * 1e3:.6g}")
     print(f"bias_drift_mv = {max(drift.values()) * 1e3:.6g}")
+    print(f"vcm_common_drift_mv = {vcm_cm * 1e3:.6g}")
     for node in ("dp", "dn"):
         v = w[f"v(xcore.{node})"][window]
         print(f"{node}_min_v = {v.min():.6g}")
         print(f"{node}_max_v = {v.max():.6g}")
+        print(f"{node}_headroom_v = {float(np.min(w['v(vdd)'][window] - v)):.6g}")
     return 0
 
 

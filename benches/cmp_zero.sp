@@ -1,14 +1,15 @@
 cmp_zero: cmp_sa at zero differential input (a tie, design review DR9) - CMPO must sit at a rail when the logic reads it
-* INP and INN are one node, 0.9 V from a plain source through 5 kohm. The supply ramps in 10 ns; CK runs at 20 MHz
-* with 0.2 ns edges through 1 kohm, high 25 ns per 300 ns as in the sequence, four decisions. The logic reads CMPO
-* 25 ns after CK rises: out_level_v is CMPO at the last read, rail_dev_v the worst distance from a rail over the four
-* reads (min(|CMPO|, |VDD - CMPO|)).
+* INP and INN are one node, bias_ref's VCM (EN high). The supply ramps in 1 us; from 1.5 us CK runs with 0.2 ns edges
+* through 1 kohm, high 25 ns per 250 ns as in the sequence, four decisions. The logic reads CMPO 25 ns after CK
+* rises: out_level_v is CMPO at the last read, rail_dev_v the worst distance from a rail over the four reads
+* (min(|CMPO|, |VDD - CMPO|)).
 
-Vdd vdd 0 pwl(0 0 10n {vdd})
-Vcm vcms 0 0.9
-Rcm vcms in 5k
-Vck cks 0 pwl(0 0 75n 0 75.2n {vdd} 100n {vdd} 100.2n 0 375n 0 375.2n {vdd} 400n {vdd} 400.2n 0
-+ 675n 0 675.2n {vdd} 700n {vdd} 700.2n 0 975n 0 975.2n {vdd} 1000n {vdd} 1000.2n 0)
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Ven ens 0 pwl(0 0 1u {vdd})
+Ren ens en 1k
+XREF vdd 0 en ibd vbd in voff bias_ref
+Vck cks 0 pwl(0 0 1.725u 0 1.7252u {vdd} 1.75u {vdd} 1.7502u 0 1.975u 0 1.9752u {vdd} 2u {vdd} 2.0002u 0
++ 2.225u 0 2.2252u {vdd} 2.25u {vdd} 2.2502u 0 2.475u 0 2.4752u {vdd} 2.5u {vdd} 2.5002u 0)
 Rck cks ck 1k
 XCMP vdd 0 in in ck cmpo cmp_sa
 Clogic cmpo 0 5f
@@ -16,12 +17,12 @@ Clogic cmpo 0 5f
 
 .control
 set numdgt=8
-tran 50p 1010n 0 50p
-meas tran o1 find v(cmpo) at=100n
-meas tran o2 find v(cmpo) at=400n
-meas tran o3 find v(cmpo) at=700n
-meas tran o4 find v(cmpo) at=1000n
-meas tran vd find v(vdd) at=1000n
+tran 0.1n 2.51u 0 1n
+meas tran o1 find v(cmpo) at=1.75u
+meas tran o2 find v(cmpo) at=2u
+meas tran o3 find v(cmpo) at=2.25u
+meas tran o4 find v(cmpo) at=2.5u
+meas tran vd find v(vdd) at=2.5u
 let r1 = abs(o1) + (abs(vd - o1) - abs(o1))*(o1 gt vd/2)
 let r2 = abs(o2) + (abs(vd - o2) - abs(o2))*(o2 gt vd/2)
 let r3 = abs(o3) + (abs(vd - o3) - abs(o3))*(o3 gt vd/2)

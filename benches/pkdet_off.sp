@@ -1,9 +1,9 @@
 pkdet_off: pkdet after DONE (EN = 0) on a port driven with +10 dBm available from 50 ohm (second review, case 1)
 * The port: 2 V peak open circuit at 790 MHz through 50 ohm, across 1 pF (a plain capacitor standing in for the array
 * at code 0, so the port swings ~1.9 V peak); a second, identical port without pkdet is the reference.
-* pkdet as after calibration: EN = 0, DRST = 0, IBD = VBD = 0 (bias_ref off), VOFF = 0.55 VDD through 2 kohm (a plain
-* source standing in for bias_ref's follower, as the array's benches). OUT is left to pkdet's own hold capacitor.
-* The supply is up from t = 0; the tone starts at 20 ns, runs 40 periods to settle, then 16 periods are resampled at
+* pkdet as it sits after DONE (design review L6): EN = 0 and DRST = 1 (the logic's parked levels, each through 1 kohm
+* from the supply), IBD, VBD and VOFF from bias_ref with its EN = 0 (IBD and VBD at VSS, VOFF kept).
+* The supply ramps in 1 us; the tone starts at 1.2 us, runs 40 periods to settle, then 16 periods are resampled at
 * T/64 for a coherent DFT (max step T/256).
 * Figures: pkdet_off_hd3_dbc and ref_off_hd3_dbc (HD3 at each port), pkdet_off_cload_ff (capacitance pkdet adds to the
 * port at 790 MHz, from each port's admittance), pkdet_off_vgs_max_v (most positive Vgs or Vgd of either switch
@@ -12,18 +12,16 @@ pkdet_off: pkdet after DONE (EN = 0) on a port driven with +10 dBm available fro
 * the IN-side channel node about VOFF), port_peak_v.
 
 .param fin = 790e6
-Vdd vdd 0 {vdd}
-Vport src 0 dc 0 sin(0 2 {fin} 20n)
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vport src 0 dc 0 sin(0 2 {fin} 1.2u)
 Rp2 src p2 50
 Cp2 p2 0 1p
 Rp3 src p3 50
 Cp3 p3 0 1p
-Vvoff voffs 0 {0.55*vdd}
-Rvoff voffs voff 2k
 Ren en 0 1k
-Rdrst drst 0 1k
-Ribd ibd 0 10k
-Rvbd vbd 0 10k
+Vdrst drsts 0 pwl(0 0 1u {vdd})
+Rdrst drsts drst 1k
+XREF vdd 0 en ibd vbd vcm voff bias_ref
 XOFF vdd 0 p2 dout en drst ibd vbd voff pkdet
 .save v(voff) v(p2) v(p3) v(xoff.a) v(xoff.m) v(xoff.fg) v(xoff.ng1) v(xoff.ng2) v(xoff.pws)
 
@@ -32,8 +30,8 @@ set numdgt=8
 setplot const
 let fin = 790e6
 let tper = 1/fin
-let tst = 20e-9 + 40*tper
-let tsp = 20e-9 + 56*tper
+let tst = 1.2e-6 + 40*tper
+let tsp = 1.2e-6 + 56*tper
 let tstep = tper/64
 let tmax = tper/256
 tran $&tstep $&tsp $&tst $&tmax

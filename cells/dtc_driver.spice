@@ -1,59 +1,72 @@
 * dtc_driver: the five switch drivers of the slot-tune array, SKY130.
 * Per bit: B -> inverter -> nb; nb -> gate driver -> G = B (VDD/VSS rails);
-* nb -> inverter -> bb; bb -> channel driver -> CH = not B, high level VOFF (pfet to VOFF, nfet to VSS).
+* nb -> inverter -> bb; bb -> channel driver -> CH = not B, high level VOFF (a transmission gate from VOFF: an
+* nfet_01v8_lvt on nb and a pfet_01v8_lvt on bb), low level VSS (nfet on bb).
 * Loads (per unit of the bit): G sees 2 x R_G = 50 kohm into ~2 x 100 fF of gate; CH sees R_CH 50k || 100k || 25k = 14.3 kohm
 * into C_top + C_bot = 640 fF. Bit 4 (16 units): G 3.1 kohm / 3.2 pF, CH 0.9 kohm / 10 pF.
 * Sizes keep each driver's on-resistance to <= ~25% of its bit's load (the switching time is the units' own RC).
 * RF reaches CH through the off units' top-node R_CH (31 x ~1.6 V / 50 kohm ~ 1 mA peak at code 0 and +10 dBm):
 * VOFF and each CH line carry a MIM decoupling capacitor so that this current does not modulate the off bias.
-* The channel pfet works at |Vgs| = VOFF ~ 1 V only: ~14 kohm um at tt (~19 kohm um at ss), hence its width.
+* The channel pull-up works at |Vgs| = VOFF only (0.9 V at 1.62 V): pfet_01v8 there (|Vth| ~0.65-0.75 V at ss and
+* cold) left ~0.15-0.2 V of overdrive, and no bottom channel node of bit 4 crossed VOFF/2 within 150 ns after 31 -> 0
+* at slow (design review L4). pfet_01v8_lvt (L >= 0.35, |Vth| ~0.45 V) at the same width gives ~0.45 V of overdrive.
+* Model bins (design review L9): every finger width sits inside one of the kit's bins, away from its edges:
+* nfet_01v8 at L = 0.15 in fingers of 1.25-2 um (the 1-3 um bin, whose card keeps eta0 and u0 alike at tt, ss and ff),
+* pfet_01v8 at L = 0.15 in fingers of 1.5-2 um, pfet_01v8_lvt at L = 0.35 in fingers of 4 um (3-5 um bin),
+* nfet_01v8_lvt at L = 0.15 in fingers of 2 or 4 um.
+* (nfet_01v8 W = 1, 3 and 5 um sit on bin edges; W = 6 as 2 or 3 fingers gave u0 < 0 at ff, 85 C.)
 * Ports: VDD VSS VOFF B4 B3 B2 B1 B0 G4 G3 G2 G1 G0 CH4 CH3 CH2 CH1 CH0
 .subckt dtc_driver VDD VSS VOFF B4 B3 B2 B1 B0 G4 G3 G2 G1 G0 CH4 CH3 CH2 CH1 CH0
 * ---- bit 4: 16 units ----
-XMI4N nb4 B4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter: ~1.5 fF of input load, drives 2 stages
-XMI4P nb4 B4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input inverter, pfet 2x for ~equal edges
-XMG4N G4 nb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ G = B: pulls 32 gate resistors to VSS, ~152 ohm vs 3.12 kohm load
-XMG4P G4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ G = B: pulls the gates to VDD, ~150 ohm
+XMI4N nb4 B4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
+XMI4P nb4 B4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
+XMG4N G4 nb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ G = B: pulls 32 gate resistors to VSS, well under the 3.125 kohm load
+XMG4P G4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ G = B: pulls the gates to VDD, well under the 3.125 kohm load
 XMB4N bb4 nb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver of the channel stage
-XMB4P bb4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pre-driver, pfet 2x
-XMC4N CH4 bb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ CH = 0 (on): ~63 ohm vs the bit's 0.894 kohm R_CH load
-XMC4P CH4 bb4 VOFF VOFF sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ CH = VOFF (off): ~219 ohm at |Vgs| = 1 V; own n-well on VOFF (no body effect: with it on VDD the |Vth| rise left ~0.15 V of overdrive), off with gate at VDD
+XMB4P bb4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ pre-driver, pfet 2x
+XMC4N CH4 bb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ CH = 0 (on): ~82 ohm vs the bit's 0.894 kohm R_CH load
+XMC4U VOFF nb4 CH4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ CH = VOFF (off), first part of the rise: gate at VDD, Vgs = VDD - CH, strong while CH is low
+XMC4P CH4 bb4 VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ CH = VOFF (off), end of the rise: lvt, |Vgs| = VOFF; own n-well on VOFF (no body effect), off with gate at VDD
 * ---- bit 3: 8 units ----
-XMI3N nb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter: ~1.5 fF of input load, drives 2 stages
-XMI3P nb3 B3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input inverter, pfet 2x for ~equal edges
-XMG3N G3 nb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ G = B: pulls 16 gate resistors to VSS, ~304 ohm vs 6.25 kohm load
-XMG3P G3 nb3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ G = B: pulls the gates to VDD, ~300 ohm
-XMB3N bb3 nb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pre-driver of the channel stage
+XMI3N nb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
+XMI3P nb3 B3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
+XMG3N G3 nb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B: pulls 16 gate resistors to VSS, well under the 6.25 kohm load
+XMG3P G3 nb3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ G = B: pulls the gates to VDD, well under the 6.25 kohm load
+XMB3N bb3 nb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB3P bb3 nb3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
-XMC3N CH3 bb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger: W=6 as 2 or 3 fingers gives u0 < 0 (fatal) at ff, 85 C; CH = 0 (on): ~127 ohm vs the bit's 1.79 kohm R_CH load
-XMC3P CH3 bb3 VOFF VOFF sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ CH = VOFF (off): ~438 ohm at |Vgs| = 1 V; own n-well on VOFF (no body effect: with it on VDD the |Vth| rise left ~0.15 V of overdrive), off with gate at VDD
+XMC3N CH3 bb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ CH = 0 (on): ~164 ohm vs the bit's 1.79 kohm R_CH load
+XMC3U VOFF nb3 CH3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ CH = VOFF (off), first part of the rise: gate at VDD, Vgs = VDD - CH, strong while CH is low
+XMC3P CH3 bb3 VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ CH = VOFF (off), end of the rise: lvt, |Vgs| = VOFF; own n-well on VOFF (no body effect), off with gate at VDD
 * ---- bit 2: 4 units ----
-XMI2N nb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter: ~1.5 fF of input load, drives 2 stages
-XMI2P nb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input inverter, pfet 2x for ~equal edges
-XMG2N G2 nb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ G = B: pulls 8 gate resistors to VSS, ~608 ohm vs 12.5 kohm load
-XMG2P G2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ G = B: pulls the gates to VDD, ~600 ohm
-XMB2N bb2 nb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pre-driver of the channel stage
+XMI2N nb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
+XMI2P nb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
+XMG2N G2 nb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ G = B: pulls 8 gate resistors to VSS, well under the 12.5 kohm load
+XMG2P G2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B: pulls the gates to VDD, well under the 12.5 kohm load
+XMB2N bb2 nb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB2P bb2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
-XMC2N CH2 bb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ CH = 0 (on): ~253 ohm vs the bit's 3.58 kohm R_CH load
-XMC2P CH2 bb2 VOFF VOFF sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ CH = VOFF (off): ~875 ohm at |Vgs| = 1 V; own n-well on VOFF (no body effect: with it on VDD the |Vth| rise left ~0.15 V of overdrive), off with gate at VDD
+XMC2N CH2 bb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ CH = 0 (on): ~247 ohm vs the bit's 3.58 kohm R_CH load
+XMC2U VOFF nb2 CH2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CH = VOFF (off), first part of the rise: gate at VDD, Vgs = VDD - CH, strong while CH is low
+XMC2P CH2 bb2 VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ CH = VOFF (off), end of the rise: lvt, |Vgs| = VOFF; own n-well on VOFF (no body effect), off with gate at VDD
 * ---- bit 1: 2 units ----
-XMI1N nb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter: ~1.5 fF of input load, drives 2 stages
-XMI1P nb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input inverter, pfet 2x for ~equal edges
-XMG1N G1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.625 nf=1 ad=0.1812 as=0.1812 pd=1.83 ps=1.83 $ G = B: pulls 4 gate resistors to VSS, ~1216 ohm vs 25 kohm load
-XMG1P G1 nb1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ G = B: pulls the gates to VDD, ~1200 ohm
-XMB1N bb1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pre-driver of the channel stage
+XMI1N nb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
+XMI1P nb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
+XMG1N G1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ G = B: pulls 4 gate resistors to VSS, well under the 25 kohm load
+XMG1P G1 nb1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ G = B: pulls the gates to VDD, well under the 25 kohm load
+XMB1N bb1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB1P bb1 nb1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
-XMC1N CH1 bb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ CH = 0 (on): ~507 ohm vs the bit's 7.15 kohm R_CH load
-XMC1P CH1 bb1 VOFF VOFF sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ CH = VOFF (off): ~1750 ohm at |Vgs| = 1 V; own n-well on VOFF (no body effect: with it on VDD the |Vth| rise left ~0.15 V of overdrive), off with gate at VDD
+XMC1N CH1 bb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CH = 0 (on): ~494 ohm vs the bit's 7.15 kohm R_CH load
+XMC1U VOFF nb1 CH1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CH = VOFF (off), first part of the rise: gate at VDD, Vgs = VDD - CH, strong while CH is low
+XMC1P CH1 bb1 VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ CH = VOFF (off), end of the rise: lvt, |Vgs| = VOFF; own n-well on VOFF (no body effect), off with gate at VDD
 * ---- bit 0: 1 unit ----
-XMI0N nb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter: ~1.5 fF of input load, drives 2 stages
-XMI0P nb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input inverter, pfet 2x for ~equal edges
-XMG0N G0 nb0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ G = B: pulls 2 gate resistors to VSS, ~1520 ohm vs 50 kohm load
-XMG0P G0 nb0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ G = B: pulls the gates to VDD, ~1800 ohm
-XMB0N bb0 nb0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pre-driver of the channel stage
+XMI0N nb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
+XMI0P nb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
+XMG0N G0 nb0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ G = B: pulls 2 gate resistors to VSS, well under the 50 kohm load
+XMG0P G0 nb0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ G = B: pulls the gates to VDD, well under the 50 kohm load
+XMB0N bb0 nb0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB0P bb0 nb0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
-XMC0N CH0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ CH = 0 (on): ~1013 ohm vs the bit's 14.3 kohm R_CH load
-XMC0P CH0 bb0 VOFF VOFF sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CH = VOFF (off): ~3500 ohm at |Vgs| = 1 V; own n-well on VOFF (no body effect: with it on VDD the |Vth| rise left ~0.15 V of overdrive), off with gate at VDD
+XMC0N CH0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ CH = 0 (on): ~790 ohm vs the bit's 14.3 kohm R_CH load
+XMC0U VOFF nb0 CH0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CH = VOFF (off), first part of the rise: gate at VDD, Vgs = VDD - CH, strong while CH is low
+XMC0P CH0 bb0 VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CH = VOFF (off), end of the rise: lvt, |Vgs| = VOFF; own n-well on VOFF (no body effect), off with gate at VDD
 * ---- decoupling of the off-state bias (cap_mim_m3_1, 2 fF/um^2 on (W+0.15)(L+0.15)) ----
 XCDV VOFF VSS sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 $ 2.0 pF: ~100 ohm at 790 MHz for the ~1 mA of RF the off units return
 XCD4 CH4 VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1.0 pF: 200 ohm at 790 MHz, below the 219 ohm pfet; 0.2 ns with it

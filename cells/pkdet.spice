@@ -55,11 +55,11 @@ XRW PWS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 200 kohm p-well tie
 
 * ---- channel bias driver CHB = not EN: high level VOFF, low level VBD ----
 * only DC into the bias resistors: minimum devices; pfet in its own n-well on VOFF (works at |Vgs| = VOFF)
-XMCP CHB EN VOFF VOFF sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CHB = VOFF when EN = 0
-XMCN CHB EN VBD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CHB = VBD when EN = 1
+XMCP CHB EN VOFF VOFF sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ CHB = VOFF when EN = 0
+XMCN CHB EN VBD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ CHB = VBD when EN = 1
 * ENB = not EN for the follower's supply switch
-XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ minimum inverter
+XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ minimum inverter
 
 * ---- follower ----
 * nfet_01v8_lvt in its own p-well tied to OUT (no body effect: d OUT / d peak ~ 1 - n Vt/(2 peak) ~ 0.9
@@ -74,10 +74,32 @@ XDNWF VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36 $ fol
 XMPD1 ND1 DRST VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ off while DRST = 1
 XMPD2 ND ENB ND1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ off while EN = 0
 * discharge switch: ~1 kohm, empties OUT (1.2 pF, tau ~1.5 ns) and, through the filter, the S/H side in the 25 ns reset
-XMD OUT DRST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset to VSS
+XMD OUT DRST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ reset to VSS
 * sink: 12 units of the IBD mirror (W = 1, L = 2 at 1 uA) -> 12 uA: tau = (1.2 pF hold + ~0.6 pF filter and S/H)
-* x 46 mV / 12 uA ~ 7 ns, so 75 ns of acquisition leave < 0.3 mV; L = 2 for output resistance at OUT ~ 0.4 V
-XMK OUT IBD VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 12 uA droop current
+* x 46 mV / 12 uA ~ 7 ns; L = 2 for output resistance at OUT ~ 0.4 V; 6 um fingers (inside a model bin)
+XMK OUT KG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 12 uA droop current
+* gate hold (design review L2: DRST pulls OUT, the sink's drain, to VSS; the sink goes into triode and its gate charge
+* kicked IBD ~38 mV at each fall of DRST): the sink's gate KG is cut from IBD while DRST (or its delayed copy DD) is
+* high, so the charge it takes in triode stays on KG and comes back when OUT is up again; KG rejoins IBD ~3 ns after
+* DRST falls, once the follower has charged OUT. IBD sees neither edge.
+XMKG IBD KON KG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ KG to IBD, Vgs >= 1 V
+XCKG KG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 0.98 pF beside the sink's ~0.2 pF gate: holds KG while cut
+* bleed: two nfet_01v8 W = 0.5 L = 20 in series, gates at VDD (~0.4 Mohm): tau ~0.5 us with XCKG, so KG reaches IBD
+* during the 3 us reset after power-up (DRST high all along: without it KG sat at 0 V and the first comparison's first
+* read was wrong by ~45 mV), while a 25 ns reset lets through ~5% of KG's own excursion
+XMKB1 IBD VDD KB VSS sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bleed, half
+XMKB2 KB VDD KG VSS sky130_fd_pr__nfet_01v8 L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bleed, half
+XMKZ KG ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ EN = 0: KG to VSS, nothing floats after DONE
+* DD: DRST through two slow inverters (L = 1 um, ~1.5 ns each); KON = NOR(DRST, DD): KG is cut one gate delay after
+* DRST rises (before the discharge switch has pulled OUT down) and rejoins ~3 ns after DRST falls
+XMKA1N DD1 DRST VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
+XMKA1P DD1 DRST VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
+XMKA2N DD DD1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
+XMKA2P DD DD1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
+XMKN1 KNA DRST VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NOR series pull-up
+XMKN2 KON DD KNA VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ NOR series pull-up
+XMKN3 KON DRST VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ NOR pull-down
+XMKN4 KON DD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ NOR pull-down
 
 * ---- hold capacitor ----
 * 1.2 pF: the droop ripple at OUT is I/(C f) = 12 uA/(1.2 pF x 790 MHz) ~ 13 mV p-p, which the ~5 ns filter into the

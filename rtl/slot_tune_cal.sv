@@ -1,34 +1,33 @@
 `timescale 1ns/1ps
 // slot_tune_cal: calibration sequencer of slot-tune (slope-sign bisection over the 5-bit code).
 //
-// Each comparison takes k = (lo + hi) >> 1, reads the detected swing at k and then at k + 1, and keeps
-// [k + 1, hi] when it rose (cmp = 1), else [lo, k]. Five comparisons take [0, 31] to one code.
-// One comparison is six 50 ns clock cycles; events fall on both clock edges (t in ns from its start):
-//     0  code = k, det_rst = 1, sh_bot = sh_top = 1 (closed), cmp_clk = 0; cmp latched, [lo, hi] updated
-//    50  det_rst = 0 (acquire k)
-//   125  sh_bot = 0, sh_top = 0 (sample of k; sh_bp delays its own top-plate opening)
-//   150  code = k + 1
-//   175  det_rst = 1
-//   200  det_rst = 0 (acquire k + 1)
-//   250  sh_top = 1 (the bottom plate moves by the difference)
-//   275  cmp_clk = 1 (decide)
-//   300  = the next comparison's 0
-// After the fifth comparison: code = lo (= hi), done = 1, en = 0, and the analog controls are parked at
-// det_rst = 1, sh_top = sh_bot = 1, cmp_clk = 0 (the reset levels): with en = 0 the detector and the S/H
-// are unbiased, and these levels tie every detector and S/H node to a driven level instead of leaving it
-// floating; the comparator stays in its reset phase, drawing nothing.
+// Each comparison takes k = (lo + hi) >> 1, reads the detected swing at k on the S/H's P half and at k + 1 on
+// its N half, and keeps [k + 1, hi] when it rose (cmp = 1), else [lo, k]. Five comparisons take [0, 31] to one
+// code. One comparison is five 50 ns clock cycles (architecture, "One comparison"); controls move on both clock
+// edges (t in ns from its start, which is a rising edge):
+//     0  code = k; sh_r = 1 (outputs to VCM, plates joined); cmp latched and [lo, hi] updated at this edge
+//    25  sh_r = 0 (sh_bp opens both B, then G); det_rst = 1; sh_p = 1 (P's T closes after G opens)
+//    50  det_rst = 0: acquire k
+//   100  sh_p = 0: P holds V(k); code = k + 1
+//   125  det_rst = 1; sh_n = 1
+//   150  det_rst = 0: acquire k + 1
+//   200  sh_n = 0: N holds V(k + 1)
+//   225  cmp_clk = 1: decide and latch
+//   250  cmp_clk = 0 = the next comparison's 0
+// After the fifth comparison (at its t = 250): code = lo (= hi), done = 1, en = 0, and the analog controls are
+// parked at sh_r = 1, det_rst = 1, sh_p = sh_n = 0, cmp_clk = 0: with en = 0 the detector and the S/H are
+// unbiased, and these levels tie every detector and S/H node to a driven level.
 //
-// Reset: rst_n is asynchronous, active low, released through a two-flop synchronizer (rst_sync). Reset
-// holds code 15, en = 1, det_rst = 1, sh_top = sh_bot = 1, cmp_clk = 0. The sequencer resets to the
-// SECOND cycle of the first comparison (the t = 50 state, acquiring k = 15), and det_rst is forced high
-// by the synchronizer (det_rst = drst | ~rst_sync): the rising edge that releases rst_sync is t = 50 ns
-// of the first comparison, so the final code is on `code` at the 31st rising edge after rst_n rises
-// (the 32nd when the synchronizer misses an edge).
+// Reset: rst_n is asynchronous, active low, released through a two-flop synchronizer (rst_sync). Reset holds
+// code 15, en = 1, sh_r = 1, det_rst = 1, sh_p = sh_n = 0, cmp_clk = 0: the first comparison's first half cycle
+// (t = 0 to 25, with det_rst also high). The rising edge that releases rst_sync (the 2nd after rst_n rises) is
+// that comparison's t = 0, so the fifth decision's code is on `code` at the 27th rising edge after rst_n rises
+// (the 28th when the synchronizer misses an edge), before the 32nd.
 //
-// Outputs: code, en, done are flip-flops. det_rst, sh_top, sh_bot, cmp_clk change on both edges: each is
-// the XOR of a rising-edge flop and a falling-edge flop (a dual-edge register: at each edge exactly one
-// of the two changes, so the XOR output changes at most once and cannot glitch); det_rst is then OR'ed
-// with ~rst_sync, which changes only at an edge where the sequencer is held. cmp reaches only flops.
+// Outputs: code, en, done are flip-flops. det_rst, sh_r, sh_p, sh_n, cmp_clk change on both edges: each is the
+// XOR of a rising-edge flop and a falling-edge flop (a dual-edge register: at each edge exactly one of the two
+// changes, so the XOR output changes at most once and cannot glitch); det_rst is then OR'ed with ~rst_sync,
+// which changes only at an edge where the sequencer is held. cmp reaches only flops.
 
 module slot_tune_cal (
     input  logic       clk,
@@ -37,8 +36,9 @@ module slot_tune_cal (
     output logic [4:0] code,
     output logic       en,
     output logic       det_rst,
-    output logic       sh_top,
-    output logic       sh_bot,
+    output logic       sh_r,
+    output logic       sh_p,
+    output logic       sh_n,
     output logic       cmp_clk,
     output logic       done
 );
@@ -56,8 +56,7 @@ module slot_tune_cal (
     end
 
     // ---- sequencer state (rising edge) ----
-    // cyc: cycle of the comparison, 0..5 (cycle c spans t = 50c .. 50c + 50 ns)
-    // cnt: comparison 0..4
+    // cyc: cycle of the comparison, 0..4 (cycle c spans t = 50c .. 50c + 50 ns); cnt: comparison 0..4
     logic [2:0] cyc;
     logic [2:0] cnt;
     logic [4:0] lo, hi;
@@ -65,7 +64,7 @@ module slot_tune_cal (
     logic [4:0] k;
     assign k = 5'((6'(lo) + 6'(hi)) >> 1);
 
-    // result of the comparison that ends at this edge (used at cyc == 5 only)
+    // result of the comparison that ends at this edge (used at cyc == 4 only)
     logic [4:0] lo_next, hi_next, k_next;
     always_comb begin
         if (cmp) begin
@@ -79,11 +78,11 @@ module slot_tune_cal (
     end
 
     logic last;  // this edge ends the fifth comparison
-    assign last = (cyc == 3'd5) && (cnt == 3'd4);
+    assign last = (cyc == 3'd4) && (cnt == 3'd4);
 
     always_ff @(posedge clk or negedge rst_sync) begin
         if (!rst_sync) begin
-            cyc  <= 3'd1;
+            cyc  <= 3'd0;
             cnt  <= 3'd0;
             lo   <= 5'd0;
             hi   <= 5'd31;
@@ -92,11 +91,11 @@ module slot_tune_cal (
             en   <= 1'b1;
         end else if (!done) begin
             case (cyc)
-                3'd2: begin  // the edge at t = 150
-                    cyc  <= 3'd3;
+                3'd1: begin  // the edge at t = 100: read k + 1 next
+                    cyc  <= 3'd2;
                     code <= k + 5'd1;
                 end
-                3'd5: begin  // the edge at t = 300: latch cmp, update, start the next comparison
+                3'd4: begin  // the edge at t = 250: latch cmp, update, start the next comparison
                     lo  <= lo_next;
                     hi  <= hi_next;
                     cyc <= 3'd0;
@@ -116,16 +115,19 @@ module slot_tune_cal (
 
     // ---- dual-edge controls ----
     // Wanted levels in each 25 ns half cycle: half h = 2 cyc (after a rising edge) or 2 cyc + 1 (after a
-    // falling edge).    h:   0 1 2 3 4 5 6 7 8 9 10 11
-    //               drst:   1 1 0 0 0 0 0 1 0 0 0  0
-    //               shb:    1 1 1 1 1 0 0 0 0 0 0  0
-    //               sht:    1 1 1 1 1 0 0 0 0 0 1  1
-    //               cmpck:  0 0 0 0 0 0 0 0 0 0 0  1
+    // falling edge).    h:   0 1 2 3 4 5 6 7 8 9
+    //               shr:    1 0 0 0 0 0 0 0 0 0
+    //               drst:   0 1 0 0 0 1 0 0 0 0   (also 1 in the reset state, h = 0 of the first comparison)
+    //               shp:    0 1 1 1 0 0 0 0 0 0
+    //               shn:    0 0 0 0 0 1 1 1 0 0
+    //               cmpck:  0 0 0 0 0 0 0 0 0 1
     // Rising edge: the next state's cycle, even half. Falling edge: the present cycle, odd half.
-    localparam logic [11:0] DRST_H  = 12'b0000_1000_0011;  // bit h
-    localparam logic [11:0] SHB_H   = 12'b0000_0001_1111;
-    localparam logic [11:0] SHT_H   = 12'b1100_0001_1111;
-    localparam logic [11:0] CMPCK_H = 12'b1000_0000_0000;
+    localparam logic [9:0] SHR_H   = 10'b00_0000_0001;  // bit h
+    localparam logic [9:0] DRST_H  = 10'b00_0010_0010;
+    localparam logic [9:0] SHP_H   = 10'b00_0000_1110;
+    localparam logic [9:0] SHN_H   = 10'b00_1110_0000;
+    localparam logic [9:0] CMPCK_H = 10'b10_0000_0000;
+    localparam logic [4:0] PARKED  = 5'b00011;  // {cmpck, shn, shp, shr, drst}
 
     // the cycle and done flag that hold after this rising edge
     logic [2:0] cyc_after;
@@ -135,42 +137,39 @@ module slot_tune_cal (
             cyc_after  = cyc;
             done_after = 1'b1;
         end else begin
-            case (cyc)
-                3'd5:    cyc_after = 3'd0;
-                default: cyc_after = cyc + 3'd1;
-            endcase
+            cyc_after  = (cyc == 3'd4) ? 3'd0 : cyc + 3'd1;
             done_after = last;
         end
     end
 
-    logic [3:0] want_r, want_f;  // {cmpck, sht, shb, drst}
+    logic [3:0] h_r, h_f;
+    assign h_r = {cyc_after, 1'b0};
+    assign h_f = {cyc, 1'b1};
+
+    logic [4:0] want_r, want_f;  // {cmpck, shn, shp, shr, drst}
     always_comb begin
-        if (done_after)
-            want_r = 4'b0111;  // parked
-        else
-            want_r = {CMPCK_H[{cyc_after, 1'b0}], SHT_H[{cyc_after, 1'b0}],
-                      SHB_H[{cyc_after, 1'b0}], DRST_H[{cyc_after, 1'b0}]};
-        if (done)
-            want_f = 4'b0111;
-        else
-            want_f = {CMPCK_H[{cyc, 1'b1}], SHT_H[{cyc, 1'b1}], SHB_H[{cyc, 1'b1}], DRST_H[{cyc, 1'b1}]};
+        if (done_after) want_r = PARKED;
+        else want_r = {CMPCK_H[h_r], SHN_H[h_r], SHP_H[h_r], SHR_H[h_r], DRST_H[h_r]};
+        if (done) want_f = PARKED;
+        else want_f = {CMPCK_H[h_f], SHN_H[h_f], SHP_H[h_f], SHR_H[h_f], DRST_H[h_f]};
     end
 
-    logic [3:0] q_r, q_f;  // outputs are q_r ^ q_f
+    logic [4:0] q_r, q_f;  // outputs are q_r ^ q_f
     always_ff @(posedge clk or negedge rst_sync) begin
-        if (!rst_sync) q_r <= 4'b0110;  // the t = 50 state: sht, shb closed; drst from the synchronizer
+        if (!rst_sync) q_r <= PARKED;  // the reset state: sh_r and det_rst high
         else           q_r <= want_r ^ q_f;
     end
     always_ff @(negedge clk or negedge rst_sync) begin
-        if (!rst_sync) q_f <= 4'b0000;
+        if (!rst_sync) q_f <= 5'b00000;
         else           q_f <= want_f ^ q_r;
     end
 
-    logic [3:0] q;
+    logic [4:0] q;
     assign q       = q_r ^ q_f;
     assign det_rst = q[0] | ~rst_sync;
-    assign sh_bot  = q[1];
-    assign sh_top  = q[2];
-    assign cmp_clk = q[3];
+    assign sh_r    = q[1];
+    assign sh_p    = q[2];
+    assign sh_n    = q[3];
+    assign cmp_clk = q[4];
 
 endmodule

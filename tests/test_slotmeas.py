@@ -11,7 +11,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.admittance import array_figures, c_and_q, read_sweep, step_error_lsb  # noqa: E402
-from slotmeas.calibration import best_code, code_at, landing, mean_power, rising_edges  # noqa: E402
+from slotmeas.calibration import (best_code, code_at, landing, mean_power, one_code_step, peak_to_peak,  # noqa: E402
+                                  rising_edges)
 from slotmeas.spectrum import hd3_dbc  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -170,3 +171,59 @@ def test_mean_power_known_answer_and_window():
     assert mean_power(t, 1.8 * np.ones_like(t), i, 1.2e-6, 1.8e-6) == pytest.approx(1.8 * 300e-6, rel=1e-6)
     with pytest.raises(MeasurementError):
         mean_power(t, 1.8 * np.ones_like(t), i, 1.5e-6, 2.5e-6)
+
+
+# ---- read_pair: the one-code step near the peak and the ripple ----
+
+def _lorentz(peak, width=3.0, n=32):
+    return [1.0 / math.sqrt(1 + ((c - peak) / width) ** 2) for c in range(n)]
+
+
+def test_one_code_step_known_answer():
+    mags = _lorentz(15.5)
+    step = one_code_step(mags)
+    # symmetric about 15.5: the parabola's vertex is at the peak within a tenth of a code
+    assert step["peak"] == pytest.approx(15.5, abs=0.1)
+    # r1, r2 = A(14), A(15): the reads one code from the peak; f1, f2 mirror them
+    assert step["r1"] == pytest.approx(mags[14], rel=0.02)
+    assert step["r2"] == pytest.approx(mags[15], rel=0.02)
+    assert step["r2"] > step["r1"] and step["f1"] > step["f2"]
+    assert step["top"] == pytest.approx(max(mags))
+    # the step is about 2.5% here: a factor of two or a swapped side would show
+    assert 100 * (step["r2"] / step["r1"] - 1) == pytest.approx(100 * (mags[15] / mags[14] - 1), rel=0.05)
+
+
+def test_one_code_step_follows_the_peak_in_both_directions():
+    low, high = one_code_step(_lorentz(9.2)), one_code_step(_lorentz(22.7))
+    assert low["peak"] == pytest.approx(9.2, abs=0.15)
+    assert high["peak"] == pytest.approx(22.7, abs=0.15)
+
+
+def test_one_code_step_mirrors_at_the_ends():
+    step = one_code_step(_lorentz(0.3))
+    assert step["r1"] == step["f2"] and step["r2"] == step["f1"]
+    assert step["f1"] > step["f2"]
+
+
+@pytest.mark.parametrize("mags", [[1.0, 2.0, 3.0], [1.0, float("nan"), 2.0, 1.0], [1.0, 0.0, 2.0, 1.0], ["x"] * 5])
+def test_one_code_step_refuses_garbled_input(mags):
+    with pytest.raises((MeasurementError, ValueError)):
+        one_code_step(mags)
+
+
+def test_peak_to_peak_known_answer_and_window():
+    t = np.linspace(0, 100e-9, 10001)
+    v = 0.4 + 0.25e-3 * np.sin(2 * math.pi * 790e6 * t) + (t > 90e-9) * 0.05
+    assert peak_to_peak(t, v, 60e-9, 80e-9) == pytest.approx(0.5e-3, rel=0.01)
+    # the window matters: a step after 90 ns is outside the first window and inside the second
+    assert peak_to_peak(t, v, 80e-9, 100e-9) > 0.04
+
+
+def test_peak_to_peak_refuses_short_or_garbled():
+    t = np.linspace(0, 1e-9, 5)
+    with pytest.raises(MeasurementError):
+        peak_to_peak(t, t, 0, 1e-9)
+    with pytest.raises(MeasurementError):
+        peak_to_peak(np.arange(20.0), np.arange(19.0), 0, 10)
+    with pytest.raises(MeasurementError):
+        peak_to_peak(np.arange(20.0), np.arange(20.0), 10, 5)

@@ -74,3 +74,51 @@ def mean_power(time, volts, amps_delivered, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(grid, time, power)
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def one_code_step(magnitudes):
+    """Tank amplitudes one code from the peak, from the 32 AC magnitudes |V(RF)| (code 0..31).
+
+    The peak p is the vertex of the parabola through the best code and its two neighbours (the best
+    code itself at either end). The comparison one code from the peak reads at k and k + 1 with
+    k + 1/2 one code from p: r1, r2 = A(p - 1.5), A(p - 0.5) on the rising side, f1, f2 = A(p + 0.5),
+    A(p + 1.5) on the falling side, A interpolated linearly between codes. Where a side runs past
+    code 0 or 31 it is mirrored from the other. top is the largest magnitude.
+    Returns {"peak", "r1", "r2", "f1", "f2", "top"}.
+    """
+    mags = np.asarray([float(m) for m in magnitudes])
+    if mags.size < 4 or not np.all(np.isfinite(mags)) or np.any(mags <= 0):
+        raise MeasurementError("the one-code step needs at least four finite, positive magnitudes")
+    last = mags.size - 1
+    best = int(np.argmax(mags))
+    peak = float(best)
+    if 0 < best < last:
+        y0, y1, y2 = mags[best - 1], mags[best], mags[best + 1]
+        curve = y0 - 2 * y1 + y2
+        if curve < 0:
+            peak = best + 0.5 * (y0 - y2) / curve
+    codes = np.arange(mags.size, dtype=float)
+
+    def amp(x):
+        return float(np.interp(x, codes, mags))
+
+    rise = (amp(peak - 1.5), amp(peak - 0.5)) if peak - 1.5 >= 0 else None
+    fall = (amp(peak + 0.5), amp(peak + 1.5)) if peak + 1.5 <= last else None
+    if rise is None and fall is None:
+        raise MeasurementError("no code pair one code from the peak on either side")
+    rise = rise or (fall[1], fall[0])
+    fall = fall or (rise[1], rise[0])
+    return {"peak": peak, "r1": rise[0], "r2": rise[1], "f1": fall[0], "f2": fall[1], "top": float(mags.max())}
+
+
+def peak_to_peak(time, volts, start, stop, min_points=10):
+    """Peak-to-peak of volts over start <= t <= stop; needs min_points samples in the window."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.ndim != 1 or time.shape != volts.shape or not stop > start:
+        raise MeasurementError("peak-to-peak needs equal one-dimensional arrays and stop after start")
+    inside = (time >= start) & (time <= stop)
+    if int(np.sum(inside)) < min_points:
+        raise MeasurementError(f"only {int(np.sum(inside))} samples between {start:g} and {stop:g}")
+    if not np.all(np.isfinite(volts[inside])):
+        raise MeasurementError("the window holds non-finite values")
+    return float(volts[inside].max() - volts[inside].min())
