@@ -263,7 +263,6 @@ def main():
     edges = [e for e in rising_edges(t, w["v(clk)"], vdd / 2) if e > reset_rise]
     t_end = edges[EDGE - 1]
     power = mean_power(t, w["v(vdd)"], -w["i(vsup)"], reset_rise, t_end)
-    window = (t >= reset_rise) & (t <= t_end)
     # Bias drift that moves DP - DN (design review L8): after the common freeze VCM reaches only the common mode;
     # what moves the difference is a detector bias (VBD, the follower's gate; IBD, its sink's gate) that changes
     # between the two reads. Each bias's change from P's T opening (SHP falls) to N's (SHN falls), worst over the
@@ -289,11 +288,14 @@ def main():
         print(f"drift_{name}_mv = {value * 1e3:.6g}")
     print(f"bias_drift_mv = {max(drift.values()) * 1e3:.6g}")
     print(f"vcm_common_drift_mv = {vcm_cm * 1e3:.6g}")
+    # DP and DN extremes over the calibration, RST_N rising to the landing edge: after DONE both park at VCM,
+    # which EN = 0 takes to VSS (B closed), by design
+    cal = (t >= reset_rise) & (t <= edges[landed - 1])
     for node in ("dp", "dn"):
-        v = w[f"v(xcore.{node})"][window]
+        v = w[f"v(xcore.{node})"][cal]
         print(f"{node}_min_v = {v.min():.6g}")
         print(f"{node}_max_v = {v.max():.6g}")
-        print(f"{node}_headroom_v = {float(np.min(w['v(vdd)'][window] - v)):.6g}")
+        print(f"{node}_headroom_v = {float(np.min(w['v(vdd)'][cal] - v)):.6g}")
     return 0
 
 

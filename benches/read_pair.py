@@ -12,8 +12,8 @@
    code down (fell), then a 375 ns read for the standing ripple.
 Figures: read_difference_mv = |DP - DN| of (a), 0.2 ns before CK rises; code_signal_mv = the smaller of (b)'s
 DN - DP and (c)'s DP - DN (a wrong sign is negative); cmpo_rose_v, cmpo_fell_v (CMPO after the decisions of (b) and
-(c)); ripple_mv (p-p at the S/H input pin over the last 20 ns of the long read, the plate settled; ripple_x_mv the
-same at P's plate); held_drift_mv (P's held output from 2 ns after its T opens to the decision, across N's reset
+(c)); ripple_mv (p-p at the S/H input pin over the last 20 ns of the long read, about the window's least-squares
+line; ripple_x_mv the same at P's plate; ripple_raw_mv, ripple_x_raw_mv without removing the line); held_drift_mv (P's held output from 2 ns after its T opens to the decision, across N's reset
 and acquisition: the comparator's hold of its inputs, design review T1); idd_drst_ua (pkdet's supply current over the last 15 ns of a reset); dp/dn extremes; power.
 SLOT_TUNE_SOLVER=second runs the transient with reltol 1e-4 and a halved step ceiling (runs/read_pair_solver.csv).
 """
@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from cal_top import BenchError, ac_deck, read_ac, read_table, run_ngspice  # noqa: E402
 from slotmeas import MeasurementError  # noqa: E402
-from slotmeas.calibration import best_code, one_code_step, peak_to_peak  # noqa: E402
+from slotmeas.calibration import best_code, one_code_step, peak_to_peak, ripple_pp  # noqa: E402
 
 F_TONE = 790e6
 T_RAMP = 1e-6
@@ -170,10 +170,12 @@ def main():
         print(f"dp_dn_warm{n}_mv = {(at('v(dp)', start[n] + 224.8e-9) - at('v(dn)', start[n] + 224.8e-9)) * 1e3:.6g}")
     # the last 20 ns of the long read, before P's T opens at its t = 400 ns
     window = (start[-1] + 380e-9, start[-1] + 399.8e-9)
-    ripple = peak_to_peak(t, w["v(dlp)"], *window)
-    ripple_x = peak_to_peak(t, w["v(xsh.xp)"], *window)
-    print(f"ripple_mv = {ripple * 1e3:.6g}")
-    print(f"ripple_x_mv = {ripple_x * 1e3:.6g}")
+    # the standing ripple: p-p about the window's least-squares line (the plate still wanders ~0.2 mV per 10 ns
+    # there, settling, not ripple); the plain p-p is printed beside it
+    print(f"ripple_mv = {ripple_pp(t, w['v(dlp)'], *window) * 1e3:.6g}")
+    print(f"ripple_x_mv = {ripple_pp(t, w['v(xsh.xp)'], *window) * 1e3:.6g}")
+    print(f"ripple_raw_mv = {peak_to_peak(t, w['v(dlp)'], *window) * 1e3:.6g}")
+    print(f"ripple_x_raw_mv = {peak_to_peak(t, w['v(xsh.xp)'], *window) * 1e3:.6g}")
     n_eq = start[WARMUP]
     # the reset (25 ns): the detector's output and P's plate at its end, 0.2 ns before DRST falls
     print(f"out_reset_mv = {at('v(dout)', n_eq + 49.8e-9) * 1e3:.6g}")

@@ -2,15 +2,15 @@
 * Two identical halves on the same input IN (the filtered detector output). Each half: an input switch T from IN
 * to its plate X (filter capacitor C_X from X to VSS), a hold capacitor C_H from X to its output, and an output
 * switch B from the output to VCM. A switch G joins the two plates XP and XN.
-*   SHR = 1: both B and G closed: DP = DN = VCM, XP = XN = X0 (one level).
-*   SHR falls: both B open together (one gate node), then G (a delay below): the outputs float at one instant, and
-*   from then on VCM no longer reaches DP or DN.
+*   SHR = 1: both B and G closed: DP = DN = VCM, XP = XN = X0 (one level, VSS: Z ties the plates down).
+*   SHR falls: both B open together (one gate node), then G and Z (a delay below): the outputs float at one instant,
+*   and from then on VCM no longer reaches DP or DN.
 *   SHP = 1: P's T closes (only after G has opened: its gate is NOR(not SHP, G's gate)), XP follows IN and DP moves
 *   by alpha (XP - X0); SHP falls: T opens at once and XP holds V(k). SHN the same for N and V(k + 1).
 *   So DP - DN = alpha (V(k) - V(k + 1)); the common mode stays near VCM (architecture, "One comparison").
 * The core puts DN on the comparator's INP, so CMPO = 1 means V(k + 1) > V(k) ("rose").
-* Every switch conducts at 1.62 V, -40 C, slow: T and G carry plates at 0..0.6 V with their gates at VDD (nfet_01v8_lvt,
-* Vgs >= 1.0 V); B carries VCM (0.79-0.97 V) as an lvt transmission gate (design review L1: a regular W = 4/8 gate at
+* Every switch conducts at 1.62 V, -40 C, slow: T carries plates at 0..0.6 V with its gate at VDD (nfet_01v8_lvt,
+* Vgs >= 1.0 V), G and Z carry VSS (Vgs = VDD); B carries VCM (0.79-0.97 V) as an lvt transmission gate (design review L1: a regular W = 4/8 gate at
 * mid-rail was ~240 kohm at slow and cold).
 * The ripple filter is the core's resistor (res_high_po W=0.35 L=8, ~8.1 kohm) into C_X (+ C_H in series with the
 * floating output): tau ~7 ns while T is closed.
@@ -33,8 +33,15 @@ XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ 0.75 pF, half N
 * alike in both halves (each opens from the same level with the same timing) ----
 XMTP IN TPG XP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ T, half P
 XMTN IN TNG XN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ T, half N
-* ---- G: joins XP and XN while SHR is high (both near 0.4 V): the same device as T ----
-XMG XP GG XN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ G
+* ---- G: joins XP and XN while SHR is high, and Z ties both to VSS then, so X0 = 0 V: the plates need no discharge in
+* the detector's 25 ns reset (with the plates only joined, X0 ~0.4 V left 25-30 mV on the plate at the reset's end),
+* and after DONE (SHR parked high) no plate floats on off switches alone (a parked plate held only by off devices
+* was the suspect of array_hd3's stalled steps). Regular nfet_01v8: on, both ends sit at VSS (Vgs = VDD); off, a
+* held plate at ~0.4 V sees Vgs = 0 V on the low side (an lvt device would leak it away). W = 1.5 um (1-3 um bin).
+* An opening's charge lands on a plate before its read, which T overwrites: it does not reach DP - DN ----
+XMG XP GG XN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ G
+XMZP XP GG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Z, half P
+XMZN XN GG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Z, half N
 * ---- B: output to VCM, lvt transmission gate; it settles each output to VCM within 25 ns from the last kickback
 * (~0.15 V): nfet W = 4 (3-5 um bin) and pfet 2 x 4 um at L = 0.35 (lvt pfet minimum), a few kohm at slow, cold ----
 XMBPN DP BN VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ B, half P

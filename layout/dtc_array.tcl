@@ -285,13 +285,16 @@ proc draw_unit {} {
         incr k
     }
     dict set ::unit w [expr {max($xrl + 1.0, $xcb + 3 * $hc - 0.6 + 1.2)}]
-    # inner nets named as in the schematic, so that benches reach them in the extraction (v(xarr.xu4_0.pw))
-    foreach {net x y layer} [list PW $xp $yp metal1 T $xt [expr $ya+$yd] metal2 M [expr $xj+0.27] $ya metal2 \
-                                 B [expr $xbb-0.48] [expr $ya-$yd] metal2 G1 [expr $g1+0.15] $ya metal1 \
-                                 G2 [expr $g2+0.15] $ya metal1 DNW [expr $dx0-0.03] $ya metal1] {
+    # inner nets named as in the schematic; the array labels each unit's copy in the top cell, so
+    # that benches reach them in the flat extraction as XU4_0_PW (v(xarr.xu4_0.pw); Magic refuses "/" in a label)
+    set inner [list PW $xp $yp metal1 T $xt [expr $ya+$yd] metal2 M [expr $xj+0.27] $ya metal2 \
+                    B [expr $xbb-0.48] [expr $ya-$yd] metal2 G1 [expr $g1+0.15] $ya metal1 \
+                    G2 [expr $g2+0.15] $ya metal1 DNW [expr $dx0-0.03] $ya metal1]
+    foreach {net x y layer} $inner {
         box [u [expr $x-0.05]]um [u [expr $y-0.05]]um [u [expr $x+0.05]]um [u [expr $y+0.05]]um
         label $net c $layer
     }
+    dict set ::unit inner $inner
     dict set ::unit h $hu
     dict set ::unit xct $xct ; dict set ::unit hc $hc ; dict set ::unit yc $yc
     dict set ::unit xspine [expr {$xrl - 4.5 * $pitch}]   ;# over the bank's last columns: no met3/met4 there
@@ -349,6 +352,13 @@ if {$top ne "dtc_unit"} {
             }
             identify $inst
             select clear
+            foreach {net x y layer} [dict get $::unit inner] {
+                set x [expr {$x0 + $x}] ; set y [expr {$y0 + $y}]
+                # a label must sit on the top cell's own paint: a 0.14 um square inside the unit's wire
+                box [u [expr $x-0.07]]um [u [expr $y-0.07]]um [u [expr $x+0.07]]um [u [expr $y+0.07]]um
+                paint $layer
+                label ${inst}_$net c $layer
+            }
             # the unit's drops into the channel
             foreach {key net} [list xVDD VDD xG $gnet xCH $cnet] {
                 set x [expr {$x0 + [dict get $::unit $key]}]

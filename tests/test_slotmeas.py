@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.admittance import array_figures, c_and_q, read_sweep, step_error_lsb  # noqa: E402
 from slotmeas.calibration import (best_code, code_at, landing, mean_power, one_code_step, peak_to_peak,  # noqa: E402
+                                  ripple_pp,
                                   rising_edges)
 from slotmeas.spectrum import hd3_dbc  # noqa: E402
 
@@ -227,3 +228,22 @@ def test_peak_to_peak_refuses_short_or_garbled():
         peak_to_peak(np.arange(20.0), np.arange(19.0), 0, 10)
     with pytest.raises(MeasurementError):
         peak_to_peak(np.arange(20.0), np.arange(20.0), 10, 5)
+
+
+def test_ripple_removes_the_trend_not_the_ripple():
+    t = np.linspace(0, 100e-9, 20001)
+    sine = 0.2e-3 * np.sin(2 * math.pi * 790e6 * t)
+    trend = 0.4 + 3e4 * t  # 3 mV over the 100 ns: settling, not ripple
+    assert ripple_pp(t, trend + sine, 60e-9, 80e-9) == pytest.approx(0.4e-3, rel=0.03)
+    # the plain peak-to-peak counts the trend too; a doubled ripple doubles the figure
+    assert peak_to_peak(t, trend + sine, 60e-9, 80e-9) > 0.9e-3
+    assert ripple_pp(t, trend + 2 * sine, 60e-9, 80e-9) == pytest.approx(0.8e-3, rel=0.03)
+
+
+def test_ripple_refuses_short_or_garbled():
+    with pytest.raises(MeasurementError):
+        ripple_pp(np.linspace(0, 1e-9, 5), np.zeros(5), 0, 1e-9)
+    with pytest.raises(MeasurementError):
+        ripple_pp(np.arange(20.0), np.full(20, np.nan), 0, 19)
+    with pytest.raises(MeasurementError):
+        ripple_pp(np.arange(20.0), np.arange(19.0), 0, 10)

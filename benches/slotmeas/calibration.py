@@ -122,3 +122,19 @@ def peak_to_peak(time, volts, start, stop, min_points=10):
     if not np.all(np.isfinite(volts[inside])):
         raise MeasurementError("the window holds non-finite values")
     return float(volts[inside].max() - volts[inside].min())
+
+
+def ripple_pp(time, volts, start, stop, min_points=10):
+    """Peak-to-peak of volts over start <= t <= stop after removing its least-squares straight line: the
+    standing ripple without the slow settling that runs through the window."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.ndim != 1 or time.shape != volts.shape or not stop > start:
+        raise MeasurementError("ripple needs equal one-dimensional arrays and stop after start")
+    inside = (time >= start) & (time <= stop)
+    if int(np.sum(inside)) < min_points:
+        raise MeasurementError(f"only {int(np.sum(inside))} samples between {start:g} and {stop:g}")
+    t, v = time[inside], volts[inside]
+    if not np.all(np.isfinite(v)):
+        raise MeasurementError("the window holds non-finite values")
+    slope, offset = np.polyfit(t - t[0], v, 1)
+    return float(np.ptp(v - (offset + slope * (t - t[0]))))
