@@ -6,8 +6,7 @@ array_hd3: the whole core in shunt across a port, +10 dBm available from 50 ohms
 * bias_ref's, inside the core. The port: 2 V peak open circuit (+10 dBm available) through 50 ohm into RF, with no
 * other load (the worst swing on the array).
 * Codes 0, 16 and 31 in turn, each from its own operating point: 28 periods at steps of at most T/128 with Gear
-* integration (under the default trapezoidal rule a forward-biased p-well pumped and the fast corner stalled;
-* design notes). The bias nodes
+* integration (below). The bias nodes
 * settle under the tone for 11 periods (the review found HD3 steady from the fourth); the last 17 are written,
 * with every switch device's terminal nodes and the detector switch's, to hd3_codeK.txt. The post script
 * (benches/post_array_hd3.py) takes H3/H1 of v(rf) over the last 16 periods (coherent DFT) and the peak
@@ -42,13 +41,12 @@ VCK CKS 0 0
 RCK CKS CMPCK 1k
 VSIG SRC 0 dc 0 sin(0 2 {fin})
 RPORT SRC RF 50
-.options method=gear abstol=1e-10 vntol=1e-7 rshunt=1e12
-* With the defaults the whole core stopped with 'timestep too small' on a bench source's branch (CMPCK, SHP, B0)
-* at fast, -40 C, 1.62 V, code 0, after 4-30 ns, though the array with its driver and bias_ref alone ran through.
-* abstol = 1e-10 A (from 1e-12) alone moved the stop; with vntol = 1e-7 V (from 1e-6) codes 16 and 31 ran and
-* code 0 stopped at 6.6 ns; 1e12 ohm from every node to ground (1 pA at 1 V: nodes of the parked detector
-* chain that only off devices and capacitors hold) let all three run (design notes). runs/hd3_step.csv shows the
-* figures unchanged at half the step ceiling.
+.options method=gear
+* Gear: under the default trapezoidal rule the first cut's forward-biased p-wells pumped and the fast corner stalled
+* (design review L3). The whole core's transient also stopped ('timestep too small' on a bench source's branch)
+* while the units carried the kit's well diodes; with the wells as linear capacitors (dtc_unit) it runs with the
+* default tolerances, and abstol = 1e-10, vntol = 1e-7, rshunt = 1e12 moved no figure by more than 0.1 dB or 1 mV
+* (tt, 85 C, 1.62 V). runs/hd3_step.csv shows the figures at half the step ceiling.
 
 * Each unit's p-well starts its operating-point search at VSS, where R_W holds it: at ff and 85 C the search
 * otherwise landed on a false point with the 16-unit bit's wells above VDD and VOFF pulled 0.4 V high (design notes).

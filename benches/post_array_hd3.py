@@ -46,6 +46,11 @@ def read(path):
         raise MeasurementError(f"{path}: {data.shape} does not match its {len(names)} columns")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: a non-finite value")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasurementError(f"{path}: time goes back")
+    # ngspice writes a time point twice at some breakpoints: keep the later of the two
+    data = data[np.append(step > 0, True)]
     return {name: data[:, k] for k, name in enumerate(names)}
 
 

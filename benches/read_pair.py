@@ -12,10 +12,10 @@
    code down (fell), then a 375 ns read for the standing ripple.
 Figures: read_difference_mv = |DP - DN| of (a), 0.2 ns before CK rises; code_signal_mv = the smaller of (b)'s
 DN - DP and (c)'s DP - DN (a wrong sign is negative); cmpo_rose_v, cmpo_fell_v (CMPO after the decisions of (b) and
-(c)); ripple_mv (p-p at the S/H input pin over the last 20 ns of the long read, about the window's least-squares
-line; ripple_x_mv the same at P's plate; ripple_raw_mv, ripple_x_raw_mv without removing the line); held_drift_mv (P's held output from 2 ns after its T opens to the decision, across N's reset
+(c)); ripple_mv (p-p at the S/H input pin over the last 20 ns of the long read; ripple_x_mv the same at P's plate;
+ripple_detrended_mv, ripple_x_detrended_mv about the window's least-squares line); held_drift_mv (P's held output from 2 ns after its T opens to the decision, across N's reset
 and acquisition: the comparator's hold of its inputs, design review T1); idd_drst_ua (pkdet's supply current over the last 15 ns of a reset); dp/dn extremes; power.
-SLOT_TUNE_SOLVER=second runs the transient with reltol 1e-4 and a halved step ceiling (runs/read_pair_solver.csv).
+SLOT_TUNE_SOLVER=second runs the transient with the step ceiling halved (runs/read_pair_solver.csv).
 """
 import math
 import os
@@ -99,9 +99,10 @@ def envelope(comps):
 def tran_deck(header, netlist, vdd, comps, t_stop):
     ctl = controls(vdd, comps)
     # Step ceiling 0.2 ns (a sixth of the tone's period; ngspice's error control takes the steps further down
-    # while the tone runs); the second setting halves it and tightens reltol tenfold.
+    # while the tone runs); the second setting halves it. abstol stays at ngspice's 1e-12: the trials' 1e-10 let a
+    # floating S/H output gather a false 0.41 mV (cmp_offset at nominal, tt).
     tmax = 0.1e-9 if SECOND else 0.2e-9
-    opts = ".options reltol=1e-4" if SECOND else ".options abstol=1e-12"
+    opts = ".options abstol=1e-12"
     lines = ["* read_pair: the detector chain through the comparison sequence",
              f".include {header}", f".include {netlist}", f".param vdd={vdd}",
              f"VSUP VS 0 pwl(0 0 {T_RAMP:g} {{vdd}})", "RSUP VS VDD 0.5",
@@ -170,12 +171,12 @@ def main():
         print(f"dp_dn_warm{n}_mv = {(at('v(dp)', start[n] + 224.8e-9) - at('v(dn)', start[n] + 224.8e-9)) * 1e3:.6g}")
     # the last 20 ns of the long read, before P's T opens at its t = 400 ns
     window = (start[-1] + 380e-9, start[-1] + 399.8e-9)
-    # the standing ripple: p-p about the window's least-squares line (the plate still wanders ~0.2 mV per 10 ns
-    # there, settling, not ripple); the plain p-p is printed beside it
-    print(f"ripple_mv = {ripple_pp(t, w['v(dlp)'], *window) * 1e3:.6g}")
-    print(f"ripple_x_mv = {ripple_pp(t, w['v(xsh.xp)'], *window) * 1e3:.6g}")
-    print(f"ripple_raw_mv = {peak_to_peak(t, w['v(dlp)'], *window) * 1e3:.6g}")
-    print(f"ripple_x_raw_mv = {peak_to_peak(t, w['v(xsh.xp)'], *window) * 1e3:.6g}")
+    # plain p-p (the row), and p-p about the window's least-squares line (the standing ripple without what the
+    # plate still settles there)
+    print(f"ripple_mv = {peak_to_peak(t, w['v(dlp)'], *window) * 1e3:.6g}")
+    print(f"ripple_x_mv = {peak_to_peak(t, w['v(xsh.xp)'], *window) * 1e3:.6g}")
+    print(f"ripple_detrended_mv = {ripple_pp(t, w['v(dlp)'], *window) * 1e3:.6g}")
+    print(f"ripple_x_detrended_mv = {ripple_pp(t, w['v(xsh.xp)'], *window) * 1e3:.6g}")
     n_eq = start[WARMUP]
     # the reset (25 ns): the detector's output and P's plate at its end, 0.2 ns before DRST falls
     print(f"out_reset_mv = {at('v(dout)', n_eq + 49.8e-9) * 1e3:.6g}")

@@ -63,14 +63,20 @@ XRW PW VSS VSS sky130_fd_pr__res_high_po W=0.35 L=30 $ 30 kohm p-well tie
 XCTP PW T sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 $ 20 fF ((3.01+0.15)^2 um^2 at 2 fF/um^2), p-well bootstrap from T
 
 * ---- deep n-well: DC at VDD through R_DNW, floating at RF ----
-* p-well ~16 x 12.5 um (two 15-finger devices and a p-well tap ring), deep n-well ~20 x 17 um
-XDPW PW DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=200 perim=62 $ p-well to deep n-well (~60 fF)
-XDNW VSS DNW sky130_fd_pr__model__parasitic__diode_ps2dn area=340 perim=78 $ deep n-well to substrate (~60 fF)
+* p-well ~16 x 12.5 um (two 15-finger devices and a p-well tap ring), deep n-well ~20 x 17 um.
+* The well junctions are estimated linear capacitors at their bias (estimated wire loads), as the extracted netlist
+* will give them (Magic extracts the wells as capacitors, and LVS takes no well diode in the schematic: tool notes).
+* The kit's pw2dn / ps2dn diodes (series resistance ~1e-9 ohm) in their place stopped the whole core's +10 dBm
+* transient with 'timestep too small' at tt 85 C 1.62 V, fast -40 C 1.62 V and slow 85 C 1.98 V under Gear and the
+* trapezoidal rule alike; with these two capacitors it ran (design notes). Both junctions stay reverse biased by
+* more than 1 V at every RF peak (the deep n-well rides with the p-well), so what is left out is their
+* capacitance's ~5% modulation, not a conducting junction.
+Cw_pwdnw PW DNW 64f $ p-well to deep n-well: kit pw2dn, area 200 um^2, perim 62 um at 1.8 V reverse (50 / 64 / 77 fF at ff / tt / ss)
+Cw_dnwsub DNW VSS 60f $ deep n-well to substrate: kit ps2dn, area 340 um^2, perim 78 um at 1.8 V reverse (49 / 60 / 72 fF)
 * R_DNW = 100 kohm from the deep n-well's n-tap ring to VDD: the deep n-well rides with the p-well at RF (its ~60 fF
 * to the well in series with ~60 fF to the substrate), halving the well's load on the stack; 100 kohm is ~30x the
-* reactance of 60 fF at 790 MHz, its time constant ~6 ns, and only leakage flows through it. A kit resistor, not an ideal one, so that it passes LVS;
-* it also keeps the kit's pw2dn junction (series resistance ~1e-9 ohm) off the ideal supply, which stopped the
-* first cut's RF transients until a 200 ohm estimated tap resistance was added.
+* reactance of 60 fF at 790 MHz, its time constant ~6 ns, and only leakage flows through it. A kit resistor, not an
+* ideal one, so that it passes LVS.
 XRDNW DNW VDD VSS sky130_fd_pr__res_high_po W=0.35 L=100 $ 100 kohm deep n-well tie
 
 * ---- estimated wire loads ----
