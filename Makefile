@@ -9,6 +9,7 @@
 #   make tone-phase      recorded run: cal_top at a second tone phase (long)
 #   make cal-mismatch    recorded run: cal_top at slow over 8 fixed mismatch seeds (long)
 #   make crossings       recorded run: cal_top and array_hd3 at ss hot 1.98 V and ff cold 1.62 V (long)
+#   make hd3-step        recorded run: array_hd3 at fast at half the step ceiling (runs/hd3_step.csv)
 #   make layout          draws the array in Magic (build/layout/)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
@@ -20,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings clean
+.PHONY: deps build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step clean
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements.
 deps:
@@ -72,9 +73,13 @@ tone-phase: build
 cal-mismatch: deps build
 	$(PYTHON) benches/recorded.py cal_mismatch runs/cal_mismatch.toml cal_top slow --samples 8
 
+hd3-step: deps build
+	$(PYTHON) runs/hd3_step.py
+
 crossings: deps build
 	$(PYTHON) benches/recorded.py crossings_cal runs/crossings.toml cal_top ss_hot_hv,ff_cold_lv
-	$(PYTHON) benches/recorded.py crossings_hd3 runs/crossings.toml array_hd3 ss_hot_hv,ff_cold_lv
+	$(PYTHON) benches/recorded.py crossings_hd3_ss runs/crossings.toml array_hd3 ss_hot_hv --at temp=85 --at vdd=1.98
+	$(PYTHON) benches/recorded.py crossings_hd3_ff runs/crossings.toml array_hd3 ff_cold_lv --at temp=-40 --at vdd=1.62
 
 clean:
 	rm -rf $(BUILD)

@@ -6,7 +6,7 @@ bias_startup: bias_ref from all nodes at 0 V, supply ramp {tramp}, then its outp
 * (worst change of VCM from a freeze to its decision, the S/H switching: common mode only after the freeze), voff_dip_mv, voff_err125_mv and voff_rec_ns (a 16-unit turn-off drawn from VOFF: the dip,
 * the deficit 125 ns after the change, when the detector's value is read, and the time back to within 10 mV).
 * Loads: pkdet's sink (nfet_01v8 W=12 L=2) on IBD with its drain at 0.4 V and its follower's gate on VBD;
-* sh_bp and cmp_sa on VCM through two comparisons of the sequence (10 mV of signal in the second);
+* sh_bp and cmp_sa on VCM through two comparisons of the sequence;
 * on VOFF one driver inverter feeding 16 units' channel nodes, lumped as 1.5 kohm (16 x 24 kohm R_CH) and
 * 10.9 pF (16 x ~0.68 pF of C_top + C_bot).
 * Times: t95 = 0.95 tramp; trel = t95 + 3 us (reset release in cal_top); comparisons of 250 ns from trel;
@@ -55,8 +55,8 @@ XMFOL 0 vbd 0 0 sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=
 * ---- VCM load: sh_bp and cmp_sa themselves (the IP's transistors), through two comparisons of the sequence ----
 * (architecture, "One comparison": SHR 0-25 ns, DRST 25-50 and 125-150, SHP 25-100, SHN 125-200, CK 225-250), each
 * control from a 0/VDD source with 0.15 ns edges through 1 kohm, high from the ramp where the reset state holds it
-* high. sh_bp's input is the core's filter resistor from a node held at 0.4 V while a half reads and at VSS during
-* DRST (a logic-level source standing in for the detector's output, not for a bias).
+* high; both on the supply ahead of VIDD, so idd and power_uw stay bias_ref's own. sh_bp's input is the core's
+* filter resistor to VSS (no detector here: the plates read 0 V; the outputs still switch between VCM and floating).
 VSHRS shr_s 0 pwl(0 0 {tramp} {vdd} {trel+25n} {vdd} {trel+25.15n} 0 {trel+250n} 0 {trel+250.15n} {vdd}
 + {trel+275n} {vdd} {trel+275.15n} 0)
 RSHR shr_s shr 1k
@@ -69,12 +69,9 @@ RSHN shn_s shn 1k
 VCKS ck_s 0 pwl(0 0 {trel+225n} 0 {trel+225.15n} {vdd} {trel+250n} {vdd} {trel+250.15n} 0
 + {trel+475n} 0 {trel+475.15n} {vdd} {trel+500n} {vdd} {trel+500.15n} 0)
 RCK ck_s ck 1k
-VDETS det_s 0 pwl(0 0 {trel+50n} 0 {trel+51n} 0.4 {trel+125n} 0.4 {trel+126n} 0 {trel+150n} 0 {trel+151n} 0.4
-+ {trel+275n} 0.4 {trel+276n} 0 {trel+300n} 0 {trel+301n} 0.4 {trel+375n} 0.4 {trel+376n} 0 {trel+400n} 0
-+ {trel+401n} 0.41)
-XRLP det_s shin 0 sky130_fd_pr__res_high_po W=0.35 L=8
-XSH vdd_dut 0 shin vcm shr shp shn dp dn sh_bp
-XCMP vdd_dut 0 dn dp ck cmpo cmp_sa
+XRLP 0 shin 0 sky130_fd_pr__res_high_po W=0.35 L=8
+XSH vdd 0 shin vcm shr shp shn dp dn sh_bp
+XCMP vdd 0 dn dp ck cmpo cmp_sa
 CLOGIC cmpo 0 5f
 
 * ---- VOFF load: one driver inverter (pfet from VOFF) on 16 units' channel nodes ----

@@ -3,8 +3,8 @@ pkdet_off: pkdet after DONE (EN = 0) on a port driven with +10 dBm available fro
 * at code 0, so the port swings ~1.9 V peak); a second, identical port without pkdet is the reference.
 * pkdet as it sits after DONE (design review L6): EN = 0 and DRST = 1 (the logic's parked levels, each through 1 kohm
 * from the supply), IBD, VBD and VOFF from bias_ref with its EN = 0 (IBD and VBD at VSS, VOFF kept).
-* The supply ramps in 1 us; the tone starts at 1.2 us, runs 40 periods to settle, then 16 periods are resampled at
-* T/64 for a coherent DFT (max step T/256).
+* The supply ramps in 0.1 us (VOFF settles in ~0.3 us); the tone starts at 0.5 us, runs 40 periods to settle, then 16
+* periods are resampled at T/64 for a coherent DFT (max step T/256).
 * Figures: pkdet_off_hd3_dbc and ref_off_hd3_dbc (HD3 at each port), pkdet_off_cload_ff (capacitance pkdet adds to the
 * port at 790 MHz, from each port's admittance), pkdet_off_vgs_max_v (most positive Vgs or Vgd of either switch
 * device: the turn-on direction), pkdet_off_vg_abs_max_v (peak |Vgs|, |Vgd|), pkdet_off_vds_max_v, pkdet_off_fwd_junction_v
@@ -12,14 +12,14 @@ pkdet_off: pkdet after DONE (EN = 0) on a port driven with +10 dBm available fro
 * the IN-side channel node about VOFF), port_peak_v.
 
 .param fin = 790e6
-Vdd vdd 0 pwl(0 0 1u {vdd})
-Vport src 0 dc 0 sin(0 2 {fin} 1.2u)
+Vdd vdd 0 pwl(0 0 0.1u {vdd})
+Vport src 0 dc 0 sin(0 2 {fin} 0.5u)
 Rp2 src p2 50
 Cp2 p2 0 1p
 Rp3 src p3 50
 Cp3 p3 0 1p
 Ren en 0 1k
-Vdrst drsts 0 pwl(0 0 1u {vdd})
+Vdrst drsts 0 pwl(0 0 0.1u {vdd})
 Rdrst drsts drst 1k
 XREF vdd 0 en ibd vbd vcm voff bias_ref
 XOFF vdd 0 p2 dout en drst ibd vbd voff pkdet
@@ -30,8 +30,8 @@ set numdgt=8
 setplot const
 let fin = 790e6
 let tper = 1/fin
-let tst = 1.2e-6 + 40*tper
-let tsp = 1.2e-6 + 56*tper
+let tst = 0.5e-6 + 40*tper
+let tsp = 0.5e-6 + 56*tper
 let tstep = tper/64
 let tmax = tper/256
 tran $&tstep $&tsp $&tst $&tmax

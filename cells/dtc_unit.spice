@@ -11,8 +11,8 @@
 *    the fast corner's transient) and lets the middle node's junctions pin M near ground, so the top device took
 *    75% of the swing (|Vgd| 1.97-2.13 V). Here a 20 fF MIM drives the p-well from T and the deep n-well floats at
 *    RF behind 100 kohm: the well swings ~45% of T, the middle node follows it, the split is ~55/45, and every
-*    junction stays within 0.1 V of zero bias or reverse (schematic, unit alone, tt/ss/ff at both ends of supply and
-*    temperature: T junction -0.16..+0.06 V, |Vgd| <= 1.81 V).
+*    junction stays within 0.1 V of zero bias or reverse (array_hd3, whole core after DONE, schematic, tt/slow/fast
+*    at -40/85 C and 1.62/1.98 V: most forward junction 0.073 V, off devices' peak |Vgd| 1.87 V).
 *  - two devices share the swing: |Vgs|, |Vgd| <= VOFF + ~0.7 V.
 * The cost is Cmin: ~30 fF off per unit against ~26 fF with the well at RF ground (TR ~4.2 at tt against 4.9).
 

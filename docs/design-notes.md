@@ -29,6 +29,41 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
 6. **Each code's operating point depended on the previous code's** in the 32-code AC loop at ff, 85 C.
    Fix: `reset` before each code, and item 2.
 
+7. **The off stack split the swing unevenly, and a junction opened at the RF peak.** With the p-well held
+   at RF ground by its tie (100 kohm) and the kit's well diodes, the middle node's ~45 fF of junction to the
+   p-well pinned it: the top device took ~75% of the off swing (|Vgd| 1.97-2.06 V) and T's junction was
+   0.18-0.35 V forward at ff and ss (scratch single-unit decks). At ff, -40 C this forward junction pumped
+   the p-well and stalled the first landing's transients (design review L3). Fix: the p-well is
+   bootstrapped from T by a 20 fF MIM (`XCTP`) and the deep n-well floats at RF behind 100 kohm
+   (`XRDNW`, in place of the ideal 200 ohm tap estimate). `array_hd3` over the 12 points: peak forward
+   junction bias 0.073 V (row `array_junction_forward`, at most 0.3 V), off-stack stress 1.87 V (was 2.13 V).
+8. **The p-well rose ~0.35 V when the tone started** with R_W = 100 kohm: T's junction reached 0.33 V
+   forward and was still 0.28 V forward inside the measured window (`array_hd3` at fast, -40 C, 1.62 V).
+   Fix: R_W = 30 kohm and R_DNW = 100 kohm, so the wells' DC settles before the window.
+9. **The channel pull-ups were still weak at slow** with a pfet_01v8_lvt alone: `switch_ns` 85 ns after
+   31 -> 0 (budget 40), VOFF dipping 0.87 -> 0.69 V (`array_settle` at slow on bias_ref's VOFF). Fix: an
+   nfet_01v8_lvt in parallel, its gate on nb (a transmission gate from VOFF): `switch_ns` 30.4 ns.
+10. **Whole-core +10 dBm transients stopped** with "timestep too small" on a bench source's branch (CMPCK,
+    SHP or B) under both Gear and trapezoidal integration, at fast, -40 C, 1.62 V and slow, 85 C, 1.98 V.
+    Cause: the kit's pw2dn and ps2dn diodes in the 31 units (series resistance ~1e-9 ohm); replacing only
+    these by capacitors let the runs finish, replacing pkdet's did not matter. Fix: the unit's wells carry
+    linear capacitors at the kit diodes' value at 1.8 V of reverse bias (64 fF p-well to deep n-well,
+    60 fF deep n-well to substrate), which is also what Magic's extraction gives. The wells' ~5%
+    capacitance modulation is therefore not in the HD3 figure.
+11. **The HD3 post script refused ngspice's output** ("time does not increase"): ngspice writes some time
+    points twice. Fix: one copy of a repeated point is kept; time going back still fails.
+12. **Finger widths on a model bin's edge (design review L9).** The switches' 5 um fingers at L = 0.15 sat
+    between two nfet_01v8 bins, where the ff card extrapolates (eta0 -0.0175). Fix: L = 0.17 and 4 um
+    fingers (15 a device), inside bin 24 (L 0.15-0.18 um, W 3-5 um); at ff the effective length is
+    0.135 um, still inside it. Read from the kit's continuous cards with its corner parameter files: eta0
+    +0.0090 / 0.0172 / 0.0236, u0 0.0218 / 0.0255 / 0.0285, vth0 0.442 / 0.459 / 0.474 at ff / tt / ss.
+    The drivers' nfet fingers of 1.25-2 um (bin 1-3 um) keep eta0 0.00069 at every corner and u0
+    0.0256-0.0270; the pfet_01v8_lvt pull-ups' 4 um fingers (bin 21): vth0 -0.425, u0 0.00336 at every corner.
+13. **Not met: the on switches' stress at 1.98 V.** An on device's gate sits at VDD and its channel at 0 V
+    while the channel carries ~1/4 of the port's swing; the gate follows that ripple ~4-5% short, so peak
+    |Vgs| is 1.999-2.001 V at every 1.98 V point (row `array_switch_stress_on`, target 1.98 V; 1.64 V at
+    1.62 V). Attempt 1: a larger R_G made it worse (unit alone 2.0026 against 1.9976 V).
+
 ## The detector chain (pkdet, sh_bp, cmp_sa)
 
 1. **The follower had no headroom**: `nfet_01v8` needs ~0.65 V of Vgs at these currents, so OUT sat at
