@@ -15,7 +15,7 @@ DN - DP and (c)'s DP - DN (a wrong sign is negative); cmpo_rose_v, cmpo_fell_v (
 (c)); ripple_mv (p-p at the S/H input pin over the last 20 ns of the long read; ripple_x_mv the same at P's plate;
 ripple_detrended_mv, ripple_x_detrended_mv about the window's least-squares line); held_drift_mv (P's held output from 2 ns after its T opens to the decision, across N's reset
 and acquisition: the comparator's hold of its inputs, design review T1); idd_drst_ua (pkdet's supply current over the last 15 ns of a reset); dp/dn extremes; power.
-SLOT_TUNE_SOLVER=second runs the transient with the step ceiling halved (runs/read_pair_solver.csv).
+SLOT_TUNE_SOLVER=second runs the transient with Gear integration (runs/read_pair_solver.csv).
 """
 import math
 import os
@@ -99,10 +99,11 @@ def envelope(comps):
 def tran_deck(header, netlist, vdd, comps, t_stop):
     ctl = controls(vdd, comps)
     # Step ceiling 0.2 ns (a sixth of the tone's period; ngspice's error control takes the steps further down
-    # while the tone runs); the second setting halves it. abstol stays at ngspice's 1e-12: the trials' 1e-10 let a
-    # floating S/H output gather a false 0.41 mV (cmp_offset at nominal, tt).
-    tmax = 0.1e-9 if SECOND else 0.2e-9
-    opts = ".options abstol=1e-12"
+    # while the tone runs), trapezoidal integration; the second setting integrates by Gear (the trapezoidal rule
+    # at a halved ceiling stopped with "timestep too small" before the tone, at tt and slow). abstol stays at
+    # ngspice's 1e-12: the trials' 1e-10 let a floating S/H output gather a false 0.41 mV (cmp_offset, nominal, tt).
+    tmax = 0.2e-9
+    opts = ".options abstol=1e-12 method=gear" if SECOND else ".options abstol=1e-12"
     lines = ["* read_pair: the detector chain through the comparison sequence",
              f".include {header}", f".include {netlist}", f".param vdd={vdd}",
              f"VSUP VS 0 pwl(0 0 {T_RAMP:g} {{vdd}})", "RSUP VS VDD 0.5",
