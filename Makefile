@@ -21,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step clean
+.PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step clean
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements.
 deps:
@@ -40,13 +40,22 @@ $(BUILD)/rtl/tb_slot_tune_cal.vvp: tests/logic/tb_slot_tune_cal.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-cal: deps build
+# The array's layout, drawn by layout/dtc_array.tcl with the kit's Magic generators (signoff/dtc_array.toml
+# reads it; never committed).
+layout: $(BUILD)/layout/dtc_array.gds
+
+$(BUILD)/layout/dtc_array.gds: layout/dtc_array.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dtc_array.tcl > $(@D)/dtc_array.magic.log 2>&1
+	test -s $@
+
+cal: deps build layout
 	signoff sim $(CONFIG) cal_top --corner tt
 
-bench: build
+bench: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: build
+signoff: build layout
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \

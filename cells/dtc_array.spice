@@ -42,16 +42,37 @@ XU1_1 RF VSS VDD G1 CH1 dtc_unit
 * bit 0: 1 unit
 XU0_0 RF VSS VDD G0 CH0 dtc_unit
 
-* ---- estimated wire loads ----
-Cw_rf RF VSS 20f $ RF bus: ~400 um of met4/met5 spine over the 31 cells at ~0.05 fF/um
-Cw_g4 G4 VSS 25f $ bit-4 gate line, ~500 um of met2 to 32 gate resistors
-Cw_g3 G3 VSS 13f $ bit-3 gate line, ~250 um
-Cw_g2 G2 VSS 7f $ bit-2 gate line
-Cw_g1 G1 VSS 4f $ bit-1 gate line
-Cw_g0 G0 VSS 3f $ bit-0 gate line
-Cw_ch4 CH4 VSS 25f $ bit-4 channel-bias line, ~500 um of met2
-Cw_ch3 CH3 VSS 13f $ bit-3 channel-bias line
-Cw_ch2 CH2 VSS 7f $ bit-2 channel-bias line
-Cw_ch1 CH1 VSS 4f $ bit-1 channel-bias line
-Cw_ch0 CH0 VSS 3f $ bit-0 channel-bias line
+* ---- dummy units (layout/dtc_array.tcl) ----
+* A ring of 28 around the 4 x 8 inner positions and one inner position (point-symmetric to bit 0),
+* so that every active unit has the same neighbours: each is off and tied down (RF, G, CH on VSS),
+* its deep n-well biased like the others. Wiring loads come from the extraction.
+XD_0 VSS VSS VDD VSS VSS dtc_unit
+XD_1 VSS VSS VDD VSS VSS dtc_unit
+XD_2 VSS VSS VDD VSS VSS dtc_unit
+XD_3 VSS VSS VDD VSS VSS dtc_unit
+XD_4 VSS VSS VDD VSS VSS dtc_unit
+XD_5 VSS VSS VDD VSS VSS dtc_unit
+XD_6 VSS VSS VDD VSS VSS dtc_unit
+XD_7 VSS VSS VDD VSS VSS dtc_unit
+XD_8 VSS VSS VDD VSS VSS dtc_unit
+XD_9 VSS VSS VDD VSS VSS dtc_unit
+XD_10 VSS VSS VDD VSS VSS dtc_unit
+XD_11 VSS VSS VDD VSS VSS dtc_unit
+XD_12 VSS VSS VDD VSS VSS dtc_unit
+XD_13 VSS VSS VDD VSS VSS dtc_unit
+XD_14 VSS VSS VDD VSS VSS dtc_unit
+XD_15 VSS VSS VDD VSS VSS dtc_unit
+XD_16 VSS VSS VDD VSS VSS dtc_unit
+XD_17 VSS VSS VDD VSS VSS dtc_unit
+XD_18 VSS VSS VDD VSS VSS dtc_unit
+XD_19 VSS VSS VDD VSS VSS dtc_unit
+XD_20 VSS VSS VDD VSS VSS dtc_unit
+XD_21 VSS VSS VDD VSS VSS dtc_unit
+XD_22 VSS VSS VDD VSS VSS dtc_unit
+XD_23 VSS VSS VDD VSS VSS dtc_unit
+XD_24 VSS VSS VDD VSS VSS dtc_unit
+XD_25 VSS VSS VDD VSS VSS dtc_unit
+XD_26 VSS VSS VDD VSS VSS dtc_unit
+XD_27 VSS VSS VDD VSS VSS dtc_unit
+XD_28 VSS VSS VDD VSS VSS dtc_unit
 .ends dtc_array

@@ -63,7 +63,8 @@ XRW PW VSS VSS sky130_fd_pr__res_high_po W=0.35 L=30 $ 30 kohm p-well tie
 XCTP PW T sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 $ 20 fF ((3.01+0.15)^2 um^2 at 2 fF/um^2), p-well bootstrap from T
 
 * ---- deep n-well: DC at VDD through R_DNW, floating at RF ----
-* p-well ~16 x 12.5 um (two 15-finger devices and a p-well tap ring), deep n-well ~20 x 17 um.
+* drawn (layout/dtc_array.tcl): p-well ~18 x 7 um inside a deep n-well of 21 x 9.9 um; the unit alone
+* extracts ~17 fF p-well to deep n-well and ~31 fF deep n-well to substrate
 * The well junctions are estimated linear capacitors at their bias (estimated wire loads), as the extracted netlist
 * will give them (Magic extracts the wells as capacitors, and LVS takes no well diode in the schematic: tool notes).
 * The kit's pw2dn / ps2dn diodes (series resistance ~1e-9 ohm) in their place stopped the whole core's +10 dBm
@@ -71,17 +72,15 @@ XCTP PW T sky130_fd_pr__cap_mim_m3_1 W=3.01 L=3.01 $ 20 fF ((3.01+0.15)^2 um^2 a
 * trapezoidal rule alike; with these two capacitors it ran (design notes). Both junctions stay reverse biased by
 * more than 1 V at every RF peak (the deep n-well rides with the p-well), so what is left out is their
 * capacitance's ~5% modulation, not a conducting junction.
-Cw_pwdnw PW DNW 64f $ p-well to deep n-well: kit pw2dn, area 200 um^2, perim 62 um at 1.8 V reverse (50 / 64 / 77 fF at ff / tt / ss)
-Cw_dnwsub DNW VSS 60f $ deep n-well to substrate: kit ps2dn, area 340 um^2, perim 78 um at 1.8 V reverse (49 / 60 / 72 fF)
 * R_DNW = 100 kohm from the deep n-well's n-tap ring to VDD: the deep n-well rides with the p-well at RF (its ~60 fF
 * to the well in series with ~60 fF to the substrate), halving the well's load on the stack; 100 kohm is ~30x the
 * reactance of 60 fF at 790 MHz, its time constant ~6 ns, and only leakage flows through it. A kit resistor, not an
 * ideal one, so that it passes LVS.
 XRDNW DNW VDD VSS sky130_fd_pr__res_high_po W=0.35 L=100 $ 100 kohm deep n-well tie
 
-* ---- estimated wire loads ----
-Cw_bp RF VSS 4.8f $ C_top's met3 bottom plate to substrate, ~3% of 160 fF (not in the kit's MIM model)
-Cw_t T VSS 1f $ C_top top plate to drain strap, ~20 um of met1/met2 over the well
-Cw_m M VSS 0.5f $ shared middle strap, ~10 um of met1
-Cw_b B VSS 1f $ drain strap to C_bot, ~20 um of met1/met2
+* ---- wells and wiring ----
+* No well diode and no estimated wire load: the array is drawn (layout/dtc_array.tcl) and its extraction
+* gives the p-well to deep n-well and deep n-well to substrate junctions as linear capacitances from the
+* drawn areas, and the wiring, plate and fringe capacitances. The kit's pw2dn/ps2dn devices have no
+* layout counterpart in Magic and fail LVS ("0 in the layout, 1 in the schematic").
 .ends dtc_unit
