@@ -99,13 +99,14 @@ def envelope(comps):
 def tran_deck(header, netlist, vdd, comps, t_stop):
     ctl = controls(vdd, comps)
     # Step ceiling 0.2 ns (a sixth of the tone's period; ngspice's error control takes the steps further down
-    # while the tone runs), trapezoidal integration, reltol 1e-4; the second setting integrates by Gear. At fast,
-    # on one deck, the equal-amplitude DP - DN read -0.18 mV (trapezoidal) and +1.21 mV (Gear) at ngspice's default
-    # reltol, +0.20 and +0.22 mV at 1e-4. The trapezoidal rule at a halved ceiling stopped with "timestep too small"
-    # before the tone (tt, slow). abstol stays at ngspice's 1e-12: the trials' 1e-10 let a floating S/H output
-    # gather a false 0.41 mV (cmp_offset, nominal, tt).
+    # while the tone runs), trapezoidal integration, default reltol; the second setting integrates by Gear.
+    # NOT YET TRUSTED at the 0.1 mV level: at fast, on one deck, the equal-amplitude DP - DN read -0.18 mV
+    # (trapezoidal) and +1.21 mV (Gear) at the default reltol, +0.20 and +0.22 mV at reltol 1e-4; at tt, reltol 1e-4
+    # gave read_difference 0.61 mV (0.36 here); at slow, reltol 1e-4 and a halved ceiling each stopped with
+    # "timestep too small" before the tone. abstol stays at ngspice's 1e-12: the trials' 1e-10 let a floating S/H
+    # output gather a false 0.41 mV (cmp_offset, nominal, tt).
     tmax = 0.2e-9
-    opts = ".options abstol=1e-12 reltol=1e-4" + (" method=gear" if SECOND else "")
+    opts = ".options abstol=1e-12" + (" method=gear" if SECOND else "")
     lines = ["* read_pair: the detector chain through the comparison sequence",
              f".include {header}", f".include {netlist}", f".param vdd={vdd}",
              f"VSUP VS 0 pwl(0 0 {T_RAMP:g} {{vdd}})", "RSUP VS VDD 0.5",
