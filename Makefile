@@ -9,6 +9,7 @@
 #   make tone-phase      recorded run: cal_top at a second tone phase (long)
 #   make cal-mismatch    recorded run: cal_top at slow over 8 fixed mismatch seeds (long)
 #   make crossings       recorded run: cal_top and array_hd3 at ss hot 1.98 V and ff cold 1.62 V (long)
+#   make read-pair-solver recorded run: read_pair under a second solver setting (runs/read_pair_solver.csv)
 #   make hd3-step        recorded run: array_hd3 at fast at half the step ceiling (runs/hd3_step.csv)
 #   make layout          draws the array in Magic (build/layout/)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
@@ -21,7 +22,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step clean
+.PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver clean
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements.
 deps:
@@ -81,6 +82,9 @@ tone-phase: build
 # The recorded runs below write runs/NAME.csv through benches/recorded.py, failures too.
 cal-mismatch: deps build
 	$(PYTHON) benches/recorded.py cal_mismatch runs/cal_mismatch.toml cal_top slow --samples 8
+
+read-pair-solver: deps build
+	$(PYTHON) benches/solver_check.py
 
 hd3-step: deps build
 	$(PYTHON) runs/hd3_step.py

@@ -87,15 +87,46 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    60 fF well capacitor (0.68/0.97 V, |Vg| 1.55 V, junctions reverse-biased at tt and fast).
 9. **The +10 dBm after-DONE test would not start from t = 0 inside `pkdet_tb`** at a T/256 step
    ("timestep too small" at ~0.3 ns). Fix: its own deck, `pkdet_off`.
-10. **Not fixed: acquisition speed against ripple against power, and the offset.** With 30 uW for the
-    detector a first-order filter cannot give 0.5 mV ripple and 0.3 mV settling in 75 ns: `pkdet_tb` at
-    tt gives 7.5 mV p-p at X over the last 20 ns of an acquisition (mostly X still rising) and 0.61 mV of
-    settling error; the comparator and S/H offset over 30 mismatch samples is 1.42 mV sigma (1 mV budget).
-    Both stand in `signoff/pending`. Next: a second-order filter, less S/H capacitance, OUT reset nearer its
-    final level; latch nfets to ~8 um^2 and minimum precharge devices for the offset.
-11. **At slow the two reads of equal amplitude differ by 56 mV** (`pkdet_tb`, slow: `dp_dn_equal_mv`),
-    against 2.1 mV at tt, and `cal_top` at slow lands at code 31 against a best code of 13. Cause not yet
-    found (the acquisition is slowest at slow, cold); corners are the next issue's work.
+10. **Acquisition speed against ripple against power, and the offset (first landing).** With 30 uW for
+    the detector a first-order filter could not give 0.5 mV ripple and 0.3 mV settling in 75 ns:
+    `pkdet_tb` at tt gave 7.5 mV p-p at X over the last 20 ns of an acquisition (mostly X still rising),
+    and the comparator and S/H offset over 30 mismatch samples was 1.42 mV sigma (1 mV budget). Fix: the
+    new sequence's reads start from the same reset with the same timing, so the shortfall scales the signal
+    and offsets nothing, and ripple is read at the S/H input (items 17, 16): `read_pair` gives 0.457 mV
+    p-p at tt, `cmp_offset` 0.919 mV sigma at tt and 0.867 mV at slow.
+
+11. **At slow the two reads of equal amplitude differed by 56 mV** (first landing) (`pkdet_tb`, slow: `dp_dn_equal_mv`),
+    against 2.1 mV at tt, and `cal_top` at slow lands at code 31 against a best code of 13. Cause (design
+    review L1): the S/H's output switch did not conduct at 1.62 V and -40 C. Fix: items 13-18 and the
+    two-half S/H frozen together (architecture, "One comparison"); `cal_top` at slow lands on the best code.
+
+12. **A false 0.41 mV read difference from `abstol=1e-10`** (the trials' setting) in `cmp_offset` at tt
+    with nominal devices: replacing cmp_sa by linear capacitors removed it, and abstol 1e-12 gave 0.035 mV.
+    Fix: default abstol in `cmp_offset` and `read_pair`.
+13. **T closed before G was off**: T closed 80 ps after G's gate crossed mid-rail, with G still conducting.
+    Fix: G's gate is delayed further (GGD) and enables T only after it.
+14. **The first comparison was wrong at tt**: the sink's gate KG was cut from IBD through the long reset,
+    sat at 0 V, and the first read was off by +37 mV. Fix: 0.98 pF on KG with a bleed.
+15. **The bleed was too weak at slow**: a long-nfet bleed was nearly off at ss, -40 C and IBD was kicked
+    23 mV at the first read (`cal_top` at slow). Fix: a res_high_po bleed of ~250 kohm.
+16. **The comparator did not decide at slow**: its regular-Vt L = 4 pair at a 0.78 V common mode (ss,
+    -40 C) left CMPO at 0 against 6.4 mV. Fix: nfet_01v8_lvt pair, L = 3, W = 30 as 5 fingers of 6 um.
+17. **Ripple over 0.5 mV at the S/H input**: 0.74 mV p-p at tt with T at 1.5 um, 0.59 mV at fast with T at
+    4 um and C_X 0.5 pF (`read_pair`). Fix: T at 6 um and C_X 0.75 pF: 0.457 / 0.138 / 0.434 mV.
+18. **Plates only joined by G** held ~0.4 V, left 25-30 mV at the end of each reset, and floated after
+    DONE. Fix: switches Z tie both plates to VSS while SHR is high.
+19. **`cal_dp_floor` missed at -0.15 uV**, because DP parks at VSS after DONE by design. Fix: the window
+    of the DP/DN floors ends at the landing edge.
+20. **Not fixed: 1.25 mV of offset at slow with nominal devices** in an earlier sh_bp (the plates matched
+    within 10 uV, the comparator alone had no memory); cause not found, not re-checked on the final sh_bp.
+21. **Not fixed: `read_difference` moves with the solver's setting.** Trapezoidal at default tolerances
+    against Gear (`make read-pair-solver`, `runs/read_pair_solver.csv`): 0.36 -> 0.03 mV at tt, 0.04 ->
+    0.26 mV at slow, 0.18 -> 1.21 mV at fast, code signal by up to 1.46 mV; at tt, trapezoidal with reltol
+    1e-4 gave 0.61 mV and 0.54 mV of ripple. At slow, reltol 1e-4 or a halved step ceiling stop with
+    "timestep too small" before the tone starts. At tt and slow the two settings ran on different array
+    netlists (the array changed between them); at fast, on the same deck with reltol 1e-4, the equal-
+    amplitude difference was +0.20 mV trapezoidal and +0.22 mV Gear. The bench keeps the setting that runs
+    at all three corners; the figure stays pending until one rerun on the settled array agrees.
 
 ## The whole core (cal_top)
 
