@@ -42,6 +42,9 @@ RCK CKS CMPCK 1k
 VSIG SRC 0 dc 0 sin(0 2 {fin})
 RPORT SRC RF 50
 .options method=gear
+* KLU: the whole core with the extracted array (~1,300 nodes and 3,400 devices in the array alone) solves several
+* times faster than with the default sparse solver; this bench runs no .noise (KLU breaks it)
+.options klu
 * Gear: under the default trapezoidal rule the first cut's forward-biased p-wells pumped and the fast corner stalled
 * (design review L3). The whole core's transient also stopped ('timestep too small' on a bench source's branch)
 * while the units carried the kit's well diodes; with the wells as linear capacitors (dtc_unit) it runs with the

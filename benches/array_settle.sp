@@ -39,6 +39,9 @@ Xarr rf 0 vdd g4 g3 g2 g1 g0 ch4 ch3 ch2 ch1 ch0 dtc_array
 * the readout tone, 0.2 V peak through 50 ohm
 Vsig src 0 dc 0 sin(0 0.2 790meg)
 Rsig src rf 50
+* KLU: the extracted array (~1,300 nodes, 3,400 devices) solves several times faster than with the default sparse
+* solver; this bench runs no .noise (KLU breaks it)
+.options klu
 
 .save v(vdd) v(voff) v(src) v(rf) v(g4) v(g3) v(g2) v(g1) v(g0)
 .save v(xarr.xu4_0.b) v(xarr.xu3_0.b) v(xarr.xu2_0.b) v(xarr.xu1_0.b) v(xarr.xu0_0.b)
@@ -54,6 +57,13 @@ let vd = v(vdd)[0]
 let vo = v(voff)[0]
 let hv = vd/2
 let ho = vo/2
+* each bit's unit-0 bottom node under one name, written out in full so that signoff's renaming for the extracted
+* array (xarr.xu4_0.b becomes xarr.xu4_0_b) reaches it; a name built from {$b} is not renamed
+let ub4 = v(xarr.xu4_0.b)
+let ub3 = v(xarr.xu3_0.b)
+let ub2 = v(xarr.xu2_0.b)
+let ub1 = v(xarr.xu1_0.b)
+let ub0 = v(xarr.xu0_0.b)
 * ---- switching points ----
 let swmax = 0
 let swfail = 0
@@ -76,10 +86,10 @@ while e < 5
       let tc = -1
       if bn gt bo
         meas tran tg when v(g{$b})=$&hv rise=1 from=$&te to=$&tend
-        meas tran tc when v(xarr.xu{$b}_0.b)=$&ho fall=1 from=$&te to=$&tend
+        meas tran tc when ub{$b}=$&ho fall=1 from=$&te to=$&tend
       else
         meas tran tg when v(g{$b})=$&hv fall=1 from=$&te to=$&tend
-        meas tran tc when v(xarr.xu{$b}_0.b)=$&ho rise=1 from=$&te to=$&tend
+        meas tran tc when ub{$b}=$&ho rise=1 from=$&te to=$&tend
       end
       if tg lt 0
         let swfail = swfail + 1

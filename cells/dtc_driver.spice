@@ -1,5 +1,5 @@
 * dtc_driver: the five switch drivers of the slot-tune array, SKY130.
-* Per bit: B -> inverter -> nb; nb -> gate driver -> G = B (VDD/VSS rails);
+* Per bit: B -> inverter -> nb; nb -> gate driver -> G = B, low level VSS, high level VDD x R_B/(R_S + R_B) ~ VDD - 2%;
 * nb -> inverter -> bb; bb -> channel driver -> CH = not B, high level VOFF (a transmission gate from VOFF: an
 * nfet_01v8_lvt on nb and a pfet_01v8_lvt on bb), low level VSS (nfet on bb).
 * Loads (per unit of the bit): G sees 2 x R_G = 50 kohm into ~2 x 100 fF of gate; CH sees R_CH 50k || 100k || 25k = 14.3 kohm
@@ -10,6 +10,22 @@
 * The channel pull-up works at |Vgs| = VOFF only (0.9 V at 1.62 V): pfet_01v8 there (|Vth| ~0.65-0.75 V at ss and
 * cold) left ~0.15-0.2 V of overdrive, and no bottom channel node of bit 4 crossed VOFF/2 within 150 ns after 31 -> 0
 * at slow (design review L4). pfet_01v8_lvt (L >= 0.35, |Vth| ~0.45 V) at the same width gives ~0.45 V of overdrive.
+* The gate's high level sits ~2% under VDD. On, a unit's channel carries ~1/4 of the port's swing (0.40 V peak at
+* +10 dBm) and its gate, behind R_G = 100 kohm and that resistor's substrate capacitance, follows it only ~96%: with
+* G at VDD the on devices' peak |Vgs|, |Vgd| was VDD + ~0.02 V, 1.999-2.001 V at every 1.98 V point against the 1.98 V
+* limit (array_hd3, schematic). No tracking short of 100% gets the peak to VDD or under, so the on state needs a DC
+* margin; a longer R_G tracks worse (more substrate capacitance). G high = VDD x 490k/(490k + 10k + ~0.7k of pfet)
+* = 1.942 V at 1.98 V leaves a peak of 1.949-1.954 V at 1.98 V (array_hd3, schematic with dummy units, tt/slow/fast,
+* -40/85 C; 1.601-1.605 V at 1.62 V on the schematic before it). Cost: R_on ~3% higher at 1.62 V, Q at Cmax 29.94
+* against 30.38 with G at VDD at slow, 85 C, 1.62 V (array_ac, schematic with the estimated loads; 26.98 on the present
+* one; at tt and fast Q rose by up to 0.8: the line rides at RF and R_G loses less), and 4 uA per gate line that is
+* on (<= 20 uA at code 31, 1.98 V).
+* The rise: an nfet_01v8_lvt follower (gate on bb) takes G past VDD/2 fast and stops ~0.6 V under VDD; the pfet
+* switch and R_S finish the rise (bit 4: ~11 kohm x 3.2 pF); R_B bleeds the line only while the bit is on. R_S and R_B
+* are one res_high_po width, so the level is a ratio of like resistors. At RF the line sits behind ~11 kohm and rides
+* with its gates, which adds a little to their tracking (peak excess over the DC Vgs 0.015-0.019 V against ~0.02 V).
+* The channel's on level cannot take the margin instead: CH falls through VOFF/2 on the pull-down nfet into bit 4's
+* 10 pF, and a level ~40 mV above VSS that does not slow that fall needs a source of <= ~0.2 kohm: ~0.2 mA static.
 * Model bins (design review L9): every finger width sits inside one of the kit's bins, away from its edges:
 * nfet_01v8 at L = 0.15 in fingers of 1.25-2 um (the 1-3 um bin, whose card keeps eta0 and u0 alike at tt, ss and ff),
 * pfet_01v8 at L = 0.15 in fingers of 1.5-2 um, pfet_01v8_lvt at L = 0.35 in fingers of 4 um (3-5 um bin),
@@ -21,7 +37,10 @@
 XMI4N nb4 B4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
 XMI4P nb4 B4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
 XMG4N G4 nb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ G = B: pulls 32 gate resistors to VSS, well under the 3.125 kohm load
-XMG4P G4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ G = B: pulls the gates to VDD, well under the 3.125 kohm load
+XMG4F VDD bb4 G4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ G = B, fast part of the rise: lvt follower to ~VDD - 0.6 V, past VDD/2 at every corner
+XMG4P gp4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B, end of the rise: switch of the high-level divider (~0.7 kohm)
+XRGS4 gp4 G4 VSS sky130_fd_pr__res_high_po W=0.35 L=10 $ R_S 10 kohm: high level = VDD x R_B/(R_S + R_B) ~ VDD - 2%
+XRGB4 G4 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=490 $ R_B 490 kohm: bleeds 4 uA at 1.98 V only while the bit is on
 XMB4N bb4 nb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver of the channel stage
 XMB4P bb4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ pre-driver, pfet 2x
 XMC4N CH4 bb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ CH = 0 (on): ~82 ohm vs the bit's 0.894 kohm R_CH load
@@ -31,7 +50,10 @@ XMC4P CH4 bb4 VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=64 nf=16 ad=9.28 as
 XMI3N nb3 B3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
 XMI3P nb3 B3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
 XMG3N G3 nb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B: pulls 16 gate resistors to VSS, well under the 6.25 kohm load
-XMG3P G3 nb3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ G = B: pulls the gates to VDD, well under the 6.25 kohm load
+XMG3F VDD bb3 G3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ G = B, fast part of the rise: lvt follower to ~VDD - 0.6 V, past VDD/2 at every corner
+XMG3P gp3 nb3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B, end of the rise: switch of the high-level divider (~0.7 kohm)
+XRGS3 gp3 G3 VSS sky130_fd_pr__res_high_po W=0.35 L=10 $ R_S 10 kohm: high level = VDD x R_B/(R_S + R_B) ~ VDD - 2%
+XRGB3 G3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=490 $ R_B 490 kohm: bleeds 4 uA at 1.98 V only while the bit is on
 XMB3N bb3 nb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB3P bb3 nb3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
 XMC3N CH3 bb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ CH = 0 (on): ~164 ohm vs the bit's 1.79 kohm R_CH load
@@ -41,7 +63,10 @@ XMC3P CH3 bb3 VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=4.64 as=
 XMI2N nb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
 XMI2P nb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
 XMG2N G2 nb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ G = B: pulls 8 gate resistors to VSS, well under the 12.5 kohm load
-XMG2P G2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B: pulls the gates to VDD, well under the 12.5 kohm load
+XMG2F VDD bb2 G2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ G = B, fast part of the rise: lvt follower to ~VDD - 0.6 V, past VDD/2 at every corner
+XMG2P gp2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B, end of the rise: switch of the high-level divider (~0.7 kohm)
+XRGS2 gp2 G2 VSS sky130_fd_pr__res_high_po W=0.35 L=10 $ R_S 10 kohm: high level = VDD x R_B/(R_S + R_B) ~ VDD - 2%
+XRGB2 G2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=490 $ R_B 490 kohm: bleeds 4 uA at 1.98 V only while the bit is on
 XMB2N bb2 nb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB2P bb2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
 XMC2N CH2 bb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ CH = 0 (on): ~247 ohm vs the bit's 3.58 kohm R_CH load
@@ -51,7 +76,10 @@ XMC2P CH2 bb2 VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=
 XMI1N nb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
 XMI1P nb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
 XMG1N G1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ G = B: pulls 4 gate resistors to VSS, well under the 25 kohm load
-XMG1P G1 nb1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ G = B: pulls the gates to VDD, well under the 25 kohm load
+XMG1F VDD bb1 G1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ G = B, fast part of the rise: lvt follower to ~VDD - 0.6 V, past VDD/2 at every corner
+XMG1P gp1 nb1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B, end of the rise: switch of the high-level divider (~0.7 kohm)
+XRGS1 gp1 G1 VSS sky130_fd_pr__res_high_po W=0.35 L=10 $ R_S 10 kohm: high level = VDD x R_B/(R_S + R_B) ~ VDD - 2%
+XRGB1 G1 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=490 $ R_B 490 kohm: bleeds 4 uA at 1.98 V only while the bit is on
 XMB1N bb1 nb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB1P bb1 nb1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
 XMC1N CH1 bb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CH = 0 (on): ~494 ohm vs the bit's 7.15 kohm R_CH load
@@ -61,7 +89,10 @@ XMC1P CH1 bb1 VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2
 XMI0N nb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input inverter: ~2 fF of input load, drives 2 stages
 XMI0P nb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ input inverter, pfet 2x for ~equal edges
 XMG0N G0 nb0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ G = B: pulls 2 gate resistors to VSS, well under the 50 kohm load
-XMG0P G0 nb0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ G = B: pulls the gates to VDD, well under the 50 kohm load
+XMG0F VDD bb0 G0 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ G = B, fast part of the rise: lvt follower to ~VDD - 0.6 V, past VDD/2 at every corner
+XMG0P gp0 nb0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B, end of the rise: switch of the high-level divider (~0.7 kohm)
+XRGS0 gp0 G0 VSS sky130_fd_pr__res_high_po W=0.35 L=10 $ R_S 10 kohm: high level = VDD x R_B/(R_S + R_B) ~ VDD - 2%
+XRGB0 G0 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=490 $ R_B 490 kohm: bleeds 4 uA at 1.98 V only while the bit is on
 XMB0N bb0 nb0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB0P bb0 nb0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
 XMC0N CH0 bb0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ CH = 0 (on): ~790 ohm vs the bit's 14.3 kohm R_CH load

@@ -59,10 +59,19 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     +0.0090 / 0.0172 / 0.0236, u0 0.0218 / 0.0255 / 0.0285, vth0 0.442 / 0.459 / 0.474 at ff / tt / ss.
     The drivers' nfet fingers of 1.25-2 um (bin 1-3 um) keep eta0 0.00069 at every corner and u0
     0.0256-0.0270; the pfet_01v8_lvt pull-ups' 4 um fingers (bin 21): vth0 -0.425, u0 0.00336 at every corner.
-13. **Not met: the on switches' stress at 1.98 V.** An on device's gate sits at VDD and its channel at 0 V
-    while the channel carries ~1/4 of the port's swing; the gate follows that ripple ~4-5% short, so peak
-    |Vgs| is 1.999-2.001 V at every 1.98 V point (row `array_switch_stress_on`, target 1.98 V; 1.64 V at
-    1.62 V). Attempt 1: a larger R_G made it worse (unit alone 2.0026 against 1.9976 V).
+13. **The on switches' peak |Vgs| and |Vgd| reached 1.999-2.001 V at every 1.98 V point** (row
+    `array_switch_stress_on`, at most 1.98 V; `array_hd3`). Cause: an on device's gate sat at VDD and its
+    channel at 0 V while the channel carries ~1/4 of the port's swing (0.402 V peak at code 16, fast,
+    85 C, 1.98 V); the gate, behind R_G, follows 0.387 V of it (~96%), so the peak is VDD plus ~4% of the
+    ripple, and no tracking short of exactly 100% meets 1.98 V with the gate at VDD. Attempt 1: a longer
+    R_G tracked worse (unit alone 2.0026 against 1.9976 V: more substrate capacitance on the gate line).
+    Attempt 2, kept: the gate line's high level is held ~2% under VDD by a resistor ratio in the driver (an
+    lvt follower takes G past mid-rail, a 4 um pfet through 10 kohm finishes the rise, 490 kohm to VSS
+    sets G = VDD x 490/500.7, 1.942 V at 1.98 V): 1.949-1.954 V at the six 1.98 V points and 1.60 V at
+    1.62 V; R_on ~3% higher at 1.62 V, at most 20 uA static at code 31. Attempt 3 (10 kohm -> 6 kohm,
+    1.35%) met the row with only 10-12 mV of margin for ~0.2 of Q, and was not kept. The channel's on
+    level could not carry the margin: a level ~40 mV above VSS that does not slow bit 4's fall into
+    10 pF needs a ~0.2 kohm source (~0.2 mA static).
 
 ## The detector chain (pkdet, sh_bp, cmp_sa)
 

@@ -43,7 +43,7 @@ Each finding of *slot-tune: design review of the plan*, "Review of the first lan
 | L4 | Weak channel pull-ups at slow; stretch on a stand-in | channel pull-ups a transmission gate from VOFF (pfet_01v8_lvt and nfet_01v8_lvt); `array_settle` on bias_ref's VOFF prints `switch_ns` (project row `array_switching_point`, at most 40 ns) | `array_settle` at slow: switching point 30.4 ns (met), settle 62.9 ns (stretch, 100 ns) |
 | L5 | Ideal sources stand in for bias_ref | every bench instantiates bias_ref for VOFF, VCM, VBD and IBD | the decks `array_ac`, `array_settle`, `array_hd3`, `read_pair`, `pkdet_off`, `cmp_offset`, `cmp_zero`, `cal_top`. `cmp_offset` still drives the S/H's input from a source standing in for pkdet's filtered output (bias from bias_ref) |
 | L6 | Benches of states the circuit never sits in | after-DONE benches park SHR = 1, DRST = 1, SHP = SHN = 0, CMPCK = 0, EN = 0; `array_hd3` prints the detector's input-switch stress and junctions (rows `det_switch_stress`, `det_switch_junction_forward`) | `pkdet_off` parked: turn-on -0.306 / -0.540 V at tt / fast, stress 1.49 / 1.69 V; `array_hd3` over 12 points: detector switch stress 1.71 V, forward 0.0015 V (met) |
-| L7 | Off-stack stress over the target | p-well bootstrap evens the stack's split; rows `array_switch_stress_off` and `array_switch_stress_on` (at most 1.98 V at every corner) | off stack 1.87 V (met; 2.13 V in the first landing). On switches 1.999-2.001 V at every 1.98 V point (**unmet** by ~1%, pending with its attempts in the design notes) |
+| L7 | Off-stack stress over the target | p-well bootstrap evens the stack's split; rows `array_switch_stress_off` and `array_switch_stress_on` (at most 1.98 V at every corner) | off stack 1.87 V (met; 2.13 V in the first landing). on switches 1.949-1.954 V at the 1.98 V points once the driver holds the gate line ~2% under VDD (met; 1.999-2.001 V with the gate at VDD, design notes array item 13) |
 | L8 | Measures whose names promise more | `cal_top` prints the drift of what moves DP - DN (`dpdn_drift_mv`) and the detuning between the detector on and parked; the README states the detuning and that `cal_power` leaves out the logic | detuning 0.23 / 0.12 / 0.25 LSB at tt / slow / fast, best code the same in both states (README); the logic's power is not yet measured (its flow is not built) |
 | L9 | Finger widths on a model-bin edge | switches L = 0.17 with 4 um fingers (bin 24); drivers and detector inside their bins; the chosen bins' ff and ss cards read (design notes, array item 12) | fixed |
 | L10 | Words and a stray deck | `benches/array_hd3_block.sp` deleted; project files speak in the project's terms | fixed |
