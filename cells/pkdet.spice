@@ -55,7 +55,10 @@ XRW PWS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ 200 kohm p-well tie
 
 * ---- channel bias driver CHB = not EN: high level VOFF, low level VBD ----
 * only DC into the bias resistors: minimum devices; pfet in its own n-well on VOFF (works at |Vgs| = VOFF)
-XMCP CHB EN VOFF VOFF sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ CHB = VOFF when EN = 0
+* the pull-up to VOFF works at |Vgs| = VOFF only (~0.87 V at slow): a regular pfet_01v8 there, near its threshold at
+* ss, -40 C, left the channel nodes at ~10 mV 0.4 us after VOFF came up, and the off switch turned on at the tone's
+* peaks (pkdet_off at slow: Vgs +0.59 V); lvt, L = 0.35 (its least), one 4 um finger inside its model bin
+XMCP CHB EN VOFF VOFF sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CHB = VOFF when EN = 0
 XMCN CHB EN VBD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ CHB = VBD when EN = 1
 * ENB = not EN for the follower's supply switch
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ minimum inverter

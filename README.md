@@ -80,28 +80,35 @@ that everything that failed is on the pending list `signoff/pending`). It also u
 XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and pytest, and GNU make. The kit is
 SKY130 under `$PDK_ROOT`.
 
-Set-up, from a clone:
+Set-up, from a clone, is the two commands themselves: each installs what it needs first (NumPy and pytest
+through pip, when they are missing), builds the logic and draws the array, then runs.
 
-    python3 -m pip install numpy pytest
-    make build
+    make cal      # the main job: the whole core calibrating with its logic at typical (cal_top)
+    make check    # the README's test command, which CI (`.ci/run`) runs on a clean clone
 
-The test command, which CI (`.ci/run`) runs on a clean clone, is
-
-    make check
-
-It runs the measurements' tests (`tests/`, pytest), the logic's own bench (Icarus), then
-`signoff run` whole on each configuration in `signoff/`, and prints each one's wall time.
+`make check` runs the measurements' tests (`tests/`, pytest), the logic's own bench (Icarus), then
+`signoff run` whole on each configuration in `signoff/` (`slot_tune.toml`, kind models, and
+`dtc_array.toml`, kind analog: the drawn array's DRC, LVS and extracted tuning ratio), and prints each
+one's wall time.
 
 ## The verbs
 
 | command | what it does |
 |---|---|
-| `make build` | builds the logic for d_cosim (`build/rtl/slot_tune_cal.vvp`) |
 | `make cal` | the main job: the whole core calibrating with its logic at typical (`cal_top`) |
+| `make check` | the tests, then `signoff` |
+| `make build`, `make layout` | the logic for d_cosim (`build/rtl/`); the array's GDS from `layout/dtc_array.tcl` (`build/layout/`) |
 | `make bench BENCH=array_ac CORNER=slow` | one bench at one corner |
 | `make signoff` | `signoff run`, whole, on each configuration |
 | `make test` | the measurements' tests and the logic's bench |
-| `make coil-sweep`, `make tone-phase` | recorded sweeps too long for CI (results in `runs/`) |
+| `make coil-sweep`, `make tone-phase` | recorded sweeps of `cal_top` at tt (`runs/coil_sweep.csv`, `runs/tone_phase.csv`) |
+| `make cal-mismatch` | recorded: `cal_top` at slow over 8 fixed mismatch seeds (`runs/cal_mismatch.csv`) |
+| `make crossings` | recorded: `cal_top` and `array_hd3` at ss, 85 C, 1.98 V and ff, -40 C, 1.62 V with the passives crossed, through `runs/crossings.toml` (`runs/crossings_*.csv`) |
+| `make hd3-step` | recorded: `array_hd3` at half its step ceiling (`runs/hd3_step.csv`) |
+| `make read-pair-solver` | recorded: `read_pair` under a second solver setting (`runs/read_pair_solver.csv`) |
+
+Recorded runs are make targets, not CI; each writes its CSV with the command that made it on the first
+line, failures too.
 
 ## Where things are
 
