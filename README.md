@@ -10,9 +10,10 @@ SystemVerilog slope-sign bisection) finds the code that peaks the tank at 790 MH
 cycles of reset, then cuts the detector from RF and holds the code.
 
 Everything here is hand-written SPICE on the kit's devices, plain ngspice decks, synthesisable
-SystemVerilog and a little Python for the measurements. This first landing is the whole circuit on
-first-cut transistors, calibrating at typical; corners, mismatch, the drawn array, the Verilog-A model,
-the logic's flow and the datasheet are later work, listed in `signoff/pending`.
+SystemVerilog and a little Python for the measurements. The whole circuit is on transistors and calibrates
+at the typical, slow and fast corners; the array is drawn in Magic (`layout/dtc_array.tcl`), extracted
+and signed off in its own configuration. The Verilog-A model, the rest of the logic with its flow, and
+the datasheet are later work, listed in `signoff/pending` with every other open item.
 
 ## Block diagram
 
@@ -20,13 +21,13 @@ the logic's flow and the datasheet are later work, listed in `signoff/pending`.
   RF (tank node: coil to VSS and tone through 1 kohm, off chip)
   --+-------------------------------+--------------------------------------------------
     |                               |
- +--+-----------+           +-------+-------+ DOUT        +---------+ DP +-----------+
- | dtc_array    |           | pkdet         +--R(8 k)---->+ sh_bp   +--->+ cmp_sa    +--> CMPO
- | 31 CTC units |           | C_S + floating|   (C on the | bottom- | DN | StrongARM |
- | 2 nfet each, |           | switch (EN),  |   S/H plate)| plate,  +--->+ + SR latch|
+ +--+-----------+           +-------+-------+ DOUT        +---------+ INP+-----------+
+ | dtc_array    |           | pkdet         +--R(8 k)---->+ sh_bp   +DN->+ cmp_sa    +--> CMPO
+ | 31 CTC units |           | C_S + floating|   (C on the | bottom- | INN| StrongARM |
+ | 2 nfet each, |           | switch (EN),  |   S/H plate)| plate,  +DP->+ + SR latch|
  | deep n-well  |           | lvt follower, |             | 2 halves|    +-----+-----+
  +--+-------+---+           | reset (DRST)  |             +-+--+--+-+          ^ CMPCK
-  G[4:0] CH[4:0]            +-+---+---+---+-+              VCM SHT SHB         |
+  G[4:0] CH[4:0]            +-+---+---+---+-+            VCM SHR SHP SHN       |
     ^       ^                IBD VBD VOFF EN,DRST           ^   ^   ^          |
  +--+-------+---+   VOFF   +--+---+---+-----+               |   |   |          |
  | dtc_driver   |<---------+ bias_ref       +---VCM---------+   |   |          |
@@ -41,8 +42,12 @@ the logic's flow and the datasheet are later work, listed in `signoff/pending`.
 `cells/slot_tune_core.spice` wires the six leaf blocks (`dtc_array` with `dtc_unit`, `dtc_driver`,
 `pkdet`, `sh_bp`, `cmp_sa`, `bias_ref`), one file each in `cells/`; `rtl/slot_tune_cal.sv` is the
 logic and `rtl/slot_tune_cal_cosim.sv` its d_cosim wrapper. Ports follow *slot-tune: architecture
-and budgets*, "Ports", with one change: `pkdet` has a VOFF port (second review of the plan, case 1),
-for its input switch, which floats at RF behind a series capacitor when the detector is off.
+and budgets*, "Ports": `sh_bp` is two identical halves on the same input, frozen together by SHR
+before either read, P reading code k while SHP is high and N reading k + 1 while SHN is high (DN drives
+the comparator's INP, so CMPO = 1 means "rose"); `pkdet` has a VOFF port for its input switch, which
+floats at RF behind a series capacitor when the detector is off. One comparison takes five clock cycles,
+with controls on both edges (architecture, "One comparison"); the final code is on the array from the
+27th rising edge after reset.
 
 ## Results
 

@@ -73,6 +73,42 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     level could not carry the margin: a level ~40 mV above VSS that does not slow bit 4's fall into
     10 pF needs a ~0.2 kohm source (~0.2 mA static).
 
+## The drawn array (layout/dtc_array.tcl)
+
+1. **The RF routing took Cmax/Cmin below 3.** The first tiling ran a met4 RF line in every channel, the
+   all-dummy rows too, over the met2 bit lines, with a 27 um met3 strap across each unit's switches: 957 fF
+   of RF parasitic, Cmax/Cmin 2.73-2.75 at tt, 85 C (`signoff sim` of `array_ac` on the extraction in a
+   scratch configuration). Fix: C_top's own met4 contact rises to a met4 line along each active row,
+   spanning only the active units, with one met5 spine: 528 fF, Cmax/Cmin 3.09-3.54 over the 12 points.
+   Still under the design target of 4 at typical (3.29): in `signoff/pending`.
+2. **Magic adds 7.44 fF between the plates of every 160 fF MIM**, on top of the model's own 0.15 um
+   fringe allowance (seen on a lone kit `cap_mim_m3_1`, W = L = 8.794). It comes from the kit's extraction
+   rules, not the drawing, and stays.
+3. **The first unit failed DRC**: m2.2 (the VSS via stack 0.05 um from the middle-node track), met3.3d and
+   capm.11 (the RF strap 0.39 um from the well bootstrap MIM's bottom plate; a MIM needs 1.34 um to
+   unrelated met3), met3.6 (a 0.16 um^2 via-stack island). Fix: the stack and strap moved, 0.5 um via pads.
+4. **The benches' `.nodeset` found no p-well nets on the extraction** (990 "non-existent node" warnings):
+   signoff flattens the GDS and drops the unit's labels, so only the one bit-0 unit was named. Fix: each
+   unit's PW, T, M, B, G1, G2 and DNW are labelled in the top cell (`XU4_0_PW`, ...); Magic refuses "/" in
+   a label and drops a label with no top-cell metal under it.
+5. **Every code's operating point fell to gmin stepping at tt, -40 C, 1.98 V** (over 3 minutes a code on
+   the extraction with the default solver, ~23 minutes the whole point with KLU; the schematic deck fell to
+   it too, 101 s against 22 s). Cause: the drivers' inverter chains started from 0 V and Newton failed for
+   its 1,000 iterations at each code; not the dummies, the wells or bias_ref (nodesets on all 60 wells and
+   an ideal VOFF left it so; the array alone with ideal gate and channel levels converged). Fix:
+   `array_ac` starts the code lines, the drivers' inner nodes and the G and CH lines at the parked code-0
+   state with `.nodeset`, and runs KLU: 3-4 s an operating point; schematic figures unchanged within 2e-4.
+6. **`array_settle` found no switching point on the extraction**: a node name built from `{$b}` in the
+   deck is not renamed by signoff, so the measure saw no node and printed 10000. Fix: named vectors.
+7. **Not fixed: the array's benches are too slow on Magic's netlist for CI.** Each switch finger is its own
+   device there (1,800 nfets against 120 with nf = 15): array_ac 4.3 minutes a point, array_hd3 ~18.5
+   minutes, array_settle 25 minutes; ~425 core-minutes before cal_top. The models configuration keeps the
+   array's schematic for now (`signoff/pending`); a scratch netlist with each switch's fingers merged ran
+   4-6 times faster within 0.003% in C.
+8. **`array_hd3`'s post script reads no device on the extraction**: it looks for `xu4_0.t`-style names,
+   and the extraction's are flat (`xcore.xarr.xu4_0_t`), and the deck's well nodesets do not reach through
+   `slot_tune_core` there. Not fixed (the models configuration does not yet simulate the extraction).
+
 ## The detector chain (pkdet, sh_bp, cmp_sa)
 
 1. **The follower had no headroom**: `nfet_01v8` needs ~0.65 V of Vgs at these currents, so OUT sat at
@@ -137,6 +173,13 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     amplitude difference was +0.20 mV trapezoidal and +0.22 mV Gear. The bench keeps the setting that runs
     at all three corners; the figure stays pending until one rerun on the settled array agrees.
 
+22. **The off input switch turned on at slow** (`pkdet_off` at slow in a whole `signoff run`: most
+    positive Vgs +0.59 V, a junction 0.77 V forward, the IN-side node swinging 2.5 V about VOFF). Cause: its
+    channel nodes reach VOFF through a pfet_01v8 whose |Vgs| is VOFF alone (~0.87 V at ss, -40 C), near its
+    threshold: 0.4 us after VOFF came up the channel nodes were still at ~10 mV when the tone started.
+    Fix: that pull-up is a pfet_01v8_lvt (L = 0.35, W = 4): the channel at 0.58 V when the tone starts,
+    most positive Vgs -0.082 V at slow (scratch rerun of the run's deck).
+
 ## The whole core (cal_top)
 
 1. **The first 32-code reference sweep was flat** (max/min = 1.00): in the AC loop `reset` came after
@@ -150,12 +193,12 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    core) in front of an S/H whose plate was held only through its switch. Fix: the detector chain's item 7
    (the filter's capacitor on the S/H plate, 8.3 kohm in the core); `cal_top` at tt then landed on the best
    code.
-4. **Not fixed: at the fast corner the transients crawl.** In `signoff run`, `array_hd3` at ff did not
-   write even its first code's waveform within the 30-minute run limit (at tt the whole run takes ~5
-   minutes), and `cal_top` at ff did not finish within its 40 minutes. One change was tried: pkdet's two
-   deep n-wells moved off the ideal supply behind estimated tap resistors, as in dtc_unit; a 10-minute
-   scratch run at ff still had not finished its first code, so the change was not kept. Cause not found;
-   in `signoff/pending`.
+4. **At the fast corner the transients crawled (first landing).** In `signoff run`, `array_hd3` at ff did
+   not write even its first code's waveform within the 30-minute run limit, and `cal_top` at ff did not
+   finish within its 40 minutes; moving pkdet's deep n-wells behind estimated tap resistors did not help.
+   Cause (design review L3): a forward-biased switch junction pumping a weakly held p-well, and the kit's
+   well diodes in the units (the array's items 7-10). Fix: those items; `array_hd3` now runs a point in
+   ~2-2.5 minutes at every corner and `cal_top` at ff in ~14 minutes (whole `signoff run`, 2026-12-21).
 5. **The first recorded tone-phase run simulated without signoff's ngspice start-up file**
    (`ngbehavior=hsa`): its reference sweep read max/min 4.18975 where signoff's run reads 4.19086.
    Fix: `benches/sweeps.py` points ngspice at the start-up file that signoff writes, and refuses to run
