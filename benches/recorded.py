@@ -4,16 +4,19 @@
 
 Each run folder that `signoff sim` leaves under build/recorded/NAME/spec/BENCH/ becomes one row of
 runs/NAME.csv: the folder's name (corner, point, sample), every `name = number` that the run printed in
-its run.log, and a status ("ok", or why not). Failures are recorded too. The first line of the CSV names
+its logs (run.log of a deck, post.log of its post script, command.log of a command bench), and a status
+("ok", or why not). REUSE=1 collects the folders of an earlier run again without simulating. Failures are recorded too. The first line of the CSV names
 the command that made it. Make targets (make cal-mismatch, make crossings) call this; CI does not.
 """
 import csv
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LOGS = ("run.log", "post.log", "command.log")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -34,12 +37,14 @@ def collect(bench_folder, wanted):
     if not folders:
         raise SystemExit(f"recorded: no run folders under {bench_folder}")
     for folder in folders:
-        log = folder / "run.log"
+        logs = [folder / n for n in LOGS if (folder / n).exists()]
         row = {"run": folder.name}
-        if not log.exists():
-            row["status"] = "failed: no run.log"
+        if not logs:
+            row["status"] = "failed: no log"
         else:
-            figs = figures_of(log.read_text(errors="replace"))
+            figs = {}
+            for log in logs:
+                figs.update(figures_of(log.read_text(errors="replace")))
             missing = [name for name in wanted if name not in figs]
             row.update({k: f"{v:.6g}" for k, v in figs.items()})
             row["status"] = "ok" if not missing else "failed: no " + " ".join(missing)
@@ -62,9 +67,13 @@ def main(argv):
     name, config, bench, corner, *extra = argv
     out = ROOT / "build" / "recorded" / name
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), *extra]
-    done = subprocess.run(command, cwd=ROOT, text=True, capture_output=True)
     (ROOT / "build" / "recorded").mkdir(parents=True, exist_ok=True)
-    (ROOT / "build" / "recorded" / f"{name}.log").write_text(done.stdout + done.stderr)
+    if os.environ.get("REUSE") == "1":
+        returncode = "not run: REUSE=1"
+    else:
+        done = subprocess.run(command, cwd=ROOT, text=True, capture_output=True)
+        (ROOT / "build" / "recorded" / f"{name}.log").write_text(done.stdout + done.stderr)
+        returncode = done.returncode
     wanted = {"cal_top": ["code_error"], "array_hd3": ["hd3_code0_dbc"]}.get(bench, [])
     rows = collect(out / "spec" / bench, wanted)
     target = ROOT / "runs" / f"{name}.csv"
@@ -72,7 +81,7 @@ def main(argv):
     write_csv(target, " ".join(shown), rows)
     bad = [r for r in rows if r["status"] != "ok"]
     print(f"{target.relative_to(ROOT)}: {len(rows)} runs, {len(bad)} without their figures "
-          f"(signoff sim exit {done.returncode})")
+          f"(signoff sim exit {returncode})")
     return 0
 
 
