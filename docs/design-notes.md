@@ -165,13 +165,13 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
 20. **Not fixed: 1.25 mV of offset at slow with nominal devices** in an earlier sh_bp (the plates matched
     within 10 uV, the comparator alone had no memory); cause not found, not re-checked on the final sh_bp.
 21. **Not fixed: `read_difference` moves with the solver's setting.** Trapezoidal at default tolerances
-    against Gear (`make read-pair-solver`, `runs/read_pair_solver.csv`): 0.36 -> 0.03 mV at tt, 0.04 ->
-    0.26 mV at slow, 0.18 -> 1.21 mV at fast, code signal by up to 1.46 mV; at tt, trapezoidal with reltol
-    1e-4 gave 0.61 mV and 0.54 mV of ripple. At slow, reltol 1e-4 or a halved step ceiling stop with
-    "timestep too small" before the tone starts. At tt and slow the two settings ran on different array
-    netlists (the array changed between them); at fast, on the same deck with reltol 1e-4, the equal-
-    amplitude difference was +0.20 mV trapezoidal and +0.22 mV Gear. The bench keeps the setting that runs
-    at all three corners; the figure stays pending until one rerun on the settled array agrees.
+    against Gear (`make read-pair-solver`, `runs/read_pair_solver.csv`): first, on an array still changing
+    between the two settings, 0.36 -> 0.03 mV at tt, 0.04 -> 0.26 mV at slow, 0.18 -> 1.21 mV at fast; then
+    on the settled circuit (2026-12-21) 0.44 -> 1.30 mV at tt, 0.09 -> 0.26 at slow, 0.13 -> 0.30 at fast,
+    code signal up to 3.6 mV apart (slow), and the ripple at the S/H input 0.27 -> 1.18 mV at tt. At slow,
+    reltol 1e-4 or a halved step ceiling stopped with "timestep too small" before the tone started. The
+    bench keeps the setting that runs at all three corners; which setting is nearer the truth is not known,
+    and the figure stays pending.
 
 22. **The off input switch turned on at slow** (`pkdet_off` at slow in a whole `signoff run`: most
     positive Vgs +0.59 V, a junction 0.77 V forward, the IN-side node swinging 2.5 V about VOFF). Cause: its
