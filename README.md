@@ -51,31 +51,53 @@ with controls on both edges (architecture, "One comparison"); the final code is 
 
 ## Results
 
-All figures are from one `signoff run signoff/slot_tune.toml` on 2026-12-20 (the run `make signoff`
-makes; its report is `build/signoff/slot_tune/report.json`), simulated on the **schematic** with the
-kit's models in ngspice 45: nothing is drawn or extracted yet, and no figure comes from a model. "Worst"
-is over the corners and points the row runs at; the limits are those of *slot-tune: specification*,
-"Limits".
+Figures come from one run of `.ci/run` in a clean clone of main with an empty HOME on 2026-12-21 (exit 0, 2466 s:
+`signoff/dtc_array.toml` SIGNOFF PASS in 981 s, `signoff/slot_tune.toml` SIGNOFF OPEN in 1478 s, every open item on
+the pending list; 47 measurement tests and the logic bench's 224 cases passed). **Extracted** figures are Magic's
+C-only extraction of the drawn array, with its drivers and bias_ref as schematics (`dtc_array.toml`);
+**schematic** figures are the transistor schematics in ngspice 45 (`slot_tune.toml`, whose array has no
+estimated wire loads since it was drawn: its own tuning ratio and Q there are not the drawn array's). No figure
+comes from a model. "Worst" is over the corners and points each row runs at (tt, slow = ss, -40 C, 1.62 V,
+fast = ff, 85 C, 1.98 V; the array's rows also at -40/85 C and 1.62/1.98 V at each process corner).
 
-| # | Limit | Figure (schematic) | Where it was run | Status |
+| # | Limit | Figure | Bench and netlist | Status |
 |---|---|---|---|---|
-| 1 | Cmax/Cmin >= 3 at 790 MHz | 4.94 at tt; 4.68 to 5.29 over the 12 points | `array_ac`, tt/slow/fast at -40 and 85 C, 1.62 and 1.98 V | met on the schematic; the extracted array is not drawn yet |
-| 2 | Q at Cmax >= 15 | 42.7 at tt; worst 34.2 (slow, 85 C, 1.62 V) | `array_ac`, as above | met on the schematic |
-| 3 | step error <= 0.5 LSB | 0.0002 LSB at tt; 0.0051 LSB worst of 30 mismatch samples | `array_ac`, tt and 30 samples at tt | met on the schematic |
-| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | code 0: -52.0 (tt, -40 C, 1.62 V) to -48.6 dBc (slow, 85 C, 1.62 V); code 16: worst -63.3; code 31: worst -79.7 | `array_hd3` (whole core after DONE), tt and slow at the four supply/temperature points | met at tt and slow; **not measured at fast** (the transient does not finish in its 30-minute limit) |
-| 5 | lands within one code of the best code in 32 cycles | tt: error 0 (best 15, final 15); slow: error 18 (best 13, final 31) | `cal_top`, each corner | **met at tt** (`cal_landing_typical`); **unmet at slow**, not finished at fast |
-| 6 | 99% of 200 draws land (model) | - | `model_cal` | not built (the Verilog-A model is stage 3) |
-| 7 | power during calibration <= 0.4 mW | 0.121 mW | `cal_top`, tt | met |
-| S | settles within 1% in 100 ns (stretch) | 92 ns | `array_settle`, slow (VOFF from a 2 kohm stand-in) | met on the schematic (stretch, gates nothing) |
-| M | model against array within 3% | - | `model_fit` | not built |
-| - | reference start-up within 2 us | within 5% before the supply reaches 95% (settle 0 us) at both ramps | `bias_startup`, tramp 1 us and 100 us, each corner | met |
+| 1 | Cmax/Cmin >= 3 at 790 MHz | 3.29-3.33 at tt; worst 3.09 (fast, -40 C, 1.62 V); 3.50-3.54 at slow | `array_ac`, **extracted**, 12 points | met (design target 4 at typical not met: pending) |
+| 2 | Q at Cmax >= 15 | 32.6-45.8 at tt; worst 28.4 (slow, 85 C, 1.62 V) | `array_ac`, **extracted**, 12 points | met |
+| 3 | step error <= 0.5 LSB | 0.017 LSB at tt (**extracted**); 0.010 LSB worst of 30 mismatch samples (schematic) | `array_ac` | met |
+| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -60.6 / -75.0 / -92.4 dBc (slow, 85 C, 1.62 V) | `array_hd3`, whole core after DONE, schematic, 12 points | met at tt, slow and fast; not yet on the extraction (pending) |
+| 5 | lands within one code of the best code in 32 cycles | error 0 at tt (best 18, final 18) and slow (15, 15), 1 at fast (best 22, final 21); final code from edge 27 / 24 / 24 | `cal_top`, schematic, whole core with the logic | met at tt, slow and fast |
+| 6 | 99% of 200 draws land (model) | - | `model_cal` | not built (stage 3) |
+| 7 | power during calibration <= 0.4 mW | 0.137 mW at tt (the analog core alone: the logic is not in it, its flow is not built yet) | `cal_top`, schematic | met |
+| S | settles within 1% in 100 ns (stretch) | 79.3 ns; all branches past their switching point in 29.4 ns | `array_settle`, slow, schematic, VOFF from bias_ref | met (stretch) |
+| M | model against array within 3% | - | `model_fit` | not built (stage 3) |
+| - | reference start-up within 2 us | within 5% before the supply reaches 95% at both ramps | `bias_startup`, every corner | met |
 
-The project's own rows (in `signoff/parts/`): detector supply current during DRST 0.13 uA (met,
-DR2); S/H-input ripple 7.5 mV p-p (unmet, 0.5 mV, DR6); comparator and S/H offset 1.42 mV sigma
-over 30 samples (unmet, 1 mV, DR7); comparator at a rail at zero input, within 10 uV (met, DR9);
-detector off at +10 dBm: input switch Vgs at most -0.27 V and 1.66 V peak |Vg| (met, second review
-case 1); reference power 25 uW at tt (met). Every unmet row and every part not built is in
-`signoff/pending`, with its figure and why.
+The project's own rows (in `signoff/parts/` and `signoff/dtc_array.toml`), all met in that run, schematic:
+read difference 0.44 / 0.09 / 0.13 mV at tt / slow / fast (at most 0.5), code signal 7.49 / 5.42 / 6.82 mV (at
+least 4.5), S/H-input ripple 0.27 / 0.21 / 0.42 mV p-p (at most 0.5), comparator and S/H offset 0.92 mV sigma at tt
+and 0.87 mV at slow over 30 samples (at most 1); array junctions at most 0.052 V forward at the RF peaks (0.3), off
+and on switch stress at most 1.81 and 1.95 V (1.98), detector input switch 1.70 V and reverse biased; detector off
+after DONE: Vgs at most -0.08 V, HD3 added -103 dBc; DP and DN at least 0.61 V from either rail during calibration.
+`read_difference` and `code_signal` are not yet shown unchanged under a second solver setting
+(`runs/read_pair_solver.csv`): under Gear, read difference at tt is 1.30 mV and the ripple 1.18 mV (pending).
+
+**Detuning after DONE (design review L8).** The best code is found with the detector on RF and used with it
+cut off: the detector adds 22.2 / 13.4 / 21.1 fF to RF at tt / slow / fast, 0.22 / 0.11 / 0.24 LSB of the
+array's step (schematic, `cal_top`'s parked-state sweep). The best code is the same in both states at tt, slow
+and fast; at ff, -40 C, 1.62 V (recorded crossings) it moves by one code (15 against 16). It is not compensated.
+
+**Recorded runs** (make targets, not CI; schematic; each CSV names its command on its first line):
+- `runs/cal_mismatch.csv` (`make cal-mismatch`, 2026-12-21): `cal_top` at slow over 8 fixed mismatch seeds: all 8
+  land within one code of the best code 15 (four on it, four on 14), final code from edge 24-27. `cal_top` does
+  not print the read difference: `read_pair` does, without mismatch.
+- `runs/crossings_cal.csv`, `runs/crossings_hd3_ss.csv`, `runs/crossings_hd3_ff.csv` (`make crossings`): at ss,
+  85 C, 1.98 V and at ff, -40 C, 1.62 V with the passives crossed, `cal_top` lands on the best code (21 and 15);
+  HD3 -67.2 / -79.1 / -99.0 dBc and -61.3 / -75.7 / -99.7 dBc at codes 0 / 16 / 31; switch stress at most 1.95 V (ss, 1.98 V).
+- `runs/hd3_step.csv` (`make hd3-step`): `array_hd3` at fast, -40 C, 1.62 V at half the step ceiling: HD3 moved
+  0.02 and 0.26 dB at codes 0 and 16 and 1.53 dB at code 31 (near -105 dBc): not within 0.3 dB there (pending).
+- `runs/read_pair_solver.csv` (`make read-pair-solver`): above.
+- `runs/tone_phase.csv` (`make tone-phase`) is the first landing's circuit; `make coil-sweep` has not been run.
 
 ## Tools and set-up
 
