@@ -9,9 +9,9 @@
 #   make tone-phase      recorded run: cal_top at a second tone phase (long)
 #   make cal-mismatch    recorded run: cal_top at slow over 8 fixed mismatch seeds (long)
 #   make crossings       recorded run: cal_top and array_hd3 at ss hot 1.98 V and ff cold 1.62 V (long)
-#   make read-pair-solver recorded run: read_pair under a second solver setting (runs/read_pair_solver.csv)
+#   make read-pair-solver recorded run: read_pair under its own solver setting and a converged one (runs/read_pair_solver.csv)
 #   make hd3-step        recorded run: array_hd3 at fast at half the step ceiling (runs/hd3_step.csv)
-#   make layout          draws the array in Magic (build/layout/)
+#   make layout          draws the array in Magic and writes its netlist for simulation (build/layout/)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -43,12 +43,19 @@ $(BUILD)/rtl/tb_slot_tune_cal.vvp: tests/logic/tb_slot_tune_cal.sv $(RTL)
 
 # The array's layout, drawn by layout/dtc_array.tcl with the kit's Magic generators (signoff/dtc_array.toml
 # reads it; never committed).
-layout: $(BUILD)/layout/dtc_array.gds
+layout: $(BUILD)/layout/dtc_array.gds $(BUILD)/layout/dtc_array_nf.spice
 
 $(BUILD)/layout/dtc_array.gds: layout/dtc_array.tcl
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dtc_array.tcl > $(@D)/dtc_array.magic.log 2>&1
 	test -s $@
+
+# The netlist that both configurations simulate: `signoff extract` with [vars] merged empty (Magic's own flat
+# C-only extraction, with the schematic's net names), then each switch's fingers merged into one nf device
+# (layout/merge_fingers.py).
+$(BUILD)/layout/dtc_array_nf.spice: $(BUILD)/layout/dtc_array.gds layout/merge_fingers.py
+	signoff extract -D merged= signoff/dtc_array.toml dtc_array
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/dtc_array.spice $@
 
 cal: deps build layout
 	signoff sim $(CONFIG) cal_top --corner tt
@@ -56,12 +63,20 @@ cal: deps build layout
 bench: build layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# The configurations run side by side (CI time, architecture "CI time"), each with its own cores: the drawn
+# array's (DRC, LVS, extraction, 12 AC points) takes 2, the models configuration the machine's 8, which it has to
+# itself once the other is done. Each one's output is printed whole when both are done, with its wall time.
+JOBS_dtc_array ?= 2
+JOBS_slot_tune ?= 8
+name_of = $(basename $(notdir $(1)))
 signoff: build layout
-	@status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
-	done; exit $$status
+	@mkdir -p $(BUILD)/logs; pids=""; \
+	$(foreach c,$(CONFIGS),( start=$$(date +%s); status=0; \
+	  signoff run -j $(or $(JOBS_$(call name_of,$(c))),4) $(c) > $(BUILD)/logs/$(call name_of,$(c)).log 2>&1 || status=$$?; \
+	  echo "wall time of $(c): $$(( $$(date +%s) - start )) s" >> $(BUILD)/logs/$(call name_of,$(c)).log; \
+	  exit $$status ) & pids="$$pids $$!"; ) \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	$(foreach c,$(CONFIGS),cat $(BUILD)/logs/$(call name_of,$(c)).log;) exit $$status
 
 test: deps test-python test-logic
 
@@ -83,11 +98,11 @@ tone-phase: build
 cal-mismatch: deps build
 	$(PYTHON) benches/recorded.py cal_mismatch runs/cal_mismatch.toml cal_top slow --samples 8
 
-read-pair-solver: deps build
+read-pair-solver: deps build layout
 	$(PYTHON) benches/solver_check.py
 
-hd3-step: deps build
-	$(PYTHON) runs/hd3_step.py
+hd3-step: deps build layout
+	PAIR=$(or $(PAIR),128) $(PYTHON) runs/hd3_step.py
 
 crossings: deps build
 	$(PYTHON) benches/recorded.py crossings_cal runs/crossings.toml cal_top ss_hot_hv,ff_cold_lv

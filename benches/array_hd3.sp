@@ -51,49 +51,52 @@ RPORT SRC RF 50
 * default tolerances, and abstol = 1e-10, vntol = 1e-7, rshunt = 1e12 moved no figure by more than 0.1 dB or 1 mV
 * (tt, 85 C, 1.62 V). runs/hd3_step.csv shows the figures at half the step ceiling.
 
+* The array is the extraction (signoff/slot_tune.toml): its nets are flat, named as the schematic's with '_' for the
+* unit's '.' (xcore.xarr.xu4_0_pw is the schematic's xcore.xarr.xu4_0.pw), written out here because signoff renames
+* only the nodes of an array instanced in the deck itself.
 * Each unit's p-well starts its operating-point search at VSS, where R_W holds it: at ff and 85 C the search
 * otherwise landed on a false point with the 16-unit bit's wells above VDD and VOFF pulled 0.4 V high (design notes).
 .nodeset
-+ v(xcore.xarr.xu4_0.pw)=0 v(xcore.xarr.xu4_1.pw)=0 v(xcore.xarr.xu4_2.pw)=0 v(xcore.xarr.xu4_3.pw)=0 v(xcore.xarr.xu4_4.pw)=0 v(xcore.xarr.xu4_5.pw)=0
-+ v(xcore.xarr.xu4_6.pw)=0 v(xcore.xarr.xu4_7.pw)=0 v(xcore.xarr.xu4_8.pw)=0 v(xcore.xarr.xu4_9.pw)=0 v(xcore.xarr.xu4_10.pw)=0 v(xcore.xarr.xu4_11.pw)=0
-+ v(xcore.xarr.xu4_12.pw)=0 v(xcore.xarr.xu4_13.pw)=0 v(xcore.xarr.xu4_14.pw)=0 v(xcore.xarr.xu4_15.pw)=0 v(xcore.xarr.xu3_0.pw)=0 v(xcore.xarr.xu3_1.pw)=0
-+ v(xcore.xarr.xu3_2.pw)=0 v(xcore.xarr.xu3_3.pw)=0 v(xcore.xarr.xu3_4.pw)=0 v(xcore.xarr.xu3_5.pw)=0 v(xcore.xarr.xu3_6.pw)=0 v(xcore.xarr.xu3_7.pw)=0
-+ v(xcore.xarr.xu2_0.pw)=0 v(xcore.xarr.xu2_1.pw)=0 v(xcore.xarr.xu2_2.pw)=0 v(xcore.xarr.xu2_3.pw)=0 v(xcore.xarr.xu1_0.pw)=0 v(xcore.xarr.xu1_1.pw)=0
-+ v(xcore.xarr.xu0_0.pw)=0
++ v(xcore.xarr.xu4_0_pw)=0 v(xcore.xarr.xu4_1_pw)=0 v(xcore.xarr.xu4_2_pw)=0 v(xcore.xarr.xu4_3_pw)=0 v(xcore.xarr.xu4_4_pw)=0 v(xcore.xarr.xu4_5_pw)=0
++ v(xcore.xarr.xu4_6_pw)=0 v(xcore.xarr.xu4_7_pw)=0 v(xcore.xarr.xu4_8_pw)=0 v(xcore.xarr.xu4_9_pw)=0 v(xcore.xarr.xu4_10_pw)=0 v(xcore.xarr.xu4_11_pw)=0
++ v(xcore.xarr.xu4_12_pw)=0 v(xcore.xarr.xu4_13_pw)=0 v(xcore.xarr.xu4_14_pw)=0 v(xcore.xarr.xu4_15_pw)=0 v(xcore.xarr.xu3_0_pw)=0 v(xcore.xarr.xu3_1_pw)=0
++ v(xcore.xarr.xu3_2_pw)=0 v(xcore.xarr.xu3_3_pw)=0 v(xcore.xarr.xu3_4_pw)=0 v(xcore.xarr.xu3_5_pw)=0 v(xcore.xarr.xu3_6_pw)=0 v(xcore.xarr.xu3_7_pw)=0
++ v(xcore.xarr.xu2_0_pw)=0 v(xcore.xarr.xu2_1_pw)=0 v(xcore.xarr.xu2_2_pw)=0 v(xcore.xarr.xu2_3_pw)=0 v(xcore.xarr.xu1_0_pw)=0 v(xcore.xarr.xu1_1_pw)=0
++ v(xcore.xarr.xu0_0_pw)=0
 
 * only what the figures need: the port, every array switch's terminals and the detector's input switch
 .save v(rf)
-.save v(xcore.xarr.xu4_0.t) v(xcore.xarr.xu4_0.m) v(xcore.xarr.xu4_0.b) v(xcore.xarr.xu4_0.g1) v(xcore.xarr.xu4_0.g2) v(xcore.xarr.xu4_0.pw)
-.save v(xcore.xarr.xu4_1.t) v(xcore.xarr.xu4_1.m) v(xcore.xarr.xu4_1.b) v(xcore.xarr.xu4_1.g1) v(xcore.xarr.xu4_1.g2) v(xcore.xarr.xu4_1.pw)
-.save v(xcore.xarr.xu4_2.t) v(xcore.xarr.xu4_2.m) v(xcore.xarr.xu4_2.b) v(xcore.xarr.xu4_2.g1) v(xcore.xarr.xu4_2.g2) v(xcore.xarr.xu4_2.pw)
-.save v(xcore.xarr.xu4_3.t) v(xcore.xarr.xu4_3.m) v(xcore.xarr.xu4_3.b) v(xcore.xarr.xu4_3.g1) v(xcore.xarr.xu4_3.g2) v(xcore.xarr.xu4_3.pw)
-.save v(xcore.xarr.xu4_4.t) v(xcore.xarr.xu4_4.m) v(xcore.xarr.xu4_4.b) v(xcore.xarr.xu4_4.g1) v(xcore.xarr.xu4_4.g2) v(xcore.xarr.xu4_4.pw)
-.save v(xcore.xarr.xu4_5.t) v(xcore.xarr.xu4_5.m) v(xcore.xarr.xu4_5.b) v(xcore.xarr.xu4_5.g1) v(xcore.xarr.xu4_5.g2) v(xcore.xarr.xu4_5.pw)
-.save v(xcore.xarr.xu4_6.t) v(xcore.xarr.xu4_6.m) v(xcore.xarr.xu4_6.b) v(xcore.xarr.xu4_6.g1) v(xcore.xarr.xu4_6.g2) v(xcore.xarr.xu4_6.pw)
-.save v(xcore.xarr.xu4_7.t) v(xcore.xarr.xu4_7.m) v(xcore.xarr.xu4_7.b) v(xcore.xarr.xu4_7.g1) v(xcore.xarr.xu4_7.g2) v(xcore.xarr.xu4_7.pw)
-.save v(xcore.xarr.xu4_8.t) v(xcore.xarr.xu4_8.m) v(xcore.xarr.xu4_8.b) v(xcore.xarr.xu4_8.g1) v(xcore.xarr.xu4_8.g2) v(xcore.xarr.xu4_8.pw)
-.save v(xcore.xarr.xu4_9.t) v(xcore.xarr.xu4_9.m) v(xcore.xarr.xu4_9.b) v(xcore.xarr.xu4_9.g1) v(xcore.xarr.xu4_9.g2) v(xcore.xarr.xu4_9.pw)
-.save v(xcore.xarr.xu4_10.t) v(xcore.xarr.xu4_10.m) v(xcore.xarr.xu4_10.b) v(xcore.xarr.xu4_10.g1) v(xcore.xarr.xu4_10.g2) v(xcore.xarr.xu4_10.pw)
-.save v(xcore.xarr.xu4_11.t) v(xcore.xarr.xu4_11.m) v(xcore.xarr.xu4_11.b) v(xcore.xarr.xu4_11.g1) v(xcore.xarr.xu4_11.g2) v(xcore.xarr.xu4_11.pw)
-.save v(xcore.xarr.xu4_12.t) v(xcore.xarr.xu4_12.m) v(xcore.xarr.xu4_12.b) v(xcore.xarr.xu4_12.g1) v(xcore.xarr.xu4_12.g2) v(xcore.xarr.xu4_12.pw)
-.save v(xcore.xarr.xu4_13.t) v(xcore.xarr.xu4_13.m) v(xcore.xarr.xu4_13.b) v(xcore.xarr.xu4_13.g1) v(xcore.xarr.xu4_13.g2) v(xcore.xarr.xu4_13.pw)
-.save v(xcore.xarr.xu4_14.t) v(xcore.xarr.xu4_14.m) v(xcore.xarr.xu4_14.b) v(xcore.xarr.xu4_14.g1) v(xcore.xarr.xu4_14.g2) v(xcore.xarr.xu4_14.pw)
-.save v(xcore.xarr.xu4_15.t) v(xcore.xarr.xu4_15.m) v(xcore.xarr.xu4_15.b) v(xcore.xarr.xu4_15.g1) v(xcore.xarr.xu4_15.g2) v(xcore.xarr.xu4_15.pw)
-.save v(xcore.xarr.xu3_0.t) v(xcore.xarr.xu3_0.m) v(xcore.xarr.xu3_0.b) v(xcore.xarr.xu3_0.g1) v(xcore.xarr.xu3_0.g2) v(xcore.xarr.xu3_0.pw)
-.save v(xcore.xarr.xu3_1.t) v(xcore.xarr.xu3_1.m) v(xcore.xarr.xu3_1.b) v(xcore.xarr.xu3_1.g1) v(xcore.xarr.xu3_1.g2) v(xcore.xarr.xu3_1.pw)
-.save v(xcore.xarr.xu3_2.t) v(xcore.xarr.xu3_2.m) v(xcore.xarr.xu3_2.b) v(xcore.xarr.xu3_2.g1) v(xcore.xarr.xu3_2.g2) v(xcore.xarr.xu3_2.pw)
-.save v(xcore.xarr.xu3_3.t) v(xcore.xarr.xu3_3.m) v(xcore.xarr.xu3_3.b) v(xcore.xarr.xu3_3.g1) v(xcore.xarr.xu3_3.g2) v(xcore.xarr.xu3_3.pw)
-.save v(xcore.xarr.xu3_4.t) v(xcore.xarr.xu3_4.m) v(xcore.xarr.xu3_4.b) v(xcore.xarr.xu3_4.g1) v(xcore.xarr.xu3_4.g2) v(xcore.xarr.xu3_4.pw)
-.save v(xcore.xarr.xu3_5.t) v(xcore.xarr.xu3_5.m) v(xcore.xarr.xu3_5.b) v(xcore.xarr.xu3_5.g1) v(xcore.xarr.xu3_5.g2) v(xcore.xarr.xu3_5.pw)
-.save v(xcore.xarr.xu3_6.t) v(xcore.xarr.xu3_6.m) v(xcore.xarr.xu3_6.b) v(xcore.xarr.xu3_6.g1) v(xcore.xarr.xu3_6.g2) v(xcore.xarr.xu3_6.pw)
-.save v(xcore.xarr.xu3_7.t) v(xcore.xarr.xu3_7.m) v(xcore.xarr.xu3_7.b) v(xcore.xarr.xu3_7.g1) v(xcore.xarr.xu3_7.g2) v(xcore.xarr.xu3_7.pw)
-.save v(xcore.xarr.xu2_0.t) v(xcore.xarr.xu2_0.m) v(xcore.xarr.xu2_0.b) v(xcore.xarr.xu2_0.g1) v(xcore.xarr.xu2_0.g2) v(xcore.xarr.xu2_0.pw)
-.save v(xcore.xarr.xu2_1.t) v(xcore.xarr.xu2_1.m) v(xcore.xarr.xu2_1.b) v(xcore.xarr.xu2_1.g1) v(xcore.xarr.xu2_1.g2) v(xcore.xarr.xu2_1.pw)
-.save v(xcore.xarr.xu2_2.t) v(xcore.xarr.xu2_2.m) v(xcore.xarr.xu2_2.b) v(xcore.xarr.xu2_2.g1) v(xcore.xarr.xu2_2.g2) v(xcore.xarr.xu2_2.pw)
-.save v(xcore.xarr.xu2_3.t) v(xcore.xarr.xu2_3.m) v(xcore.xarr.xu2_3.b) v(xcore.xarr.xu2_3.g1) v(xcore.xarr.xu2_3.g2) v(xcore.xarr.xu2_3.pw)
-.save v(xcore.xarr.xu1_0.t) v(xcore.xarr.xu1_0.m) v(xcore.xarr.xu1_0.b) v(xcore.xarr.xu1_0.g1) v(xcore.xarr.xu1_0.g2) v(xcore.xarr.xu1_0.pw)
-.save v(xcore.xarr.xu1_1.t) v(xcore.xarr.xu1_1.m) v(xcore.xarr.xu1_1.b) v(xcore.xarr.xu1_1.g1) v(xcore.xarr.xu1_1.g2) v(xcore.xarr.xu1_1.pw)
-.save v(xcore.xarr.xu0_0.t) v(xcore.xarr.xu0_0.m) v(xcore.xarr.xu0_0.b) v(xcore.xarr.xu0_0.g1) v(xcore.xarr.xu0_0.g2) v(xcore.xarr.xu0_0.pw)
+.save v(xcore.xarr.xu4_0_t) v(xcore.xarr.xu4_0_m) v(xcore.xarr.xu4_0_b) v(xcore.xarr.xu4_0_g1) v(xcore.xarr.xu4_0_g2) v(xcore.xarr.xu4_0_pw)
+.save v(xcore.xarr.xu4_1_t) v(xcore.xarr.xu4_1_m) v(xcore.xarr.xu4_1_b) v(xcore.xarr.xu4_1_g1) v(xcore.xarr.xu4_1_g2) v(xcore.xarr.xu4_1_pw)
+.save v(xcore.xarr.xu4_2_t) v(xcore.xarr.xu4_2_m) v(xcore.xarr.xu4_2_b) v(xcore.xarr.xu4_2_g1) v(xcore.xarr.xu4_2_g2) v(xcore.xarr.xu4_2_pw)
+.save v(xcore.xarr.xu4_3_t) v(xcore.xarr.xu4_3_m) v(xcore.xarr.xu4_3_b) v(xcore.xarr.xu4_3_g1) v(xcore.xarr.xu4_3_g2) v(xcore.xarr.xu4_3_pw)
+.save v(xcore.xarr.xu4_4_t) v(xcore.xarr.xu4_4_m) v(xcore.xarr.xu4_4_b) v(xcore.xarr.xu4_4_g1) v(xcore.xarr.xu4_4_g2) v(xcore.xarr.xu4_4_pw)
+.save v(xcore.xarr.xu4_5_t) v(xcore.xarr.xu4_5_m) v(xcore.xarr.xu4_5_b) v(xcore.xarr.xu4_5_g1) v(xcore.xarr.xu4_5_g2) v(xcore.xarr.xu4_5_pw)
+.save v(xcore.xarr.xu4_6_t) v(xcore.xarr.xu4_6_m) v(xcore.xarr.xu4_6_b) v(xcore.xarr.xu4_6_g1) v(xcore.xarr.xu4_6_g2) v(xcore.xarr.xu4_6_pw)
+.save v(xcore.xarr.xu4_7_t) v(xcore.xarr.xu4_7_m) v(xcore.xarr.xu4_7_b) v(xcore.xarr.xu4_7_g1) v(xcore.xarr.xu4_7_g2) v(xcore.xarr.xu4_7_pw)
+.save v(xcore.xarr.xu4_8_t) v(xcore.xarr.xu4_8_m) v(xcore.xarr.xu4_8_b) v(xcore.xarr.xu4_8_g1) v(xcore.xarr.xu4_8_g2) v(xcore.xarr.xu4_8_pw)
+.save v(xcore.xarr.xu4_9_t) v(xcore.xarr.xu4_9_m) v(xcore.xarr.xu4_9_b) v(xcore.xarr.xu4_9_g1) v(xcore.xarr.xu4_9_g2) v(xcore.xarr.xu4_9_pw)
+.save v(xcore.xarr.xu4_10_t) v(xcore.xarr.xu4_10_m) v(xcore.xarr.xu4_10_b) v(xcore.xarr.xu4_10_g1) v(xcore.xarr.xu4_10_g2) v(xcore.xarr.xu4_10_pw)
+.save v(xcore.xarr.xu4_11_t) v(xcore.xarr.xu4_11_m) v(xcore.xarr.xu4_11_b) v(xcore.xarr.xu4_11_g1) v(xcore.xarr.xu4_11_g2) v(xcore.xarr.xu4_11_pw)
+.save v(xcore.xarr.xu4_12_t) v(xcore.xarr.xu4_12_m) v(xcore.xarr.xu4_12_b) v(xcore.xarr.xu4_12_g1) v(xcore.xarr.xu4_12_g2) v(xcore.xarr.xu4_12_pw)
+.save v(xcore.xarr.xu4_13_t) v(xcore.xarr.xu4_13_m) v(xcore.xarr.xu4_13_b) v(xcore.xarr.xu4_13_g1) v(xcore.xarr.xu4_13_g2) v(xcore.xarr.xu4_13_pw)
+.save v(xcore.xarr.xu4_14_t) v(xcore.xarr.xu4_14_m) v(xcore.xarr.xu4_14_b) v(xcore.xarr.xu4_14_g1) v(xcore.xarr.xu4_14_g2) v(xcore.xarr.xu4_14_pw)
+.save v(xcore.xarr.xu4_15_t) v(xcore.xarr.xu4_15_m) v(xcore.xarr.xu4_15_b) v(xcore.xarr.xu4_15_g1) v(xcore.xarr.xu4_15_g2) v(xcore.xarr.xu4_15_pw)
+.save v(xcore.xarr.xu3_0_t) v(xcore.xarr.xu3_0_m) v(xcore.xarr.xu3_0_b) v(xcore.xarr.xu3_0_g1) v(xcore.xarr.xu3_0_g2) v(xcore.xarr.xu3_0_pw)
+.save v(xcore.xarr.xu3_1_t) v(xcore.xarr.xu3_1_m) v(xcore.xarr.xu3_1_b) v(xcore.xarr.xu3_1_g1) v(xcore.xarr.xu3_1_g2) v(xcore.xarr.xu3_1_pw)
+.save v(xcore.xarr.xu3_2_t) v(xcore.xarr.xu3_2_m) v(xcore.xarr.xu3_2_b) v(xcore.xarr.xu3_2_g1) v(xcore.xarr.xu3_2_g2) v(xcore.xarr.xu3_2_pw)
+.save v(xcore.xarr.xu3_3_t) v(xcore.xarr.xu3_3_m) v(xcore.xarr.xu3_3_b) v(xcore.xarr.xu3_3_g1) v(xcore.xarr.xu3_3_g2) v(xcore.xarr.xu3_3_pw)
+.save v(xcore.xarr.xu3_4_t) v(xcore.xarr.xu3_4_m) v(xcore.xarr.xu3_4_b) v(xcore.xarr.xu3_4_g1) v(xcore.xarr.xu3_4_g2) v(xcore.xarr.xu3_4_pw)
+.save v(xcore.xarr.xu3_5_t) v(xcore.xarr.xu3_5_m) v(xcore.xarr.xu3_5_b) v(xcore.xarr.xu3_5_g1) v(xcore.xarr.xu3_5_g2) v(xcore.xarr.xu3_5_pw)
+.save v(xcore.xarr.xu3_6_t) v(xcore.xarr.xu3_6_m) v(xcore.xarr.xu3_6_b) v(xcore.xarr.xu3_6_g1) v(xcore.xarr.xu3_6_g2) v(xcore.xarr.xu3_6_pw)
+.save v(xcore.xarr.xu3_7_t) v(xcore.xarr.xu3_7_m) v(xcore.xarr.xu3_7_b) v(xcore.xarr.xu3_7_g1) v(xcore.xarr.xu3_7_g2) v(xcore.xarr.xu3_7_pw)
+.save v(xcore.xarr.xu2_0_t) v(xcore.xarr.xu2_0_m) v(xcore.xarr.xu2_0_b) v(xcore.xarr.xu2_0_g1) v(xcore.xarr.xu2_0_g2) v(xcore.xarr.xu2_0_pw)
+.save v(xcore.xarr.xu2_1_t) v(xcore.xarr.xu2_1_m) v(xcore.xarr.xu2_1_b) v(xcore.xarr.xu2_1_g1) v(xcore.xarr.xu2_1_g2) v(xcore.xarr.xu2_1_pw)
+.save v(xcore.xarr.xu2_2_t) v(xcore.xarr.xu2_2_m) v(xcore.xarr.xu2_2_b) v(xcore.xarr.xu2_2_g1) v(xcore.xarr.xu2_2_g2) v(xcore.xarr.xu2_2_pw)
+.save v(xcore.xarr.xu2_3_t) v(xcore.xarr.xu2_3_m) v(xcore.xarr.xu2_3_b) v(xcore.xarr.xu2_3_g1) v(xcore.xarr.xu2_3_g2) v(xcore.xarr.xu2_3_pw)
+.save v(xcore.xarr.xu1_0_t) v(xcore.xarr.xu1_0_m) v(xcore.xarr.xu1_0_b) v(xcore.xarr.xu1_0_g1) v(xcore.xarr.xu1_0_g2) v(xcore.xarr.xu1_0_pw)
+.save v(xcore.xarr.xu1_1_t) v(xcore.xarr.xu1_1_m) v(xcore.xarr.xu1_1_b) v(xcore.xarr.xu1_1_g1) v(xcore.xarr.xu1_1_g2) v(xcore.xarr.xu1_1_pw)
+.save v(xcore.xarr.xu0_0_t) v(xcore.xarr.xu0_0_m) v(xcore.xarr.xu0_0_b) v(xcore.xarr.xu0_0_g1) v(xcore.xarr.xu0_0_g2) v(xcore.xarr.xu0_0_pw)
 .save v(xcore.xdet.a) v(xcore.xdet.ng1) v(xcore.xdet.m) v(xcore.xdet.ng2) v(xcore.xdet.fg) v(xcore.xdet.pws)
 .control
 set wr_singlescale

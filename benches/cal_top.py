@@ -29,8 +29,10 @@ from slotmeas.calibration import best_code, landing, mean_power, rising_edges  #
 F_TONE = 790e6
 # The coil is fixed in the bench (not per corner): it resonates at 790 MHz with the core's
 # capacitance at code 15.5 at typical, Q = 30 as a series resistance (architecture, "Budgets").
-# L comes from `python3 benches/cal_top.py --coil` at tt (see docs/design-notes.md for the run).
-L_COIL = float(os.environ.get("SLOT_TUNE_LCOIL", "16.52e-9"))
+# L comes from `python3 benches/cal_top.py --coil` at tt on the extracted array: C(15.5) = 2.801 pF, L = 14.489 nH
+# (2026-12-21, models configuration with dtc_array's layout key; design notes). 16.52 nH, sized on the array's
+# schematic with estimated wire loads, put the extracted array's best code at 12.
+L_COIL = float(os.environ.get("SLOT_TUNE_LCOIL", "14.49e-9"))
 Q_COIL = 30.0
 R_SOURCE, R_SERIES = 50.0, 1000.0
 V_TONE = math.sqrt(8 * R_SOURCE * 1e-3)  # 0 dBm available from 50 ohm: open-circuit peak volts
@@ -71,7 +73,10 @@ UNITS = [f"xu4_{i}" for i in range(16)] + [f"xu3_{i}" for i in range(8)] + [f"xu
     "xu1_0", "xu1_1", "xu0_0"]
 # Each unit's p-well starts the operating-point search at VSS, where R_W holds it (at ff, 85 C the search
 # otherwise finds a false point with wells above VDD; design notes).
-WELL_NODESET = [".nodeset " + " ".join(f"v(xcore.xarr.{u}.pw)=0" for u in UNITS)]
+WELL_NODESET = [".nodeset " + " ".join(f"v(xcore.xarr.{u}_pw)=0" for u in UNITS)]
+# KLU: the extracted array adds ~1,300 nets and ~7,000 elements to the core; the transient at tt took 17.5 minutes
+# with ngspice's default sparse solver and 11.9 with KLU (design notes). No deck here runs .noise (KLU breaks it).
+SOLVER = [".options klu"]
 
 
 # The detector's states seen from RF: calibrating (enabled, acquiring, P's half reading, comparator reset) and
@@ -93,7 +98,7 @@ def ac_deck(header, netlist, vdd, state="cal", out="cal_ac.txt"):
              f"LCOIL RF LX {L_COIL:.6g}", f"RCOIL LX 0 {2 * math.pi * F_TONE * L_COIL / Q_COIL:.6g}",
              f"VTONE T 0 dc 0 ac {V_TONE:.6g}", f"RSRC T T1 {R_SOURCE:g}", f"RSER T1 RF {R_SERIES:g}",
              *STATES[state], *[f"VB{b} B{b} 0 0" for b in range(5)],
-             *WELL_NODESET, ".control", "set numdgt=10", "setplot const", "let k = 0", "while k < 32"]
+             *WELL_NODESET, *SOLVER, ".control", "set numdgt=10", "setplot const", "let k = 0", "while k < 32"]
     # A fresh operating point for each code (reset first: it undoes alter); loop variables live in the
     # const plot.
     lines.append("  reset")
@@ -106,15 +111,20 @@ def ac_deck(header, netlist, vdd, state="cal", out="cal_ac.txt"):
     return "\n".join(lines) + "\n"
 
 
+def port_deck(title, header, netlist, vdd):
+    """The opening of a deck that drives the core's RF port with 1 V AC (no coil), the detector calibrating and
+    the code from DC sources, up to its control block's first line."""
+    return [title, f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
+            f".param vdd={vdd}", "VDD VDD 0 {vdd}",
+            "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHR SHP SHN CMPCK CMPO slot_tune_core",
+            "VPORT RF 0 dc 0 ac 1", *STATES["cal"], *[f"VB{b} B{b} 0 0" for b in range(5)], *WELL_NODESET, *SOLVER,
+            ".control", "set numdgt=10"]
+
+
 def coil_deck(header, netlist, vdd):
     """The core's admittance at RF at codes 15 and 16 (calibration state, no coil): the coil that
     resonates with their mean capacitance at 790 MHz is the bench's L_COIL."""
-    lines = ["* cal_top: the core's capacitance at codes 15 and 16, for the bench's coil",
-             f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
-             f".param vdd={vdd}", "VDD VDD 0 {vdd}",
-             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHR SHP SHN CMPCK CMPO slot_tune_core",
-             "VPORT RF 0 dc 0 ac 1", *STATES["cal"], *[f"VB{b} B{b} 0 0" for b in range(5)], *WELL_NODESET,
-             ".control", "set numdgt=10"]
+    lines = port_deck("* cal_top: the core's capacitance at codes 15 and 16, for the bench's coil", header, netlist, vdd)
     for code in (15, 16):
         lines.append("reset")
         lines += [f"alter VB{b} dc = {((code >> b) & 1) * vdd}" for b in range(5)]
@@ -126,12 +136,7 @@ def coil_deck(header, netlist, vdd):
 
 def state_deck(header, netlist, vdd):
     """The core's capacitance at RF at codes 0, 15 and 31, detector calibrating and parked (no coil)."""
-    lines = ["* cal_top: the core's capacitance with the detector calibrating and parked",
-             f".include {header}", f".include {netlist}", f".include {ROOT}/cells/slot_tune_core.spice",
-             f".param vdd={vdd}", "VDD VDD 0 {vdd}",
-             "XCORE VDD 0 RF B4 B3 B2 B1 B0 EN DRST SHR SHP SHN CMPCK CMPO slot_tune_core",
-             "VPORT RF 0 dc 0 ac 1", *STATES["cal"], *[f"VB{b} B{b} 0 0" for b in range(5)], *WELL_NODESET,
-             ".control", "set numdgt=10"]
+    lines = port_deck("* cal_top: the core's capacitance with the detector calibrating and parked", header, netlist, vdd)
     parked = dict(zip(["VEN", "VDRST", "VSHR", "VSHP", "VSHN", "VCK"], [0, vdd, vdd, 0, 0, 0]))
     cal = dict(zip(["VEN", "VDRST", "VSHR", "VSHP", "VSHN", "VCK"], [vdd, 0, 0, vdd, 0, 0]))
     for name, levels in (("cal", cal), ("parked", parked)):
@@ -196,7 +201,7 @@ def tran_deck(header, netlist, vdd, vvp):
              # Steps of at most 1 ns, ngspice's error control taking them down where the tone runs: against
              # a 100 ps ceiling DP, DN and VCM agreed within 0.1 mV to 4.25 us at a third of the time
              # (design notes).
-             f".tran 1n {t_stop:.6g}",
+             *SOLVER, f".tran 1n {t_stop:.6g}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)",
              "run", "wrdata tran.txt " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)", ".endc", ".end"]

@@ -56,15 +56,19 @@ def read(path):
 
 def devices(waves, prefix, table):
     """(name, drain, gate, source, body) waveforms of every device under prefix: table maps a device to its
-    (drain, gate, source, body) node names inside each instance; instances are found from the drain's name."""
+    (drain, gate, source, body) node names inside each instance; instances are found from the drain's name.
+    An instance's node is prefix + instance + '.' + node in a schematic, and prefix + instance + '_' + node in the
+    extracted array, whose netlist is flat (xcore.xarr.xu4_0_t); a file holds one form or the other."""
     first = table[next(iter(table))][0]
-    pattern = re.compile(re.escape(prefix) + r"(\w+)\." + re.escape(first) + "$")
-    found = sorted({m.group(1) for name in waves if (m := pattern.match(name))})
+    pattern = re.compile(re.escape(prefix) + r"(\w+?)([._])" + re.escape(first) + "$")
+    found = sorted({(m.group(1), m.group(2)) for name in waves if (m := pattern.match(name))})
+    if len({sep for _, sep in found}) > 1:
+        raise MeasurementError(f"both schematic and extracted node names under {prefix}")
     out = []
-    for inst in found:
+    for inst, sep in found:
         for device, nodes in table.items():
             try:
-                d, g, s, b = (waves[f"{prefix}{inst}.{n}"] for n in nodes)
+                d, g, s, b = (waves[f"{prefix}{inst}{sep}{n}"] for n in nodes)
             except KeyError as error:
                 raise MeasurementError(f"node {error} of {prefix}{inst} missing") from None
             out.append((f"{inst}.{device}", d, g, s, b))

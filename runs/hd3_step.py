@@ -8,6 +8,8 @@ file, and the bench's own post script measures both. Each figure goes to the CSV
 their difference; `ok` says whether every hd3_* figure moved by at most 0.3 dB.
 
     python3 runs/hd3_step.py [CORNER TEMP VDD]      (make hd3-step)
+    PAIR=256 python3 runs/hd3_step.py               (make hd3-step PAIR=256: T/256 against T/512,
+                                                     runs/hd3_step_256_512.csv)
 """
 import csv
 import os
@@ -15,6 +17,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +30,31 @@ def figures(text):
     return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
+def run_deck(ref, spiceinit, divisor, post):
+    """The reference run's deck at a step ceiling of T/divisor, in a folder of its own; its post's figures."""
+    folder = OUT / f"T_{divisor}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    deck = (ref / "run.sp").read_text()
+    if deck.count("let tmax = per/128") != 1:
+        sys.exit("hd3_step: the deck's step ceiling (let tmax = per/128) is not where this script expects it")
+    (folder / "run.sp").write_text(deck.replace("let tmax = per/128", f"let tmax = per/{divisor}"))
+    shutil.copy(ref / "cells.spice", folder / "cells.spice")
+    env = os.environ | {"SPICE_USERINIT_DIR": str(spiceinit)}
+    with open(folder / "run.log", "w") as log:
+        spice = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+    done = subprocess.run(post, env=os.environ | {"SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    if spice.returncode or done.returncode:
+        sys.exit(f"hd3_step: the T/{divisor} run failed (see {folder / 'run.log'}): {done.stderr.strip()[-300:]}")
+    return figures(done.stdout)
+
+
 def main(corner="fast", temp="-40", vdd="1.62"):
+    # PAIR=256 compares T/256 with T/512 (a third attempt, both runs of the bench's deck here); the default
+    # compares the bench's own T/128 (its signoff run) with T/256
+    coarse = int(os.environ.get("PAIR", "128"))
+    if coarse not in (128, 256):
+        sys.exit("hd3_step: PAIR is 128 or 256")
     sim = OUT / "sim"
     done = subprocess.run(["signoff", "sim", "signoff/slot_tune.toml", "array_hd3", "--corner", corner,
                            "--at", f"temp={temp}", "--at", f"vdd={vdd}", "-j", "2", "--out", str(sim)],
@@ -40,38 +67,30 @@ def main(corner="fast", temp="-40", vdd="1.62"):
     if not (spiceinit / ".spiceinit").exists():
         sys.exit(f"hd3_step: no ngspice start-up file in {spiceinit}")
     post = [sys.executable, str(ROOT / "benches" / "post_array_hd3.py")]
-    base = subprocess.run(post, env=os.environ | {"SIGNOFF_DIR": str(ref)}, capture_output=True, text=True)
-    if base.returncode:
-        sys.exit(f"hd3_step: the T/128 run gave no figures: {base.stderr.strip()[-300:]}")
-    half = OUT / "half"
-    shutil.rmtree(half, ignore_errors=True)
-    half.mkdir(parents=True)
-    deck = (ref / "run.sp").read_text()
-    if deck.count("let tmax = per/128") != 1:
-        sys.exit("hd3_step: the deck's step ceiling (let tmax = per/128) is not where this script expects it")
-    (half / "run.sp").write_text(deck.replace("let tmax = per/128", "let tmax = per/256"))
-    shutil.copy(ref / "cells.spice", half / "cells.spice")
-    env = os.environ | {"SPICE_USERINIT_DIR": str(spiceinit)}
-    with open(half / "run.log", "w") as log:
-        spice = subprocess.run(["ngspice", "-b", "run.sp"], cwd=half, env=env, stdout=log, stderr=subprocess.STDOUT)
-    halved = subprocess.run(post, env=os.environ | {"SIGNOFF_DIR": str(half)}, capture_output=True, text=True)
-    if spice.returncode or halved.returncode:
-        sys.exit(f"hd3_step: the T/256 run failed (see {half / 'run.log'}): {halved.stderr.strip()[-300:]}")
-    a, b = figures(base.stdout), figures(halved.stdout)
-    rows = [{"figure": k, "step_T_over_128": a[k], "step_T_over_256": b[k], "difference": b[k] - a[k]}
+    if coarse == 128:
+        base = subprocess.run(post, env=os.environ | {"SIGNOFF_DIR": str(ref)}, capture_output=True, text=True)
+        if base.returncode:
+            sys.exit(f"hd3_step: the T/128 run gave no figures: {base.stderr.strip()[-300:]}")
+        a, b = figures(base.stdout), run_deck(ref, spiceinit, 256, post)
+    else:
+        with ThreadPoolExecutor(2) as pool:
+            a, b = pool.map(lambda d: run_deck(ref, spiceinit, d, post), (coarse, 2 * coarse))
+    fine = 2 * coarse
+    rows = [{"figure": k, f"step_T_over_{coarse}": a[k], f"step_T_over_{fine}": b[k], "difference": b[k] - a[k]}
             for k in a if k in b]
     worst = max(abs(r["difference"]) for r in rows if r["figure"].startswith("hd3_"))
     ok = worst <= HD3_TOLERANCE_DB
-    CSV.parent.mkdir(exist_ok=True)
-    with open(CSV, "w", newline="") as handle:
-        handle.write(f"# generated by `make hd3-step` (runs/hd3_step.py): array_hd3 on the schematic at {corner}, "
-                     f"{temp} C, {vdd} V, Gear, step ceiling T/128 against T/256; worst hd3 change "
-                     f"{worst:.4f} dB, ok = {ok} (tolerance {HD3_TOLERANCE_DB} dB)\n")
-        writer = csv.DictWriter(handle, ["figure", "step_T_over_128", "step_T_over_256", "difference"])
+    target = CSV if coarse == 128 else CSV.with_name(f"hd3_step_{coarse}_{fine}.csv")
+    target.parent.mkdir(exist_ok=True)
+    with open(target, "w", newline="") as handle:
+        handle.write(f"# generated by `make hd3-step{' PAIR=256' if coarse == 256 else ''}` (runs/hd3_step.py): "
+                     f"array_hd3 at {corner}, the array extracted, {temp} C, {vdd} V, Gear, step ceiling T/{coarse} "
+                     f"against T/{fine}; worst hd3 change {worst:.4f} dB, ok = {ok} (tolerance {HD3_TOLERANCE_DB} dB)\n")
+        writer = csv.DictWriter(handle, ["figure", f"step_T_over_{coarse}", f"step_T_over_{fine}", "difference"])
         writer.writeheader()
         writer.writerows(rows)
-    print(f"worst hd3 change at half the step ceiling: {worst:.4f} dB ({'ok' if ok else 'over'} "
-          f"{HD3_TOLERANCE_DB} dB); {CSV}")
+    print(f"worst hd3 change, T/{coarse} against T/{fine}: {worst:.4f} dB ({'ok' if ok else 'over'} "
+          f"{HD3_TOLERANCE_DB} dB); {target}")
     return 0 if ok else 1
 
 

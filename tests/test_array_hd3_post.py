@@ -13,10 +13,12 @@ T = np.linspace(0, 4 / 790e6, 4001)
 SINE = np.sin(2 * np.pi * 790e6 * T)
 
 
-def unit(prefix, t_amp, m_amp, b_amp=0.0, g1=0.0, g2=0.0, pw=0.0, dc=1.0):
-    """Waveforms of one dtc_unit: channel nodes at dc plus sines, gates and well as given."""
-    return {f"{prefix}.t": dc + t_amp * SINE, f"{prefix}.m": dc + m_amp * SINE, f"{prefix}.b": dc + b_amp * SINE,
-            f"{prefix}.g1": g1 + 0 * SINE, f"{prefix}.g2": g2 + 0 * SINE, f"{prefix}.pw": pw + 0 * SINE}
+def unit(prefix, t_amp, m_amp, b_amp=0.0, g1=0.0, g2=0.0, pw=0.0, dc=1.0, sep="."):
+    """Waveforms of one dtc_unit: channel nodes at dc plus sines, gates and well as given; sep "_" names the nodes
+    as the extracted array's flat netlist does."""
+    return {f"{prefix}{sep}t": dc + t_amp * SINE, f"{prefix}{sep}m": dc + m_amp * SINE,
+            f"{prefix}{sep}b": dc + b_amp * SINE, f"{prefix}{sep}g1": g1 + 0 * SINE,
+            f"{prefix}{sep}g2": g2 + 0 * SINE, f"{prefix}{sep}pw": pw + 0 * SINE}
 
 
 def test_stress_known_answer():
@@ -53,6 +55,21 @@ def test_forward_sign():
     # the well above the channel: forward, positive
     devs = post.devices(unit("xcore.xarr.xu0_0", 0.0, 0.0, pw=1.4), "xcore.xarr.", post.UNIT_DEVICES)
     assert post.peak_forward(devs)[0] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_extracted_names_give_the_same_answer():
+    flat = unit("xcore.xarr.xu4_10", t_amp=1.6, m_amp=0.8, sep="_")
+    devs = post.devices(flat, "xcore.xarr.", post.UNIT_DEVICES)
+    assert [d[0] for d in devs] == ["xu4_10.m1", "xu4_10.m2"]
+    worst = post.peak_stress(devs)
+    assert worst["vgd"][0] == pytest.approx(2.6, abs=1e-3) and worst["vgd"][1] == "xu4_10.m1"
+    assert post.branch_is_on(devs[0][0], 16) and not post.branch_is_on(devs[0][0], 15)
+
+
+def test_schematic_and_extracted_names_together_fail():
+    waves = unit("xcore.xarr.xu0_0", 1.0, 0.5) | unit("xcore.xarr.xu1_0", 1.0, 0.5, sep="_")
+    with pytest.raises(MeasurementError):
+        post.devices(waves, "xcore.xarr.", post.UNIT_DEVICES)
 
 
 def test_detector_switch_nodes():

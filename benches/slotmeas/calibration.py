@@ -111,30 +111,29 @@ def one_code_step(magnitudes):
     return {"peak": peak, "r1": rise[0], "r2": rise[1], "f1": fall[0], "f2": fall[1], "top": float(mags.max())}
 
 
-def peak_to_peak(time, volts, start, stop, min_points=10):
-    """Peak-to-peak of volts over start <= t <= stop; needs min_points samples in the window."""
+def _window(time, volts, start, stop, min_points, what):
+    """(t, v) of the samples with start <= t <= stop: at least min_points of them, all finite."""
     time, volts = np.asarray(time, float), np.asarray(volts, float)
     if time.ndim != 1 or time.shape != volts.shape or not stop > start:
-        raise MeasurementError("peak-to-peak needs equal one-dimensional arrays and stop after start")
-    inside = (time >= start) & (time <= stop)
-    if int(np.sum(inside)) < min_points:
-        raise MeasurementError(f"only {int(np.sum(inside))} samples between {start:g} and {stop:g}")
-    if not np.all(np.isfinite(volts[inside])):
-        raise MeasurementError("the window holds non-finite values")
-    return float(volts[inside].max() - volts[inside].min())
-
-
-def ripple_pp(time, volts, start, stop, min_points=10):
-    """Peak-to-peak of volts over start <= t <= stop after removing its least-squares straight line: the
-    standing ripple without the slow settling that runs through the window."""
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    if time.ndim != 1 or time.shape != volts.shape or not stop > start:
-        raise MeasurementError("ripple needs equal one-dimensional arrays and stop after start")
+        raise MeasurementError(f"{what} needs equal one-dimensional arrays and stop after start")
     inside = (time >= start) & (time <= stop)
     if int(np.sum(inside)) < min_points:
         raise MeasurementError(f"only {int(np.sum(inside))} samples between {start:g} and {stop:g}")
     t, v = time[inside], volts[inside]
     if not np.all(np.isfinite(v)):
         raise MeasurementError("the window holds non-finite values")
+    return t, v
+
+
+def peak_to_peak(time, volts, start, stop, min_points=10):
+    """Peak-to-peak of volts over start <= t <= stop; needs min_points samples in the window."""
+    _, v = _window(time, volts, start, stop, min_points, "peak-to-peak")
+    return float(v.max() - v.min())
+
+
+def ripple_pp(time, volts, start, stop, min_points=10):
+    """Peak-to-peak of volts over start <= t <= stop after removing its least-squares straight line: the
+    standing ripple without the slow settling that runs through the window."""
+    t, v = _window(time, volts, start, stop, min_points, "ripple")
     slope, offset = np.polyfit(t - t[0], v, 1)
     return float(np.ptp(v - (offset + slope * (t - t[0]))))

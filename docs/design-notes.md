@@ -73,6 +73,21 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     level could not carry the margin: a level ~40 mV above VSS that does not slow bit 4's fall into
     10 pF needs a ~0.2 kohm source (~0.2 mA static).
 
+14. **`array_hd3`'s code-31 figure moves with the solver's settings by more than 0.3 dB.** Each `hd3_*` figure is
+    to be shown unchanged within 0.3 dB at half the step ceiling, at one corner (design review L3; fast, -40 C,
+    1.62 V, Gear).
+    Attempt 1 (schematic, before the driver's gate-level change; the record then in `runs/hd3_step.csv`): T/128
+    against T/256 moved codes 0 / 16 / 31 by 0.02 / 0.26 / 1.53 dB. Attempt 2 (extracted array,
+    `make hd3-step`, 2026-12-21, `runs/hd3_step.csv`): -70.70 / -83.30 / -102.59 dBc against -70.67 / -82.94 /
+    -105.49, moves 0.03 / 0.36 / 2.90 dB. Attempt 3 (`make hd3-step PAIR=256`, `runs/hd3_step_256_512.csv`):
+    T/256 against T/512, -70.67 / -82.94 / -105.49 against -70.70 / -82.84 / -104.00 dBc, moves 0.03 / 0.10 /
+    1.48 dB. Attempt 4 (scratch, code 31 alone, reltol 1e-4): -107.07 dBc at T/128, -106.10 at T/256. Code 0
+    has converged at T/128 and code 16 at T/256 (within 0.1 dB); code 31's third harmonic, ~9 uV on a 1.44 V
+    peak and 57-62 dB under the -45 dBc limit, scatters between -102.6 and -107.1 dBc with step and tolerance
+    and does not converge monotonically: a numerical floor of these transient settings, not a circuit figure.
+    A cubic interpolation in place of the DFT's linear one moved it by at most 1.2 dB and did not close the gap.
+    The bench keeps T/128 (T/256 would double its 12 points' ~54 core-minutes in CI); pending (hd3_half_step).
+
 ## The drawn array (layout/dtc_array.tcl)
 
 1. **The RF routing took Cmax/Cmin below 3.** The first tiling ran a met4 RF line in every channel, the
@@ -100,14 +115,22 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    state with `.nodeset`, and runs KLU: 3-4 s an operating point; schematic figures unchanged within 2e-4.
 6. **`array_settle` found no switching point on the extraction**: a node name built from `{$b}` in the
    deck is not renamed by signoff, so the measure saw no node and printed 10000. Fix: named vectors.
-7. **Not fixed: the array's benches are too slow on Magic's netlist for CI.** Each switch finger is its own
-   device there (1,800 nfets against 120 with nf = 15): array_ac 4.3 minutes a point, array_hd3 ~18.5
-   minutes, array_settle 25 minutes; ~425 core-minutes before cal_top. The models configuration keeps the
-   array's schematic for now (`signoff/pending`); a scratch netlist with each switch's fingers merged ran
-   4-6 times faster within 0.003% in C.
-8. **`array_hd3`'s post script reads no device on the extraction**: it looks for `xu4_0.t`-style names,
-   and the extraction's are flat (`xcore.xarr.xu4_0_t`), and the deck's well nodesets do not reach through
-   `slot_tune_core` there. Not fixed (the models configuration does not yet simulate the extraction).
+7. **The array's benches were too slow on Magic's netlist for CI.** Each switch finger is its own device
+   there (1,800 nfets against 120 with nf = 15): array_ac 4.3 minutes a point, array_hd3 ~18.5 minutes,
+   array_settle 25 minutes; ~425 core-minutes before cal_top (scratch runs). Fix: `layout/merge_fingers.py`
+   rewrites Magic's flat extraction (from `signoff extract`) with each switch's 15 fingers as one nf = 15
+   device, widths, areas and perimeters added, every net and capacitor kept; signoff's `extracted` key reads
+   it in both configurations, and `dtc_array` has its layout key in the models configuration. `signoff sim`
+   on it (2026-12-21): array_ac 35 points in 4 min 17 s on 8 cores (~47 s a point; Cmax/Cmin 3.308 at tt
+   against 3.308 on Magic's own netlist), array_hd3 ~4.5 minutes a point, array_settle 6 minutes at slow.
+8. **On the extraction `array_hd3` lost its well nodesets and its stress figures.** Its first run there
+   printed "Nodeset on non-existent node - xcore.xarr.xu4_0.pw, ignored" for every unit (signoff renames
+   the nodes of an array instanced in a deck itself, xarr.xu4_0.pw to xarr.xu4_0_pw, but not those reached
+   through `slot_tune_core`), two of the four tt points stopped with "timestep too small" at pkdet's p-well
+   diode from an operating point with the wells off VSS, and the post script found no switch node (it looked
+   for `xu4_0.t`). Fix: `array_hd3` and `cal_top` name the extraction's flat nodes (`xcore.xarr.xu4_0_pw`),
+   and the post script reads either form (and refuses a file holding both); the four tt points then ran
+   (hd3 -68.2 / -81.6 / -97.2 dBc worst at codes 0 / 16 / 31, `signoff sim`, 2026-12-21).
 
 ## The detector chain (pkdet, sh_bp, cmp_sa)
 
@@ -203,6 +226,20 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    (`ngbehavior=hsa`): its reference sweep read max/min 4.18975 where signoff's run reads 4.19086.
    Fix: `benches/sweeps.py` points ngspice at the start-up file that signoff writes, and refuses to run
    without it; the rerun matched signoff's sweep to the digit.
+6. **On the extracted array the bench's coil put the best code at 12 at tt.** The coil (16.52 nH) was sized
+   on the array's schematic when it carried estimated wire loads; the extraction's capacitance is higher at
+   the low codes and its range narrower (Cmax/Cmin 3.3 against 6.2-6.8 on the schematic without wire loads).
+   `cal_top` at tt then found best code 12 (`signoff sim`, 2026-12-21; that run also had its well nodesets
+   ignored, item 8 of the drawn array). Fix: `python3 benches/cal_top.py --coil` at tt on the extraction,
+   C(15.5) = 2.801 pF, L = 14.489 nH; `cal_top` then found best code 16 / 13 / 19 at tt / slow / fast and
+   landed within one code at each (`signoff sim`, 2026-12-21).
+7. **`cal_top` took 20.7 minutes at tt on the extraction** (17.5 of them the transient), against ~11 on the
+   schematic: the extraction adds ~1,300 nets and ~7,000 elements, solved by ngspice's default sparse solver.
+   Fix: KLU in every `cal_top` deck (none runs `.noise`): the same transient in 11.9 minutes. The two
+   solvers' runs differ by 0.2-1.4 mV in DP - DN at the five decisions (9.3 / -6.0 / -14.5 / -10.6 / -5.5 mV
+   against 10.1 / -7.0 / -14.0 / -10.3 / -4.2 mV): the accuracy of the default tolerances (reltol 1e-3 on
+   nodes near 1 V), the same size as `read_pair`'s change under a second solver setting; the decisions
+   and the final code are the same.
 
 ## The reference
 
