@@ -203,6 +203,23 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     Fix: that pull-up is a pfet_01v8_lvt (L = 0.35, W = 4): the channel at 0.58 V when the tone starts,
     most positive Vgs -0.082 V at slow (scratch rerun of the run's deck).
 
+23. **`pkdet_off` measured before the bias had settled, and took 10-12 minutes a corner.** The tone started
+    at 0.5 us, but bias_ref's VOFF follower charges its 11 pF with a slow tail (~0.18 us at tt, ~0.21 us at
+    slow) and needs ~2 us to come within 0.1 mV at slow: A, M and FG sat 77 / 127 mV low at tt / slow, which
+    showed the off switch's p-well 0.21 V forward at slow (-0.004 V once settled) and understated its stress by
+    70 / 144 mV; and the step ceiling of T/256 held over the whole 0.5 us. Fix: 3 us of bias at 1 ns steps with
+    the supply ramp, then the RF transient from that state through ngspice's transient operating point
+    (`optran`; ngspice 45 starts every `tran` from zero, and `optran` runs with the sources at their t = 0
+    values, so the supply steps there), with `start_dev_mv`, the largest difference of VOFF, A, M, FG and PWS
+    between the two starts, printed and held under 1 mV (0.017 / 0.020 / 0.025 mV at tt / slow / fast). Against
+    the old deck with its tone moved to 3 us, the turn-on, stress, swing and load figures agree within 1 mV or
+    0.1% (scratch runs, schematic, tt and slow).
+24. **`pkdet_off`'s HD3 and junction figures did not repeat at a step ceiling of T/256**: four runs whose bias
+    agreed within 0.02 mV scattered by 2.8 dB (tt) and 6 dB (slow) in HD3 (the plain reference port from -109 to
+    -137 dBc) and by 13 mV in the junction's bias. Fix: T/1024, where they scatter by 0.1-0.7 dB and 0.5 mV
+    (converged at tt: HD3 -106.4 dBc, junction -0.145 V; at slow -105.9 dBc and +0.0045 V); the deck takes
+    44 s at tt (`signoff sim`, 2026-12-21), against 10-12 minutes before.
+
 ## The whole core (cal_top)
 
 1. **The first 32-code reference sweep was flat** (max/min = 1.00): in the AC loop `reset` came after
