@@ -15,7 +15,8 @@ DN - DP and (c)'s DP - DN (a wrong sign is negative); cmpo_rose_v, cmpo_fell_v (
 (c)); ripple_mv (p-p at the S/H input pin over the last 20 ns of the long read; ripple_x_mv the same at P's plate;
 ripple_detrended_mv, ripple_x_detrended_mv about the window's least-squares line); held_drift_mv (P's held output from 2 ns after its T opens to the decision, across N's reset
 and acquisition: the comparator's hold of its inputs, design review T1); idd_drst_ua (pkdet's supply current over the last 15 ns of a reset); dp/dn extremes; power.
-SLOT_TUNE_SOLVER=second runs the transient with Gear integration (runs/read_pair_solver.csv).
+SLOT_TUNE_SOLVER names the transient's solver setting (SOLVERS below; unset or "first" is the bench's own);
+benches/solver_check.py compares settings (runs/read_pair_solver.csv).
 """
 import math
 import os
@@ -37,7 +38,27 @@ T_CMP = 250e-9
 EDGE = 0.2e-9                    # control edges
 R_TANK = 300.0                   # source impedance standing for the loaded tank at the detector's input
 WARMUP = 5
-SECOND = os.environ.get("SLOT_TUNE_SOLVER", "") == "second"
+# Transient solver settings: (integration method, step ceiling, reltol or None for ngspice's 1e-3). The tone's
+# period is 1.27 ns; abstol stays at 1e-12 in all of them (see tran_deck). Figures at tt on the extracted array
+# (read difference / code signal / ripple, mV; runs/read_pair_solver.csv and design notes, "read_pair's solver").
+SOLVERS = {
+    # the bench's own: 0.25 / 7.03 / 0.27, 4 min at tt; within 0.1 mV of gear_finer in read difference and ripple,
+    # the code signal 1.3 mV low (the safe side of its minimum)
+    "first": ("trap", 0.2e-9, None),
+    # Gear at the bench's step: 0.19 / 7.19 / 0.69, the ripple more than twice the converged 0.30 (a false miss)
+    "second": ("gear", 0.2e-9, None),
+    # a quarter of the ceiling, reltol ten times tighter: 0.21 / 7.92 / 0.25, 17 min
+    "trap_fine": ("trap", 0.05e-9, 1e-4),
+    # the same under Gear: 0.10 / 4.77 / 0.31, the code signal 40% low (the follower's ~0.2 ns charging pulses at the
+    # tone's peaks likely not resolved)
+    "gear_fine": ("gear", 0.05e-9, 1e-4),
+    # an eighth of the ceiling: stops with "timestep too small" 0.48 us into the supply ramp (SHN's source)
+    "trap_finer": ("trap", 0.025e-9, 1e-4),
+    # an eighth of the ceiling under Gear, the reference: 0.16 / 8.28 / 0.30, 16 min at tt; outside signoff 22 min at
+    # slow (0.06 / 5.30 / 0.15) and 27 min at fast (0.32 / 6.43 / 0.50), beyond the bench's 20 minutes
+    "gear_finer": ("gear", 0.025e-9, 1e-4),
+}
+SOLVER = os.environ.get("SLOT_TUNE_SOLVER", "") or "first"
 
 
 def schedule(amp):
@@ -98,15 +119,16 @@ def envelope(comps):
 
 def tran_deck(header, netlist, vdd, comps, t_stop):
     ctl = controls(vdd, comps)
-    # Step ceiling 0.2 ns (a sixth of the tone's period; ngspice's error control takes the steps further down
-    # while the tone runs), trapezoidal integration, default reltol; the second setting integrates by Gear.
-    # NOT YET TRUSTED at the 0.1 mV level: at fast, on one deck, the equal-amplitude DP - DN read -0.18 mV
-    # (trapezoidal) and +1.21 mV (Gear) at the default reltol, +0.20 and +0.22 mV at reltol 1e-4; at tt, reltol 1e-4
-    # gave read_difference 0.61 mV (0.36 here); at slow, reltol 1e-4 and a halved ceiling each stopped with
-    # "timestep too small" before the tone. abstol stays at ngspice's 1e-12: the trials' 1e-10 let a floating S/H
-    # output gather a false 0.41 mV (cmp_offset, nominal, tt).
-    tmax = 0.2e-9
-    opts = ".options abstol=1e-12" + (" method=gear" if SECOND else "")
+    # The bench's own setting (SOLVERS["first"]): step ceiling 0.2 ns (a sixth of the tone's period; ngspice's error
+    # control takes the steps further down while the tone runs), trapezoidal integration, default reltol. Against
+    # Gear at an eighth of that ceiling and reltol 1e-4 it holds read_difference and the ripple to 0.1 mV at tt and
+    # slow (at fast it reads them 0.11 and 0.07 mV low) and reads the code signal 0.3-1.3 mV low; Gear at the bench's
+    # ceiling is further off (ripple 0.69 mV at tt, code signal 7.17 mV at slow against the reference's 0.30 and
+    # 5.30). The same setting moved read_difference by 0.06 mV when the tone's amplitude moved by
+    # 0.02%, so figures carry that much numerical scatter. abstol stays at ngspice's 1e-12: the trials' 1e-10 let a
+    # floating S/H output gather a false 0.41 mV (cmp_offset, nominal, tt).
+    method, tmax, reltol = SOLVERS[SOLVER]
+    opts = ".options abstol=1e-12" + (f" reltol={reltol:g}" if reltol else "") + (" method=gear" if method == "gear" else "")
     lines = ["* read_pair: the detector chain through the comparison sequence",
              f".include {header}", f".include {netlist}", f".param vdd={vdd}",
              f"VSUP VS 0 pwl(0 0 {T_RAMP:g} {{vdd}})", "RSUP VS VDD 0.5",
@@ -135,6 +157,9 @@ def tran_deck(header, netlist, vdd, comps, t_stop):
 
 
 def main():
+    if SOLVER not in SOLVERS:
+        raise BenchError(f"SLOT_TUNE_SOLVER={SOLVER!r} is not one of {sorted(SOLVERS)}")
+    print(f"solver: {SOLVER} {SOLVERS[SOLVER]}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -1,70 +1,130 @@
-"""Recorded check: read_pair's mV figures under a second solver setting (make read-pair-solver).
+"""Recorded check: read_pair's mV figures under the bench's solver setting and a converged one (make read-pair-solver).
 
-Runs read_pair (one `signoff sim` each) at tt, slow and fast, first with the bench's own setting (trapezoidal
-integration, step ceiling 0.2 ns, default tolerances), then with SLOT_TUNE_SOLVER=second (Gear), and writes
-runs/read_pair_solver.csv: per corner and setting, read_difference_mv, code_signal_mv and the raw DP - DN of the
-three measured comparisons, plus each figure's change between the settings. Exits non-zero when a run fails.
-JOBS (default 2) runs at a time. REUSE=1 keeps a run whose folder under build/solver already holds every figure
-(to finish an interrupted check).
+Runs read_pair (one `signoff sim` each, on the extracted array that signoff/slot_tune.toml simulates) with the bench's
+own setting (SLOT_TUNE_SOLVER=first: trapezoidal, step ceiling 0.2 ns, default tolerances) at tt, slow and fast, and
+with the converged reference (REFERENCE below, one of read_pair's SOLVERS) at REFERENCE_CORNERS (tt by default), and
+writes runs/read_pair_solver.csv: per corner and setting, read_difference_mv, code_signal_mv, ripple_mv and the raw
+DP - DN of the three measured comparisons with each run's wall time, then, where both ran, each figure's change
+(reference - bench) and whether the three row figures are unchanged within TOLERANCE. Exits non-zero when a run
+fails, or when a row figure moves by more than TOLERANCE to the side that the bench's setting flatters (a change
+towards the limit is recorded, not failed).
+JOBS (default 2) runs at a time; CORNERS="tt" (space-separated) narrows the corners. REUSE=1 keeps a run whose
+folder under build/solver already holds every figure (to finish an interrupted check).
 """
 import csv
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from read_pair import SOLVERS  # noqa: E402
+
 JOBS = int(os.environ.get("JOBS", "2"))
-CORNERS = ["tt", "slow", "fast"]
-FIGURES = ["read_difference_mv", "code_signal_mv", "dp_dn_equal_mv", "dp_dn_rose_mv", "dp_dn_fell_mv", "ripple_mv"]
+CORNERS = os.environ.get("CORNERS", "tt slow fast").split()
+# The reference runs where it fits in read_pair's 20 minutes (signoff/parts/detector.toml): at tt it took 982 s on one
+# core; at fast signoff stopped it after 1224 s (outside signoff it took 1333 s at slow and 1611 s at fast).
+# REFERENCE_CORNERS="tt slow fast" asks for it everywhere.
+REFERENCE_CORNERS = [c for c in os.environ.get("REFERENCE_CORNERS", "tt").split() if c in CORNERS]
+BENCH = "first"
+# The reference: Gear at an eighth of the bench's step ceiling, reltol 1e-4 (read_pair's "gear_finer"). At tt it agreed
+# with trapezoidal at a quarter of the ceiling (trap_fine) to 0.013 mV in read_difference, 0.06 mV in ripple and
+# 0.3 mV in code_signal, while Gear at a quarter of the ceiling (gear_fine) read the code signal 40% low, likely
+# because the follower's charging pulses (~0.2 ns wide at the tone's peaks) are not resolved at 0.05 ns; trapezoidal
+# at an eighth stopped ("timestep too small", 0.48 us into the supply ramp). Design notes, "read_pair's solver".
+REFERENCE = "gear_finer"
+FIGURES = ["read_difference_mv", "code_signal_mv", "ripple_mv", "dp_dn_equal_mv", "dp_dn_rose_mv", "dp_dn_fell_mv"]
+# the judged figures, each with the side its row limits (max: read_difference, pkdet_ripple; min: code_signal), and the
+# largest change (mV) that still counts as unchanged: a fifth of the 0.5 mV limits of read_difference and pkdet_ripple
+# (and of the 0.5 mV of read difference in code_signal's budget); the raw DP - DN figures are recorded, not judged
+LIMIT_SIDE = {"read_difference_mv": "max", "code_signal_mv": "min", "ripple_mv": "max"}
+TOLERANCE = 0.1
 
 
 def run(corner, setting):
-    out = ROOT / "build" / "solver" / setting
-    log = out / corner / "spec" / "read_pair" / corner / "command.log"
+    out = ROOT / "build" / "solver" / setting / corner
+    log = out / "spec" / "read_pair" / corner / "command.log"
     if os.environ.get("REUSE") == "1" and log.exists():
         figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
         if all(f in figures for f in FIGURES):
-            return {"corner": corner, "setting": setting, "status": "ok", **{f: figures[f] for f in FIGURES}}
+            kept = out / "seconds.txt"
+            return {"corner": corner, "setting": setting, "status": "ok",
+                    "seconds": kept.read_text().strip() if kept.exists() else "", **{f: figures[f] for f in FIGURES}}
     env = os.environ | {"SLOT_TUNE_SOLVER": setting}
+    start = time.monotonic()
     done = subprocess.run(["signoff", "sim", "signoff/slot_tune.toml", "read_pair", "--corner", corner, "-j", "1",
-                           "--out", str(out / corner)], cwd=ROOT, env=env, capture_output=True, text=True)
-    log = out / corner / "spec" / "read_pair" / corner / "command.log"
+                           "--out", str(out)], cwd=ROOT, env=env, capture_output=True, text=True)
+    seconds = f"{time.monotonic() - start:.0f}"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "seconds.txt").write_text(seconds + "\n")
     text = log.read_text() if log.exists() else ""
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
     # signoff sim exits 1 when a row is missed too: a run counts when the bench printed every figure
     missing = [f for f in FIGURES if f not in figures]
-    status = "ok" if not missing else f"failed (exit {done.returncode}, missing {missing})"
-    return {"corner": corner, "setting": setting, "status": status, **{f: figures.get(f, "") for f in FIGURES}}
+    said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+    (out / "signoff.out").write_text(done.stdout + done.stderr)
+    status = "ok" if not missing else (f"failed (exit {done.returncode}, {len(missing)} figures missing; signoff: "
+                                       f"{said[-1][:120] if said else 'nothing'})")
+    return {"corner": corner, "setting": setting, "status": status, "seconds": seconds,
+            **{f: figures.get(f, "") for f in FIGURES}}
+
+
+def change(bench, reference):
+    """The row of changes (reference - bench). Status: 'unchanged' (every judged figure within TOLERANCE),
+    'changed: F (safe) ...' where the bench's figure errs towards its row's limit (higher for a max, lower for a min),
+    'changed: F (flatters) ...' where it errs away from it, or '-' when a run failed."""
+    row = {"corner": bench["corner"], "setting": "change", "seconds": ""}
+    if not bench["status"] == reference["status"] == "ok":
+        return row | {"status": "-", **{f: "" for f in FIGURES}}
+    moved = []
+    for f in FIGURES:
+        d = float(reference[f]) - float(bench[f])
+        row[f] = f"{d:.4g}"
+        if f in LIMIT_SIDE and not abs(d) <= TOLERANCE:
+            safe = (d < 0) if LIMIT_SIDE[f] == "max" else (d > 0)
+            moved.append(f"{f} ({'safe' if safe else 'flatters'})")
+    return row | {"status": "unchanged" if not moved else "changed: " + "; ".join(moved)}
 
 
 def main():
-    jobs = [(c, s) for c in CORNERS for s in ("first", "second")]
+    for setting in (BENCH, REFERENCE):
+        if setting not in SOLVERS:
+            raise SystemExit(f"solver_check: {setting!r} is not a read_pair setting")
+    # the reference's long runs first, so that the bench's short ones fill in beside them
+    jobs = [(c, REFERENCE) for c in REFERENCE_CORNERS] + [(c, BENCH) for c in CORNERS]
     with ThreadPoolExecutor(JOBS) as pool:
         rows = list(pool.map(lambda j: run(*j), jobs))
     by = {(r["corner"], r["setting"]): r for r in rows}
-    for corner in CORNERS:
-        a, b = by[(corner, "first")], by[(corner, "second")]
-        delta = {"corner": corner, "setting": "change", "status": "ok" if a["status"] == b["status"] == "ok" else "-"}
-        for f in FIGURES:
-            try:
-                delta[f] = f"{float(b[f]) - float(a[f]):.4g}"
-            except ValueError:
-                delta[f] = ""
-        rows.append(delta)
+    rows += [change(by[(c, BENCH)], by[(c, REFERENCE)]) for c in REFERENCE_CORNERS]
     target = ROOT / "runs" / "read_pair_solver.csv"
     target.parent.mkdir(exist_ok=True)
+
+    def describe(setting):
+        method, tmax, reltol = SOLVERS[setting]
+        return (f"{setting} = {'trapezoidal' if method == 'trap' else 'Gear'}, step ceiling {tmax * 1e9:g} ns, "
+                + (f"reltol {reltol:g}" if reltol else "default tolerances"))
+
     with open(target, "w", newline="") as handle:
-        handle.write("# generated by `make read-pair-solver` (benches/solver_check.py): read_pair on the schematic; "
-                     "first = trapezoidal, step ceiling 0.2 ns, default tolerances; second = Gear\n")
-        writer = csv.DictWriter(handle, ["corner", "setting", "status", *FIGURES])
+        handle.write("# generated by `make read-pair-solver` (benches/solver_check.py): read_pair on the extracted "
+                     f"array (signoff/slot_tune.toml); {describe(BENCH)} (the bench's own); {describe(REFERENCE)} "
+                     f"(converged reference) at {' '.join(REFERENCE_CORNERS)}"
+                     + ("" if set(REFERENCE_CORNERS) == set(CORNERS) else
+                        " only (at the other corners it runs longer than the bench's 20 minutes)") + "; "
+                     f"change = reference - bench, unchanged within {TOLERANCE:g} mV; "
+                     "seconds = wall time of one signoff sim on one core (blank: not known for a run kept by REUSE=1)\n")
+        writer = csv.DictWriter(handle, ["corner", "setting", "status", *FIGURES, "seconds"])
         writer.writeheader()
         writer.writerows(rows)
-    bad = [r for r in rows if r["status"] not in ("ok", "-")]
-    print(f"{len(rows) - len(bad)} rows ok, {len(bad)} failed; written {target.relative_to(ROOT)}")
-    return 1 if bad else 0
+    failed = [r for r in rows if r["status"].startswith("failed")]
+    moved = [r for r in rows if r["status"].startswith("changed")]
+    flatters = [r for r in moved if "flatters" in r["status"]]
+    print(f"{len(rows) - len(failed)} rows ran, {len(failed)} failed; {len(moved)} corners changed, "
+          f"{len(flatters)} where the bench's setting flatters a figure; written {target.relative_to(ROOT)}")
+    return 1 if failed or flatters else 0
 
 
 if __name__ == "__main__":

@@ -114,9 +114,9 @@ through pip, when they are missing), builds the logic and draws the array, then 
     make check    # the README's test command, which CI (`.ci/run`) runs on a clean clone
 
 `make check` runs the measurements' tests (`tests/`, pytest), the logic's own bench (Icarus), then
-`signoff run` whole on each configuration in `signoff/` (`slot_tune.toml`, kind models, and
-`dtc_array.toml`, kind analog: the drawn array's DRC, LVS and extracted tuning ratio), and prints each
-one's wall time.
+`signoff run` whole on each configuration in `signoff/`, side by side (`slot_tune.toml`, kind models, on 8
+cores, and `dtc_array.toml`, kind analog: the drawn array's DRC, LVS and extracted tuning ratio, on 2), and
+prints each one's output and wall time when both are done.
 
 ## The verbs
 
@@ -124,14 +124,14 @@ one's wall time.
 |---|---|
 | `make cal` | the main job: the whole core calibrating with its logic at typical (`cal_top`) |
 | `make check` | the tests, then `signoff` |
-| `make build`, `make layout` | the logic for d_cosim (`build/rtl/`); the array's GDS from `layout/dtc_array.tcl` (`build/layout/`) |
+| `make build`, `make layout` | the logic for d_cosim (`build/rtl/`); the array's GDS from `layout/dtc_array.tcl` and the netlist that both configurations simulate, Magic's extraction with each switch's fingers merged by `layout/merge_fingers.py` (`build/layout/`) |
 | `make bench BENCH=array_ac CORNER=slow` | one bench at one corner |
 | `make signoff` | `signoff run`, whole, on each configuration |
 | `make test` | the measurements' tests and the logic's bench |
 | `make coil-sweep`, `make tone-phase` | recorded sweeps of `cal_top` at tt (`runs/coil_sweep.csv`, `runs/tone_phase.csv`) |
 | `make cal-mismatch` | recorded: `cal_top` at slow over 8 fixed mismatch seeds (`runs/cal_mismatch.csv`) |
 | `make crossings` | recorded: `cal_top` and `array_hd3` at ss, 85 C, 1.98 V and ff, -40 C, 1.62 V with the passives crossed, through `runs/crossings.toml` (`runs/crossings_*.csv`) |
-| `make hd3-step` | recorded: `array_hd3` at half its step ceiling (`runs/hd3_step.csv`) |
+| `make hd3-step` | recorded: `array_hd3` at half its step ceiling (`runs/hd3_step.csv`); with `PAIR=256`, T/256 against T/512 (`runs/hd3_step_256_512.csv`) |
 | `make read-pair-solver` | recorded: `read_pair` under a second solver setting (`runs/read_pair_solver.csv`) |
 
 Recorded runs are make targets, not CI; each writes its CSV with the command that made it on the first
@@ -141,7 +141,8 @@ line, failures too.
 
 `cells/` the circuits, one block a file, each size's reason beside its device; `benches/` the ngspice
 decks, the command bench `cal_top.py`, the post scripts and the measurement package `slotmeas`;
-`rtl/` the logic; `signoff/` the configuration (`slot_tune.toml`, the locked limits and one part per
+`rtl/` the logic; `layout/` the array's drawing (`dtc_array.tcl`, Magic), the generator of its netlist for
+simulation (`merge_fingers.py`) and of its picture (`dtc_array_png.py`); `signoff/` the configurations (`slot_tune.toml`, the locked limits and one part per
 block group under `parts/`) and the pending list; `tests/` the measurements' tests with their inputs
 in `tests/cases/`, the logic's bench in `tests/logic/` and the planted faults in `tests/faults/`;
 `docs/design-review.md` the project's review table; `docs/design-notes.md` each design failure met,

@@ -42,7 +42,7 @@ Each finding of *slot-tune: design review of the plan*, "Review of the first lan
 | L3 | The fast corner's transients stall | p-well bootstrapped from T (20 fF), the deep n-well floating at RF behind 100 kohm, linear well capacitors in place of the kit's diodes; Gear in `array_hd3`; project row `array_junction_forward` (peak forward junction bias at most 0.3 V); `runs/hd3_step.csv` (`make hd3-step`) | `array_hd3` runs at all 12 points, ~2-2.5 minutes a point; peak forward bias 0.052 V in the CI run (met); `hd3_*` met at fast. Half-step check at fast, -40 C, 1.62 V: codes 0 and 16 moved 0.02 and 0.26 dB, code 31 1.53 dB at -105 dBc (near the numerical floor): **not shown within 0.3 dB for code 31**, pending |
 | L4 | Weak channel pull-ups at slow; stretch on a stand-in | channel pull-ups a transmission gate from VOFF (pfet_01v8_lvt and nfet_01v8_lvt); `array_settle` on bias_ref's VOFF prints `switch_ns` (project row `array_switching_point`, at most 40 ns) | `array_settle` at slow: switching point 29.4 ns (met), settle 79.3 ns (stretch, 100 ns; CI run, 2026-12-21) |
 | L5 | Ideal sources stand in for bias_ref | every bench instantiates bias_ref for VOFF, VCM, VBD and IBD | the decks `array_ac`, `array_settle`, `array_hd3`, `read_pair`, `pkdet_off`, `cmp_offset`, `cmp_zero`, `cal_top`. `cmp_offset` still drives the S/H's input from a source standing in for pkdet's filtered output (bias from bias_ref) |
-| L6 | Benches of states the circuit never sits in | after-DONE benches park SHR = 1, DRST = 1, SHP = SHN = 0, CMPCK = 0, EN = 0; `array_hd3` prints the detector's input-switch stress and junctions (rows `det_switch_stress`, `det_switch_junction_forward`) | CI run, 2026-12-21: `pkdet_off` parked: most positive Vgs -0.34 / -0.08 / -0.54 V at tt / slow / fast (slow needed the lvt channel pull-up: design notes, detector item 22), stress at most 1.69 V; `array_hd3` over 12 points: detector switch stress 1.70 V, junctions reverse biased (met) |
+| L6 | Benches of states the circuit never sits in | after-DONE benches park SHR = 1, DRST = 1, SHP = SHN = 0, CMPCK = 0, EN = 0; `array_hd3` prints the detector's input-switch stress and junctions (rows `det_switch_stress`, `det_switch_junction_forward`) | CI run, 2026-12-21: `pkdet_off` parked: most positive Vgs -0.34 / -0.08 / -0.54 V at tt / slow / fast (slow needed the lvt channel pull-up: design notes, detector item 23), stress at most 1.69 V; `array_hd3` over 12 points: detector switch stress 1.70 V, junctions reverse biased (met) |
 | L7 | Off-stack stress over the target | p-well bootstrap evens the stack's split; rows `array_switch_stress_off` and `array_switch_stress_on` (at most 1.98 V at every corner) | off stack at most 1.81 V (CI run; 2.13 V in the first landing), met. on switches at most 1.95 V at the 1.98 V points once the driver holds the gate line ~2% under VDD (met; 1.999-2.001 V with the gate at VDD, design notes array item 13) |
 | L8 | Measures whose names promise more | `cal_top` prints the drift of what moves DP - DN (`dpdn_drift_mv`) and the detuning between the detector on and parked; the README states the detuning and that `cal_power` leaves out the logic | detuning 0.23 / 0.12 / 0.25 LSB at tt / slow / fast, best code the same in both states (README); the logic's power is not yet measured (its flow is not built) |
 | L9 | Finger widths on a model-bin edge | switches L = 0.17 with 4 um fingers (bin 24); drivers and detector inside their bins; the chosen bins' ff and ss cards read (design notes, array item 12) | fixed |
