@@ -42,9 +42,10 @@ RCK CKS CMPCK 1k
 VSIG SRC 0 dc 0 sin(0 2 {fin})
 RPORT SRC RF 50
 .options method=gear
-* KLU: the whole core with the extracted array (~1,300 nodes and 3,400 devices in the array alone) solves several
-* times faster than with the default sparse solver; this bench runs no .noise (KLU breaks it)
-.options klu
+* ngspice's default sparse solver, not KLU: on the extracted array with KLU, 4 of the 8 slow and fast points
+* stopped at the transient's first step ('timestep too small' at pkdet's p-well diode, whose internal node sits
+* behind the kit's ~1e-9 ohm), and with KLU and rshunt = 1e12 3 of the 4 fast ones; without KLU code 16 at fast,
+* 85 C, 1.62 V ran in 94 s against 81 s with KLU and rshunt (design notes)
 * Gear: under the default trapezoidal rule the first cut's forward-biased p-wells pumped and the fast corner stalled
 * (design review L3). The whole core's transient also stopped ('timestep too small' on a bench source's branch)
 * while the units carried the kit's well diodes; with the wells as linear capacitors (dtc_unit) it runs with the

@@ -132,6 +132,15 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    and the post script reads either form (and refuses a file holding both); the four tt points then ran
    (hd3 -68.2 / -81.6 / -97.2 dBc worst at codes 0 / 16 / 31, `signoff sim`, 2026-12-21).
 
+9. **On the extraction, 4 of `array_hd3`'s 8 slow and fast points stopped at the transient's first step**
+   ("timestep too small" at 0.1-0.9 ps, at pkdet's p-well diodes XDPWS and XDPWF, one code of three at each;
+   `signoff sim`, 2026-12-21; the schematic's array had run all 12, with KLU too). The kit's pw2dn diode puts
+   an internal node behind ~1e-9 ohm. Code 16 at fast, 85 C, 1.62 V alone (scratch): without KLU it ran in 94 s
+   (HD3 -82.54 dBc); with KLU and rshunt = 1e12 in 81 s (-82.38 dBc, every stress and junction figure the same
+   to 0.1 mV); gmin = 1e-10 or the trapezoidal rule with KLU did not help. Attempt 1, rshunt = 1e12 with KLU
+   at all eight points: 3 of the 4 fast points stopped in the same way. Fix: `array_hd3` runs ngspice's
+   default sparse solver, which costs it little here.
+
 ## The detector chain (pkdet, sh_bp, cmp_sa)
 
 1. **The follower had no headroom**: `nfet_01v8` needs ~0.65 V of Vgs at these currents, so OUT sat at
