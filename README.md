@@ -11,8 +11,9 @@ cycles of reset, then cuts the detector from RF and holds the code.
 
 Everything here is hand-written SPICE on the kit's devices, plain ngspice decks, synthesisable
 SystemVerilog and a little Python for the measurements. The whole circuit is on transistors and calibrates
-at the typical, slow and fast corners; the array is drawn in Magic (`layout/dtc_array.tcl`), extracted
-and signed off in its own configuration. The Verilog-A model, the rest of the logic with its flow, and
+at the typical, slow and fast corners; the array is drawn in Magic (`layout/dtc_array.tcl`), signed off
+in its own configuration (DRC, LVS), and every bench simulates its extraction with the other blocks'
+schematics. The Verilog-A model, the rest of the logic with its flow, and
 the datasheet are later work, listed in `signoff/pending` with every other open item.
 
 ## Block diagram
