@@ -52,53 +52,64 @@ with controls on both edges (architecture, "One comparison"); the final code is 
 
 ## Results
 
-Figures come from one run of `.ci/run` in a clean clone of main with an empty HOME on 2026-12-21 (exit 0, 2466 s:
-`signoff/dtc_array.toml` SIGNOFF PASS in 981 s, `signoff/slot_tune.toml` SIGNOFF OPEN in 1478 s, every open item on
-the pending list; 47 measurement tests and the logic bench's 224 cases passed). **Extracted** figures are Magic's
-C-only extraction of the drawn array, with its drivers and bias_ref as schematics (`dtc_array.toml`);
-**schematic** figures are the transistor schematics in ngspice 45 (`slot_tune.toml`, whose array has no
-estimated wire loads since it was drawn: its own tuning ratio and Q there are not the drawn array's). No figure
-comes from a model. "Worst" is over the corners and points each row runs at (tt, slow = ss, -40 C, 1.62 V,
-fast = ff, 85 C, 1.98 V; the array's rows also at -40/85 C and 1.62/1.98 V at each process corner).
+Figures come from one run of `.ci/run` in a clean clone of main (commit 76e215b) beside a copy of
+the shared documents, with an empty HOME, on 2026-12-21: exit 0 in 1827 s; `signoff/dtc_array.toml` SIGNOFF
+PASS in 612 s and `signoff/slot_tune.toml` SIGNOFF OPEN in 1796 s, side by side (every open item on the pending
+list); 54 measurement tests and the logic bench's 224 cases passed. For the first ~15 minutes two recorded
+`cal_top` runs of the coil sweep shared the machine's 8 cores. In both configurations the array is **extracted**:
+Magic's C-only extraction of the drawn array, each switch's 15 fingers merged into one device
+(`layout/merge_fingers.py`), simulated with the other blocks (drivers, detector chain, reference) as transistor
+schematics in ngspice 45; signoff prints such a mixed run as "on the schematic". No figure comes from a model.
+"Worst" is over the corners and points each row runs at (tt, slow = ss, -40 C, 1.62 V, fast = ff, 85 C, 1.98 V;
+the array's rows also at -40/85 C and 1.62/1.98 V at each process corner).
 
 | # | Limit | Figure | Bench and netlist | Status |
 |---|---|---|---|---|
-| 1 | Cmax/Cmin >= 3 at 790 MHz | 3.29-3.33 at tt; worst 3.09 (fast, -40 C, 1.62 V); 3.50-3.54 at slow | `array_ac`, **extracted**, 12 points | met (design target 4 at typical not met: pending) |
-| 2 | Q at Cmax >= 15 | 32.6-45.8 at tt; worst 28.4 (slow, 85 C, 1.62 V) | `array_ac`, **extracted**, 12 points | met |
-| 3 | step error <= 0.5 LSB | 0.017 LSB at tt (**extracted**); 0.010 LSB worst of 30 mismatch samples (schematic) | `array_ac` | met |
-| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -60.6 / -75.0 / -92.4 dBc (slow, 85 C, 1.62 V) | `array_hd3`, whole core after DONE, schematic, 12 points | met at tt, slow and fast; not yet on the extraction (pending) |
-| 5 | lands within one code of the best code in 32 cycles | error 0 at tt (best 18, final 18) and slow (15, 15), 1 at fast (best 22, final 21); final code from edge 27 / 24 / 24 | `cal_top`, schematic, whole core with the logic | met at tt, slow and fast |
+| 1 | Cmax/Cmin >= 3 at 790 MHz | 3.29-3.33 at tt; worst 3.09 (fast, -40 C, 1.62 V); 3.50-3.54 at slow | `array_ac`, array extracted, 12 points (both configurations) | met (design target 4 at typical not met: pending) |
+| 2 | Q at Cmax >= 15 | 32.6-45.8 at tt; worst 28.4 (slow, 85 C, 1.62 V) | `array_ac`, array extracted, 12 points | met |
+| 3 | step error <= 0.5 LSB | 0.017 LSB at tt; 0.022 LSB worst of 30 mismatch samples at tt | `array_ac`, array extracted | met |
+| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -66.8 / -80.9 / -93.6 dBc (slow, 85 C, 1.62 V); tt -68.2 / -81.6 / -97.2 | `array_hd3`, whole core after DONE, array extracted, 12 points | met at tt, slow and fast |
+| 5 | lands within one code of the best code in 32 cycles | error 1 at tt (best 16, final 15), 1 at slow (13, 12), 0 at fast (19, 19); final code from edge 24 / 27 / 24 | `cal_top`, whole core with the logic, array extracted | met at tt, slow and fast |
 | 6 | 99% of 200 draws land (model) | - | `model_cal` | not built (stage 3) |
-| 7 | power during calibration <= 0.4 mW | 0.137 mW at tt (the analog core alone: the logic is not in it, its flow is not built yet) | `cal_top`, schematic | met |
-| S | settles within 1% in 100 ns (stretch) | 79.3 ns; all branches past their switching point in 29.4 ns | `array_settle`, slow, schematic, VOFF from bias_ref | met (stretch) |
+| 7 | power during calibration <= 0.4 mW | 0.166 mW at tt (the analog core alone: the logic is not in it, its flow is not built yet) | `cal_top`, array extracted | met |
+| S | settles within 1% in 100 ns (stretch) | 55.3 ns; all branches past their switching point in 32.0 ns | `array_settle`, slow, array extracted, VOFF from bias_ref | met (stretch) |
 | M | model against array within 3% | - | `model_fit` | not built (stage 3) |
 | - | reference start-up within 2 us | within 5% before the supply reaches 95% at both ramps | `bias_startup`, every corner | met |
 
-The project's own rows (in `signoff/parts/` and `signoff/dtc_array.toml`), all met in that run, schematic:
-read difference 0.44 / 0.09 / 0.13 mV at tt / slow / fast (at most 0.5), code signal 7.49 / 5.42 / 6.82 mV (at
-least 4.5), S/H-input ripple 0.27 / 0.21 / 0.42 mV p-p (at most 0.5), comparator and S/H offset 0.92 mV sigma at tt
-and 0.87 mV at slow over 30 samples (at most 1); array junctions at most 0.052 V forward at the RF peaks (0.3), off
-and on switch stress at most 1.81 and 1.95 V (1.98), detector input switch 1.70 V and reverse biased; detector off
-after DONE: Vgs at most -0.08 V, HD3 added -103 dBc; DP and DN at least 0.61 V from either rail during calibration.
-`read_difference` and `code_signal` are not yet shown unchanged under a second solver setting
-(`runs/read_pair_solver.csv`): under Gear, read difference at tt is 1.30 mV and the ripple 1.18 mV (pending).
+The project's own rows (in `signoff/parts/` and `signoff/dtc_array.toml`), all met in that run: read difference
+0.25 / 0.02 / 0.21 mV at tt / slow / fast (at most 0.5), code signal 7.03 / 4.96 / 5.59 mV (at least 4.5), S/H-input
+ripple 0.27 / 0.16 / 0.43 mV p-p (at most 0.5), comparator and S/H offset 0.92 mV sigma at tt and 0.87 mV at slow
+over 30 samples (at most 1; `cmp_offset`, no array); array junctions at most 0.042 V forward at the RF peaks (0.3),
+off and on switch stress at most 1.76 and 1.96 V (1.98), detector input switch 1.69 V and reverse biased (at most
+-0.03 V); detector off after DONE (`pkdet_off`, 1 pF port, no array): Vgs at most -0.30 V, stress 1.72 V, HD3 added
+-105.9 dBc; DP and DN at least 0.61 V from either rail during calibration; pkdet's current while DRST is high
+0.12-0.23 uA. Against a converged solver setting at tt (`runs/read_pair_solver.csv`), read difference and ripple
+hold within 0.1 mV and the code signal reads 1.26 mV low in the bench (the safe side); at fast the converged
+ripple is 0.497 mV (outside signoff): that row has no margin there.
 
 **Detuning after DONE (design review L8).** The best code is found with the detector on RF and used with it
-cut off: the detector adds 22.2 / 13.4 / 21.1 fF to RF at tt / slow / fast, 0.22 / 0.11 / 0.24 LSB of the
-array's step (schematic, `cal_top`'s parked-state sweep). The best code is the same in both states at tt, slow
-and fast; at ff, -40 C, 1.62 V (recorded crossings) it moves by one code (15 against 16). It is not compensated.
+cut off: the detector adds 22.3 / 13.3 / 21.1 fF to RF at tt / slow / fast, 0.24 / 0.12 / 0.26 LSB of the
+array's step (array extracted, `cal_top`'s parked-state sweep). The best code is the same in both states at tt,
+slow and fast. It is not compensated.
 
-**Recorded runs** (make targets, not CI; schematic; each CSV names its command on its first line):
-- `runs/cal_mismatch.csv` (`make cal-mismatch`, 2026-12-21): `cal_top` at slow over 8 fixed mismatch seeds: all 8
-  land within one code of the best code 15 (four on it, four on 14), final code from edge 24-27. `cal_top` does
-  not print the read difference: `read_pair` does, without mismatch.
-- `runs/crossings_cal.csv`, `runs/crossings_hd3_ss.csv`, `runs/crossings_hd3_ff.csv` (`make crossings`): at ss,
-  85 C, 1.98 V and at ff, -40 C, 1.62 V with the passives crossed, `cal_top` lands on the best code (21 and 15);
-  HD3 -67.2 / -79.1 / -99.0 dBc and -61.3 / -75.7 / -99.7 dBc at codes 0 / 16 / 31; switch stress at most 1.95 V (ss, 1.98 V).
-- `runs/hd3_step.csv` (`make hd3-step`): `array_hd3` at fast, -40 C, 1.62 V at half the step ceiling: HD3 moved
-  0.02 and 0.26 dB at codes 0 and 16 and 1.53 dB at code 31 (near -105 dBc): not within 0.3 dB there (pending).
-- `runs/read_pair_solver.csv` (`make read-pair-solver`): above.
-- `runs/tone_phase.csv` (`make tone-phase`) is the first landing's circuit; `make coil-sweep` has not been run.
+**The bench's coil** is 14.49 nH (Q 30), sized on the extracted array so that the core resonates at code 15.5 at
+typical (`python3 benches/cal_top.py --coil`); it sets the best code at each corner (16 / 13 / 19).
+
+**Recorded runs** (make targets, not CI; each CSV names its command on its first line):
+- `runs/coil_sweep.csv` (`make coil-sweep`, 2026-12-21, array extracted): `cal_top` at tt with the coil moved so
+  that the best code is each of 0..31: the best code visits all 32, and all 32 land within one code (12 on it, 20
+  one below it, codes 1-16 all one below), final code from edge 24 or 27, bias drift 2.44-2.57 mV.
+- `runs/crossings_cal.csv`, `runs/crossings_hd3_ss.csv`, `runs/crossings_hd3_ff.csv` (`make crossings`, 2026-12-21,
+  array extracted): at ss, 85 C, 1.98 V and ff, -40 C, 1.62 V with the passives crossed, `cal_top` lands one below
+  the best code (19 -> 18) and on it (13); HD3 -71.6 / -83.7 / -98.9 dBc and -68.7 / -83.2 / -103.0 dBc at codes
+  0 / 16 / 31; switch stress at most 1.96 V (ss, 1.98 V).
+- `runs/hd3_step.csv` and `runs/hd3_step_256_512.csv` (`make hd3-step`, with `PAIR=256`; fast, -40 C, 1.62 V,
+  array extracted): code 0 moved 0.03 dB at half the step ceiling; code 16 0.36 dB from T/128 to T/256 and 0.10 dB
+  from T/256 to T/512; code 31 (~-105 dBc) 2.90 and 1.48 dB: a numerical floor, not within 0.3 dB (pending).
+- `runs/read_pair_solver.csv` (`make read-pair-solver`, array extracted): above.
+- `runs/cal_mismatch.csv` (`make cal-mismatch`): `cal_top` at slow over 8 fixed mismatch seeds, all within one code
+  of the best code 15; made on the array's schematic before the layout key, not yet rerun on the extraction.
+- `runs/tone_phase.csv` (`make tone-phase`) is the first landing's circuit.
 
 ## Tools and set-up
 

@@ -10,41 +10,41 @@ the run that gave it. "Pending" means not yet shown; every pending row also stan
 
 | # | Finding | What shows it fixed here | Latest result |
 |---|---|---|---|
-| DR1 | Best-code reference in the ramped transient deck | `cal_top` runs its 32-code AC sweep in a deck of its own with a DC supply and prints `sweep_max_over_min`; the best-code measurement refuses a flat sweep (`tests/test_slotmeas.py::test_best_code_refuses_a_flat_sweep`); power integrates the transient's supply only | `cal_top` at tt: sweep max/min 4.19, best code 15; a flat sweep (max/min 1.00, from a deck that ran every code at code 0) was refused during design (design notes); test passes. Power integrates `VSUP` of the transient only |
-| DR2 | Discharge switch fights the follower | `read_pair` prints the detector's supply current while DRST is high (project row `pkdet_drst_idd`); `cal_power` | `read_pair`: 0.123 uA at tt, 0.147 slow, 0.237 fast (row met); `cal_power` 0.128 mW at tt (met) |
-| DR3 | Unsettled reference, no synchronizer, no spare edge | `cal_top` prints the drift that moves DP - DN (`bias_drift_mv`) and `landing_edge`; the logic's bench releases reset at 7 phases around the clock for each of the 32 best codes (`make test-logic`) | logic bench: 224 passed, 0 failed; `cal_top` (CI run, 2026-12-21): final code from edge 27 / 24 / 24 at tt / slow / fast (row `cal_final_code_edge`, met); drift that moves DP - DN 2.5 / 1.7 / 2.8 mV in the first comparison, at most 0.6 mV after it: **over the 0.3 mV budget**, pending (bias_drift_budget) |
-| DR4 | DRST rising while the plate follows the detector | `cal_top` prints DP and DN's least level and least distance from VDD up to the landing edge (rows `cal_dp_floor`, `cal_dn_floor`, `cal_dp_ceiling`, `cal_dn_ceiling`) | DP and DN at least 0.61 V above VSS and 0.61 V below VDD at tt, slow and fast (CI run, 2026-12-21; met) |
-| DR5 | A code-change transient held as the peak | `array_settle` prints `switch_ns` at slow on bias_ref's VOFF (row `array_switching_point`, at most 40 ns); `cal_landing` at slow; `make coil-sweep` moves the coil so the best code visits 0..31 | switching point 29.4 ns, settle 79.3 ns at slow (met); `cal_landing` at slow: error 0 (met); `make coil-sweep` **not run** (32 runs of ~13 minutes), pending |
-| DR6 | Detector ripple read in anti-phase | `read_pair` prints the ripple at the S/H input (project row `pkdet_ripple`); `make tone-phase` reruns `cal_top` at a second tone phase (recorded in `runs/tone_phase.csv`) | `read_pair`: 0.457 / 0.138 / 0.434 mV p-p at tt / slow / fast (met, 0.5 mV); `make tone-phase` (first landing's circuit) (`runs/tone_phase.csv`, 2026-12-20): at a 90-degree tone phase `cal_top` at tt lands on code 15 against a best code of 15 (error 0), bias drift 119 mV (VOFF) |
+| DR1 | Best-code reference in the ramped transient deck | `cal_top` runs its 32-code AC sweep in a deck of its own with a DC supply and prints `sweep_max_over_min`; the best-code measurement refuses a flat sweep (`tests/test_slotmeas.py::test_best_code_refuses_a_flat_sweep`); power integrates the transient's supply only | `cal_top` (CI run, 2026-12-21, array extracted): sweep max/min 3.61 / 4.64 / 3.93 at tt / slow / fast, best code 16 / 13 / 19; a flat sweep (max/min 1.00, from a deck that ran every code at code 0) was refused during design (design notes); test passes. Power integrates `VSUP` of the transient only |
+| DR2 | Discharge switch fights the follower | `read_pair` prints the detector's supply current while DRST is high (project row `pkdet_drst_idd`); `cal_power` | `read_pair`: 0.125 uA at tt, 0.134 slow, 0.227 fast (row met); `cal_power` 0.166 mW at tt (met; CI run, 2026-12-21) |
+| DR3 | Unsettled reference, no synchronizer, no spare edge | `cal_top` prints the drift that moves DP - DN (`bias_drift_mv`) and `landing_edge`; the logic's bench releases reset at 7 phases around the clock for each of the 32 best codes (`make test-logic`) | logic bench: 224 passed, 0 failed; `cal_top` (CI run, 2026-12-21, array extracted): final code from edge 24 / 27 / 24 at tt / slow / fast (row `cal_final_code_edge`, met); drift that moves DP - DN 2.56 / 1.67 / 2.84 mV in the first comparison (at most 0.6 mV in comparisons 2-5 in the earlier run on the array's schematic): **over the 0.3 mV budget**, pending (bias_drift_budget) |
+| DR4 | DRST rising while the plate follows the detector | `cal_top` prints DP and DN's least level and least distance from VDD up to the landing edge (rows `cal_dp_floor`, `cal_dn_floor`, `cal_dp_ceiling`, `cal_dn_ceiling`) | DP and DN at least 0.62 V above VSS and 0.61 V below VDD at tt, slow and fast (CI run, 2026-12-21, array extracted; met) |
+| DR5 | A code-change transient held as the peak | `array_settle` prints `switch_ns` at slow on bias_ref's VOFF (row `array_switching_point`, at most 40 ns); `cal_landing` at slow; `make coil-sweep` moves the coil so the best code visits 0..31 | switching point 32.0 ns, settle 55.3 ns at slow (met; CI run, array extracted); `cal_landing` at slow: error 1 (met); `make coil-sweep` (2026-12-21, `runs/coil_sweep.csv`, array extracted): the best code visits 0..31 at tt and all 32 land within one code |
+| DR6 | Detector ripple read in anti-phase | `read_pair` prints the ripple at the S/H input (project row `pkdet_ripple`); `make tone-phase` reruns `cal_top` at a second tone phase (recorded in `runs/tone_phase.csv`) | `read_pair` (CI run, 2026-12-21, array extracted): 0.27 / 0.16 / 0.43 mV p-p at tt / slow / fast (met, 0.5 mV; a converged solver setting reads 0.497 mV at fast, outside signoff: no margin there); `make tone-phase` (first landing's circuit) (`runs/tone_phase.csv`, 2026-12-20): at a 90-degree tone phase `cal_top` at tt lands on code 15 against a best code of 15 (error 0), bias drift 119 mV (VOFF) |
 | DR7 | Decision margin set at the tank at typical | `cmp_offset` over 30 mismatch samples prints the offset of the S/H and comparator (project row `cmp_sh_offset_sigma`, sigma at most 1 mV); `model_yield` | `cmp_offset`: 0.919 mV sigma over 30 samples at tt and 0.867 mV at slow (met, 1 mV); `model_yield` not built |
-| DR8 | +10 dBm overstress; the detector on RF | `array_hd3` runs the whole core after DONE at the parked levels and prints each switch device's peak terminal voltages and junction bias, the detector's too; rows `hd3_*`, `array_switch_stress_off`, `array_switch_stress_on`, `det_switch_stress` | CI run, 2026-12-21, schematic, 12 points: HD3 worst -60.6 / -75.0 / -92.4 dBc; stress at most 1.81 V off, 1.95 V on, 1.70 V in the detector (met) |
+| DR8 | +10 dBm overstress; the detector on RF | `array_hd3` runs the whole core after DONE at the parked levels and prints each switch device's peak terminal voltages and junction bias, the detector's too; rows `hd3_*`, `array_switch_stress_off`, `array_switch_stress_on`, `det_switch_stress` | CI run, 2026-12-21, array extracted, 12 points: HD3 worst -66.8 / -80.9 / -93.6 dBc; stress at most 1.76 V off, 1.96 V on, 1.69 V in the detector (met) |
 | DR9 | No tone, and exact ties | `cmp_zero` shows the comparator's output at a rail with zero input (project row `cmp_tie_rail`); the no-tone flag of the logic is stage 3 | `cmp_zero`: within 10 uV of a rail at tt, slow, fast (met); the no-tone flag is stage 3 (pending) |
-| DR10 | CI time | CI's log prints each configuration's wall time and the whole run's | clean-clone CI run, 2026-12-21: 2466 s (dtc_array 981 s, slot_tune 1478 s, one after the other): **over the 30-minute aim**, pending (ci_time) |
+| DR10 | CI time | CI's log prints each configuration's wall time and the whole run's | clean-clone CI run, 2026-12-21: 1827 s, the two configurations side by side (dtc_array 612 s on 2 cores, slot_tune 1796 s on 8; two recorded `cal_top` runs shared the machine for its first ~15 minutes): **27 s over the 30-minute aim**, pending (ci_time) |
 | DR11 | The model near code 0 | `model_agreement` (stage 3) | pending: the Verilog-A model is not built |
-| DR12 | Stage 2 is large | stage 2's landing | corners and mismatch closed on the schematic; the array drawn, DRC and LVS clean, limits 1-3 held on the extraction in `signoff/dtc_array.toml`; the models configuration does not yet simulate the extraction (pending: dtc_array_models_layout_key) |
+| DR12 | Stage 2 is large | stage 2's landing | corners and mismatch closed; the array drawn, DRC and LVS clean, and every row of the models configuration simulates its extraction (CI run, 2026-12-21); stage 3 (model, logic bench and flow, datasheet) not built |
 
 ## Second review of the plan
 
 | Case | What it said | Held? | What shows it fixed here | Latest result |
 |---|---|---|---|---|
-| 1 | The detector's input switch sat directly on RF and could not stay off at +10 dBm | Held: an off nfet with its gate at 0 V and a terminal on a node swinging 1.9 V peak about 0 V turns on at the negative peaks, and its junction to a p-well at VSS clamps | pkdet: series MIM between IN and a two-device switch in a deep n-well whose channel goes to VOFF when off, gates and well riding on bootstrap capacitors; pkdet gains a VOFF port; `pkdet_off` bench prints the off switch's peak Vgs and the third harmonic it adds (project rows) | `pkdet_off` after DONE at +10 dBm: input-switch Vgs at most -0.27 V (slow), peak |Vg| 1.66 V (fast), HD3 added -103 dBc at tt (rows met at tt, slow, fast); `array_hd3` runs the whole core with it. Fixed |
+| 1 | The detector's input switch sat directly on RF and could not stay off at +10 dBm | Held: an off nfet with its gate at 0 V and a terminal on a node swinging 1.9 V peak about 0 V turns on at the negative peaks, and its junction to a p-well at VSS clamps | pkdet: series MIM between IN and a two-device switch in a deep n-well whose channel goes to VOFF when off, gates and well riding on bootstrap capacitors; pkdet gains a VOFF port; `pkdet_off` bench prints the off switch's peak Vgs and the third harmonic it adds (project rows) | `pkdet_off` after DONE at +10 dBm, on a settled bias (CI run, 2026-12-21): input-switch Vgs at most -0.30 V (slow), peak |Vg| 1.72 V (fast), HD3 added -105.9 dBc at worst (slow) (rows met at tt, slow, fast); `array_hd3` runs the whole core with it, array extracted. Fixed |
 | 2 | The final code arrived at edge 32, not 31, and at 33 if the synchronizer missed an edge | Held: with the reset state as the first cycle, the first advance is at edge 3 = t 50 ns and t 1500 ns is edge 32 | The sequencer resets to its second cycle and DRST is forced high from the synchronized reset (DRST is the sequencer's DRST OR not the synchronized reset): release at edge 2 is t = 50 ns, final code at edge 31; the logic's bench checks the code and DONE at exactly the 31st edge at 7 release phases; `cal_top` prints `landing_edge` (project row `cal_final_code_edge`, at most 31) | logic bench: 224 passed, 0 failed, final code and DONE at exactly the 31st rising edge at 7 release phases; `cal_top` at tt: final code on the array from edge 28; the missed-edge case (32nd) cannot occur in a zero-delay simulation and was not run. Fixed |
 
 ## Review of the first landing (L1-L10)
 
-Each finding of *slot-tune: design review of the plan*, "Review of the first landing". Figures are schematic
-`signoff sim` runs unless a row says extracted; the whole-run figures are in the README's results.
+Each finding of *slot-tune: design review of the plan*, "Review of the first landing". Figures are from the CI run
+of 2026-12-21, with the array extracted, unless a row says otherwise; the whole-run figures are in the README's results.
 
 | # | Finding | What shows it fixed here | Latest result |
 |---|---|---|---|
-| L1 | The S/H's output switch does not conduct at 1.62 V and -40 C | sh_bp's switches are lvt (B, G, T, Z); project row `read_difference` at every corner; `cal_landing` at slow | CI run, 2026-12-21: `read_pair` read difference 0.44 / 0.09 / 0.13 mV at tt / slow / fast (met, 0.5 mV); `cal_top` at slow lands on the best code (error 0). Fixed on the schematic; under a second solver setting the figure moves (T4 row), pending |
-| L2 | The two reads are not taken alike | sh_bp as two halves frozen together by SHR (architecture, "One comparison"); pkdet's sink gate held on a capacitor with a bleed, so DRST's fall does not kick it; rows `read_difference`, `code_signal` | code signal 7.49 / 5.42 / 6.82 mV at tt / slow / fast (met, 4.5 mV); read difference as L1. The drift that moves DP - DN is 2.5 / 1.7 / 2.8 mV in the first comparison (bias still settling after the long reset and the tone's start), at most 0.6 mV in comparisons 2-5: over the 0.3 mV budget, pending |
-| L3 | The fast corner's transients stall | p-well bootstrapped from T (20 fF), the deep n-well floating at RF behind 100 kohm, linear well capacitors in place of the kit's diodes; Gear in `array_hd3`; project row `array_junction_forward` (peak forward junction bias at most 0.3 V); `runs/hd3_step.csv` (`make hd3-step`) | `array_hd3` runs at all 12 points, ~2-2.5 minutes a point; peak forward bias 0.052 V in the CI run (met); `hd3_*` met at fast. Half-step check at fast, -40 C, 1.62 V: codes 0 and 16 moved 0.02 and 0.26 dB, code 31 1.53 dB at -105 dBc (near the numerical floor): **not shown within 0.3 dB for code 31**, pending |
-| L4 | Weak channel pull-ups at slow; stretch on a stand-in | channel pull-ups a transmission gate from VOFF (pfet_01v8_lvt and nfet_01v8_lvt); `array_settle` on bias_ref's VOFF prints `switch_ns` (project row `array_switching_point`, at most 40 ns) | `array_settle` at slow: switching point 29.4 ns (met), settle 79.3 ns (stretch, 100 ns; CI run, 2026-12-21) |
+| L1 | The S/H's output switch does not conduct at 1.62 V and -40 C | sh_bp's switches are lvt (B, G, T, Z); project row `read_difference` at every corner; `cal_landing` at slow | CI run, 2026-12-21, array extracted: `read_pair` read difference 0.25 / 0.02 / 0.21 mV at tt / slow / fast (met, 0.5 mV); `cal_top` at slow lands within one code (error 1). Against a converged solver setting at tt the read difference holds within 0.1 mV (row T4) |
+| L2 | The two reads are not taken alike | sh_bp as two halves frozen together by SHR (architecture, "One comparison"); pkdet's sink gate held on a capacitor with a bleed, so DRST's fall does not kick it; rows `read_difference`, `code_signal` | code signal 7.03 / 4.96 / 5.59 mV at tt / slow / fast (met, 4.5 mV); read difference as L1. The drift that moves DP - DN is 2.56 / 1.67 / 2.84 mV in the first comparison (bias still settling after the long reset and the tone's start): over the 0.3 mV budget, pending |
+| L3 | The fast corner's transients stall | p-well bootstrapped from T (20 fF), the deep n-well floating at RF behind 100 kohm, linear well capacitors in place of the kit's diodes; Gear in `array_hd3`; project row `array_junction_forward` (peak forward junction bias at most 0.3 V); `runs/hd3_step.csv` (`make hd3-step`) | `array_hd3` runs at all 12 points on the extracted array (on ngspice's default solver: with KLU half the slow and fast points stopped at the first step, design notes), ~6-7 minutes a point in CI; peak forward bias 0.042 V (met); `hd3_*` met at fast. Half-step check at fast, -40 C, 1.62 V (`runs/hd3_step.csv`, `runs/hd3_step_256_512.csv`): code 0 within 0.03 dB; code 16 0.36 dB from T/128 to T/256 and 0.10 dB from T/256 to T/512; code 31 (~-105 dBc) 2.90 and 1.48 dB: **not shown within 0.3 dB for codes 16 and 31 at the bench's step**, pending after four recorded attempts (design notes, the array's item 14) |
+| L4 | Weak channel pull-ups at slow; stretch on a stand-in | channel pull-ups a transmission gate from VOFF (pfet_01v8_lvt and nfet_01v8_lvt); `array_settle` on bias_ref's VOFF prints `switch_ns` (project row `array_switching_point`, at most 40 ns) | `array_settle` at slow: switching point 32.0 ns (met), settle 55.3 ns (stretch, 100 ns; CI run, 2026-12-21, array extracted) |
 | L5 | Ideal sources stand in for bias_ref | every bench instantiates bias_ref for VOFF, VCM, VBD and IBD | the decks `array_ac`, `array_settle`, `array_hd3`, `read_pair`, `pkdet_off`, `cmp_offset`, `cmp_zero`, `cal_top`. `cmp_offset` still drives the S/H's input from a source standing in for pkdet's filtered output (bias from bias_ref) |
-| L6 | Benches of states the circuit never sits in | after-DONE benches park SHR = 1, DRST = 1, SHP = SHN = 0, CMPCK = 0, EN = 0; `array_hd3` prints the detector's input-switch stress and junctions (rows `det_switch_stress`, `det_switch_junction_forward`) | CI run, 2026-12-21: `pkdet_off` parked: most positive Vgs -0.34 / -0.08 / -0.54 V at tt / slow / fast (slow needed the lvt channel pull-up: design notes, detector item 23), stress at most 1.69 V; `array_hd3` over 12 points: detector switch stress 1.70 V, junctions reverse biased (met) |
-| L7 | Off-stack stress over the target | p-well bootstrap evens the stack's split; rows `array_switch_stress_off` and `array_switch_stress_on` (at most 1.98 V at every corner) | off stack at most 1.81 V (CI run; 2.13 V in the first landing), met. on switches at most 1.95 V at the 1.98 V points once the driver holds the gate line ~2% under VDD (met; 1.999-2.001 V with the gate at VDD, design notes array item 13) |
-| L8 | Measures whose names promise more | `cal_top` prints the drift of what moves DP - DN (`dpdn_drift_mv`) and the detuning between the detector on and parked; the README states the detuning and that `cal_power` leaves out the logic | detuning 0.23 / 0.12 / 0.25 LSB at tt / slow / fast, best code the same in both states (README); the logic's power is not yet measured (its flow is not built) |
+| L6 | Benches of states the circuit never sits in | after-DONE benches park SHR = 1, DRST = 1, SHP = SHN = 0, CMPCK = 0, EN = 0; `array_hd3` prints the detector's input-switch stress and junctions (rows `det_switch_stress`, `det_switch_junction_forward`) | CI run, 2026-12-21: `pkdet_off` parked, on a settled bias: most positive Vgs -0.44 / -0.30 / -0.57 V at tt / slow / fast, stress at most 1.72 V (the first deck measured before the bias had settled: design notes, detector items 23-25); `array_hd3` over 12 points, array extracted: detector switch stress 1.69 V, junctions reverse biased (met) |
+| L7 | Off-stack stress over the target | p-well bootstrap evens the stack's split; rows `array_switch_stress_off` and `array_switch_stress_on` (at most 1.98 V at every corner) | off stack at most 1.76 V (CI run, 2026-12-21, array extracted; 2.13 V in the first landing), met. on switches at most 1.96 V at the 1.98 V points once the driver holds the gate line ~2% under VDD (met; 1.999-2.001 V with the gate at VDD, design notes array item 13) |
+| L8 | Measures whose names promise more | `cal_top` prints the drift of what moves DP - DN (`dpdn_drift_mv`) and the detuning between the detector on and parked; the README states the detuning and that `cal_power` leaves out the logic | detuning 0.24 / 0.12 / 0.26 LSB at tt / slow / fast, best code the same in both states (README; CI run, array extracted); the logic's power is not yet measured (its flow is not built) |
 | L9 | Finger widths on a model-bin edge | switches L = 0.17 with 4 um fingers (bin 24); drivers and detector inside their bins; the chosen bins' ff and ss cards read (design notes, array item 12) | fixed |
 | L10 | Words and a stray deck | `benches/array_hd3_block.sp` deleted; project files speak in the project's terms | fixed |
 
@@ -52,8 +52,8 @@ Each finding of *slot-tune: design review of the plan*, "Review of the first lan
 
 | # | Finding | What shows it fixed here | Latest result |
 |---|---|---|---|
-| T0 | Grounded plates drop the comparator's common mode | no plate is grounded during a comparison: the plates are tied to VSS only while SHR is high, before the freeze; `code_signal` at slow | code signal 5.42 mV at slow (met, CI run); the comparator's lvt pair decides at slow's 0.78 V common mode (design notes) |
-| T1 | The comparator's floating tail couples one half into the other | cmp_sa's tail held at VDD while CK is low; `read_pair` prints the held-input drift | held-input drift 2.1 / -2.9 / -20 uV at tt / slow / fast |
+| T0 | Grounded plates drop the comparator's common mode | no plate is grounded during a comparison: the plates are tied to VSS only while SHR is high, before the freeze; `code_signal` at slow | code signal 4.96 mV at slow (met, CI run, array extracted); the comparator's lvt pair decides at slow's 0.78 V common mode (design notes) |
+| T1 | The comparator's floating tail couples one half into the other | cmp_sa's tail held at VDD while CK is low; `read_pair` prints the held-input drift | held-input drift 2.0 / -2.9 / -20 uV at tt / slow / fast (CI run, 2026-12-21) |
 | T2 | Halves frozen at different instants see different VCMs | both outputs frozen once by SHR before either read | read difference as L1 |
-| T3 | Trial of the common freeze | `read_difference`, `code_signal`, `cal_landing` at every corner | `cal_top` (CI run, 2026-12-21): error 0 at tt and slow, 1 at fast (21 against 22): `cal_landing` met at all three corners; over 8 mismatch seeds at slow all land within one code (`runs/cal_mismatch.csv`) |
-| T4 | A 250 ns comparison | the logic's five-cycle comparison; final code about 27 edges after reset | `cal_top`: final code from edge 27 / 24 / 24 at tt / slow / fast; logic bench 224 passed. Under a second solver setting (`make read-pair-solver`, `runs/read_pair_solver.csv`, settled circuit) read difference moved 0.44 -> 1.30 / 0.09 -> 0.26 / 0.13 -> 0.30 mV at tt / slow / fast (trapezoidal -> Gear) and code signal by up to 3.6 mV: **not shown unchanged**, pending |
+| T3 | Trial of the common freeze | `read_difference`, `code_signal`, `cal_landing` at every corner | `cal_top` (CI run, 2026-12-21, array extracted): error 1 at tt and slow, 0 at fast: `cal_landing` met at all three corners; the coil sweep lands within one code at every best code 0..31 (`runs/coil_sweep.csv`); over 8 mismatch seeds at slow all land within one code (`runs/cal_mismatch.csv`, made on the array's schematic) |
+| T4 | A 250 ns comparison | the logic's five-cycle comparison; final code about 27 edges after reset | `cal_top`: final code from edge 24 / 27 / 24 at tt / slow / fast; logic bench 224 passed. Against a converged solver setting at tt (Gear, 0.025 ns, reltol 1e-4; `make read-pair-solver`, `runs/read_pair_solver.csv`): read difference and ripple within 0.1 mV of the bench's, code signal 1.26 mV low in the bench (the safe side): **code signal not shown unchanged**, pending; Gear at the bench's own step was the inaccurate setting (design notes, detector items 21-22) |
