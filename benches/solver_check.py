@@ -13,7 +13,6 @@ folder under build/solver already holds every figure (to finish an interrupted c
 """
 import csv
 import os
-import re
 import subprocess
 import sys
 import time
@@ -23,6 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from read_pair import SOLVERS  # noqa: E402
+from recorded import figures_of  # noqa: E402
 
 JOBS = int(os.environ.get("JOBS", "2"))
 CORNERS = os.environ.get("CORNERS", "tt slow fast").split()
@@ -49,7 +49,7 @@ def run(corner, setting):
     out = ROOT / "build" / "solver" / setting / corner
     log = out / "spec" / "read_pair" / corner / "command.log"
     if os.environ.get("REUSE") == "1" and log.exists():
-        figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+        figures = figures_of(log.read_text())
         if all(f in figures for f in FIGURES):
             kept = out / "seconds.txt"
             return {"corner": corner, "setting": setting, "status": "ok",
@@ -62,7 +62,7 @@ def run(corner, setting):
     out.mkdir(parents=True, exist_ok=True)
     (out / "seconds.txt").write_text(seconds + "\n")
     text = log.read_text() if log.exists() else ""
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
+    figures = figures_of(text)
     # signoff sim exits 1 when a row is missed too: a run counts when the bench printed every figure
     missing = [f for f in FIGURES if f not in figures]
     said = [line.strip() for line in (done.stdout + done.stderr).splitlines() if line.strip()]

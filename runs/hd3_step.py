@@ -13,7 +13,6 @@ their difference; `ok` says whether every hd3_* figure moved by at most 0.3 dB.
 """
 import csv
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -26,8 +25,8 @@ CSV = ROOT / "runs" / "hd3_step.csv"
 HD3_TOLERANCE_DB = 0.3
 
 
-def figures(text):
-    return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+sys.path.insert(0, str(ROOT / "benches"))
+from recorded import figures_of as figures  # noqa: E402  (the `name = number` lines of a run's output)
 
 
 def run_deck(ref, spiceinit, divisor, post):
