@@ -85,15 +85,16 @@ off and on switch stress at most 1.76 and 1.96 V (1.98), detector input switch 1
 -105.9 dBc; DP and DN at least 0.61 V from either rail during calibration; pkdet's current while DRST is high
 0.12-0.23 uA. Against a converged solver setting at tt (`runs/read_pair_solver.csv`), read difference and ripple
 hold within 0.1 mV and the code signal reads 1.26 mV low in the bench (the safe side); at fast the converged
-ripple is 0.497 mV (outside signoff): that row has no margin there.
+ripple is 0.497 mV (a run outside signoff, 2026-12-21, array extracted): that row has no margin there.
 
 **Detuning after DONE (design review L8).** The best code is found with the detector on RF and used with it
 cut off: the detector adds 22.3 / 13.3 / 21.1 fF to RF at tt / slow / fast, 0.24 / 0.12 / 0.26 LSB of the
-array's step (array extracted, `cal_top`'s parked-state sweep). The best code is the same in both states at tt,
+array's step (that CI run, array extracted, `cal_top`'s parked-state sweep). The best code is the same in both states at tt,
 slow and fast. It is not compensated.
 
 **The bench's coil** is 14.49 nH (Q 30), sized on the extracted array so that the core resonates at code 15.5 at
-typical (`python3 benches/cal_top.py --coil`); it sets the best code at each corner (16 / 13 / 19).
+typical (`python3 benches/cal_top.py --coil` at tt, 2026-12-21, array extracted: C(15.5) = 2.801 pF); in the CI run
+it sets the best code at each corner (16 / 13 / 19).
 
 **Recorded runs** (make targets, not CI; each CSV names its command on its first line):
 - `runs/coil_sweep.csv` (`make coil-sweep`, 2026-12-21, array extracted): `cal_top` at tt with the coil moved so
@@ -103,13 +104,13 @@ typical (`python3 benches/cal_top.py --coil`); it sets the best code at each cor
   array extracted): at ss, 85 C, 1.98 V and ff, -40 C, 1.62 V with the passives crossed, `cal_top` lands one below
   the best code (19 -> 18) and on it (13); HD3 -71.6 / -83.7 / -98.9 dBc and -68.7 / -83.2 / -103.0 dBc at codes
   0 / 16 / 31; switch stress at most 1.96 V (ss, 1.98 V).
-- `runs/hd3_step.csv` and `runs/hd3_step_256_512.csv` (`make hd3-step`, with `PAIR=256`; fast, -40 C, 1.62 V,
-  array extracted): code 0 moved 0.03 dB at half the step ceiling; code 16 0.36 dB from T/128 to T/256 and 0.10 dB
+- `runs/hd3_step.csv` and `runs/hd3_step_256_512.csv` (`make hd3-step`, with `PAIR=256`; 2026-12-21; fast, -40 C,
+  1.62 V, array extracted): code 0 moved 0.03 dB at half the step ceiling; code 16 0.36 dB from T/128 to T/256 and 0.10 dB
   from T/256 to T/512; code 31 (~-105 dBc) 2.90 and 1.48 dB: a numerical floor, not within 0.3 dB (pending).
-- `runs/read_pair_solver.csv` (`make read-pair-solver`, array extracted): above.
-- `runs/cal_mismatch.csv` (`make cal-mismatch`): `cal_top` at slow over 8 fixed mismatch seeds, all within one code
+- `runs/read_pair_solver.csv` (`make read-pair-solver`, 2026-12-21, array extracted): above.
+- `runs/cal_mismatch.csv` (`make cal-mismatch`, 2026-12-21): `cal_top` at slow over 8 fixed mismatch seeds, all within one code
   of the best code 15; made on the array's schematic before the layout key, not yet rerun on the extraction.
-- `runs/tone_phase.csv` (`make tone-phase`) is the first landing's circuit.
+- `runs/tone_phase.csv` (`make tone-phase`, 2026-12-20) is the first landing's circuit, array schematic.
 
 ## Tools and set-up
 

@@ -141,6 +141,20 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    at all eight points: 3 of the 4 fast points stopped in the same way. Fix: `array_hd3` runs ngspice's
    default sparse solver, which costs it little here.
 
+10. **`signoff extract` would not write Magic's netlist once the configuration named the merged one**: with
+   `extracted` set it refused ("there is no file build/layout/dtc_array_nf.spice", then, on a placeholder, "needs a
+   .subckt dtc_array with the ports ..."). Fix: the path comes from `[vars] merged`, which `make layout` sets empty
+   (`signoff extract -D merged=`), so the extraction is Magic's own and the merged file is made from it.
+11. **The planted faults no longer failed where they said, once the extraction was simulated** (`signoff run
+   --only faults`, 2026-12-21). The array's schematic slip (bit 3 on bit 4's lines) no longer changed what
+   `array_ac` simulates: signoff refused the extraction as no extraction of the slipped schematic, so
+   `step_error_typical` had no value rather than a wrong one. The layout fault's build (`make layout`) failed,
+   since its `signoff extract` refused the slipped drawing before the lvs check was reached ("the fault's build
+   failed, which is no catch"). Fix: the slot_tune circuit fault is now a slip in the drivers (bit 3's inverter on
+   B4; step error 16.0 LSB on a scratch run of `array_ac` at tt); the array's schematic slip moved to the drawn
+   array's configuration, where lvs catches it; the layout fault's build draws the GDS alone. Both drawn-array
+   faults caught (`signoff run signoff/dtc_array.toml --only faults`).
+
 ## The detector chain (pkdet, sh_bp, cmp_sa)
 
 1. **The follower had no headroom**: `nfet_01v8` needs ~0.65 V of Vgs at these currents, so OUT sat at
@@ -280,6 +294,11 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    against 10.1 / -7.0 / -14.0 / -10.3 / -4.2 mV): the accuracy of the default tolerances (reltol 1e-3 on
    nodes near 1 V), the same size as `read_pair`'s change under a second solver setting; the decisions
    and the final code are the same.
+
+8. **The first coil sweep stopped before its first point**: `benches/sweeps.py` read C(code) from `array_ac`'s
+   printed line, which signoff cuts after 23 codes ("and 9 more") and which also held the mismatch line's
+   ranges ("1.2718..1.2727"). Fix: it reads the nominal run's `array_ac.txt` (code, re Y, im Y), all 32 codes, and
+   stops if any is missing; the sweep then ran its 32 points (`runs/coil_sweep.csv`).
 
 ## The reference
 
