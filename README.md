@@ -52,11 +52,11 @@ with controls on both edges (architecture, "One comparison"); the final code is 
 
 ## Results
 
-Figures come from one run of `.ci/run` in a clean clone of main (commit 76e215b) beside a copy of
-the shared documents, with an empty HOME, on 2026-12-21: exit 0 in 1827 s; `signoff/dtc_array.toml` SIGNOFF
-PASS in 612 s and `signoff/slot_tune.toml` SIGNOFF OPEN in 1796 s, side by side (every open item on the pending
-list); 54 measurement tests and the logic bench's 224 cases passed. For the first ~15 minutes two recorded
-`cal_top` runs of the coil sweep shared the machine's 8 cores. In both configurations the array is **extracted**:
+Figures come from one run of `.ci/run` in a clean clone of main (commit 78156ff) beside a copy of the shared
+documents, with an empty HOME, on 2026-12-21: exit 0 in 1884 s; `signoff/dtc_array.toml` SIGNOFF PASS in 566 s and
+`signoff/slot_tune.toml` SIGNOFF OPEN in 1843 s, side by side (every open item on the pending list); 57 measurement
+tests and the logic bench's 224 cases passed. An earlier run that day (commit 76e215b, the same circuits and
+benches) gave every figure the same in 1827 s. In both configurations the array is **extracted**:
 Magic's C-only extraction of the drawn array, each switch's 15 fingers merged into one device
 (`layout/merge_fingers.py`), simulated with the other blocks (drivers, detector chain, reference) as transistor
 schematics in ngspice 45; signoff prints such a mixed run as "on the schematic". No figure comes from a model.
