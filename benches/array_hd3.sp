@@ -5,12 +5,15 @@ array_hd3: the whole core in shunt across a port, +10 dBm available from 50 ohms
 * SHP = SHN = 0, CMPCK = 0; its code from DC levels through 1 kohm (the logic's output resistance). VOFF is
 * bias_ref's, inside the core. The port: 2 V peak open circuit (+10 dBm available) through 50 ohm into RF, with no
 * other load (the worst swing on the array).
-* Codes 0, 16 and 31 in turn, each from its own operating point: 28 periods at steps of at most T/128 with Gear
+* Codes 0, 16 and 31 in turn, each from its own operating point: 13 periods at steps of at most T/128 with Gear
 * integration (below). The bias nodes
-* settle under the tone for 11 periods (the review found HD3 steady from the fourth); the last 17 are written,
+* settle under the tone for 4 periods (the review found HD3 steady from the fourth); the last 9 are written,
 * with every switch device's terminal nodes and the detector switch's, to hd3_codeK.txt. The post script
-* (benches/post_array_hd3.py) takes H3/H1 of v(rf) over the last 16 periods (coherent DFT) and the peak
+* (benches/post_array_hd3.py) takes H3/H1 of v(rf) over the last 8 periods (coherent DFT) and the peak
 * |Vgs|, |Vgd|, |Vds| and junction bias of every switch device.
+* 13 periods in place of 28 (11 settling, 16 measured) for CI time: at slow 85 C 1.62 V and fast 85 C 1.98 V the
+* HD3 of codes 0 and 16 moved by at most 0.21 dB, every stress and junction figure by at most 11 mV, and code 31's
+* HD3 (-93 to -103 dBc, at the transient's numerical floor) by 0.8 and 3.3 dB (design notes, the array's item 15).
 
 .param fin = 790e6
 VDD VDD 0 {vdd}
@@ -104,9 +107,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 let per = 1/790e6
-let tstop = 28*per
+let tstop = 13*per
 let tmax = per/128
-let tstart = 11*per
+let tstart = 4*per
 set codes = ( 0 16 31 )
 foreach code $codes
   let b4 = floor($code/16)

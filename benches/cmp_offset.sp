@@ -4,7 +4,8 @@ cmp_offset: input offset of sh_bp + cmp_sa by bisection over the step between th
 * detector drives it, through the core's filter resistor (res_high_po W=0.35 L=8): 0 V while DRST is high, VIN while
 * P reads k, VIN + dv while N reads k + 1. VCM from bias_ref (EN high from the supply ramp of 1 us); DN on the
 * comparator's INP as in the core. Controls from 0/VDD sources with 0.2 ns edges through 1 kohm.
-* 12 runs bisect dv over +/-5 mV (2.4 uV resolution); the run keeps its mismatch draw across alterparam and reset.
+* 9 runs bisect dv over +/-5 mV (a last bracket of 19.5 uV, its middle printed; 12 runs took a fifth longer for
+* a bracket of 2.4 uV, where the row's limit is a 1 mV sigma); the run keeps its mismatch draw across alterparam and reset.
 * offset_mv: the dv (at the S/H input) at which CMPO flips from 0 to 1, the input-referred offset of the S/H and the
 * comparator together; the signal at DP - DN is alpha ~0.8 times that. cmpo_lo_v / cmpo_hi_v: CMPO at the two ends
 * of the search (must be 0 and VDD, or the search did not bracket the trip point).
@@ -62,7 +63,7 @@ let lo = -5e-3
 let hi = 5e-3
 let vh = $vddtxt/2
 let k = 0
-while k < 12
+while k < 9
   let mid = (lo + hi)/2
   alterparam dv = $&mid
   reset

@@ -1,6 +1,6 @@
 """Post script of bench array_hd3: for codes 0, 16 and 31 reads hd3_codeK.txt (time, v(rf) and the terminal
-nodes of every array switch device and of the detector's input switch, written by the deck over the last 17
-periods, of which the last 16 are used) and prints
+nodes of every array switch device and of the detector's input switch, written by the deck over the last 9
+periods, of which the last 8 are used) and prints
 
   hd3_codeK_dbc        third harmonic of the port voltage against the fundamental (coherent DFT)
   rf_peak_codeK_v      peak |v(rf)|
@@ -26,7 +26,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.spectrum import hd3_dbc  # noqa: E402
 
-FREQ_HZ, PERIODS, CODES = 790e6, 16, (0, 16, 31)
+FREQ_HZ, PERIODS, CODES = 790e6, 8, (0, 16, 31)
 # The two devices of a dtc_unit stack, as (drain, gate, source, body) nodes of the unit.
 UNIT_DEVICES = {"m1": ("t", "g1", "m", "pw"), "m2": ("m", "g2", "b", "pw")}
 # pkdet's input switch (XMS1, XMS2), as (drain, gate, source, body) nodes of xcore.xdet.
@@ -129,7 +129,7 @@ def main():
             waves = read(os.path.join(folder, f"hd3_code{code}.txt"))
             print(f"hd3_code{code}_dbc = {hd3_dbc(waves['time'], waves['rf'], FREQ_HZ, PERIODS):.4f}")
             print(f"rf_peak_code{code}_v = {float(np.max(np.abs(waves['rf']))):.4f}")
-            # peaks over the same 16 periods as the spectrum
+            # peaks over the same periods as the spectrum
             keep = waves["time"] >= waves["time"][-1] - PERIODS / FREQ_HZ * (1 + 1e-9)
             window = {name: value[keep] for name, value in waves.items()}
             array = devices(window, "xcore.xarr.", UNIT_DEVICES)

@@ -87,6 +87,26 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     and does not converge monotonically: a numerical floor of these transient settings, not a circuit figure.
     A cubic interpolation in place of the DFT's linear one moved it by at most 1.2 dB and did not close the gap.
     The bench keeps T/128 (T/256 would double its 12 points' ~54 core-minutes in CI); pending (hd3_half_step).
+    Attempt 5, on the 13-period bench of item 15 (`make hd3-step`, 2026-12-21, `runs/hd3_step.csv`; attempts 2-4
+    ran the 28-period bench): -70.76 / -83.22 / -101.15 dBc at T/128 against -70.66 / -82.35 / -100.78 at T/256,
+    moves 0.10 / 0.88 / 0.36 dB. Read over sliding 4-period windows, code 16's HD3 wanders by +/-0.4 dB from
+    window to window in steady state at both step ceilings (-82.7 to -83.6 dBc at T/128, -82.65 to -83.10 at
+    T/256, in the 28-period runs), so an 8-period window carries about that scatter: a figure 38 dB under the
+    limit, read to within ~1 dB.
+15. **`array_hd3` took ~6.5 minutes a point, 75 of CI's ~250 core-minutes** (clean-clone run of commit 78156ff),
+    for 28 periods a code (11 settling, 16 measured) at T/128: ~35 ms a step on the extraction's 1,333 nets.
+    Fix: 4 settling periods (the review found HD3 steady from the fourth) and a DFT over the last 8. Against
+    the 28-period run of that CI (`signoff sim ... array_hd3` at slow 85 C 1.62 V and fast 85 C 1.98 V,
+    2026-12-21): codes 0 and 16 moved by 0.02-0.21 dB, every stress and junction figure by at most 11 mV
+    (det_stress_max_v 1.4411 -> 1.4519 V), code 31 (-93.6 and -102.6 dBc) by 0.8 and 3.3 dB, inside the scatter
+    of item 14; 175-183 s a point in place of ~380.
+16. **`array_ac` spent ~1.9 s a code re-reading its deck** (`reset` before each code's AC, kept from item 6, before
+    the drivers' `.nodeset` of the drawn array's item 5 made every code's operating point start in the parked
+    state): ~50 s a run, 42 runs in the models configuration and 12 in the drawn array's. Fix: no reset. The 32
+    codes' admittances are the same to 2e-6 pF (real part to 1.3e-6 relative) at the fast corner's four points
+    and at tt's five and two mismatch samples (`signoff sim`, 2026-12-21, against the CI run's `array_ac.txt`);
+    12-19 s a run. At fast, -40 C every code still falls to gmin stepping after itl1's 1,000 iterations, with the
+    reset or without, and with rshunt = 1e12 (~70 s a run): not cured.
 
 ## The drawn array (layout/dtc_array.tcl)
 
@@ -299,6 +319,12 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    printed line, which signoff cuts after 23 codes ("and 9 more") and which also held the mismatch line's
    ranges ("1.2718..1.2727"). Fix: it reads the nominal run's `array_ac.txt` (code, re Y, im Y), all 32 codes, and
    stops if any is missing; the sweep then ran its 32 points (`runs/coil_sweep.csv`).
+9. **CI took 1827-1884 s, over its 30 minutes** (DR10; clean-clone runs of commits 76e215b and 78156ff). Cause: ~250
+   core-minutes of benches, and signoff starts runs in the order of the rows that need them, so `cal_top` (~15
+   minutes a corner on one core) began ~12 minutes in, behind `array_ac` and `array_hd3`. Fix: the parts are
+   included before the locked limits, the whole core's first (the longest runs start first); `array_hd3` and
+   `array_ac` shortened (the array's items 15 and 16); `cmp_offset` bisects in 9 runs in place of 12 (a last
+   bracket of 19.5 uV; four slow samples moved by at most 9 uV, 22-26 s a sample in place of 29-37).
 
 ## The reference
 
