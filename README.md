@@ -52,11 +52,13 @@ with controls on both edges (architecture, "One comparison"); the final code is 
 
 ## Results
 
-Figures come from one run of `.ci/run` in a clean clone of main (commit 78156ff) beside a copy of the shared
-documents, with an empty HOME, on 2026-12-21: exit 0 in 1884 s; `signoff/dtc_array.toml` SIGNOFF PASS in 566 s and
-`signoff/slot_tune.toml` SIGNOFF OPEN in 1843 s, side by side (every open item on the pending list); 57 measurement
-tests and the logic bench's 224 cases passed. An earlier run that day (commit 76e215b, the same circuits and
-benches) gave every figure the same in 1827 s. In both configurations the array is **extracted**:
+Figures come from one run of `.ci/run` in a clean clone of main (commit eebf35d) beside a copy of the shared
+documents, with an empty HOME, on 2026-12-21: exit 0 in 1337 s; `signoff/dtc_array.toml` SIGNOFF PASS in 267 s and
+`signoff/slot_tune.toml` SIGNOFF OPEN in 1309 s, side by side (every open item on the pending list); 57 measurement
+tests and the logic bench's 224 cases passed. The two earlier runs that day (commits 76e215b and 78156ff, 1827 and
+1884 s, with `array_hd3` over 28 periods) gave every figure the same but `array_hd3`'s: its HD3 moved by at most
+0.20 dB at code 0, 0.59 dB at code 16 and 6.6 dB at code 31 (at its numerical floor), its stress and junction
+figures by at most 16 mV (design notes, the array's item 15). In both configurations the array is **extracted**:
 Magic's C-only extraction of the drawn array, each switch's 15 fingers merged into one device
 (`layout/merge_fingers.py`), simulated with the other blocks (drivers, detector chain, reference) as transistor
 schematics in ngspice 45; signoff prints such a mixed run as "on the schematic". No figure comes from a model.
@@ -68,7 +70,7 @@ the array's rows also at -40/85 C and 1.62/1.98 V at each process corner).
 | 1 | Cmax/Cmin >= 3 at 790 MHz | 3.29-3.33 at tt; worst 3.09 (fast, -40 C, 1.62 V); 3.50-3.54 at slow | `array_ac`, array extracted, 12 points (both configurations) | met (design target 4 at typical not met: pending) |
 | 2 | Q at Cmax >= 15 | 32.6-45.8 at tt; worst 28.4 (slow, 85 C, 1.62 V) | `array_ac`, array extracted, 12 points | met |
 | 3 | step error <= 0.5 LSB | 0.017 LSB at tt; 0.022 LSB worst of 30 mismatch samples at tt | `array_ac`, array extracted | met |
-| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -66.8 / -80.9 / -93.6 dBc (slow, 85 C, 1.62 V); tt -68.2 / -81.6 / -97.2 | `array_hd3`, whole core after DONE, array extracted, 12 points | met at tt, slow and fast |
+| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -66.8 / -80.7 / -92.8 dBc (slow, 85 C, 1.62 V); tt -68.2 / -81.9 / -94.2 (85 C, 1.62 V) | `array_hd3`, whole core after DONE, array extracted, 12 points | met at tt, slow and fast |
 | 5 | lands within one code of the best code in 32 cycles | error 1 at tt (best 16, final 15), 1 at slow (13, 12), 0 at fast (19, 19); final code from edge 24 / 27 / 24 | `cal_top`, whole core with the logic, array extracted | met at tt, slow and fast |
 | 6 | 99% of 200 draws land (model) | - | `model_cal` | not built (stage 3) |
 | 7 | power during calibration <= 0.4 mW | 0.166 mW at tt (the analog core alone: the logic is not in it, its flow is not built yet) | `cal_top`, array extracted | met |
@@ -79,9 +81,9 @@ the array's rows also at -40/85 C and 1.62/1.98 V at each process corner).
 The project's own rows (in `signoff/parts/` and `signoff/dtc_array.toml`), all met in that run: read difference
 0.25 / 0.02 / 0.21 mV at tt / slow / fast (at most 0.5), code signal 7.03 / 4.96 / 5.59 mV (at least 4.5), S/H-input
 ripple 0.27 / 0.16 / 0.43 mV p-p (at most 0.5), comparator and S/H offset 0.92 mV sigma at tt and 0.87 mV at slow
-over 30 samples (at most 1; `cmp_offset`, no array); array junctions at most 0.042 V forward at the RF peaks (0.3),
+over 30 samples (at most 1; `cmp_offset`, no array); array junctions at most 0.043 V forward at the RF peaks (0.3),
 off and on switch stress at most 1.76 and 1.96 V (1.98), detector input switch 1.69 V and reverse biased (at most
--0.03 V); detector off after DONE (`pkdet_off`, 1 pF port, no array): Vgs at most -0.30 V, stress 1.72 V, HD3 added
+-0.04 V); detector off after DONE (`pkdet_off`, 1 pF port, no array): Vgs at most -0.30 V, stress 1.72 V, HD3 added
 -105.9 dBc; DP and DN at least 0.61 V from either rail during calibration; pkdet's current while DRST is high
 0.12-0.23 uA. Against a converged solver setting at tt (`runs/read_pair_solver.csv`), read difference and ripple
 hold within 0.1 mV and the code signal reads 1.26 mV low in the bench (the safe side); at fast the converged
@@ -104,9 +106,12 @@ it sets the best code at each corner (16 / 13 / 19).
   array extracted): at ss, 85 C, 1.98 V and ff, -40 C, 1.62 V with the passives crossed, `cal_top` lands one below
   the best code (19 -> 18) and on it (13); HD3 -71.6 / -83.7 / -98.9 dBc and -68.7 / -83.2 / -103.0 dBc at codes
   0 / 16 / 31; switch stress at most 1.96 V (ss, 1.98 V).
-- `runs/hd3_step.csv` and `runs/hd3_step_256_512.csv` (`make hd3-step`, with `PAIR=256`; 2026-12-21; fast, -40 C,
-  1.62 V, array extracted): code 0 moved 0.03 dB at half the step ceiling; code 16 0.36 dB from T/128 to T/256 and 0.10 dB
-  from T/256 to T/512; code 31 (~-105 dBc) 2.90 and 1.48 dB: a numerical floor, not within 0.3 dB (pending).
+- `runs/hd3_step.csv` (`make hd3-step`, 2026-12-21; fast, -40 C, 1.62 V, array extracted, the bench's 13 periods):
+  T/128 against T/256 moved codes 0 / 16 / 31 by 0.10 / 0.88 / 0.36 dB; `runs/hd3_step_256_512.csv` (`make hd3-step
+  PAIR=256`, the earlier 28-period bench): T/256 against T/512 0.03 / 0.10 / 1.48 dB. Codes 16 and 31 are not shown
+  within 0.3 dB (pending): code 31 (~-101 to -107 dBc) sits at a numerical floor, and code 16 (~-83 dBc) wanders
+  +/-0.4 dB between 4-period windows in steady state (design notes, the array's item 14).
+- `runs/crossings_hd3_ss.csv` and `runs/crossings_hd3_ff.csv` were taken on the earlier 28-period `array_hd3`.
 - `runs/read_pair_solver.csv` (`make read-pair-solver`, 2026-12-21, array extracted): above.
 - `runs/cal_mismatch.csv` (`make cal-mismatch`, 2026-12-21): `cal_top` at slow over 8 fixed mismatch seeds, all within one code
   of the best code 15; made on the array's schematic before the layout key, not yet rerun on the extraction.

@@ -99,7 +99,9 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     the 28-period run of that CI (`signoff sim ... array_hd3` at slow 85 C 1.62 V and fast 85 C 1.98 V,
     2026-12-21): codes 0 and 16 moved by 0.02-0.21 dB, every stress and junction figure by at most 11 mV
     (det_stress_max_v 1.4411 -> 1.4519 V), code 31 (-93.6 and -102.6 dBc) by 0.8 and 3.3 dB, inside the scatter
-    of item 14; 175-183 s a point in place of ~380.
+    of item 14; 175-183 s a point in place of ~380. Over all 12 points in CI (commit eebf35d against 78156ff): code 0
+    moved by at most 0.20 dB, code 16 by 0.59 dB (fast, 85 C, 1.62 V), code 31 by up to 6.6 dB (-107.7 -> -101.1
+    dBc), every stress and junction figure by at most 16 mV; every row still met.
 16. **`array_ac` spent ~1.9 s a code re-reading its deck** (`reset` before each code's AC, kept from item 6, before
     the drivers' `.nodeset` of the drawn array's item 5 made every code's operating point start in the parked
     state): ~50 s a run, 42 runs in the models configuration and 12 in the drawn array's. Fix: no reset. The 32
@@ -324,7 +326,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    minutes a corner on one core) began ~12 minutes in, behind `array_ac` and `array_hd3`. Fix: the parts are
    included before the locked limits, the whole core's first (the longest runs start first); `array_hd3` and
    `array_ac` shortened (the array's items 15 and 16); `cmp_offset` bisects in 9 runs in place of 12 (a last
-   bracket of 19.5 uV; four slow samples moved by at most 9 uV, 22-26 s a sample in place of 29-37).
+   bracket of 19.5 uV; four slow samples moved by at most 9 uV, 22-26 s a sample in place of 29-37). The next
+   clean-clone CI run (commit eebf35d) took 1337 s: slot_tune 1309 s, dtc_array 267 s (566 s before).
 
 ## The reference
 

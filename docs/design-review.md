@@ -17,9 +17,9 @@ the run that gave it. "Pending" means not yet shown; every pending row also stan
 | DR5 | A code-change transient held as the peak | `array_settle` prints `switch_ns` at slow on bias_ref's VOFF (row `array_switching_point`, at most 40 ns); `cal_landing` at slow; `make coil-sweep` moves the coil so the best code visits 0..31 | switching point 32.0 ns, settle 55.3 ns at slow (met; CI run, array extracted); `cal_landing` at slow: error 1 (met); `make coil-sweep` (2026-12-21, `runs/coil_sweep.csv`, array extracted): the best code visits 0..31 at tt and all 32 land within one code |
 | DR6 | Detector ripple read in anti-phase | `read_pair` prints the ripple at the S/H input (project row `pkdet_ripple`); `make tone-phase` reruns `cal_top` at a second tone phase (recorded in `runs/tone_phase.csv`) | `read_pair` (CI run, 2026-12-21, array extracted): 0.27 / 0.16 / 0.43 mV p-p at tt / slow / fast (met, 0.5 mV; a converged solver setting reads 0.497 mV at fast, outside signoff: no margin there); `make tone-phase` (first landing's circuit) (`runs/tone_phase.csv`, 2026-12-20): at a 90-degree tone phase `cal_top` at tt lands on code 15 against a best code of 15 (error 0), bias drift 119 mV (VOFF) |
 | DR7 | Decision margin set at the tank at typical | `cmp_offset` over 30 mismatch samples prints the offset of the S/H and comparator (project row `cmp_sh_offset_sigma`, sigma at most 1 mV); `model_yield` | `cmp_offset`: 0.919 mV sigma over 30 samples at tt and 0.867 mV at slow (met, 1 mV); `model_yield` not built |
-| DR8 | +10 dBm overstress; the detector on RF | `array_hd3` runs the whole core after DONE at the parked levels and prints each switch device's peak terminal voltages and junction bias, the detector's too; rows `hd3_*`, `array_switch_stress_off`, `array_switch_stress_on`, `det_switch_stress` | CI run, 2026-12-21, array extracted, 12 points: HD3 worst -66.8 / -80.9 / -93.6 dBc; stress at most 1.76 V off, 1.96 V on, 1.69 V in the detector (met) |
+| DR8 | +10 dBm overstress; the detector on RF | `array_hd3` runs the whole core after DONE at the parked levels and prints each switch device's peak terminal voltages and junction bias, the detector's too; rows `hd3_*`, `array_switch_stress_off`, `array_switch_stress_on`, `det_switch_stress` | CI run of commit eebf35d (2026-12-21), array extracted, 12 points: HD3 worst -66.8 / -80.7 / -92.8 dBc; stress at most 1.76 V off, 1.96 V on, 1.69 V in the detector (met) |
 | DR9 | No tone, and exact ties | `cmp_zero` shows the comparator's output at a rail with zero input (project row `cmp_tie_rail`); the no-tone flag of the logic is stage 3 | `cmp_zero`: within 10 uV of a rail at tt, slow, fast (met); the no-tone flag is stage 3 (pending) |
-| DR10 | CI time | CI's log prints each configuration's wall time and the whole run's | clean-clone CI run, 2026-12-21 (commit 78156ff): 1884 s, the two configurations side by side (dtc_array 566 s on 2 cores, slot_tune 1843 s on 8); an earlier run that day 1827 s: **over the 30-minute aim**, pending (ci_time) |
+| DR10 | CI time | CI's log prints each configuration's wall time and the whole run's | clean-clone CI run, 2026-12-21 (commit eebf35d): **1337 s**, within the 30-minute aim, the two configurations side by side (dtc_array 267 s on 2 cores, slot_tune 1309 s on 8), after the parts' rows were put first (cal_top starts first) and `array_hd3`, `array_ac` and `cmp_offset` were shortened (design notes, the whole core's item 9); the runs of commits 76e215b and 78156ff took 1827 and 1884 s (met) |
 | DR11 | The model near code 0 | `model_agreement` (stage 3) | pending: the Verilog-A model is not built |
 | DR12 | Stage 2 is large | stage 2's landing | corners and mismatch closed; the array drawn, DRC and LVS clean, and every row of the models configuration simulates its extraction (CI run, 2026-12-21); stage 3 (model, logic bench and flow, datasheet) not built |
 
@@ -32,17 +32,18 @@ the run that gave it. "Pending" means not yet shown; every pending row also stan
 
 ## Review of the first landing (L1-L10)
 
-Each finding of *slot-tune: design review of the plan*, "Review of the first landing". Figures are from the CI run
-of 2026-12-21, with the array extracted, unless a row says otherwise; the whole-run figures are in the README's results.
+Each finding of *slot-tune: design review of the plan*, "Review of the first landing". Figures are from the CI runs
+of 2026-12-21 (the latest at commit eebf35d; all three gave the same figures but `array_hd3`'s, whose bench was
+shortened before the last), with the array extracted, unless a row says otherwise; the whole-run figures are in the README's results.
 
 | # | Finding | What shows it fixed here | Latest result |
 |---|---|---|---|
 | L1 | The S/H's output switch does not conduct at 1.62 V and -40 C | sh_bp's switches are lvt (B, G, T, Z); project row `read_difference` at every corner; `cal_landing` at slow | CI run, 2026-12-21, array extracted: `read_pair` read difference 0.25 / 0.02 / 0.21 mV at tt / slow / fast (met, 0.5 mV); `cal_top` at slow lands within one code (error 1). Against a converged solver setting at tt the read difference holds within 0.1 mV (row T4) |
 | L2 | The two reads are not taken alike | sh_bp as two halves frozen together by SHR (architecture, "One comparison"); pkdet's sink gate held on a capacitor with a bleed, so DRST's fall does not kick it; rows `read_difference`, `code_signal` | code signal 7.03 / 4.96 / 5.59 mV at tt / slow / fast (met, 4.5 mV); read difference as L1. The drift that moves DP - DN is 2.56 / 1.67 / 2.84 mV in the first comparison (bias still settling after the long reset and the tone's start): over the 0.3 mV budget, pending |
-| L3 | The fast corner's transients stall | p-well bootstrapped from T (20 fF), the deep n-well floating at RF behind 100 kohm, linear well capacitors in place of the kit's diodes; Gear in `array_hd3`; project row `array_junction_forward` (peak forward junction bias at most 0.3 V); `runs/hd3_step.csv` (`make hd3-step`) | `array_hd3` runs at all 12 points on the extracted array (on ngspice's default solver: with KLU half the slow and fast points stopped at the first step, design notes), ~6-7 minutes a point in CI; peak forward bias 0.042 V (met); `hd3_*` met at fast. Half-step check at fast, -40 C, 1.62 V (`runs/hd3_step.csv`, `runs/hd3_step_256_512.csv`): code 0 within 0.03 dB; code 16 0.36 dB from T/128 to T/256 and 0.10 dB from T/256 to T/512; code 31 (~-105 dBc) 2.90 and 1.48 dB: **not shown within 0.3 dB for codes 16 and 31 at the bench's step**, pending after four recorded attempts (design notes, the array's item 14) |
+| L3 | The fast corner's transients stall | p-well bootstrapped from T (20 fF), the deep n-well floating at RF behind 100 kohm, linear well capacitors in place of the kit's diodes; Gear in `array_hd3`; project row `array_junction_forward` (peak forward junction bias at most 0.3 V); `runs/hd3_step.csv` (`make hd3-step`) | `array_hd3` runs at all 12 points on the extracted array (on ngspice's default solver: with KLU half the slow and fast points stopped at the first step, design notes), ~3 minutes a point in CI over 13 periods (CI run of commit eebf35d); peak forward bias 0.043 V (met); `hd3_*` met at fast. Half-step check at fast, -40 C, 1.62 V: on the bench's 13 periods (`runs/hd3_step.csv`) T/128 against T/256 moved codes 0 / 16 / 31 by 0.10 / 0.88 / 0.36 dB; on the earlier 28-period bench 0.03 / 0.36 / 2.90 dB, and T/256 against T/512 0.03 / 0.10 / 1.48 dB (`runs/hd3_step_256_512.csv`): **not shown within 0.3 dB for codes 16 and 31**, pending after five recorded attempts (design notes, the array's item 14: code 31 at a numerical floor, code 16 wandering +/-0.4 dB between 4-period windows) |
 | L4 | Weak channel pull-ups at slow; stretch on a stand-in | channel pull-ups a transmission gate from VOFF (pfet_01v8_lvt and nfet_01v8_lvt); `array_settle` on bias_ref's VOFF prints `switch_ns` (project row `array_switching_point`, at most 40 ns) | `array_settle` at slow: switching point 32.0 ns (met), settle 55.3 ns (stretch, 100 ns; CI run, 2026-12-21, array extracted) |
 | L5 | Ideal sources stand in for bias_ref | every bench instantiates bias_ref for VOFF, VCM, VBD and IBD | the decks `array_ac`, `array_settle`, `array_hd3`, `read_pair`, `pkdet_off`, `cmp_offset`, `cmp_zero`, `cal_top`. `cmp_offset` still drives the S/H's input from a source standing in for pkdet's filtered output (bias from bias_ref) |
-| L6 | Benches of states the circuit never sits in | after-DONE benches park SHR = 1, DRST = 1, SHP = SHN = 0, CMPCK = 0, EN = 0; `array_hd3` prints the detector's input-switch stress and junctions (rows `det_switch_stress`, `det_switch_junction_forward`) | CI run, 2026-12-21: `pkdet_off` parked, on a settled bias: most positive Vgs -0.44 / -0.30 / -0.57 V at tt / slow / fast, stress at most 1.72 V (the first deck measured before the bias had settled: design notes, detector items 23-25); `array_hd3` over 12 points, array extracted: detector switch stress 1.69 V, junctions reverse biased (met) |
+| L6 | Benches of states the circuit never sits in | after-DONE benches park SHR = 1, DRST = 1, SHP = SHN = 0, CMPCK = 0, EN = 0; `array_hd3` prints the detector's input-switch stress and junctions (rows `det_switch_stress`, `det_switch_junction_forward`) | CI run, 2026-12-21: `pkdet_off` parked, on a settled bias: most positive Vgs -0.44 / -0.30 / -0.57 V at tt / slow / fast, stress at most 1.72 V (the first deck measured before the bias had settled: design notes, detector items 23-25); `array_hd3` over 12 points, array extracted (CI run of commit eebf35d): detector switch stress 1.69 V, junctions reverse biased (met) |
 | L7 | Off-stack stress over the target | p-well bootstrap evens the stack's split; rows `array_switch_stress_off` and `array_switch_stress_on` (at most 1.98 V at every corner) | off stack at most 1.76 V (CI run, 2026-12-21, array extracted; 2.13 V in the first landing), met. on switches at most 1.96 V at the 1.98 V points once the driver holds the gate line ~2% under VDD (met; 1.999-2.001 V with the gate at VDD, design notes array item 13) |
 | L8 | Measures whose names promise more | `cal_top` prints the drift of what moves DP - DN (`dpdn_drift_mv`) and the detuning between the detector on and parked; the README states the detuning and that `cal_power` leaves out the logic | detuning 0.24 / 0.12 / 0.26 LSB at tt / slow / fast, best code the same in both states (README; CI run, array extracted); the logic's power is not yet measured (its flow is not built) |
 | L9 | Finger widths on a model-bin edge | switches L = 0.17 with 4 um fingers (bin 24); drivers and detector inside their bins; the chosen bins' ff and ss cards read (design notes, array item 12) | fixed |
