@@ -113,9 +113,11 @@ it sets the best code at each corner (16 / 13 / 19).
   +/-0.4 dB between 4-period windows in steady state (design notes, the array's item 14).
 - `runs/crossings_hd3_ss.csv` and `runs/crossings_hd3_ff.csv` were taken on the earlier 28-period `array_hd3`.
 - `runs/read_pair_solver.csv` (`make read-pair-solver`, 2026-12-21, array extracted): above.
-- `runs/cal_mismatch.csv` (`make cal-mismatch`, 2026-12-21): `cal_top` at slow over 8 fixed mismatch seeds, all within one code
-  of the best code 15; made on the array's schematic before the layout key, not yet rerun on the extraction.
-- `runs/tone_phase.csv` (`make tone-phase`, 2026-12-20) is the first landing's circuit, array schematic.
+- `runs/cal_mismatch.csv` (`make cal-mismatch`, 2026-12-21, array extracted): `cal_top` at slow over 8 fixed mismatch
+  seeds and the nominal draw: all 9 land within one code of their best code 13 (final code 12 in eight, 13 in one,
+  from edge 27 or 24), bias drift 1.55-1.67 mV.
+- `runs/tone_phase.csv` (`make tone-phase`, 2026-12-21, array extracted): `cal_top` at tt with the tone started at 90
+  degrees lands on code 15 against a best code of 16, as at the CI's phase (error 1).
 
 ## Tools and set-up
 

@@ -15,7 +15,7 @@ the run that gave it. "Pending" means not yet shown; every pending row also stan
 | DR3 | Unsettled reference, no synchronizer, no spare edge | `cal_top` prints the drift that moves DP - DN (`bias_drift_mv`) and `landing_edge`; the logic's bench releases reset at 7 phases around the clock for each of the 32 best codes (`make test-logic`) | logic bench: 224 passed, 0 failed; `cal_top` (CI run, 2026-12-21, array extracted): final code from edge 24 / 27 / 24 at tt / slow / fast (row `cal_final_code_edge`, met); drift that moves DP - DN 2.56 / 1.67 / 2.84 mV in the first comparison (at most 0.6 mV in comparisons 2-5 in the earlier run on the array's schematic): **over the 0.3 mV budget**, pending (bias_drift_budget) |
 | DR4 | DRST rising while the plate follows the detector | `cal_top` prints DP and DN's least level and least distance from VDD up to the landing edge (rows `cal_dp_floor`, `cal_dn_floor`, `cal_dp_ceiling`, `cal_dn_ceiling`) | DP and DN at least 0.62 V above VSS and 0.61 V below VDD at tt, slow and fast (CI run, 2026-12-21, array extracted; met) |
 | DR5 | A code-change transient held as the peak | `array_settle` prints `switch_ns` at slow on bias_ref's VOFF (row `array_switching_point`, at most 40 ns); `cal_landing` at slow; `make coil-sweep` moves the coil so the best code visits 0..31 | switching point 32.0 ns, settle 55.3 ns at slow (met; CI run, array extracted); `cal_landing` at slow: error 1 (met); `make coil-sweep` (2026-12-21, `runs/coil_sweep.csv`, array extracted): the best code visits 0..31 at tt and all 32 land within one code |
-| DR6 | Detector ripple read in anti-phase | `read_pair` prints the ripple at the S/H input (project row `pkdet_ripple`); `make tone-phase` reruns `cal_top` at a second tone phase (recorded in `runs/tone_phase.csv`) | `read_pair` (CI run, 2026-12-21, array extracted): 0.27 / 0.16 / 0.43 mV p-p at tt / slow / fast (met, 0.5 mV; a converged solver setting reads 0.497 mV at fast, outside signoff: no margin there); `make tone-phase` (first landing's circuit) (`runs/tone_phase.csv`, 2026-12-20): at a 90-degree tone phase `cal_top` at tt lands on code 15 against a best code of 15 (error 0), bias drift 119 mV (VOFF) |
+| DR6 | Detector ripple read in anti-phase | `read_pair` prints the ripple at the S/H input (project row `pkdet_ripple`); `make tone-phase` reruns `cal_top` at a second tone phase (recorded in `runs/tone_phase.csv`) | `read_pair` (CI run, 2026-12-21, array extracted): 0.27 / 0.16 / 0.43 mV p-p at tt / slow / fast (met, 0.5 mV; a converged solver setting reads 0.497 mV at fast, outside signoff: no margin there); `make tone-phase` (`runs/tone_phase.csv`, 2026-12-21, array extracted): at a 90-degree tone phase `cal_top` at tt lands on code 15 against a best code of 16 (error 1, as at the CI's phase), final code from edge 24, bias drift 2.56 mV (met within one code; the earlier record, 2026-12-20, was the first landing's circuit) |
 | DR7 | Decision margin set at the tank at typical | `cmp_offset` over 30 mismatch samples prints the offset of the S/H and comparator (project row `cmp_sh_offset_sigma`, sigma at most 1 mV); `model_yield` | `cmp_offset`: 0.919 mV sigma over 30 samples at tt and 0.867 mV at slow (met, 1 mV); `model_yield` not built |
 | DR8 | +10 dBm overstress; the detector on RF | `array_hd3` runs the whole core after DONE at the parked levels and prints each switch device's peak terminal voltages and junction bias, the detector's too; rows `hd3_*`, `array_switch_stress_off`, `array_switch_stress_on`, `det_switch_stress` | CI run of commit eebf35d (2026-12-21), array extracted, 12 points: HD3 worst -66.8 / -80.7 / -92.8 dBc; stress at most 1.76 V off, 1.96 V on, 1.69 V in the detector (met) |
 | DR9 | No tone, and exact ties | `cmp_zero` shows the comparator's output at a rail with zero input (project row `cmp_tie_rail`); the no-tone flag of the logic is stage 3 | `cmp_zero`: within 10 uV of a rail at tt, slow, fast (met); the no-tone flag is stage 3 (pending) |
@@ -56,5 +56,5 @@ shortened before the last), with the array extracted, unless a row says otherwis
 | T0 | Grounded plates drop the comparator's common mode | no plate is grounded during a comparison: the plates are tied to VSS only while SHR is high, before the freeze; `code_signal` at slow | code signal 4.96 mV at slow (met, CI run, array extracted); the comparator's lvt pair decides at slow's 0.78 V common mode (design notes) |
 | T1 | The comparator's floating tail couples one half into the other | cmp_sa's tail held at VDD while CK is low; `read_pair` prints the held-input drift | held-input drift 2.0 / -2.9 / -20 uV at tt / slow / fast (CI run, 2026-12-21) |
 | T2 | Halves frozen at different instants see different VCMs | both outputs frozen once by SHR before either read | read difference as L1 |
-| T3 | Trial of the common freeze | `read_difference`, `code_signal`, `cal_landing` at every corner | `cal_top` (CI run, 2026-12-21, array extracted): error 1 at tt and slow, 0 at fast: `cal_landing` met at all three corners; the coil sweep lands within one code at every best code 0..31 (`runs/coil_sweep.csv`); over 8 mismatch seeds at slow all land within one code (`runs/cal_mismatch.csv`, made on the array's schematic) |
+| T3 | Trial of the common freeze | `read_difference`, `code_signal`, `cal_landing` at every corner | `cal_top` (CI run, 2026-12-21, array extracted): error 1 at tt and slow, 0 at fast: `cal_landing` met at all three corners; the coil sweep lands within one code at every best code 0..31 (`runs/coil_sweep.csv`); over 8 mismatch seeds at slow all land within one code (`runs/cal_mismatch.csv`, 2026-12-21, array extracted: best code 13 in every draw, final 12 in seven and 13 in one) |
 | T4 | A 250 ns comparison | the logic's five-cycle comparison; final code about 27 edges after reset | `cal_top`: final code from edge 24 / 27 / 24 at tt / slow / fast; logic bench 224 passed. Against a converged solver setting at tt (Gear, 0.025 ns, reltol 1e-4; `make read-pair-solver`, `runs/read_pair_solver.csv`): read difference and ripple within 0.1 mV of the bench's, code signal 1.26 mV low in the bench (the safe side): **code signal not shown unchanged**, pending; Gear at the bench's own step was the inaccurate setting (design notes, detector items 21-22) |
