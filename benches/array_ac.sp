@@ -77,7 +77,7 @@ while k < 32
   * each code's AC analysis solves its own operating point from the .nodeset above. A reset before each code
   * (re-reading the deck, ~1.9 s a code) once cured points that drifted at ff and 85 C (C off by up to 0.2 pF),
   * before the drivers' nodeset; without it all 32 codes' admittances are the same to 2e-6 pF at the fast
-  * corner's four points, and a run takes 15-19 s in place of ~50 s (design notes, the array's item 16)
+  * corner's four points and tt's, and a run takes 12-19 s in place of ~50 s (design notes, the array's item 16)
   alter vb4 dc = $&x4
   alter vb3 dc = $&x3
   alter vb2 dc = $&x2

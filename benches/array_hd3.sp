@@ -11,9 +11,9 @@ array_hd3: the whole core in shunt across a port, +10 dBm available from 50 ohms
 * with every switch device's terminal nodes and the detector switch's, to hd3_codeK.txt. The post script
 * (benches/post_array_hd3.py) takes H3/H1 of v(rf) over the last 8 periods (coherent DFT) and the peak
 * |Vgs|, |Vgd|, |Vds| and junction bias of every switch device.
-* 13 periods in place of 28 (11 settling, 16 measured) for CI time: at slow 85 C 1.62 V and fast 85 C 1.98 V the
-* HD3 of codes 0 and 16 moved by at most 0.21 dB, every stress and junction figure by at most 11 mV, and code 31's
-* HD3 (-93 to -103 dBc, at the transient's numerical floor) by 0.8 and 3.3 dB (design notes, the array's item 15).
+* 13 periods in place of 28 (11 settling, 16 measured) for CI time: over the 12 points codes 0 and 16 moved by at
+* most 0.20 and 0.59 dB, every stress and junction figure by at most 16 mV, and code 31 (-92 to -108 dBc, at the
+* transient's numerical floor) by up to 6.6 dB (design notes, the array's item 15).
 
 .param fin = 790e6
 VDD VDD 0 {vdd}

@@ -48,7 +48,8 @@ before either read, P reading code k while SHP is high and N reading k + 1 while
 the comparator's INP, so CMPO = 1 means "rose"); `pkdet` has a VOFF port for its input switch, which
 floats at RF behind a series capacitor when the detector is off. One comparison takes five clock cycles,
 with controls on both edges (architecture, "One comparison"); the final code is on the array from the
-27th rising edge after reset.
+27th rising edge after reset at the latest (`cal_top` in the CI run of commit eebf35d: edge 24 at tt and fast, 27
+at slow).
 
 ## Results
 

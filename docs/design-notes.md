@@ -89,7 +89,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     The bench keeps T/128 (T/256 would double its 12 points' ~54 core-minutes in CI); pending (hd3_half_step).
     Attempt 5, on the 13-period bench of item 15 (`make hd3-step`, 2026-12-21, `runs/hd3_step.csv`; attempts 2-4
     ran the 28-period bench): -70.76 / -83.22 / -101.15 dBc at T/128 against -70.66 / -82.35 / -100.78 at T/256,
-    moves 0.10 / 0.88 / 0.36 dB. Read over sliding 4-period windows, code 16's HD3 wanders by +/-0.4 dB from
+    moves 0.10 / 0.88 / 0.36 dB. Read over sliding 4-period windows (a scratch script on the waveforms of these
+    runs and of the CI run of commit 78156ff, not committed), code 16's HD3 wanders by +/-0.4 dB from
     window to window in steady state at both step ceilings (-82.7 to -83.6 dBc at T/128, -82.65 to -83.10 at
     T/256, in the 28-period runs), so an 8-period window carries about that scatter: a figure 38 dB under the
     limit, read to within ~1 dB.
@@ -108,7 +109,13 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     codes' admittances are the same to 2e-6 pF (real part to 1.3e-6 relative) at the fast corner's four points
     and at tt's five and two mismatch samples (`signoff sim`, 2026-12-21, against the CI run's `array_ac.txt`);
     12-19 s a run. At fast, -40 C every code still falls to gmin stepping after itl1's 1,000 iterations, with the
-    reset or without, and with rshunt = 1e12 (~70 s a run): not cured.
+    reset or without, with rshunt = 1e12, and with the codes taken in Gray order (one bit changed a step: ngspice
+    starts each analysis's operating point afresh, not from the last one) (~70 s a run): not cured.
+17. **A shorter `cmp_offset` moved the offsets by up to 0.27 mV.** For CI time the supply ramp was cut from 1 us to
+    0.1 us and the measured comparison moved from 1.75 us to 0.6 us (each of the 14 transients 0.86 us long in
+    place of 2.01 us): at slow over four mismatch samples the offsets moved by 0.006-0.27 mV (0.489 against
+    0.763 mV), so something in the chain had not settled (`signoff sim`, 2026-12-21). Not kept; the bench keeps
+    its timing and bisects in 9 runs in place of 12 (the whole core's item 9).
 
 ## The drawn array (layout/dtc_array.tcl)
 
@@ -324,7 +331,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
 9. **CI took 1827-1884 s, over its 30 minutes** (DR10; clean-clone runs of commits 76e215b and 78156ff). Cause: ~250
    core-minutes of benches, and signoff starts runs in the order of the rows that need them, so `cal_top` (~15
    minutes a corner on one core) began ~12 minutes in, behind `array_ac` and `array_hd3`. Fix: the parts are
-   included before the locked limits, the whole core's first (the longest runs start first); `array_hd3` and
+   included before the locked limits, the whole core's first, so that `cal_top` starts at once (the locked rows'
+   runs followed it, then the other parts', in the run below); `array_hd3` and
    `array_ac` shortened (the array's items 15 and 16); `cmp_offset` bisects in 9 runs in place of 12 (a last
    bracket of 19.5 uV; four slow samples moved by at most 9 uV, 22-26 s a sample in place of 29-37). The next
    clean-clone CI run (commit eebf35d) took 1337 s: slot_tune 1309 s, dtc_array 267 s (566 s before).
