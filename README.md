@@ -56,7 +56,9 @@ at slow).
 Figures come from one run of `.ci/run` in a clean clone of main (commit eebf35d) beside a copy of the shared
 documents, with an empty HOME, on 2026-12-21: exit 0 in 1337 s; `signoff/dtc_array.toml` SIGNOFF PASS in 267 s and
 `signoff/slot_tune.toml` SIGNOFF OPEN in 1309 s, side by side (every open item on the pending list); 57 measurement
-tests and the logic bench's 224 cases passed. The two earlier runs that day (commits 76e215b and 78156ff, 1827 and
+tests and the logic bench's 224 cases passed. A second run after comment and document changes (commit 7c713ff)
+gave every figure the same in 1536 s (dtc_array 450 s, slot_tune 1490 s; each bench ran 10-100% slower than in the
+first, with nothing else of this project's on the machine). The two earlier runs that day (commits 76e215b and 78156ff, 1827 and
 1884 s, with `array_hd3` over 28 periods) gave every figure the same but `array_hd3`'s: its HD3 moved by at most
 0.20 dB at code 0, 0.59 dB at code 16 and 6.6 dB at code 31 (at its numerical floor), its stress and junction
 figures by at most 16 mV (design notes, the array's item 15). In both configurations the array is **extracted**:

@@ -335,7 +335,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    runs followed it, then the other parts', in the run below); `array_hd3` and
    `array_ac` shortened (the array's items 15 and 16); `cmp_offset` bisects in 9 runs in place of 12 (a last
    bracket of 19.5 uV; four slow samples moved by at most 9 uV, 22-26 s a sample in place of 29-37). The next
-   clean-clone CI run (commit eebf35d) took 1337 s: slot_tune 1309 s, dtc_array 267 s (566 s before).
+   clean-clone CI run (commit eebf35d) took 1337 s: slot_tune 1309 s, dtc_array 267 s (566 s before); the last
+   (commit 7c713ff) 1536 s, `cal_top` ending at ~1480 s: it is the critical path, with ~4.5 minutes to spare.
 
 ## The reference
 

@@ -19,7 +19,7 @@ the run that gave it. "Pending" means not yet shown; every pending row also stan
 | DR7 | Decision margin set at the tank at typical | `cmp_offset` over 30 mismatch samples prints the offset of the S/H and comparator (project row `cmp_sh_offset_sigma`, sigma at most 1 mV); `model_yield` | `cmp_offset`: 0.919 mV sigma over 30 samples at tt and 0.867 mV at slow (met, 1 mV); `model_yield` not built |
 | DR8 | +10 dBm overstress; the detector on RF | `array_hd3` runs the whole core after DONE at the parked levels and prints each switch device's peak terminal voltages and junction bias, the detector's too; rows `hd3_*`, `array_switch_stress_off`, `array_switch_stress_on`, `det_switch_stress` | CI run of commit eebf35d (2026-12-21), array extracted, 12 points: HD3 worst -66.8 / -80.7 / -92.8 dBc; stress at most 1.76 V off, 1.96 V on, 1.69 V in the detector (met) |
 | DR9 | No tone, and exact ties | `cmp_zero` shows the comparator's output at a rail with zero input (project row `cmp_tie_rail`); the no-tone flag of the logic is stage 3 | `cmp_zero`: within 10 uV of a rail at tt, slow, fast (met); the no-tone flag is stage 3 (pending) |
-| DR10 | CI time | CI's log prints each configuration's wall time and the whole run's | clean-clone CI run, 2026-12-21 (commit eebf35d): **1337 s**, within the 30-minute aim, the two configurations side by side (dtc_array 267 s on 2 cores, slot_tune 1309 s on 8), after the parts' rows were put first (cal_top starts first) and `array_hd3`, `array_ac` and `cmp_offset` were shortened (design notes, the whole core's item 9); the runs of commits 76e215b and 78156ff took 1827 and 1884 s (met) |
+| DR10 | CI time | CI's log prints each configuration's wall time and the whole run's | clean-clone CI runs, 2026-12-21: **1337 s** (commit eebf35d) and **1536 s** (commit 7c713ff, comments and documents changed; every bench slower on the machine), within the 30-minute aim, the two configurations side by side (dtc_array 267 s on 2 cores, slot_tune 1309 s on 8), after the parts' rows were put first (cal_top starts first) and `array_hd3`, `array_ac` and `cmp_offset` were shortened (design notes, the whole core's item 9); the runs of commits 76e215b and 78156ff took 1827 and 1884 s (met) |
 | DR11 | The model near code 0 | `model_agreement` (stage 3) | pending: the Verilog-A model is not built |
 | DR12 | Stage 2 is large | stage 2's landing | corners and mismatch closed; the array drawn, DRC and LVS clean, and every row of the models configuration simulates its extraction (CI run, 2026-12-21); stage 3 (model, logic bench and flow, datasheet) not built |
 
