@@ -74,6 +74,8 @@ UNITS = [f"xu4_{i}" for i in range(16)] + [f"xu3_{i}" for i in range(8)] + [f"xu
 # Each unit's p-well starts the operating-point search at VSS, where R_W holds it (at ff, 85 C the search
 # otherwise finds a false point with wells above VDD; design notes).
 WELL_NODESET = [".nodeset " + " ".join(f"v(xcore.xarr.{u}_pw)=0" for u in UNITS)]
+# Extra .options of the transient deck, for design runs outside signoff (e.g. "trtol=0.1"); empty in CI.
+TRAN_OPTIONS = os.environ.get("SLOT_TUNE_TRAN_OPTIONS", "").split()
 # KLU: the extracted array adds ~1,300 nets and ~7,000 elements to the core; the transient at tt took 17.5 minutes
 # with ngspice's default sparse solver and 11.9 with KLU (design notes). No deck here runs .noise (KLU breaks it).
 SOLVER = [".options klu"]
@@ -201,7 +203,7 @@ def tran_deck(header, netlist, vdd, vvp):
              # Steps of at most 1 ns, ngspice's error control taking them down where the tone runs: against
              # a 100 ps ceiling DP, DN and VCM agreed within 0.1 mV to 4.25 us at a third of the time
              # (design notes).
-             *SOLVER, f".tran 1n {t_stop:.6g}",
+             *SOLVER, *[f".options {o}" for o in TRAN_OPTIONS], f".tran 1n {t_stop:.6g}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)",
              "run", "wrdata tran.txt " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)", ".endc", ".end"]
