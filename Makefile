@@ -15,6 +15,8 @@
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
 PYTHON ?= python3
+# KLayout's Python (the machine's PYTHON_EXE), for the drawn array's geometry
+PYTHON_EXE ?= python3
 CORNER ?= tt
 BENCH ?= array_ac
 CONFIG := signoff/slot_tune.toml
@@ -43,7 +45,7 @@ $(BUILD)/rtl/tb_slot_tune_cal.vvp: tests/logic/tb_slot_tune_cal.sv $(RTL)
 
 # The array's layout, drawn by layout/dtc_array.tcl with the kit's Magic generators (signoff/dtc_array.toml
 # reads it; never committed).
-layout: $(BUILD)/layout/dtc_array.gds $(BUILD)/layout/dtc_array_nf.spice
+layout: $(BUILD)/layout/dtc_array.gds $(BUILD)/layout/dtc_array_nf.spice $(BUILD)/layout/dtc_array_wells.json
 
 $(BUILD)/layout/dtc_array.gds: layout/dtc_array.tcl
 	mkdir -p $(@D)
@@ -56,6 +58,10 @@ $(BUILD)/layout/dtc_array.gds: layout/dtc_array.tcl
 $(BUILD)/layout/dtc_array_nf.spice: $(BUILD)/layout/dtc_array.gds layout/merge_fingers.py
 	signoff extract -D merged= signoff/dtc_array.toml dtc_array
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/dtc_array.spice $@
+
+# The drawn unit's well areas and perimeters, for the kit's junction models in port_ac (layout/kit_junctions.py).
+$(BUILD)/layout/dtc_array_wells.json: $(BUILD)/layout/dtc_array.gds layout/well_geometry.py
+	$(PYTHON_EXE) layout/well_geometry.py $< $@
 
 cal: deps build layout
 	signoff sim $(CONFIG) cal_top --corner tt
