@@ -1,6 +1,6 @@
-"""Draws docs/dtc_array_layout.png from the drawn array: the whole array on the left and one unit cell
+"""Draws doc/dtc_array_layout.png from the drawn array: the whole array on the left and one unit cell
 magnified 5.5x on the right, labels and marker layers hidden. Run with the klayout module's Python:
-    $PYTHON_EXE layout/dtc_array_png.py build/layout/dtc_array.gds docs/dtc_array_layout.png
+    $PYTHON_EXE layout/dtc_array_png.py build/layout/dtc_array.gds doc/dtc_array_layout.png
 """
 import os
 import sys

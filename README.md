@@ -168,5 +168,5 @@ decks, the command bench `cal_top.py`, the post scripts and the measurement pack
 simulation (`merge_fingers.py`) and of its picture (`dtc_array_png.py`); `signoff/` the configurations (`slot_tune.toml`, the locked limits and one part per
 block group under `parts/`) and the pending list; `tests/` the measurements' tests with their inputs
 in `tests/cases/`, the logic's bench in `tests/logic/` and the planted faults in `tests/faults/`;
-`docs/design-review.md` the project's review table; `docs/design-notes.md` each design failure met,
+`doc/design_review.rst` the project's review table, each finding with its severity; `doc/design-notes.md` each design failure met,
 with its cause and fix.
