@@ -68,6 +68,14 @@ def test_strongarm_known_answer_either_node_first(first):
     assert var == pytest.approx(4 * KT300 / (1e-3 * window), rel=0.02)
 
 
+def test_strongarm_window_starts_when_the_nodes_leave_the_clamp():
+    t, ck, gp, gq, p, q = comparator()
+    lifted = np.where((t > 2e-9) & (t < 2.4e-9), 2.6, p)   # both nodes over VDD until 2.4 ns, p first to fall
+    var, window = noise.strongarm_variance(t, ck, gp, gq, lifted, np.maximum(q, lifted), 1.8, 26.85)
+    assert window == pytest.approx(0.6e-9, rel=0.03)
+    assert var == pytest.approx(4 * KT300 / (1e-3 * window), rel=0.03)
+
+
 def test_strongarm_needs_a_rising_clock():
     t, ck, gp, gq, p, q = comparator()
     with pytest.raises(MeasurementError, match="rising CK"):

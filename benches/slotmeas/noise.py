@@ -58,9 +58,11 @@ def sampled_difference_variance(freq, density, dt):
 
 def strongarm_variance(time, ck, gm_p, gm_q, node_p, node_q, vdd, temp_c, drop=0.5, gamma=1.0):
     """Input-referred noise variance (V^2) of a StrongARM's input pair over its integration: from CK rising
-    through vdd/2 until the first of the two integrating nodes falls `drop` under vdd (the latch's nfets turn
-    on). Each device's drain noise 4kT gamma gm on its node against the signal gm dv: sigma^2 = 4 k T gamma / G,
-    G = integral of the pair's mean gm over the window."""
+    through vdd/2, or later once both integrating nodes are back under vdd + 50 mV (the pair's channel charge
+    lifts them over VDD, against the precharge devices' junctions, and a clamped node integrates nothing), until
+    the first of them falls `drop` under vdd (the latch's nfets turn on). Each device's drain noise 4kT gamma gm
+    on its node against the signal gm dv: sigma^2 = 4 k T gamma / G, G = integral of the pair's mean gm over the
+    window. Returns (variance, window length)."""
     t = np.asarray(time, float)
     arrays = [np.asarray(a, float) for a in (ck, gm_p, gm_q, node_p, node_q)]
     if t.ndim != 1 or any(a.shape != t.shape for a in arrays) or t.size < 10:
@@ -76,6 +78,11 @@ def strongarm_variance(time, ck, gm_p, gm_q, node_p, node_q, vdd, temp_c, drop=0
         raise MeasurementError("neither integrating node fell after CK rose")
     k = after[0]
     stop = t[k - 1] + (vdd - drop - low[k - 1]) * (t[k] - t[k - 1]) / (low[k] - low[k - 1])
+    high = np.maximum(node_p, node_q)
+    clamped = np.nonzero((t > start) & (t < stop) & (high > vdd + 0.05))[0]
+    if clamped.size:
+        j = clamped[-1]
+        start = t[j] + (high[j] - vdd - 0.05) * (t[j + 1] - t[j]) / (high[j] - high[j + 1])
     grid = np.linspace(start, stop, 400)
     gm = (np.interp(grid, t, gm_p) + np.interp(grid, t, gm_q)) / 2
     total = float(np.trapezoid(gm, grid))

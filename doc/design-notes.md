@@ -184,6 +184,18 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    array's configuration, where lvs catches it; the layout fault's build draws the GDS alone. Both drawn-array
    faults caught (`signoff run signoff/dtc_array.toml --only faults`).
 
+12. **`port_ac` took ~11 s an operating point at fast, -40 C, 1.62 V.** With `array_ac`'s `itl1=1000` every code's
+    operating point of the whole core (detector parked) ran its 1000 Newton iterations and then fell to gmin
+    stepping; the 32 codes took 6 minutes (`signoff sim`, 2026-12-21, extracted array). Fix: ngspice's default
+    `itl1`, and only codes 0 and 31 (Cmax/Cmin and Q at Cmax): 44 s for both netlists; C(0) the same to four digits
+    (1.2437 pF) as the 1000-iteration run. Why Newton fails for the whole core at that point is not traced
+    (design review, "Review of the corners landing", suspected).
+13. **With the kit's junctions the port misses Cmax/Cmin >= 3 at fast, -40 C, 1.62 V.** `port_ac` (2026-12-21,
+    extracted array): 3.03 with Magic's linear well capacitors, 2.96 with pw2dn (126.5 um^2, 50.2 um) and ps2dn
+    (206.5 um^2, 61.6 um) in each active unit, read from the drawing by `layout/well_geometry.py`. Cause: Magic's
+    120 aF/um^2 against the kit's 389 aF/um^2 and 374 aF/um (pw2dn) at zero bias. Not fixed here: the margin is
+    to be won in the drawing (the RF line on the top metal, off the bit lines); `signoff/pending`.
+
 ## The detector chain (pkdet, sh_bp, cmp_sa)
 
 1. **The follower had no headroom**: `nfet_01v8` needs ~0.65 V of Vgs at these currents, so OUT sat at
@@ -285,6 +297,14 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     -137 dBc) and by 13 mV in the junction's bias. Fix: T/1024, where they scatter by 0.1-0.7 dB and 0.5 mV
     (converged at tt: HD3 -106.4 dBc, junction -0.145 V; at slow -105.9 dBc and +0.0045 V); the deck takes
     44 s at tt (`signoff sim`, 2026-12-21), against 10-12 minutes before.
+
+26. **The comparator's integrating nodes rise ~0.87 V over VDD as CK rises.** In `decision_noise`'s transient
+    (schematic, tt, 2026-12-21) P and Q go from 1.80 to 2.69 V while the tail node falls: the input pair's
+    channels (W L = 90 um^2 each) take their electrons from P and Q, which the precharge pfets have just let go,
+    until the pfets' drain junctions to their n-well clamp them. Alike on both sides, and the decisions hold
+    (`read_pair`, `cmp_offset`), but a junction to the n-well is forward biased at every decision. Not fixed
+    here; `decision_noise` counts the comparator's integration only from when both nodes are back under
+    VDD + 50 mV (0.20 / 0.30 / 0.17 ns at tt / slow / fast), which raises its noise figure (0.21 to 0.40 mV at tt).
 
 ## The whole core (cal_top)
 
