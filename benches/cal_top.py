@@ -9,7 +9,7 @@
 It prints code_error, power_mw, the drift of the detector biases between the two reads of a comparison
 (what moves DP - DN), the edge at which the final code lands, DP and DN extremes, the detuning between the
 detector calibrating and parked (best code and capacitance in LSB), and exits non-zero when a simulation or a
-measurement fails.
+measurement fails. The steps while the tone runs and the warp they imply (design review C1) are printed last.
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
 """
 import math
@@ -25,6 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.calibration import best_code, landing, mean_power, rising_edges  # noqa: E402
+from slotmeas.warp import step_figures, steps_in, warp_fraction  # noqa: E402
 
 F_TONE = 790e6
 # The coil is fixed in the bench (not per corner): it resonates at 790 MHz with the core's
@@ -200,14 +201,43 @@ def tran_deck(header, netlist, vdd, vvp):
              "RCK cmpck CMPCK 1k", "RSN shn SHN 1k", "RSP shp SHP 1k", "RSR shr SHR 1k", "RDR drst DRST 1k",
              "REN en EN 1k",
              *[f"RB{b} b{b} B{b} 1k" for b in range(5)],
-             # Steps of at most 1 ns, ngspice's error control taking them down where the tone runs: against
-             # a 100 ps ceiling DP, DN and VCM agreed within 0.1 mV to 4.25 us at a third of the time
-             # (design notes).
-             *SOLVER, *[f".options {o}" for o in TRAN_OPTIONS], f".tran 1n {t_stop:.6g}",
+             *SOLVER, *step_control(t_stop), *[f".options {o}" for o in TRAN_OPTIONS],
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)",
-             "run", "wrdata tran.txt " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)", ".endc", ".end"]
+             *tone_run(), "wrdata tran.txt " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# Step control (design review C1). Trapezoidal integration at step h resonates the tank as if its C were (w h)^2 / 6
+# larger. The quiet reset runs at ngspice's default trtol under the 1 ns ceiling; the run stops 20 ns before the tone
+# and resumes at TONE_TRTOL, which sets the step wherever the circuit moves (ngspice keeps no step ceiling that a
+# resumed run could change). SLOT_TUNE_STEP_SCALE=0.5 halves every step (make cal-half-step), never in CI: the
+# ceiling by 2, trtol by 8 (trapezoidal's error goes as h^3).
+QUIET_TRTOL = 7
+TONE_TRTOL = 0.02
+STEP_SCALE = float(os.environ.get("SLOT_TUNE_STEP_SCALE", "1"))
+
+
+def step_control(t_stop):
+    if not 0 < STEP_SCALE <= 1:
+        raise BenchError(f"SLOT_TUNE_STEP_SCALE={STEP_SCALE:g} is not in (0, 1]")
+    return [f".options trtol={QUIET_TRTOL * STEP_SCALE ** 3:.4g}", f".tran {1e-9 * STEP_SCALE:.4g} {t_stop:.6g}"]
+
+
+def tone_run():
+    # `delete all` removes the stop (and the save list, which the running plot has already taken)
+    return [f"stop when time > {T_TONE - 20e-9:.6g}", "run", f"option trtol={TONE_TRTOL * STEP_SCALE ** 3:.4g}",
+            "delete all", "resume"]
+
+
+def step_warp(t, caps, t_start, t_stop):
+    """Steps while the tone runs and the warp they imply, in LSB at code 15.5 of this run's state deck."""
+    fig = step_figures(steps_in(t, t_start, t_stop))
+    for name in ("median", "p95", "max"):
+        print(f"tone_step_{name}_ps = {fig[name] * 1e12:.4g}")
+    lsb = (caps["cal_31"] - caps["cal_0"]) / 31
+    warp = warp_fraction(steps_in(t, t_start, t_stop), F_TONE) * (caps["cal_15"] + lsb / 2) / lsb
+    print(f"warp_lsb = {warp:.4g}")
 
 
 def read_table(path):
@@ -303,6 +333,7 @@ def main():
         print(f"{node}_min_v = {v.min():.6g}")
         print(f"{node}_max_v = {v.max():.6g}")
         print(f"{node}_headroom_v = {float(np.min(w['v(vdd)'][cal] - v)):.6g}")
+    step_warp(t, caps, T_TONE, t[-1])
     return 0
 
 

@@ -138,3 +138,20 @@ def test_coil_for_code_refuses_missing_or_falling():
         coil_for_code({16: 3.0e-12, 17: 2.9e-12}, 16.6, F, 30)
     with pytest.raises(MeasurementError):
         coil_for_code({16: 2.9e-12, 17: float("nan")}, 16.6, F, 30)
+
+
+# ---- cal_top's step figures ----
+
+def test_cal_top_step_warp_known_answer(capsys):
+    import cal_top
+    quiet = np.arange(0, 3.8e-6, 1e-9)
+    tone = np.arange(3.8e-6, 4.0e-6, 20e-12)
+    t = np.concatenate((quiet, tone))
+    caps = {"cal_0": 1.0e-12, "cal_15": 2.5e-12, "cal_31": 4.1e-12}  # LSB 0.1 pF, C(15.5) 2.55 pF
+    cal_top.step_warp(t, caps, 3.8e-6, t[-1])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["tone_step_median_ps"]) == pytest.approx(20, rel=1e-3)
+    assert float(figures["tone_step_max_ps"]) == pytest.approx(20, rel=1e-3)
+    assert float(figures["warp_lsb"]) == pytest.approx((W * 20e-12) ** 2 / 6 * 25.5, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        cal_top.step_warp(quiet, caps, 3.8e-6, 4.0e-6)  # no tone window in the waveform
