@@ -11,6 +11,9 @@
 #   make crossings       recorded run: cal_top and array_hd3 at ss hot 1.98 V and ff cold 1.62 V (long)
 #   make read-pair-solver recorded run: read_pair under its own solver setting and a converged one (runs/read_pair_solver.csv)
 #   make hd3-step        recorded run: array_hd3 at fast at half the step ceiling (runs/hd3_step.csv)
+#   make warp            recorded run: the bench's tank, AC against transients at five step ceilings (runs/warp.csv)
+#   make cal-half-step   recorded run: cal_top at slow at its step and at half of it (long; runs/cal_half_step.csv)
+#   make coil-sweep-edge recorded run: cal_top at tt and slow, AC peak at code 16.6 and 17.0 (long)
 #   make layout          draws the array in Magic and writes its netlist for simulation (build/layout/)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
@@ -22,7 +25,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver clean
+.PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements.
 deps:
@@ -108,6 +111,15 @@ crossings: deps build
 	$(PYTHON) benches/recorded.py crossings_cal runs/crossings.toml cal_top ss_hot_hv,ff_cold_lv
 	$(PYTHON) benches/recorded.py crossings_hd3_ss runs/crossings.toml array_hd3 ss_hot_hv --at temp=85 --at vdd=1.98
 	$(PYTHON) benches/recorded.py crossings_hd3_ff runs/crossings.toml array_hd3 ff_cold_lv --at temp=-40 --at vdd=1.62
+
+warp: deps
+	$(PYTHON) benches/warp.py
+
+cal-half-step: deps build layout
+	$(PYTHON) runs/cal_half_step.py slow
+
+coil-sweep-edge: deps build layout
+	$(PYTHON) benches/sweeps.py edge
 
 clean:
 	rm -rf $(BUILD)

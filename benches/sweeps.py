@@ -1,8 +1,10 @@
-"""Recorded sweeps of cal_top that are too long for CI (make coil-sweep, make tone-phase).
+"""Recorded sweeps of cal_top that are too long for CI (make coil-sweep, make tone-phase, make coil-sweep-edge).
 
 coil:  the coil is moved so that the best code visits 0..31 (design review DR5); each point is
        one cal_top run at typical with L chosen for resonance at that code's capacitance.
 phase: cal_top at typical with the tone started at 90 degrees (design review DR6).
+edge:  cal_top at tt and slow with the coil placed so that the AC peak sits at code 16.6 and 17.0
+       (design review C3), sized from the whole core's RF-port capacitance at that corner.
 Each point runs cal_top.py in a folder of its own, on the header and netlist that one
 `signoff sim` of cal_top leaves, JOBS at a time, and the results go to runs/NAME.csv (committed,
 failures too).
@@ -13,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,40 +23,56 @@ ROOT = Path(__file__).resolve().parent.parent
 JOBS = int(os.environ.get("JOBS", "6"))
 
 
-def prepare():
-    """One signoff sim of cal_top's AC reference (fast) leaves the header and the cells."""
-    folder = ROOT / "build" / "signoff" / "slot_tune.sim.cal_top" / "spec" / "cal_top" / "tt"
+def prepare(corner="tt"):
+    """One signoff sim of cal_top's AC reference (fast) at a corner leaves the header, the cells and ngspice's
+    start-up file (build/sweeps/prep_CORNER/)."""
+    out = ROOT / "build" / "sweeps" / f"prep_{corner}"
+    folder = out / "spec" / "cal_top" / corner
     env = os.environ | {"SLOT_TUNE_ONLY_AC": "1"}
-    subprocess.run(["signoff", "sim", "signoff/slot_tune.toml", "cal_top", "--corner", "tt"], cwd=ROOT, env=env,
-                   check=False, stdout=subprocess.DEVNULL)
+    subprocess.run(["signoff", "sim", "signoff/slot_tune.toml", "cal_top", "--corner", corner, "--out", str(out)],
+                   cwd=ROOT, env=env, check=False, stdout=subprocess.DEVNULL)
     header, cells = folder / "header.spice", folder / "cells.spice"
     if not (header.exists() and cells.exists()):
         sys.exit(f"sweeps: no header or cells in {folder}")
-    return header, cells, folder / "cal_ac.txt"
+    # ngspice's start-up file that signoff writes for its runs (ngbehavior=hsa, one thread and so on): the
+    # sweeps' runs use it too, so that they simulate as signoff's own runs do.
+    if not (out / "spice" / ".spiceinit").exists():
+        sys.exit(f"sweeps: no ngspice start-up file in {out / 'spice'}")
+    return header, cells, out / "spice"
 
 
-# ngspice's start-up file that signoff writes for its runs (ngbehavior=hsa, one thread and so on):
-# the sweeps' runs use it too, so that they simulate as signoff's own runs do.
-SPICEINIT = ROOT / "build" / "signoff" / "slot_tune.sim.cal_top" / "spice"
+def header_vdd(header):
+    """The supply of the corner that signoff's header describes (its `.param vdd=` line)."""
+    found = re.findall(r"(?m)^\.param vdd=(\S+)", Path(header).read_text())
+    if len(found) != 1:
+        sys.exit(f"sweeps: {header} names no single vdd")
+    return found[0]
 
 
-def run_point(name, header, cells, extra):
-    folder = ROOT / "build" / "sweeps" / name
+def run_point(name, header, cells, extra, spiceinit, corner="tt", folder=None):
+    """One cal_top run in a folder of its own; its printed figures and a status."""
+    folder = folder or ROOT / "build" / "sweeps" / name
     folder.mkdir(parents=True, exist_ok=True)
     env = os.environ | extra | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
-                                "SIGNOFF_NETLIST": str(cells), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt",
-                                "SPICE_USERINIT_DIR": str(SPICEINIT)}
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "cal_top.py")], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=7200)
+                                "SIGNOFF_NETLIST": str(cells), "SIGNOFF_VDD": header_vdd(header),
+                                "SIGNOFF_CORNER": corner, "SPICE_USERINIT_DIR": str(spiceinit)}
+    start = time.monotonic()
+    try:
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "cal_top.py")], cwd=ROOT, env=env,
+                              capture_output=True, text=True, timeout=4 * 3600)
+    except subprocess.TimeoutExpired:
+        return {"point": name, **extra, "status": "failed: over 4 hours"}
+    (folder / "cal_top.out").write_text(done.stdout + done.stderr)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    figures["wall_s"] = f"{time.monotonic() - start:.0f}"
     figures["status"] = "ok" if done.returncode == 0 else "failed: " + done.stderr.strip()[-200:]
     return {"point": name, **extra, **figures}
 
 
 def main(what):
-    header, cells, _ = prepare()
-    if not (SPICEINIT / ".spiceinit").exists():
-        sys.exit(f"sweeps: no ngspice start-up file in {SPICEINIT}")
+    if what == "edge":
+        return edge()
+    header, cells, spiceinit = prepare()
     if what == "coil":
         # The core's capacitance at each code, from array_ac-like AC in cal_top's reference deck, is
         # not stored; the coil for code c is scaled from the bench's coil by the array's C(c)/C(15.5),
@@ -70,7 +89,7 @@ def main(what):
         points = [("phase90", {"SLOT_TUNE_TONE_PHASE": "90"})]
         out = ROOT / "runs" / "tone_phase.csv"
     with ThreadPoolExecutor(JOBS) as pool:
-        rows = list(pool.map(lambda p: run_point(p[0], header, cells, p[1]), points))
+        rows = list(pool.map(lambda p: run_point(p[0], header, cells, p[1], spiceinit), points))
     out.parent.mkdir(exist_ok=True)
     keys = list(dict.fromkeys(k for row in rows for k in row))
     with open(out, "w", newline="") as handle:
@@ -82,6 +101,92 @@ def main(what):
     bad = [r for r in rows if r.get("status") != "ok" or float(r.get("code_error", "99")) > 1]
     print(f"{len(rows) - len(bad)} passed, {len(bad)} failed")
     return 0
+
+
+# make coil-sweep-edge: where comparison 1 (15 -> 16) decides near its edge (design review C3), at Q 30.
+EDGE_CORNERS = ["tt", "slow"]
+EDGE_TARGETS = [16.6, 17.0]
+
+
+def port_caps(header, cells, spiceinit, corner, codes):
+    """The whole core's capacitance at RF (detector calibrating, as cal_top's state deck) at each code."""
+    from cal_top import port_deck  # noqa: E402
+    folder = ROOT / "build" / "sweeps" / f"edge_caps_{corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(header_vdd(header))
+    lines = port_deck(f"* sweeps: the core's capacitance at RF at {corner}", header, cells, vdd)
+    for code in codes:
+        lines.append("reset")
+        lines += [f"alter VB{b} dc = {((code >> b) & 1) * vdd}" for b in range(5)]
+        lines += ["ac lin 1 790meg 790meg", "let y = -i(vport)", "let c = imag(y) / (2 * pi * 790e6)",
+                  f'echo "c_code{code} = $&c"']
+    lines += [".endc", ".end"]
+    (folder / "port.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "port.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(spiceinit)}, timeout=1800)
+    (folder / "port.log").write_text(done.stdout + done.stderr)
+    found = {int(k): float(v) for k, v in re.findall(r"(?m)^c_code(\d+) = (\S+)", done.stdout)}
+    if done.returncode or sorted(found) != sorted(codes):
+        sys.exit(f"sweeps: the port deck at {corner} gave C at {sorted(found)} of {codes} (see {folder})")
+    return found
+
+
+def ac_peak(folder):
+    """The AC peak's fractional code: the parabola through the three codes around the argmax of cal_ac.txt."""
+    from cal_top import read_ac  # noqa: E402
+    from slotmeas.calibration import one_code_step  # noqa: E402
+    return one_code_step(read_ac(folder / "cal_ac.txt"))["peak"]
+
+
+def edge():
+    from cal_top import F_TONE, Q_COIL  # noqa: E402
+    from slotmeas import MeasurementError  # noqa: E402
+    from slotmeas.tank import coil_for_code  # noqa: E402
+    # EDGE_POINTS="tt:16.6" runs a subset (the plumbing check); OUT names another CSV
+    wanted = os.environ.get("EDGE_POINTS", "").split()
+    out = Path(os.environ.get("OUT", ROOT / "runs" / "coil_sweep_edge.csv"))
+    points = []
+    for corner in EDGE_CORNERS:
+        targets = [t for t in EDGE_TARGETS if not wanted or f"{corner}:{t:g}" in wanted]
+        if not targets:
+            continue
+        header, cells, spiceinit = prepare(corner)
+        caps = port_caps(header, cells, spiceinit, corner, sorted({c for t in targets for c in (int(t), int(t) + 1)}))
+        for target in targets:
+            coil = coil_for_code(caps, target, F_TONE, Q_COIL)
+            points.append((f"edge_{corner}_{target:g}", corner, header, cells, spiceinit,
+                           {"SLOT_TUNE_LCOIL": f"{coil:.6g}", "TARGET_PEAK": f"{target:g}"}))
+
+    def one(point):
+        name, corner, header, cells, spiceinit, extra = point
+        row = {"corner": corner, **run_point(name, header, cells, extra, spiceinit, corner)}
+        try:
+            peak = ac_peak(ROOT / "build" / "sweeps" / name)
+            row["ac_peak_code"] = f"{peak:.3f}"
+            row["peak_miss"] = f"{peak - float(extra['TARGET_PEAK']):+.3f}"
+        except (MeasurementError, OSError, KeyError, SystemExit) as error:
+            row["ac_peak_code"] = f"none ({error})"
+        if row["status"] == "ok" and "code_error" not in row:
+            row["status"] = "failed: no code_error"
+        return row
+
+    with ThreadPoolExecutor(min(JOBS, 2)) as pool:
+        rows = list(pool.map(one, points))
+    first = ["point", "corner", "TARGET_PEAK", "ac_peak_code", "peak_miss", "SLOT_TUNE_LCOIL", "best_code",
+             "final_code", "code_error"]
+    keys = first + [k for k in dict.fromkeys(k for row in rows for k in row) if k not in first]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with open(out, "w", newline="") as handle:
+        handle.write("# generated by `make coil-sweep-edge` (benches/sweeps.py edge): cal_top at tt and slow, the array "
+                     "extracted, coil (Q 30) placed from the core's RF-port C at the corner so that the AC peak sits at "
+                     "TARGET_PEAK; ac_peak_code is the parabola through the AC sweep's argmax and its neighbours"
+                     f"{'; only ' + ' '.join(wanted) if wanted else ''}\n")
+        writer = csv.DictWriter(handle, keys, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
+    for row in rows:
+        print(" ".join(f"{k}={row.get(k, '')}" for k in first + ["status"]))
+    return 0 if all(r["status"] == "ok" for r in rows) else 1
 
 
 def array_caps():
@@ -102,6 +207,6 @@ def array_caps():
 
 if __name__ == "__main__":
     sys.path.insert(0, str(ROOT / "benches"))
-    if len(sys.argv) != 2 or sys.argv[1] not in ("coil", "phase"):
-        sys.exit("usage: sweeps.py coil|phase")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("coil", "phase", "edge"):
+        sys.exit("usage: sweeps.py coil|phase|edge")
     sys.exit(main(sys.argv[1]))

@@ -156,6 +156,9 @@ prints each one's output and wall time when both are done.
 | `make crossings` | recorded: `cal_top` and `array_hd3` at ss, 85 C, 1.98 V and ff, -40 C, 1.62 V with the passives crossed, through `runs/crossings.toml` (`runs/crossings_*.csv`) |
 | `make hd3-step` | recorded: `array_hd3` at half its step ceiling (`runs/hd3_step.csv`); with `PAIR=256`, T/256 against T/512 (`runs/hd3_step_256_512.csv`) |
 | `make read-pair-solver` | recorded: `read_pair` under a second solver setting (`runs/read_pair_solver.csv`) |
+| `make warp` | recorded: the bench's tank (coil, Q 30, the core at code 15.5 as one capacitor) in AC and in transients at step ceilings of 60 to 5 ps (`runs/warp.csv`, seconds) |
+| `make cal-half-step` | recorded: `cal_top` at slow at its own step and at half of it (`runs/cal_half_step.csv`, ~2 hours) |
+| `make coil-sweep-edge` | recorded: `cal_top` at tt and slow with the coil placed so that the AC peak sits at code 16.6 and 17.0 (`runs/coil_sweep_edge.csv`, ~1 hour a run at slow) |
 
 Recorded runs are make targets, not CI; each writes its CSV with the command that made it on the first
 line, failures too.
