@@ -212,22 +212,24 @@ def tran_deck(header, netlist, vdd, vvp):
 # larger. The quiet reset runs at ngspice's default trtol under the 1 ns ceiling; the run stops 20 ns before the tone
 # and resumes at TONE_TRTOL, which sets the step wherever the circuit moves (ngspice keeps no step ceiling that a
 # resumed run could change). SLOT_TUNE_STEP_SCALE=0.5 halves every step (make cal-half-step), never in CI: the
-# ceiling by 2, trtol by 8 (trapezoidal's error goes as h^3).
-QUIET_TRTOL = 7
-TONE_TRTOL = 0.02
+# ceiling by 2, trtol by 2^3.5 (near trtol 0.02 the tone's step went as trtol^0.29, not as the bare tank's ^(1/3)).
+QUIET_TRTOL = 7  # ngspice's default
+TONE_TRTOL = 0.02  # 14.7 ps median, 0.034 LSB at tt; 0.05 left 0.062 (design notes, the whole core 11-12)
 STEP_SCALE = float(os.environ.get("SLOT_TUNE_STEP_SCALE", "1"))
+TRTOL_POWER = 3.5
 
 
 def step_control(t_stop):
     if not 0 < STEP_SCALE <= 1:
         raise BenchError(f"SLOT_TUNE_STEP_SCALE={STEP_SCALE:g} is not in (0, 1]")
-    return [f".options trtol={QUIET_TRTOL * STEP_SCALE ** 3:.4g}", f".tran {1e-9 * STEP_SCALE:.4g} {t_stop:.6g}"]
+    return [f".options trtol={QUIET_TRTOL * STEP_SCALE ** TRTOL_POWER:.4g}",
+            f".tran {1e-9 * STEP_SCALE:.4g} {t_stop:.6g}"]
 
 
 def tone_run():
     # `delete all` removes the stop (and the save list, which the running plot has already taken)
-    return [f"stop when time > {T_TONE - 20e-9:.6g}", "run", f"option trtol={TONE_TRTOL * STEP_SCALE ** 3:.4g}",
-            "delete all", "resume"]
+    return [f"stop when time > {T_TONE - 20e-9:.6g}", "run",
+            f"option trtol={TONE_TRTOL * STEP_SCALE ** TRTOL_POWER:.4g}", "delete all", "resume"]
 
 
 def step_warp(t, caps, t_start, t_stop):

@@ -338,6 +338,34 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    clean-clone CI run (commit eebf35d) took 1337 s: slot_tune 1309 s, dtc_array 267 s (566 s before); the last
    (commit 7c713ff) 1536 s, `cal_top` ending at ~1480 s: it is the critical path, with ~4.5 minutes to spare.
 
+10. **The calibration transient landed half a code low** (design review C1). Cause: trapezoidal integration at step
+    h drives the tank as if its C were (w h)^2 / 6 larger, and under `.tran 1n` ngspice stepped at 58 ps median, 79 ps
+    p95 while the tone ran: 0.51 LSB at code 15.5 (scratch run of cal_top's transient to 4.25 us, tt, array
+    extracted, 2026-12-21). `make warp` (`runs/warp.csv`, bare tank: coil, Q 30, 2.80046 pF from the state deck at
+    tt) shows the transient's peak shifted by 0.435 / 0.194 / 0.049 / 0.012 / 0.003 LSB at ceilings of 60 / 40 /
+    20 / 10 / 5 ps, within 0.5% of (w h)^2 / 6 (0.437 / 0.194 / 0.049 / 0.012 / 0.003). Fix: item 12.
+11. **trtol over the whole transient cost 3x and still missed.** `.options trtol=0.05` (default 7) took the scratch
+    run above from 4.3 to 13.0 minutes, tripled the quiet reset's steps (6,772 to 19,426: every clock edge) and left
+    20 / 30 / 35 ps median / p95 / max while the tone ran, 0.062 LSB. In the whole circuit the step goes as
+    trtol^0.22, not trtol^(1/3) as in the bare tank (7 to 0.05 shortened it 3x, not 5.2x). Fix: item 12.
+12. **Step control: the quiet reset at the default trtol, the tone at trtol 0.02.** ngspice 45 has no step ceiling
+    that can change within a run, but `option trtol=...` between a `stop` and `resume` takes effect at the next step
+    (tried on the bare tank: 157 ps to 20 ps at once). cal_top stops 20 ns before the tone starts and resumes at
+    trtol 0.02. Scratch runs of the transient to 4.25 us at tt (array extracted, 2026-12-21, two at a time on a shared
+    machine), tone steps median / p95 / max and warp: trtol 0.02, 14.7 / 21.7 / 26.5 ps, 0.034 LSB, 13.6 minutes;
+    trtol 0.01, 12.0 / 17.3 / 20.5 ps, 0.022 LSB, 15.5 minutes (4.3 at the old step); the quiet reset kept its
+    6,801-6,815 steps. The warp figure (length-weighted (w h)^2 / 6)
+    was checked by replaying each run's own accepted steps through a trapezoidal integration of the bare tank in
+    Python (scratch): shifts 0.508 / 0.0334 / 0.0216 LSB against estimates 0.508 / 0.0339 / 0.0217.
+13. **`stop when` held after `resume`**: the condition is still true at the next step, so the resumed run stopped
+    again after one step (bare tank, scratch). Fix: `delete all` before `resume`; it also clears the save list, which
+    the running plot has already taken (every saved vector kept its points).
+14. **The edge coil would have missed its code** (design review C3): `benches/sweeps.py` sized the coil from
+    `array_ac`'s C(code), which leaves out the core's fixed ~61 fF (detector, RF bus), so the peak lands 0.1-0.3 code
+    below the target. Fix: `make coil-sweep-edge` sizes it from the whole core's RF-port capacitance at the corner
+    (detector calibrating, as cal_top's state deck), interpolated at the fractional code, with the coil's Q
+    (L = 1 / (w^2 C (1 + 1/Q^2))), and records where the AC peak then sits. The older `make coil-sweep` is unchanged.
+
 ## The reference
 
 1. **The start-up could lock in a dead state at slow, cold**: the injector ran from VP into VN and pinned VP
