@@ -69,7 +69,8 @@ def main(corner="slow"):
     for row in rows:
         if row["judged"] or row["figure"] in ("status", "tone_step_median_ps", "warp_lsb", "wall_s"):
             print(f"{row['figure']}: {row['own_step']} -> {row['half_step']} ({row['difference']})")
-    return 0 if own["status"] == half["status"] == "ok" else 1
+    missing = [r["figure"] for r in rows if r["difference"] == "missing"]
+    return 0 if own["status"] == half["status"] == "ok" and not missing else 1
 
 
 if __name__ == "__main__":

@@ -116,6 +116,10 @@ it sets the best code at each corner (16 / 13 / 19).
   +/-0.4 dB between 4-period windows in steady state (design notes, the array's item 14).
 - `runs/crossings_hd3_ss.csv` and `runs/crossings_hd3_ff.csv` were taken on the earlier 28-period `array_hd3`.
 - `runs/read_pair_solver.csv` (`make read-pair-solver`, 2026-12-21, array extracted): above.
+- `runs/warp.csv` (`make warp`, 2026-12-21): the bench's tank alone (14.49 nH, Q 30, the core's 2.80046 pF at code
+  15.5 from `cal_top`'s state deck at tt, array extracted, as one capacitor): the transient's peak sits 0.435 / 0.194 /
+  0.049 / 0.012 / 0.003 LSB below AC's at step ceilings of 60 / 40 / 20 / 10 / 5 ps, within 0.5% of (w h)^2 / 6
+  (design review C1; design notes, the whole core's item 10).
 - `runs/cal_mismatch.csv` (`make cal-mismatch`, 2026-12-21, array extracted): `cal_top` at slow over 8 fixed mismatch
   seeds and the nominal draw: all 9 land within one code of their best code 13 (final code 12 in eight, 13 in one,
   from edge 27 or 24), bias drift 1.55-1.67 mV.
