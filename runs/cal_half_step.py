@@ -8,6 +8,7 @@ those. A run that fails or prints no code_error is recorded so.
 
     python3 runs/cal_half_step.py [CORNER]      (make cal-half-step)
     SLOT_TUNE_ONLY_AC=1 OUT=/tmp/x.csv ...      checks the plumbing in minutes: both runs stop after the AC decks
+    JOBS=1                                      one run at a time
 """
 import csv
 import os
@@ -43,7 +44,7 @@ def main(corner="slow"):
         return run_point(f"{corner}_{label}", header, cells, {"SLOT_TUNE_STEP_SCALE": scale}, spiceinit, corner,
                          folder)
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(int(os.environ.get("JOBS", "2"))) as pool:
         own, half = pool.map(one, SCALES.items())
     for run in (own, half):
         if run["status"] == "ok" and "code_error" not in run:

@@ -101,6 +101,14 @@ slow and fast. It is not compensated.
 typical (`python3 benches/cal_top.py --coil` at tt, 2026-12-21, array extracted: C(15.5) = 2.801 pF); in the CI run
 it sets the best code at each corner (16 / 13 / 19).
 
+**Step control of the calibration transient** (design review C1, after the CI run above): `cal_top` runs the quiet
+reset as before (ngspice's default trtol, 1 ns ceiling), stops 20 ns before the tone and resumes at trtol 0.02, and
+prints the tone's steps and the warp they imply (`warp_lsb`, row `cal_step_warp`, at most 0.05 LSB). `signoff sim`
+of commit b0bc888 (array extracted, 2026-12-21): at tt, steps 15.3 ps median / 21.8 p95 / 27.2 max, warp 0.034 LSB,
+best code 16, final 15 (error 1), 48.1 minutes; at slow, 15.0 / 21.8 / 25.5 ps, 0.033 LSB, best 13, final 13 (12
+before), 46.6 minutes (two runs at a time on a shared machine). Not run at fast. `cal_top` takes ~3 times as long as
+before: the CI time above no longer holds. `SLOT_TUNE_STEP_SCALE=0.5` halves the step for `make cal-half-step`.
+
 **Recorded runs** (make targets, not CI; each CSV names its command on its first line):
 - `runs/coil_sweep.csv` (`make coil-sweep`, 2026-12-21, array extracted): `cal_top` at tt with the coil moved so
   that the best code is each of 0..31: the best code visits all 32, and all 32 land within one code (12 on it, 20

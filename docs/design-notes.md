@@ -356,7 +356,12 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     trtol 0.01, 12.0 / 17.3 / 20.5 ps, 0.022 LSB, 15.5 minutes (4.3 at the old step); the quiet reset kept its
     6,801-6,815 steps. The warp figure (length-weighted (w h)^2 / 6)
     was checked by replaying each run's own accepted steps through a trapezoidal integration of the bare tank in
-    Python (scratch): shifts 0.508 / 0.0334 / 0.0216 LSB against estimates 0.508 / 0.0339 / 0.0217.
+    Python (scratch): shifts 0.508 / 0.0334 / 0.0216 LSB against estimates 0.508 / 0.0339 / 0.0217. The whole
+    `cal_top` at trtol 0.02 (`signoff sim`, commit b0bc888, array extracted, bench coil, 2026-12-21, two at a time):
+    tt, tone steps 15.3 / 21.8 / 27.2 ps, `warp_lsb` 0.034, best code 16, lands 15 (error 1, as before), 48.1
+    minutes; slow, 15.0 / 21.8 / 25.5 ps, 0.033 LSB, best code 13, lands 13 (12 before), 46.6 minutes. At tt the
+    AC peak sits at 15.54, 0.04 code from comparison 1's edge, where design review C2 and C3 (~6 mV against a
+    7-8 mV one-code signal) decide, not the step. The bench's `minutes` is 90; CI's 30 minutes (DR10) no longer hold.
 13. **`stop when` held after `resume`**: the condition is still true at the next step, so the resumed run stopped
     again after one step (bare tank, scratch). Fix: `delete all` before `resume`; it also clears the save list, which
     the running plot has already taken (every saved vector kept its points).
