@@ -369,7 +369,9 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     `array_ac`'s C(code), which leaves out the core's fixed ~61 fF (detector, RF bus), so the peak lands 0.1-0.3 code
     below the target. Fix: `make coil-sweep-edge` sizes it from the whole core's RF-port capacitance at the corner
     (detector calibrating, as cal_top's state deck), interpolated at the fractional code, with the coil's Q
-    (L = 1 / (w^2 C (1 + 1/Q^2))), and records where the AC peak then sits. The older `make coil-sweep` is unchanged.
+    (L = 1 / (w^2 C (1 + 1/Q^2))), and records where the AC peak then sits: at tt for 16.6, C(16) / C(17) = 2.84945 /
+    2.94372 pF, L = 13.951 nH, AC peak at 16.662 (the target's plumbing check with `SLOT_TUNE_ONLY_AC=1`,
+    2026-12-21, array extracted). The older `make coil-sweep` is unchanged.
 
 ## The reference
 
