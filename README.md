@@ -101,6 +101,14 @@ slow and fast. It is not compensated.
 typical (`python3 benches/cal_top.py --coil` at tt, 2026-12-21, array extracted: C(15.5) = 2.801 pF); in the CI run
 it sets the best code at each corner (16 / 13 / 19).
 
+**Step control of the calibration transient** (design review C1, after the CI run above): `cal_top` runs the quiet
+reset as before (ngspice's default trtol, 1 ns ceiling), stops 20 ns before the tone and resumes at trtol 0.02, and
+prints the tone's steps and the warp they imply (`warp_lsb`, row `cal_step_warp`, at most 0.05 LSB). `signoff sim`
+of commit b0bc888 (array extracted, 2026-12-21): at tt, steps 15.3 ps median / 21.8 p95 / 27.2 max, warp 0.034 LSB,
+best code 16, final 15 (error 1), 48.1 minutes; at slow, 15.0 / 21.8 / 25.5 ps, 0.033 LSB, best 13, final 13 (12
+before), 46.6 minutes (two runs at a time on a shared machine). Not run at fast. `cal_top` takes ~3 times as long as
+before: the CI time above no longer holds. `SLOT_TUNE_STEP_SCALE=0.5` halves the step for `make cal-half-step`.
+
 **Recorded runs** (make targets, not CI; each CSV names its command on its first line):
 - `runs/coil_sweep.csv` (`make coil-sweep`, 2026-12-21, array extracted): `cal_top` at tt with the coil moved so
   that the best code is each of 0..31: the best code visits all 32, and all 32 land within one code (12 on it, 20
@@ -116,6 +124,10 @@ it sets the best code at each corner (16 / 13 / 19).
   +/-0.4 dB between 4-period windows in steady state (design notes, the array's item 14).
 - `runs/crossings_hd3_ss.csv` and `runs/crossings_hd3_ff.csv` were taken on the earlier 28-period `array_hd3`.
 - `runs/read_pair_solver.csv` (`make read-pair-solver`, 2026-12-21, array extracted): above.
+- `runs/warp.csv` (`make warp`, 2026-12-21): the bench's tank alone (14.49 nH, Q 30, the core's 2.80046 pF at code
+  15.5 from `cal_top`'s state deck at tt, array extracted, as one capacitor): the transient's peak sits 0.435 / 0.194 /
+  0.049 / 0.012 / 0.003 LSB below AC's at step ceilings of 60 / 40 / 20 / 10 / 5 ps, within 0.5% of (w h)^2 / 6
+  (design review C1; design notes, the whole core's item 10).
 - `runs/cal_mismatch.csv` (`make cal-mismatch`, 2026-12-21, array extracted): `cal_top` at slow over 8 fixed mismatch
   seeds and the nominal draw: all 9 land within one code of their best code 13 (final code 12 in eight, 13 in one,
   from edge 27 or 24), bias drift 1.55-1.67 mV.
@@ -156,6 +168,9 @@ prints each one's output and wall time when both are done.
 | `make crossings` | recorded: `cal_top` and `array_hd3` at ss, 85 C, 1.98 V and ff, -40 C, 1.62 V with the passives crossed, through `runs/crossings.toml` (`runs/crossings_*.csv`) |
 | `make hd3-step` | recorded: `array_hd3` at half its step ceiling (`runs/hd3_step.csv`); with `PAIR=256`, T/256 against T/512 (`runs/hd3_step_256_512.csv`) |
 | `make read-pair-solver` | recorded: `read_pair` under a second solver setting (`runs/read_pair_solver.csv`) |
+| `make warp` | recorded: the bench's tank (coil, Q 30, the core at code 15.5 as one capacitor) in AC and in transients at step ceilings of 60 to 5 ps (`runs/warp.csv`, seconds) |
+| `make cal-half-step` | recorded: `cal_top` at slow at its own step and at half of it (`runs/cal_half_step.csv`, ~2 hours) |
+| `make coil-sweep-edge` | recorded: `cal_top` at tt and slow with the coil placed so that the AC peak sits at code 16.6 and 17.0 (`runs/coil_sweep_edge.csv`, ~1 hour a run at slow) |
 
 Recorded runs are make targets, not CI; each writes its CSV with the command that made it on the first
 line, failures too.
