@@ -24,7 +24,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from slotmeas import MeasurementError  # noqa: E402
-from slotmeas.calibration import best_code, landing, mean_power, rising_edges  # noqa: E402
+from slotmeas.calibration import best_code, code_at, landing, mean_power, rising_edges  # noqa: E402
+from slotmeas.reads import acquisitions, level_deviation, read_errors, tone_amplitude  # noqa: E402
 
 F_TONE = 790e6
 # The coil is fixed in the bench (not per corner): it resonates at 790 MHz with the core's
@@ -303,7 +304,43 @@ def main():
         print(f"{node}_min_v = {v.min():.6g}")
         print(f"{node}_max_v = {v.max():.6g}")
         print(f"{node}_headroom_v = {float(np.min(w['v(vdd)'][cal] - v)):.6g}")
+    windows = acquisitions(t, w["v(drst)"], sorted(p_end + n_end), vdd / 2, reset_rise)
+    print_read_amplitudes(w, windows, mags, vdd)
+    print_voff_deviation(w, windows)
     return 0
+
+
+def print_read_amplitudes(w, windows, mags, vdd):
+    """Each read's RF amplitude over its acquisition (DRST falling to its T opening) against the settled
+    amplitude of its code: the AC sweep's |V(RF)| scaled by the median over the reads of transient / AC, so that
+    one scale leaves code-dependent errors (gate lines or VOFF not settled, the tank's numerical warp) visible."""
+    t = w["time"]
+    if len(windows) != 10:
+        raise BenchError(f"{len(windows)} acquisitions seen; 10 expected")
+    bits_msb = [w[f"v(xcore.g{b})"] for b in range(4, -1, -1)]
+    codes = [code_at(t, bits_msb, stop, vdd / 2) for _, stop in windows]
+    amps = [tone_amplitude(t, w["v(rf)"], F_TONE, start, stop) for start, stop in windows]
+    scale, errors, worst = read_errors(amps, codes, mags)
+    print(f"read_scale = {scale:.6g}")
+    for n, (code, amp, err) in enumerate(zip(codes, amps, errors), 1):
+        print(f"read_code_{n} = {code}")
+        print(f"read_amp_{n}_mv = {amp * 1e3:.6g}")
+        print(f"read_err_{n}_pct = {err:.4g}")
+    print(f"read_amplitude_error_pct = {abs(errors[worst]):.4g}")
+
+
+def print_voff_deviation(w, windows):
+    """VOFF's worst deviation over the acquisitions (one-period means, so the tone's ripple averages out) from
+    its settled level: its mean over the 100 ns before the tone starts, code 15 on the array since the supply
+    ramp."""
+    t, v = w["time"], w["v(xcore.voff)"]
+    quiet = (t >= T_TONE - 100e-9) & (t <= T_TONE)
+    if quiet.sum() < 2:
+        raise BenchError("no VOFF before the tone")
+    settled = float(np.trapezoid(v[quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0]))
+    dev = max(level_deviation(t, v, F_TONE, start, stop, settled) for start, stop in windows)
+    print(f"voff_settled_v = {settled:.6g}")
+    print(f"voff_acq_dev_mv = {dev * 1e3:.4g}")
 
 
 def _falling(t, v, threshold):
