@@ -21,8 +21,13 @@
 * one; at tt and fast Q rose by up to 0.8: the line rides at RF and R_G loses less), and 4 uA per gate line that is
 * on (<= 20 uA at code 31, 1.98 V).
 * The rise: an nfet_01v8_lvt follower (gate on bb) takes G past VDD/2 fast and stops ~0.6 V under VDD; the pfet
-* switch and R_S finish the rise (bit 4: ~11 kohm x 3.2 pF); R_B bleeds the line only while the bit is on. R_S and R_B
-* are one res_high_po width, so the level is a ratio of like resistors. At RF the line sits behind ~11 kohm and rides
+* switch and R_S finish the rise; R_B bleeds the line only while the bit is on. R_S and R_B are one res_high_po width,
+* so the level is a ratio of like resistors.
+* Through R_S alone bit 4's gates reached only 1.02 V of 1.58 V 50 ns after a turn-on at slow (design notes, the
+* array's item 18). Bits 4-2 add a boost: the same divider at 1/k of its resistance (k = 10, 5, 2: k copies of R_S,
+* switches k times wider), on from the turn-on until an RC delay on bb ends (~0.15 us at slow), re-armed at once by
+* the turn-off. Equal ratios, so the level does not step when the boost leaves (R_S/k first, then R_B/k); no static
+* cost. The units' own R_G (100 kohm) then sets the rest: ~30 ns at slow. At RF the line sits behind ~11 kohm and rides
 * with its gates, which adds a little to their tracking (peak excess over the DC Vgs 0.015-0.019 V against ~0.02 V).
 * The channel's on level cannot take the margin instead: CH falls through VOFF/2 on the pull-down nfet into bit 4's
 * 10 pF, and a level ~40 mV above VSS that does not slow that fall needs a source of <= ~0.2 kohm: ~0.2 mA static.
@@ -41,6 +46,21 @@ XMG4F VDD bb4 G4 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16 nf=4 ad=2.32 as=3.4
 XMG4P gp4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B, end of the rise: switch of the high-level divider (~0.7 kohm)
 XRGS4 gp4 G4 VSS sky130_fd_pr__res_high_po W=0.35 L=10 $ R_S 10 kohm: high level = VDD x R_B/(R_S + R_B) ~ VDD - 2%
 XRGB4 G4 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=490 $ R_B 490 kohm: bleeds 4 uA at 1.98 V only while the bit is on
+* boost: the same divider at 1/10 of the resistance for ~0.1 us after the bit turns on (delay RC ~0.2 us)
+XMG4A pa4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ boost switch, on with the bit
+XMG4B pb4 bbd4 pa4 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=80 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ boost switch, off once the delay ends
+XRGS4B pb4 G4 VSS sky130_fd_pr__res_high_po W=0.35 L=10 m=10 $ R_S/10: 10 copies of R_S, heads and all; the two switches are 2 x 20 x R_S's pfet
+XRGB4B G4 qb4 VSS sky130_fd_pr__res_high_po W=0.35 L=48.6 $ R_B/10 with one head: same ratio, so no step when the boost ends
+XMG4C qb4 nbe4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ boost's R_B switch
+XRD4 bb4 dl4 VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ delay 200 kohm
+XMD4R dl4 nb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ re-arms the delay at once when the bit turns off
+XCD4D dl4 VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ delay 1 pF
+XMD4N nbd4 dl4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ delay inverter, long L against its slow input
+XMD4P nbd4 dl4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ delay inverter
+XME4N bbd4 nbd4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ delayed bb
+XME4P bbd4 nbd4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ delayed bb
+XMF4N nbe4 bbd4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one stage later: R_B/k leaves after R_S/k
+XMF4P nbe4 bbd4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ one stage later
 XMB4N bb4 nb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver of the channel stage
 XMB4P bb4 nb4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ pre-driver, pfet 2x
 XMC4N CH4 bb4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ CH = 0 (on): ~82 ohm vs the bit's 0.894 kohm R_CH load
@@ -54,6 +74,21 @@ XMG3F VDD bb3 G3 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32
 XMG3P gp3 nb3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B, end of the rise: switch of the high-level divider (~0.7 kohm)
 XRGS3 gp3 G3 VSS sky130_fd_pr__res_high_po W=0.35 L=10 $ R_S 10 kohm: high level = VDD x R_B/(R_S + R_B) ~ VDD - 2%
 XRGB3 G3 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=490 $ R_B 490 kohm: bleeds 4 uA at 1.98 V only while the bit is on
+* boost: the same divider at 1/5 of the resistance for ~0.1 us after the bit turns on (delay RC ~0.2 us)
+XMG3A pa3 nb3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ boost switch, on with the bit
+XMG3B pb3 bbd3 pa3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ boost switch, off once the delay ends
+XRGS3B pb3 G3 VSS sky130_fd_pr__res_high_po W=0.35 L=10 m=5 $ R_S/5: 5 copies of R_S, heads and all; the two switches are 2 x 10 x R_S's pfet
+XRGB3B G3 qb3 VSS sky130_fd_pr__res_high_po W=0.35 L=97.6 $ R_B/5 with one head: same ratio, so no step when the boost ends
+XMG3C qb3 nbe3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ boost's R_B switch
+XRD3 bb3 dl3 VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ delay 200 kohm
+XMD3R dl3 nb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ re-arms the delay at once when the bit turns off
+XCD3D dl3 VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ delay 1 pF
+XMD3N nbd3 dl3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ delay inverter, long L against its slow input
+XMD3P nbd3 dl3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ delay inverter
+XME3N bbd3 nbd3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ delayed bb
+XME3P bbd3 nbd3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ delayed bb
+XMF3N nbe3 bbd3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one stage later: R_B/k leaves after R_S/k
+XMF3P nbe3 bbd3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ one stage later
 XMB3N bb3 nb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB3P bb3 nb3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
 XMC3N CH3 bb3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ CH = 0 (on): ~164 ohm vs the bit's 1.79 kohm R_CH load
@@ -67,6 +102,21 @@ XMG2F VDD bb2 G2 VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16
 XMG2P gp2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ G = B, end of the rise: switch of the high-level divider (~0.7 kohm)
 XRGS2 gp2 G2 VSS sky130_fd_pr__res_high_po W=0.35 L=10 $ R_S 10 kohm: high level = VDD x R_B/(R_S + R_B) ~ VDD - 2%
 XRGB2 G2 VSS VSS sky130_fd_pr__res_high_po W=0.35 L=490 $ R_B 490 kohm: bleeds 4 uA at 1.98 V only while the bit is on
+* boost: the same divider at 1/2 of the resistance for ~0.1 us after the bit turns on (delay RC ~0.2 us)
+XMG2A pa2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ boost switch, on with the bit
+XMG2B pb2 bbd2 pa2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ boost switch, off once the delay ends
+XRGS2B pb2 G2 VSS sky130_fd_pr__res_high_po W=0.35 L=10 m=2 $ R_S/2: 2 copies of R_S, heads and all; the two switches are 2 x 4 x R_S's pfet
+XRGB2B G2 qb2 VSS sky130_fd_pr__res_high_po W=0.35 L=244.6 $ R_B/2 with one head: same ratio, so no step when the boost ends
+XMG2C qb2 nbe2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ boost's R_B switch
+XRD2 bb2 dl2 VSS sky130_fd_pr__res_high_po W=0.35 L=200 $ delay 200 kohm
+XMD2R dl2 nb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ re-arms the delay at once when the bit turns off
+XCD2D dl2 VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ delay 1 pF
+XMD2N nbd2 dl2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ delay inverter, long L against its slow input
+XMD2P nbd2 dl2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ delay inverter
+XME2N bbd2 nbd2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ delayed bb
+XME2P bbd2 nbd2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ delayed bb
+XMF2N nbe2 bbd2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one stage later: R_B/k leaves after R_S/k
+XMF2P nbe2 bbd2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ one stage later
 XMB2N bb2 nb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ pre-driver of the channel stage
 XMB2P bb2 nb2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pre-driver, pfet 2x
 XMC2N CH2 bb2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ CH = 0 (on): ~247 ohm vs the bit's 3.58 kohm R_CH load
