@@ -70,10 +70,13 @@ XMROF VGO VGO VRO VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35
 XRO2 VRO NDO VSS sky130_fd_pr__res_high_po W=0.35 L=620 $ ~620 kohm
 XMDOF NDO NDO VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ offsets most of V_GS
 * follower: W=40 sources ~1 mA for ~0.3 V more V_GS (a 16-unit turn-off); lvt for gate headroom at 1.62 V
-XMFOF VDD VGO VOFF VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ VOFF follower
+XMFOF VDD VGO VOFF VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ VOFF follower
 XMKOF VOFF VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA sink, copy of XM1
+* EN = 1: 3.5 uA more, so the follower's tail after a turn-off is ~2.75x faster while the reads are taken
+XMKOE KOE VN VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 nf=2 ad=1.015 as=2.03 pd=8.58 ps=17.16 $ 3.5 uA, 1.75 copies of XM1
+XMSOE VOFF EN KOE VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch of the sink
 * 0.5 pF on VGO: the follower's gate stays put (C > 2 x Cgs) while its source dips; R1 C = 0.14 us at power-up
-XCGO VGO VSS sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 $ 0.5 pF
+XCGO VGO VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
 * 6 x 1.82 pF on VOFF: the first ns of a burst, before the follower turns hard on (decoupling: one m= draw is fine)
 XCOF VOFF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6 $ 10.9 pF
 
