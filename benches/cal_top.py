@@ -318,7 +318,8 @@ def print_read_amplitudes(w, windows, mags, vdd):
     if len(windows) != 10:
         raise BenchError(f"{len(windows)} acquisitions seen; 10 expected")
     bits_msb = [w[f"v(xcore.g{b})"] for b in range(4, -1, -1)]
-    codes = [code_at(t, bits_msb, stop, vdd / 2) for _, stop in windows]
+    # the code at mid-window: the next code change shares the clock edge of T opening
+    codes = [code_at(t, bits_msb, (start + stop) / 2, vdd / 2) for start, stop in windows]
     amps = [tone_amplitude(t, w["v(rf)"], F_TONE, start, stop) for start, stop in windows]
     scale, errors, worst = read_errors(amps, codes, mags)
     print(f"read_scale = {scale:.6g}")
