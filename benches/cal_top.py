@@ -305,7 +305,8 @@ def main():
         print(f"{node}_max_v = {v.max():.6g}")
         print(f"{node}_headroom_v = {float(np.min(w['v(vdd)'][cal] - v)):.6g}")
     windows = acquisitions(t, w["v(drst)"], sorted(p_end + n_end), vdd / 2, reset_rise)
-    print_read_amplitudes(w, windows, mags, vdd)
+    codes = print_read_amplitudes(w, windows, mags, vdd)
+    print_read_warp(t, windows, codes, caps["cal_0"], lsb)
     print_voff_deviation(w, windows)
     return 0
 
@@ -328,6 +329,22 @@ def print_read_amplitudes(w, windows, mags, vdd):
         print(f"read_amp_{n}_mv = {amp * 1e3:.6g}")
         print(f"read_err_{n}_pct = {err:.4g}")
     print(f"read_amplitude_error_pct = {abs(errors[worst]):.4g}")
+    return codes
+
+
+def print_read_warp(t, windows, codes, c0, lsb):
+    """The trapezoidal warp of the tank over each acquisition, from the run's own steps (design review C1): the tank
+    resonates as if its C (C(0) + code LSB, detector calibrating) were (w h)^2 / 6 larger, h^2 the time-weighted mean
+    over the window; worst over the reads, in LSB. 0.05 LSB makes code-dependent read errors of a few tenths of a %
+    on the tank's slopes (architecture, Numerics of RF transients)."""
+    warp = 0.0
+    for (start, stop), code in zip(windows, codes):
+        h = np.diff(t[(t >= start) & (t <= stop)])
+        if h.size < 2:
+            raise BenchError("no steps in an acquisition")
+        c = c0 + lsb * code
+        warp = max(warp, c * (2 * math.pi * F_TONE) ** 2 * float(np.sum(h ** 3) / np.sum(h)) / 6 / lsb)
+    print(f"read_warp_lsb = {warp:.3g}")
 
 
 def print_voff_deviation(w, windows):

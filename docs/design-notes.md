@@ -116,6 +116,22 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     place of 2.01 us): at slow over four mismatch samples the offsets moved by 0.006-0.27 mV (0.489 against
     0.763 mV), so something in the chain had not settled (`signoff sim`, 2026-12-21). Not kept; the bench keeps
     its timing and bisects in 9 runs in place of 12 (the whole core's item 9).
+18. **The large bits' gate lines were still rising during the reads** (design review C2). In a scratch deck of the
+    core without its logic or tone (extracted array, slow, 15 -> 16 -> 7 -> 8 -> 23 -> 24 at 0.15-0.1 us apart,
+    2026-12-21) a unit gate of bit 4 (`xu4_0`, behind its R_G) stood at 1.024 / 1.183 / 1.302 V of its final
+    1.581 V 50 / 75 / 100 ns after the turn-on. Cause: the lvt follower stops ~0.6 V under VDD and the pfet and R_S
+    (10 kohm) finish the rise into the line and its gates. Attempt 1: R_S 2 kohm and R_B 131 kohm for bit 4 (4 kohm
+    and 222 kohm for bit 3; a short res_high_po carries a ~0.68 kohm head, so R_B was set from simulated levels, within
+    0.02% of bits 2-0's ratio at tt, ss and ff): 1.327 / 1.461 / 1.525 V, for 15 + 9 uA of static bleed at 1.98 V; not
+    kept. Attempt 2 (scratch): R_S ~0.55 kohm with a 32 um pfet (~65 uA of bleed): 1.466 / 1.537 / 1.563 V with the
+    line itself at 1.558 V at +50 ns, the floor that the units' own R_G (100 kohm) and gate capacitance set (~25-30 ns
+    at slow). Fix, kept: bits 4-2 add the same divider at 1/k of its resistance (k = 10, 5, 2), from the turn-on until
+    an RC delay on bb ends (~0.15 us at slow); 1.447 / 1.530 / 1.562 V on bits 4, 3 and 2 alike, with no static cost.
+    Its level with the boost held on is within 0.6 mV of the hold level (driver alone with lumped line loads, tt, ss
+    and ff at 1.98 V and ss at 1.62 V). On the way: the first boost let R_B/k go before R_S/k (the first and second
+    delay inverters), which lifted bit 4's line 30 mV ~0.15 us after its turn-on; a third inverter now takes R_B/k off
+    one stage later. Its delay also needed ~0.2 us to re-arm after a turn-off, so bit 3, back on 0.25 us after it
+    went off, got no boost (1.18 V at +50 ns); an nfet on nb now empties the delay at the turn-off.
 
 ## The drawn array (layout/dtc_array.tcl)
 
@@ -347,6 +363,16 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    from resistor strings with the replica inside.
 4. **No deep n-well in bias_ref**: each lvt follower shares the substrate body with its replica, which
    keeps the kit's pw2dn junction (array item 1) out of this block.
+5. **VOFF stayed 30-100 mV low through the calibration** after the turn-offs (design review C2). In the scratch
+   deck of the array's item 18 (extracted array, slow, no tone, 2026-12-21), 15 -> 16 took VOFF from 0.858 to
+   0.621 V, and it stood 145 / 110 / 87 mV low 50 / 75 / 100 ns after the change. Cause: ~8 pC of channel charge from
+   the node (10.9 + 2 pF of MIM and the off lines, ~25-35 pF in all), returned by a W = 40, L = 0.5 follower that sat
+   in strong inversion at the hundreds of uA of a burst and then, near its level, only as fast as C n UT / I_q
+   allows (~0.5 us at 2 uA). Fix, partial: a W = 200 follower, 1 pF on its gate (against five times the gate area)
+   and 3.5 uA more sink while EN = 1 (6.3 uW): 99 / 68 / 47 mV low. A 3 pF gate capacitor held VOFF at 0.38 V
+   0.5 us after the supply ramp (0.78 V with 1 pF; 280 kohm on ~3.5 pF), not kept. Within 20 mV at
+   +50 ns (the row `voff_acquisition_deviation`) a follower needs ~19 uA of quiescent current (~34 uW against the
+   ~7 uW left to it) or a loop (a flipped voltage follower, which brings its own stability row): open.
 
 ## The logic
 
