@@ -12,8 +12,8 @@
 *   VOFF ~1.0 V at 1.8 V: lvt source follower on a second, always-on string; it needs no reference current,
 *        so it comes up with VDD; 10.9 pF MIM on the node.
 * EN = 1: all on. EN = 0: IBD, VBD, VCM and their branches carry no current and sit at VSS; the core
-* and VOFF stay alive. Supply current (bias_startup, tt, 1.8 V): 13.9 uA = 25 uW with EN = 1 (40 uW allowed),
-* 7.3 uA with EN = 0.
+* and VOFF stay alive. Supply current (bias_startup, tt, 1.8 V, 2026-12-21): 17.2 uA = 31 uW with EN = 1 (40 uW
+* allowed), 7.4 uA with EN = 0.
 * The core's two-mirror loop has a gain below one at its operating point; the design holds no feedback
 * amplifier. No deep n-well: each lvt follower and its replica share the substrate body and sit at the same
 * source voltage, so their body effects match. (A deep n-well would need the kit's pw2dn junction, whose series
@@ -65,17 +65,19 @@ XCBD VBD VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 0.98 pF
 * ---- VOFF: string VDD - R1 - replica - R2 - diode - VSS, always on (~1 uA); lvt follower ----
 * VRO = r VDD + (1 - r) V_D - r V_GS(replica), r = R2/(R1 + R2) ~0.69: ~1.0 V at tt
 XRO1 VDD VGO VSS sky130_fd_pr__res_high_po W=0.35 L=280 $ ~280 kohm
-* replica at the follower's density (1 uA / 20 um = 2 uA / 40 um) and source voltage: VOFF = VRO within ~10 mV
+* replica at 1 uA / 20 um, the follower at 5.5 uA (EN = 1) or 2 uA / 200 um: VOFF ~20-60 mV above VRO
+* (bias_startup, tt: 1.035 V with EN = 1, 1.067 V with EN = 0)
 XMROF VGO VGO VRO VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ replica
 XRO2 VRO NDO VSS sky130_fd_pr__res_high_po W=0.35 L=620 $ ~620 kohm
 XMDOF NDO NDO VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ offsets most of V_GS
-* follower: W=40 sources ~1 mA for ~0.3 V more V_GS (a 16-unit turn-off); lvt for gate headroom at 1.62 V
+* follower: wide, so the ~mA of a 16-unit turn-off takes less V_GS (W=40 sat in strong inversion: design notes,
+* the reference's item 5); lvt for gate headroom at 1.62 V
 XMFOF VDD VGO VOFF VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ VOFF follower
 XMKOF VOFF VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA sink, copy of XM1
-* EN = 1: 3.5 uA more, so the follower's tail after a turn-off is ~2.75x faster while the reads are taken
+* EN = 1: 3.5 uA more (6.3 uW): the follower's last approach, C n UT / I, is 2.75x faster while the reads are taken
 XMKOE KOE VN VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 nf=2 ad=1.015 as=2.03 pd=8.58 ps=17.16 $ 3.5 uA, 1.75 copies of XM1
 XMSOE VOFF EN KOE VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch of the sink
-* 0.5 pF on VGO: the follower's gate stays put (C > 2 x Cgs) while its source dips; R1 C = 0.14 us at power-up
+* the follower's gate stays put while its source dips; R1 C = 0.3 us at power-up (3 pF held VOFF back ~0.5 us)
 XCGO VGO VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
 * 6 x 1.82 pF on VOFF: the first ns of a burst, before the follower turns hard on (decoupling: one m= draw is fine)
 XCOF VOFF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6 $ 10.9 pF
