@@ -132,6 +132,11 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     delay inverters), which lifted bit 4's line 30 mV ~0.15 us after its turn-on; a third inverter now takes R_B/k off
     one stage later. Its delay also needed ~0.2 us to re-arm after a turn-off, so bit 3, back on 0.25 us after it
     went off, got no boost (1.18 V at +50 ns); an nfet on nb now empties the delay at the turn-off.
+    With the fix (`signoff sim`, 2026-12-21, array extracted): `array_settle` at slow, switching point 28.4 ns (was
+    32.0) and 1% settling 53.8 ns (55.3); `array_hd3` at fast, 85 C, 1.98 V, on-switch stress 1.958 V (the hold
+    divider is unchanged); `cal_top`, the whole core's item 10. Left: the units' R_G (100 kohm) on their gate
+    capacitance, ~25-30 ns at slow, keeps bit 4's gates ~0.13 / 0.05 / 0.02 V short at +50 / 75 / 100 ns whatever
+    the line does; a smaller R_G (the unit and its drawing) or a later acquisition (the sequence) would take the rest.
 
 ## The drawn array (layout/dtc_array.tcl)
 
@@ -353,6 +358,18 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    bracket of 19.5 uV; four slow samples moved by at most 9 uV, 22-26 s a sample in place of 29-37). The next
    clean-clone CI run (commit eebf35d) took 1337 s: slot_tune 1309 s, dtc_array 267 s (566 s before); the last
    (commit 7c713ff) 1536 s, `cal_top` ending at ~1480 s: it is the critical path, with ~4.5 minutes to spare.
+10. **Comparison 1's second read stood 9.2% under the settled amplitude of its code** (design review C2;
+    `cal_top` at slow with the coil at 12.6 nH and `SLOT_TUNE_TRAN_OPTIONS="trtol=0.04"`, median step 19 ps while
+    the tone runs, array extracted, 2026-12-21, before the array's item 18 and the reference's item 5): its read of
+    code 16 had bit 4's gate line at 1.137-1.353 V over the acquisition and VOFF 0.16 V low (`read_err_2_pct` -9.18,
+    `voff_acq_dev_mv` 156.9). That run landed on 17, its best code (the review saw 15 at 35 ps). The same run after
+    both fixes: `read_err_2_pct` -0.09, `voff_acq_dev_mv` 118.9, landing on 17; `read_amplitude_error_pct` 1.07,
+    from read 1 (code 15, on the array since the supply ramp). The ten reads fall with the code, +1.07% at 15 to
+    -0.50% at 19, and the tank's trapezoidal warp over their windows (h ~21 ps rms, 0.05-0.07 LSB) accounts for
+    +0.33..-0.73% of that, read off the AC sweep (a scratch script on that run's waveforms). With the warp taken out
+    the worst read is comparison 1's code 16 at -0.70%, 1.1% under the same code read settled in comparison 5 (the
+    units' R_G, the array's item 18, and VOFF still ~0.1 V low). So at ~20 ps the row sees the step control as
+    much as the circuit: `cal_top` prints `read_warp_lsb` beside it.
 
 ## The reference
 
@@ -373,6 +390,10 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    0.5 us after the supply ramp (0.78 V with 1 pF; 280 kohm on ~3.5 pF), not kept. Within 20 mV at
    +50 ns (the row `voff_acquisition_deviation`) a follower needs ~19 uA of quiescent current (~34 uW against the
    ~7 uW left to it) or a loop (a flipped voltage follower, which brings its own stability row): open.
+   With the fix (`signoff sim`, 2026-12-21): `bias_startup` at tt, `bias_power` 31.0 uW (was 25), start-up met, VOFF
+   1.035 V with EN = 1 and 1.067 V with EN = 0; `array_hd3` at fast, 85 C, 1.98 V (array extracted), off-switch
+   stress 1.817 V against at most 1.76 V over the 12 points in the CI run of commit eebf35d (VOFF higher after DONE);
+   `cal_top` at slow with the coil at 12.6 nH (the whole core's item 10): `voff_acq_dev_mv` 156.9 -> 118.9.
 
 ## The logic
 
