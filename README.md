@@ -92,6 +92,19 @@ off and on switch stress at most 1.76 and 1.96 V (1.98), detector input switch 1
 hold within 0.1 mV and the code signal reads 1.26 mV low in the bench (the safe side); at fast the converged
 ripple is 0.497 mV (a run outside signoff, 2026-12-21, array extracted): that row has no margin there.
 
+**Each read on a settled array (design review C2).** `cal_top` prints each of the ten reads' RF amplitude over its
+acquisition against the AC amplitude of its code, scaled by the median over the reads of transient / AC
+(`read_err_<n>_pct`, worst `read_amplitude_error_pct`, at most 0.5%), VOFF's worst deviation over the acquisitions
+(`voff_acq_dev_mv`, at most 20 mV) and the tank's numerical warp over them (`read_warp_lsb`). These rows came after
+the CI run above; not yet run in CI. At slow with the coil at 12.6 nH and `SLOT_TUNE_TRAN_OPTIONS="trtol=0.04"`
+(median step 19 ps while the tone runs; `signoff sim`, 2026-12-21, array extracted), comparison 1's read of code 16
+went from -9.18% to -0.09% with the drivers' boost (`dtc_driver`, bits 4-2) and VOFF's deviation from 156.9 to
+118.9 mV with the wider follower (`bias_ref`); the worst read is 1.07% (code 15, settled), mostly the tank's warp
+at that step, and with the warp taken out comparison 1's code 16 is the worst at -0.70% (the units' R_G). Both
+rows are open (`signoff/pending`; design notes, the array's item 18, the reference's item 5, the whole core's
+item 10). `bias_ref` now takes 31.0 uW at tt (`bias_startup`), and the off-switch stress reads 1.817 V at fast,
+85 C, 1.98 V (`array_hd3`, one point).
+
 **Detuning after DONE (design review L8).** The best code is found with the detector on RF and used with it
 cut off: the detector adds 22.3 / 13.3 / 21.1 fF to RF at tt / slow / fast, 0.24 / 0.12 / 0.26 LSB of the
 array's step (that CI run, array extracted, `cal_top`'s parked-state sweep). The best code is the same in both states at tt,
