@@ -6,7 +6,7 @@
 2. The transient: one core with the logic through d_cosim (Icarus), the supply ramping in 1 us,
    RST_N rising 3 us after the supply reaches 95%, the 0 dBm tone from 100 ns before that, a
    20 MHz clock; every control with real edges through a source impedance.
-It prints code_error, power_mw, the drift of the detector biases between the two reads of a comparison
+It prints code_error, power_mw, the drift of the detector biases between the two holds of each comparison
 (what moves DP - DN), the edge at which the final code lands, DP and DN extremes, the detuning between the
 detector calibrating and parked (best code and capacitance in LSB), and exits non-zero when a simulation or a
 measurement fails.
@@ -24,7 +24,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from slotmeas import MeasurementError  # noqa: E402
-from slotmeas.calibration import best_code, landing, mean_power, rising_edges  # noqa: E402
+from slotmeas.calibration import best_code, hold_drifts, landing, mean_power, rising_edges, worst_abs  # noqa: E402
 
 F_TONE = 790e6
 # The coil is fixed in the bench (not per corner): it resonates at 790 MHz with the core's
@@ -164,9 +164,10 @@ def read_ac(path):
     return [rows[k] for k in range(32)]
 
 
+# SLOT_TUNE_EXTRA_SAVE: more nodes to save, for design runs outside signoff (e.g. "xcore.xdet.fg"); empty in CI.
 SAVED = ["clk", "rstn", "xcore.g4", "xcore.g3", "xcore.g2", "xcore.g1", "xcore.g0", "xcore.dp", "xcore.dn",
          "xcore.vcm", "xcore.vbd", "xcore.ibd", "xcore.voff", "xcore.dout", "xcore.dlp", "rf", "drst", "shr", "shp", "shn",
-         "cmpck", "en", "vdd"]
+         "cmpck", "en", "vdd"] + os.environ.get("SLOT_TUNE_EXTRA_SAVE", "").split()
 
 
 def tran_deck(header, netlist, vdd, vvp):
@@ -270,30 +271,12 @@ def main():
     edges = [e for e in rising_edges(t, w["v(clk)"], vdd / 2) if e > reset_rise]
     t_end = edges[EDGE - 1]
     power = mean_power(t, w["v(vdd)"], -w["i(vsup)"], reset_rise, t_end)
-    # Bias drift that moves DP - DN (design review L8): after the common freeze VCM reaches only the common mode;
-    # what moves the difference is a detector bias (VBD, the follower's gate; IBD, its sink's gate) that changes
-    # between the two reads. Each bias's change from P's T opening (SHP falls) to N's (SHN falls), worst over the
-    # comparisons; VCM's change from the freeze to the decision is printed beside it, as common mode.
-    p_end = [x for x in _falling(t, w["v(shp)"], vdd / 2) if reset_rise < x < t_end]
-    n_end = [x for x in _falling(t, w["v(shn)"], vdd / 2) if reset_rise < x < t_end]
-    freezes = [x for x in _falling(t, w["v(shr)"], vdd / 2) if reset_rise < x < t_end]
-    decisions = [x for x in rising_edges(t, w["v(cmpck)"], vdd / 2) if reset_rise < x < t_end]
-    if min(len(p_end), len(n_end), len(freezes), len(decisions)) < 5:
-        raise BenchError(f"{len(p_end)}/{len(n_end)} reads, {len(freezes)} freezes and {len(decisions)} decisions "
-                         "seen; 5 of each expected")
-    drift = {}
-    for name in ("vbd", "ibd"):
-        v = w[f"v(xcore.{name})"]
-        drift[name] = max(abs(np.interp(n, t, v) - np.interp(p, t, v)) for p, n in zip(p_end, n_end))
-    v = w["v(xcore.vcm)"]
-    vcm_cm = max(abs(np.interp(d, t, v) - np.interp(f, t, v)) for f, d in zip(freezes, decisions))
+    holds, vcm_cm = read_holds(t, w, vdd, reset_rise, t_end)
     print(f"final_code = {final}")
     print(f"code_error = {abs(final - best)}")
     print(f"landing_edge = {landed}")
     print(f"power_mw = {power * 1e3:.6g}")
-    for name, value in drift.items():
-        print(f"drift_{name}_mv = {value * 1e3:.6g}")
-    print(f"bias_drift_mv = {max(drift.values()) * 1e3:.6g}")
+    print_drifts(t, w, holds)
     print(f"vcm_common_drift_mv = {vcm_cm * 1e3:.6g}")
     # DP and DN extremes over the calibration, RST_N rising to the landing edge: after DONE both park at VCM,
     # which EN = 0 takes to VSS (B closed), by design
@@ -304,6 +287,37 @@ def main():
         print(f"{node}_max_v = {v.max():.6g}")
         print(f"{node}_headroom_v = {float(np.min(w['v(vdd)'][cal] - v)):.6g}")
     return 0
+
+
+def read_holds(t, w, vdd, reset_rise, t_end):
+    """The five comparisons' hold instants (P's T opening as SHP falls, N's as SHN falls) and VCM's largest change
+    from a freeze (SHR falls) to its decision (CMPCK rises), which reaches only the common mode."""
+    p_end = [x for x in _falling(t, w["v(shp)"], vdd / 2) if reset_rise < x < t_end]
+    n_end = [x for x in _falling(t, w["v(shn)"], vdd / 2) if reset_rise < x < t_end]
+    freezes = [x for x in _falling(t, w["v(shr)"], vdd / 2) if reset_rise < x < t_end]
+    decisions = [x for x in rising_edges(t, w["v(cmpck)"], vdd / 2) if reset_rise < x < t_end]
+    if min(len(p_end), len(n_end), len(freezes), len(decisions)) < 5:
+        raise BenchError(f"{len(p_end)}/{len(n_end)} reads, {len(freezes)} freezes and {len(decisions)} decisions "
+                         "seen; 5 of each expected")
+    v = w["v(xcore.vcm)"]
+    vcm_cm = max(abs(np.interp(d, t, v) - np.interp(f, t, v)) for f, d in zip(freezes, decisions))
+    return (p_end, n_end), vcm_cm
+
+
+def print_drifts(t, w, holds):
+    """Bias drift that moves DP - DN (design review C3): after the common freeze VCM reaches only the common mode;
+    what moves the difference is a detector bias (VBD, the follower's gate; IBD, its sink's gate) that changes
+    between the two holds. Each bias's change from P's hold to N's in every comparison (signed, uV), the worst
+    of the five in uV (project rows bias_vbd_drift, bias_ibd_drift), and the same worst in mV as before."""
+    worst = {}
+    for name in ("vbd", "ibd"):
+        drifts = hold_drifts(t, w[f"v(xcore.{name})"], *holds)
+        for i, d in enumerate(drifts):
+            print(f"drift_{name}_c{i + 1}_uv = {d * 1e6:.4g}")
+        worst[name] = worst_abs(drifts)
+        print(f"{name}_drift_uv = {worst[name] * 1e6:.4g}")
+        print(f"drift_{name}_mv = {worst[name] * 1e3:.6g}")
+    print(f"bias_drift_mv = {max(worst.values()) * 1e3:.6g}")
 
 
 def _falling(t, v, threshold):

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.admittance import array_figures, c_and_q, read_sweep, step_error_lsb  # noqa: E402
 from slotmeas.calibration import (best_code, code_at, landing, mean_power, one_code_step, peak_to_peak,  # noqa: E402
-                                  ripple_pp,
+                                  ripple_pp, hold_drifts, worst_abs,
                                   rising_edges)
 from slotmeas.spectrum import hd3_dbc  # noqa: E402
 
@@ -247,3 +247,60 @@ def test_ripple_refuses_short_or_garbled():
         ripple_pp(np.arange(20.0), np.full(20, np.nan), 0, 19)
     with pytest.raises(MeasurementError):
         ripple_pp(np.arange(20.0), np.arange(19.0), 0, 10)
+
+
+# ---- cal_top: bias drift between the two holds of each comparison ----
+
+def _holds():
+    p = [100e-9 + 250e-9 * i for i in range(5)]
+    return p, [x + 100e-9 for x in p]
+
+
+def test_hold_drifts_known_answer_and_sign():
+    t = np.linspace(0, 1.5e-6, 15001)
+    v = 0.7 + 2e3 * t  # 2 mV per us: +0.2 mV over each 100 ns pair
+    p, n = _holds()
+    drifts = hold_drifts(t, v, p, n)
+    assert len(drifts) == 5
+    assert all(d == pytest.approx(0.2e-3, rel=1e-6) for d in drifts)
+    assert all(d == pytest.approx(-0.2e-3, rel=1e-6) for d in hold_drifts(t, 1.4 - v, p, n))
+
+
+def test_hold_drifts_one_comparison_alone_and_worst_in_both_orders():
+    t = np.linspace(0, 1.5e-6, 15001)
+    p, n = _holds()
+    # a 3 mV step inside comparison 1 only, between its P and N holds
+    v = 0.7 + np.where(t > 150e-9, 3e-3, 0.0)
+    drifts = hold_drifts(t, v, p, n)
+    assert drifts[0] == pytest.approx(3e-3, rel=1e-9)
+    assert drifts[1:] == pytest.approx([0.0] * 4, abs=1e-12)
+    assert worst_abs([-0.4e-3, 0.1e-3]) == pytest.approx(0.4e-3)
+    assert worst_abs([0.1e-3, -0.4e-3]) == pytest.approx(0.4e-3)
+    assert worst_abs([0.3e-3, -0.1e-3, 0.0]) == pytest.approx(0.3e-3)
+
+
+@pytest.mark.parametrize("case", ["few", "swapped", "outside", "nan", "shape"])
+def test_hold_drifts_refuses_missing_or_garbled(case):
+    t = np.linspace(0, 1.5e-6, 15001)
+    v = 0.7 + 0 * t
+    p, n = _holds()
+    if case == "few":
+        p, n = p[:4], n[:4]
+    elif case == "swapped":
+        p, n = n, p
+    elif case == "outside":
+        n = n[:4] + [2e-6]
+    elif case == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif case == "shape":
+        v = v[:-1]
+    with pytest.raises(MeasurementError):
+        hold_drifts(t, v, p, n)
+
+
+def test_worst_abs_refuses_empty_or_nan():
+    with pytest.raises(MeasurementError):
+        worst_abs([])
+    with pytest.raises(MeasurementError):
+        worst_abs([0.1, float("nan")])

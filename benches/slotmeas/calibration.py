@@ -137,3 +137,30 @@ def ripple_pp(time, volts, start, stop, min_points=10):
     t, v = _window(time, volts, start, stop, min_points, "ripple")
     slope, offset = np.polyfit(t - t[0], v, 1)
     return float(np.ptp(v - (offset + slope * (t - t[0]))))
+
+
+def hold_drifts(time, volts, p_holds, n_holds, count=5):
+    """Change of a bias between the two holds of each comparison: v(N's hold) - v(P's hold), in V, one a
+    comparison, in order. Needs `count` P holds each followed by its N hold before the next P hold."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasurementError("hold drift needs equal one-dimensional arrays with time not decreasing")
+    if not np.all(np.isfinite(volts)):
+        raise MeasurementError("hold drift: the waveform holds non-finite values")
+    p_holds, n_holds = [float(x) for x in p_holds], [float(x) for x in n_holds]
+    if len(p_holds) != count or len(n_holds) != count:
+        raise MeasurementError(f"hold drift: {len(p_holds)} P and {len(n_holds)} N holds; {count} of each expected")
+    for i, (p, n) in enumerate(zip(p_holds, n_holds)):
+        following = p_holds[i + 1] if i + 1 < count else math.inf
+        if not (time[0] <= p < n < following and n <= time[-1]):
+            raise MeasurementError(f"hold drift: comparison {i + 1}'s holds ({p:g}, {n:g}) are out of order or "
+                                   "outside the waveform")
+    return [float(np.interp(n, time, volts) - np.interp(p, time, volts)) for p, n in zip(p_holds, n_holds)]
+
+
+def worst_abs(values):
+    """The largest magnitude of a list of finite figures (a worst drift)."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasurementError("worst of an empty or non-finite list")
+    return max(abs(v) for v in values)
