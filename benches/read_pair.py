@@ -97,8 +97,8 @@ def controls(vdd, comps):
         drst += [(t + 125e-9, 1), (t + 150e-9, 0)]
         shn += [(t + 125e-9, 1), (t + 200e-9, 0)]
         ck += [(t + 225e-9, 1), (t + 250e-9, 0)]
-    # the reset state is the first comparison's first half cycle, with DRST also high
-    return {"SHR": level(shr, True), "DRST": level(drst, True), "SHP": level(shp, False),
+    # the reset state is the first comparison's first half cycle (the logic holds DRST low in reset)
+    return {"SHR": level(shr, True), "DRST": level(drst, False), "SHP": level(shp, False),
             "SHN": level(shn, False), "CK": level(ck, False)}
 
 

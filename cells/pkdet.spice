@@ -87,10 +87,9 @@ XMK OUT KG VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=12 nf=2 ad=1.74 as=3.48 pd=12.5
 * DRST falls, once the follower has charged OUT. IBD sees neither edge.
 XMKG IBD KON KG VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ KG to IBD, Vgs >= 1 V
 XCKG KG VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 0.98 pF beside the sink's ~0.2 pF gate: holds KG while cut
-* bleed: res_high_po ~250 kohm from IBD: tau ~0.3 us with XCKG, so KG reaches IBD during the 3 us reset after
-* power-up (DRST high all along: without a bleed KG sat at 0 V and the first comparison's first read was wrong by
-* ~45 mV; a bleed of two long nfets, ~0.4 Mohm at tt, was nearly off at slow, cold and left IBD kicked 23 mV at the
-* first read), while a 25 ns reset lets through ~8% of KG's own excursion
+* bleed: res_high_po ~250 kohm from IBD: tau ~0.3 us with XCKG, so KG follows IBD whenever DRST stays high for long
+* (without one KG sat at 0 V; design notes, detector items 14, 15), while a 25 ns reset lets through ~8% of KG's own
+* excursion. The logic holds DRST low in reset, so KG is cut only in the 25 ns resets, each time with OUT up (item 26)
 XRKB IBD KG VSS sky130_fd_pr__res_high_po W=0.35 L=250 $ ~250 kohm bleed
 XMKZ KG ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ EN = 0: KG to VSS, nothing floats after DONE
 * DD: DRST through two slow inverters (L = 1 um, ~1.5 ns each); KON = NOR(DRST, DD): KG is cut one gate delay after

@@ -19,15 +19,15 @@
 // unbiased, and these levels tie every detector and S/H node to a driven level.
 //
 // Reset: rst_n is asynchronous, active low, released through a two-flop synchronizer (rst_sync). Reset holds
-// code 15, en = 1, sh_r = 1, det_rst = 1, sh_p = sh_n = 0, cmp_clk = 0: the first comparison's first half cycle
-// (t = 0 to 25, with det_rst also high). The rising edge that releases rst_sync (the 2nd after rst_n rises) is
-// that comparison's t = 0, so the fifth decision's code is on `code` at the 27th rising edge after rst_n rises
-// (the 28th when the synchronizer misses an edge), before the 32nd.
+// code 15, en = 1, sh_r = 1, det_rst = 0, sh_p = sh_n = 0, cmp_clk = 0: the first comparison's first half cycle
+// (t = 0 to 25), as in every other comparison. det_rst stays low in reset so that the detector is acquiring when
+// the first comparison's reset comes, as it is before each later one (design review C3). The rising edge that
+// releases rst_sync (the 2nd after rst_n rises) is that comparison's t = 0, so the fifth decision's code is on
+// `code` at the 27th rising edge after rst_n rises (the 28th when the synchronizer misses an edge), before the 32nd.
 //
 // Outputs: code, en, done are flip-flops. det_rst, sh_r, sh_p, sh_n, cmp_clk change on both edges: each is the
 // XOR of a rising-edge flop and a falling-edge flop (a dual-edge register: at each edge exactly one of the two
-// changes, so the XOR output changes at most once and cannot glitch); det_rst is then OR'ed with ~rst_sync,
-// which changes only at an edge where the sequencer is held. cmp reaches only flops.
+// changes, so the XOR output changes at most once and cannot glitch). cmp reaches only flops.
 
 module slot_tune_cal (
     input  logic       clk,
@@ -117,7 +117,7 @@ module slot_tune_cal (
     // Wanted levels in each 25 ns half cycle: half h = 2 cyc (after a rising edge) or 2 cyc + 1 (after a
     // falling edge).    h:   0 1 2 3 4 5 6 7 8 9
     //               shr:    1 0 0 0 0 0 0 0 0 0
-    //               drst:   0 1 0 0 0 1 0 0 0 0   (also 1 in the reset state, h = 0 of the first comparison)
+    //               drst:   0 1 0 0 0 1 0 0 0 0
     //               shp:    0 1 1 1 0 0 0 0 0 0
     //               shn:    0 0 0 0 0 1 1 1 0 0
     //               cmpck:  0 0 0 0 0 0 0 0 0 1
@@ -128,6 +128,7 @@ module slot_tune_cal (
     localparam logic [9:0] SHN_H   = 10'b00_1110_0000;
     localparam logic [9:0] CMPCK_H = 10'b10_0000_0000;
     localparam logic [4:0] PARKED  = 5'b00011;  // {cmpck, shn, shp, shr, drst}
+    localparam logic [4:0] RESET   = 5'b00010;  // h = 0: sh_r high, the detector acquiring
 
     // the cycle and done flag that hold after this rising edge
     logic [2:0] cyc_after;
@@ -156,7 +157,7 @@ module slot_tune_cal (
 
     logic [4:0] q_r, q_f;  // outputs are q_r ^ q_f
     always_ff @(posedge clk or negedge rst_sync) begin
-        if (!rst_sync) q_r <= PARKED;  // the reset state: sh_r and det_rst high
+        if (!rst_sync) q_r <= RESET;
         else           q_r <= want_r ^ q_f;
     end
     always_ff @(negedge clk or negedge rst_sync) begin
@@ -166,7 +167,7 @@ module slot_tune_cal (
 
     logic [4:0] q;
     assign q       = q_r ^ q_f;
-    assign det_rst = q[0] | ~rst_sync;
+    assign det_rst = q[0];
     assign sh_r    = q[1];
     assign sh_p    = q[2];
     assign sh_n    = q[3];

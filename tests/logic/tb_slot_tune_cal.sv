@@ -7,10 +7,10 @@
 // rail, 0 after power-up).
 // For every b in 0..31 and for rst_n released at 7 phases of the 50 ns clock (0.9 and 0.3 ns before a rising
 // edge, 0.3 and 0.9 ns after it, and 12.5, 25 and 37.5 ns after it) the bench checks:
-//   - the reset levels (code 15, en 1, det_rst 1, sh_r 1, sh_p 0, sh_n 0, cmp_clk 0, done 0), also when reset
+//   - the reset levels (code 15, en 1, det_rst 0, sh_r 1, sh_p 0, sh_n 0, cmp_clk 0, done 0), also when reset
 //     is asserted in the middle of a calibration (every other run);
 //   - that rst_sync releases at the 2nd rising edge after rst_n rises (that edge is t = 0 of the first
-//     comparison, whose first half cycle is the reset state), and every level of code, det_rst, sh_r, sh_p,
+//     comparison, whose first half cycle has the reset state's levels), and every level of code, det_rst, sh_r, sh_p,
 //     sh_n, cmp_clk, en, done in the middle of every 25 ns half cycle against the table of one comparison
 //     (architecture, "One comparison"; times in ns from its start), and that every transition falls on a clock
 //     edge with the expected new level (no extra or early transitions);
@@ -91,7 +91,7 @@ module tb_slot_tune_cal;
             lv[3] = (tc >= 125.0 && tc < 200.0);
             lv[2] = (tc >= 25.0 && tc < 100.0);
             lv[1] = (tc < 25.0);
-            lv[0] = (tc >= 25.0 && tc < 50.0) || (tc >= 125.0 && tc < 150.0) || (c == 0 && tc < 25.0);
+            lv[0] = (tc >= 25.0 && tc < 50.0) || (tc >= 125.0 && tc < 150.0);
             c_exp = (tc < 100.0) ? k_ref[c] : k_ref[c] + 1;
         end
     endtask
@@ -135,7 +135,7 @@ module tb_slot_tune_cal;
     end
 
     task automatic check_reset_levels(input string when);
-        if (code !== 5'd15 || en !== 1'b1 || det_rst !== 1'b1 || sh_r !== 1'b1 || sh_p !== 1'b0 || sh_n !== 1'b0 ||
+        if (code !== 5'd15 || en !== 1'b1 || det_rst !== 1'b0 || sh_r !== 1'b1 || sh_p !== 1'b0 || sh_n !== 1'b0 ||
             cmp_clk !== 1'b0 || done !== 1'b0)
             error($sformatf("reset levels %s: code %0d en %b det_rst %b sh_r %b sh_p %b sh_n %b cmp_clk %b done %b",
                             when, code, en, det_rst, sh_r, sh_p, sh_n, cmp_clk, done));
