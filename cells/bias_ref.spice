@@ -5,7 +5,7 @@
 *        of 2 um or wider.
 *   VBD  follower gate bias = V_GS(XMNVBD) + 2 uA x XRVBD: 0.71 V at tt (0.77 slow, 0.66 fast). XMNVBD is pkdet's
 *        follower at its density (nfet_01v8_lvt L=0.15, 0.75 uA/um, no body effect), so VBD - V_GS(follower)
-*        ~ 2 uA x XRVBD.
+*        ~ 2 uA x XRVBD; an lvt source follower drives the port.
 *        Move it with XRVBD's length: ~20 mV per 10 um (res_high_po W=0.35 is ~1 kohm/um).
 *   VCM  S/H common mode ~VDD/2: lvt source follower on an EN-gated string VDD-R-replica-R-diode-VSS with
 *        equal R (the two V_GS nearly cancel); 3.6 pF MIM on the node.
@@ -53,14 +53,27 @@ XMDIB IBD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 * 0.25 pF holds IBD against the detector drains' Cgd kicks; C/gm ~10 ns
 XCIB IBD VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 0.25 pF
 
-* ---- VBD: 2 uA through a resistor on a diode-connected nfet ----
+* ---- VBD: lvt source follower on a string VDD - 2 uA - shift - R - replica - VSS ----
+* The string's node VBX = V_GS(XMNVBD) + 2 uA x XRVBD is the level; the follower copies it to VBD with ~17 kohm
+* out (the string alone: ~100 kohm, and pkdet's kicks through its 67 kohm gate-bias resistors moved VBD 1.9 mV
+* between two reads: design notes). XMNLS and XMFBD are one size at one current and one source voltage, so
+* V_GS(XMNLS) cancels V_GS(XMFBD).
 XMPBD PBD VP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 units = 2 uA
-XMSBD VBD ENB PBD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch
-XRVBD VBD NBD VSS sky130_fd_pr__res_high_po W=0.35 L=86 $ ~86 kohm: ~0.17 V over the replica; the length moves VBD
+XMSBD VBG ENB PBD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch
+* 0.2 uA/um, weak inversion: VBG ~0.4 V above VBX, ~0.35 V of headroom left to XMPBD at 1.62 V, slow
+XMNLS VBG VBG VBX VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ level shift, follower's twin
+XRVBD VBX NBD VSS sky130_fd_pr__res_high_po W=0.35 L=86 $ ~86 kohm: ~0.17 V over the replica; the length moves VBD
 XMNVBD NBD NBD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.7 L=0.15 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ pkdet follower replica, 2 uA
+XMDBG VBG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ EN=0: VBG to VSS
+* 0.5 pF: the follower's gate stays put while its source is kicked
+XCBG VBG VSS sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 $ 0.5 pF
+XMFBD VDD VBG VBD VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ VBD follower, 1/gm ~17 kohm
+XMKBD KBD VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA sink, copy of XM1 (3.6 uW)
+XMSKB VBD EN KBD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch of the sink
 XMDBD VBD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ EN=0: VBD to VSS
-* 1 pF: RF leaking back through the detector's gate-bias resistor meets ~200 ohm at 790 MHz; slews in ~0.4 us
-XCBD VBD VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 0.98 pF
+* 3.6 pF: holds VBD against the detector's kicks through its gate-bias resistors (~50 ns tails each read);
+* RF leaking back meets ~56 ohm at 790 MHz (decoupling: one m= draw is fine)
+XCBD VBD VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=2 $ 3.6 pF
 
 * ---- VOFF: string VDD - R1 - replica - R2 - diode - VSS, always on (~1 uA); lvt follower ----
 * VRO = r VDD + (1 - r) V_D - r V_GS(replica), r = R2/(R1 + R2) ~0.69: ~1.0 V at tt
