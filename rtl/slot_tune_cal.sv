@@ -27,7 +27,8 @@
 //
 // Outputs: code, en, done are flip-flops. det_rst, sh_r, sh_p, sh_n, cmp_clk change on both edges: each is the
 // XOR of a rising-edge flop and a falling-edge flop (a dual-edge register: at each edge exactly one of the two
-// changes, so the XOR output changes at most once and cannot glitch). cmp reaches only flops.
+// changes, so the XOR output changes at most once and cannot glitch); det_rst is then AND'ed with rst_sync, which
+// falls before the flops it resets and rises at an edge where det_rst stays low. cmp reaches only flops.
 
 module slot_tune_cal (
     input  logic       clk,
@@ -167,7 +168,7 @@ module slot_tune_cal (
 
     logic [4:0] q;
     assign q       = q_r ^ q_f;
-    assign det_rst = q[0];
+    assign det_rst = q[0] & rst_sync;
     assign sh_r    = q[1];
     assign sh_p    = q[2];
     assign sh_n    = q[3];
