@@ -54,10 +54,9 @@ XMDIB IBD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 XCIB IBD VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 0.25 pF
 
 * ---- VBD: lvt source follower on a string VDD - 2 uA - shift - R - replica - VSS ----
-* The string's node VBX = V_GS(XMNVBD) + 2 uA x XRVBD is the level; the follower copies it to VBD with ~17 kohm
-* out (the string alone: ~100 kohm, and pkdet's kicks through its 67 kohm gate-bias resistors moved VBD 1.9 mV
-* between two reads: design notes). XMNLS and XMFBD are one size at one current and one source voltage, so
-* V_GS(XMNLS) cancels V_GS(XMFBD).
+* The string's node VBX = V_GS(XMNVBD) + 2 uA x XRVBD is the level; the follower copies it to VBD with ~11 kohm
+* out (the string alone: ~100 kohm against pkdet's kicks through its gate-bias resistors: design notes). XMNLS and
+* XMFBD run at one density and one source voltage, so V_GS(XMNLS) cancels V_GS(XMFBD).
 XMPBD PBD VP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 units = 2 uA
 XMSBD VBG ENB PBD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch
 * 0.2 uA/um, weak inversion: VBG ~0.4 V above VBX, ~0.35 V of headroom left to XMPBD at 1.62 V, slow
@@ -67,8 +66,10 @@ XMNVBD NBD NBD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.7 L=0.15 nf=1 ad=0.783 as
 XMDBG VBG ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ EN=0: VBG to VSS
 * 0.5 pF: the follower's gate stays put while its source is kicked
 XCBG VBG VSS sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 $ 0.5 pF
-XMFBD VDD VBG VBD VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ VBD follower, 1/gm ~17 kohm
-XMKBD KBD VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA sink, copy of XM1 (3.6 uW)
+XMFBD VDD VBG VBD VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ VBD follower, 1/gm ~11 kohm
+* 3 uA sink (5.4 uW): a copy of XM1 and a half copy, each in its own model bin's fingers
+XMKBD KBD VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, copy of XM1
+XMKBH KBD VN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, half of XM1
 XMSKB VBD EN KBD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch of the sink
 XMDBD VBD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ EN=0: VBD to VSS
 * 3.6 pF: holds VBD against the detector's kicks through its gate-bias resistors (~50 ns tails each read);
