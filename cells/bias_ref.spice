@@ -12,8 +12,8 @@
 *   VOFF ~1.0 V at 1.8 V: lvt source follower on a second, always-on string; it needs no reference current,
 *        so it comes up with VDD; 10.9 pF MIM on the node.
 * EN = 1: all on. EN = 0: IBD, VBD, VCM and their branches carry no current and sit at VSS; the core
-* and VOFF stay alive. Supply current (bias_startup, tt, 1.8 V): 13.9 uA = 25 uW with EN = 1 (40 uW allowed),
-* 7.3 uA with EN = 0.
+* and VOFF stay alive. Supply current (bias_startup, tt, 1.8 V, `signoff sim` 2026-12-21): 16.7 uA = 30.0 uW with
+* EN = 1 (40 uW allowed; the VBD follower 5 uW of it), 7.3 uA with EN = 0.
 * The core's two-mirror loop has a gain below one at its operating point; the design holds no feedback
 * amplifier. No deep n-well: each lvt follower and its replica share the substrate body and sit at the same
 * source voltage, so their body effects match. (A deep n-well would need the kit's pw2dn junction, whose series
