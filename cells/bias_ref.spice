@@ -59,7 +59,7 @@ XCIB IBD VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ 0.25 pF
 * XMFBD run at one density and one source voltage, so V_GS(XMNLS) cancels V_GS(XMFBD).
 XMPBD PBD VP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 units = 2 uA
 XMSBD VBG ENB PBD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch
-* 0.2 uA/um, weak inversion: VBG ~0.4 V above VBX, ~0.35 V of headroom left to XMPBD at 1.62 V, slow
+* 0.2 uA/um: VBG 0.57 V above VBX at tt, 0.64 V at slow, leaving XMPBD 0.22 V at 1.62 V (VBD 2.7 mV under the string's)
 XMNLS VBG VBG VBX VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ level shift, follower's twin
 XRVBD VBX NBD VSS sky130_fd_pr__res_high_po W=0.35 L=86 $ ~86 kohm: ~0.17 V over the replica; the length moves VBD
 XMNVBD NBD NBD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.7 L=0.15 nf=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ pkdet follower replica, 2 uA
