@@ -286,6 +286,28 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     (converged at tt: HD3 -106.4 dBc, junction -0.145 V; at slow -105.9 dBc and +0.0045 V); the deck takes
     44 s at tt (`signoff sim`, 2026-12-21), against 10-12 minutes before.
 
+26. **The first comparison's first read came from another history than the others' reads** (design review
+    C3). `cal_top` (`signoff sim`, 2026-12-21, array extracted, the bench's step): in comparison 1 IBD changed by
+    -2.56 / -1.67 mV and VBD by -1.87 / +0.24 mV between the two holds at tt / slow, against at most 0.11 / 0.04 mV
+    (IBD) and 0.15 / 0.61 mV (VBD) in comparisons 2-5. Against the transient's own RF amplitude at each hold
+    (a quadratic through the eight reads of comparisons 2-5), comparison 1's P read sat +4.2 / -1.0 mV off at P's
+    plate. Cause: the logic held DRST high through the 3 us reset. The sink's gate KG had settled through its
+    bleed to IBD with OUT at VSS and the sink in triode; at the first fall of DRST, OUT rose with KG cut, KG rose
+    ~9 mV (tt) and its reconnection lifted IBD ~8 mV, which settled through both reads. The first acquisition also
+    started the detector's pumping of VBD (the reference's item 5): +6 mV at tt, settling through both reads. In
+    comparisons 2-5 each reset lasts 25 ns and follows an acquisition. Fix: the logic holds DRST low in reset (the
+    logic's item 3), so the first comparison's reset at t = 25 ns follows an acquisition as every other one does.
+    The logic change alone (a scratch copy of the tt deck to comparison 2, old bias_ref): comparison 1's IBD
+    change 0.12 mV, VBD 0.29 mV. With the reference's item 5 (`cal_top`, `signoff sim` 2026-12-21, array
+    extracted, the bench's step), comparison 1's P read sits -0.13 mV (tt) and +0.45 mV (slow) off the curve of
+    the later reads, within their own scatter about it (0.78 / 0.42 mV). Its N read stays 2.0 mV (tt) and 1.6 mV
+    (slow) low: N reads code 16 after 31 units switch, whose gate lines and VOFF have not settled (design review
+    C2, not mended here), so comparison 1's DP - DN moved 10.1 -> 8.7 mV at tt and 12.4 -> 13.8 mV at slow,
+    where the P read's error had offset part of N's. With the coil at 12.6 nH at slow (best code 17) the
+    transient's own tank is 1.5 mV larger at code 15 than at 16 at the two holds (C1's step warp with C2), N
+    reads 3.5 mV low, comparison 1 decides "fell" by +3.5 mV (+0.27 mV in the review's trial before) and the
+    final code is 15, the same two-code miss.
+
 ## The whole core (cal_top)
 
 1. **The first 32-code reference sweep was flat** (max/min = 1.00): in the AC loop `reset` came after
@@ -347,6 +369,19 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    from resistor strings with the replica inside.
 4. **No deep n-well in bias_ref**: each lvt follower shares the substrate body with its replica, which
    keeps the kit's pw2dn junction (array item 1) out of this block.
+5. **VBD moved up to 0.61 mV between the two holds of a comparison** (`cal_top` at slow, comparison 2,
+   `signoff sim` 2026-12-21, array extracted; 0.15 mV at tt; budget 0.3 mV). Cause: each read's reset and
+   acquisition push charge from the follower gate FG through pkdet's 67 kohm of gate-bias resistors into VBD,
+   whose source was ~100 kohm (86 kohm and the replica diode) on 1 pF: tau ~100 ns, the reads' spacing, so each
+   hold saw the tail of the read before, and the level the detector pumps VBD to moves with the read's amplitude.
+   Fix: an lvt source follower on the same string, its gate on a level-shift twin (one density, one source
+   voltage), with more capacitance. At 2 uA (~17 kohm) and 1 pF VBD still moved 0.26 mV at tt and 0.14 mV at
+   slow (comparison 2 at tt, where P and N read 7 and 8, far apart in amplitude); with 3.6 pF, 0.23 mV at tt;
+   at 3 uA (~11 kohm, a copy and a half copy of XM1; `bias_startup` at tt 30.0 uW against 25.0) and 3.6 pF,
+   with the logic's item 3, the largest change between two holds is 0.18 / 0.14 mV for VBD and 0.15 / 0.09 mV
+   for IBD at tt / slow (`cal_top`, `signoff sim` 2026-12-21, array extracted, the bench's step; at slow with
+   the coil at 12.6 nH 0.12 and 0.14 mV). VBD sits 0.64 V under the level shift's gate at slow, leaving the
+   string's pfet 0.22 V at 1.62 V: VBD came out 2.7 mV under the string alone's there.
 
 ## The logic
 
@@ -354,3 +389,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    of the plan, case 2). Fix: the sequencer resets to its second cycle and DRST is forced high by the
    synchronized reset, so release at edge 2 is t = 50 ns and the code is final at edge 31.
 2. **Icarus 13's `$isunknown` returned 1 on known vectors** in the logic's bench. Fix: an XOR-reduction test.
+3. **Reset held DRST high**, so the first comparison's detector reset came after 3 us of reset instead of
+   after an acquisition (design review C3; the detector chain's item 26). Fix: the reset state holds DRST low
+   (EN and SHR high, as before); det_rst is AND'ed with rst_sync so that the flops' asynchronous reset cannot
+   glitch it. The final code's edge is unchanged (24 / 27 at tt / slow in `cal_top`); the logic's bench passes
+   its 224 cases with the new reset levels.
