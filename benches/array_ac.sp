@@ -36,7 +36,7 @@ Vrf rf 0 dc 0 ac 1
 + v(xarr.xu2_0.pw)=0 v(xarr.xu2_1.pw)=0 v(xarr.xu2_2.pw)=0 v(xarr.xu2_3.pw)=0 v(xarr.xu1_0.pw)=0
 + v(xarr.xu1_1.pw)=0 v(xarr.xu0_0.pw)=0
 * The drivers' nodes and the code lines start the search in the parked off state (code 0: B low, nb high, bb low,
-* G at VSS, CH near VOFF), whatever the code: from 0 V, at tt, -40 C, 1.98 V the Newton iterations failed at every
+* the boosts' delays empty, G at VSS, CH near VOFF), whatever the code: from 0 V, at tt, -40 C, 1.98 V the Newton iterations failed at every
 * code and fell to gmin stepping after itl1's 1000 (303 s a code on the extracted array, 2 s on the schematic).
 * From this start codes 0, 1 and 31 converged directly (3 to 4 s on the extracted array); from mid-rail code 1 did not.
 .nodeset v(b4)=0 v(b3)=0 v(b2)=0 v(b1)=0 v(b0)=0
@@ -44,6 +44,10 @@ Vrf rf 0 dc 0 ac 1
 + v(xdrv.bb4)=0 v(xdrv.bb3)=0 v(xdrv.bb2)=0 v(xdrv.bb1)=0 v(xdrv.bb0)=0
 + v(g4)=0 v(g3)=0 v(g2)=0 v(g1)=0 v(g0)=0
 + v(ch4)={0.57*vdd} v(ch3)={0.57*vdd} v(ch2)={0.57*vdd} v(ch1)={0.57*vdd} v(ch0)={0.57*vdd}
++ v(xdrv.dl4)=0 v(xdrv.dl3)=0 v(xdrv.dl2)=0 v(xdrv.nbd4)={vdd} v(xdrv.nbd3)={vdd} v(xdrv.nbd2)={vdd}
++ v(xdrv.bbd4)=0 v(xdrv.bbd3)=0 v(xdrv.bbd2)=0 v(xdrv.nbe4)={vdd} v(xdrv.nbe3)={vdd} v(xdrv.nbe2)={vdd}
++ v(xdrv.pa4)=0 v(xdrv.pa3)=0 v(xdrv.pa2)=0 v(xdrv.pb4)=0 v(xdrv.pb3)=0 v(xdrv.pb2)=0
++ v(xdrv.qb4)=0 v(xdrv.qb3)=0 v(xdrv.qb2)=0 v(xdrv.gp4)=0 v(xdrv.gp3)=0 v(xdrv.gp2)=0 v(xdrv.gp1)=0 v(xdrv.gp0)=0
 * KLU: ~3x faster than the default solver on the extracted array's ~1,300 nodes and 3,400 devices; this bench
 * runs AC only (KLU breaks .noise)
 .option klu
