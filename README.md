@@ -100,7 +100,9 @@ the CI run above; not yet run in CI. At slow with the coil at 12.6 nH and `SLOT_
 (median step 19 ps while the tone runs; `signoff sim`, 2026-12-21, array extracted), comparison 1's read of code 16
 went from -9.18% to -0.09% with the drivers' boost (`dtc_driver`, bits 4-2) and VOFF's deviation from 156.9 to
 118.9 mV with the wider follower (`bias_ref`); the worst read is 1.07% (code 15, settled), mostly the tank's warp
-at that step, and with the warp taken out comparison 1's code 16 is the worst at -0.70% (the units' R_G). Both
+at that step, and with the warp taken out comparison 1's code 16 is the worst at -0.70% (the units' R_G). At the
+bench's coil (same settings) that read went from -7.15% to -1.89% (-1.30% without the warp), VOFF's deviation from
+156.9 to 118.9 mV; every one of these four runs landed on its best code (17, 17, 13, 13). Both
 rows are open (`signoff/pending`; design notes, the array's item 18, the reference's item 5, the whole core's
 item 10). `bias_ref` now takes 31.0 uW at tt (`bias_startup`), and the off-switch stress reads 1.817 V at fast,
 85 C, 1.98 V (`array_hd3`, one point).

@@ -368,8 +368,11 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     -0.50% at 19, and the tank's trapezoidal warp over their windows (h ~21 ps rms, 0.05-0.07 LSB) accounts for
     +0.33..-0.73% of that, read off the AC sweep (a scratch script on that run's waveforms). With the warp taken out
     the worst read is comparison 1's code 16 at -0.70%, 1.1% under the same code read settled in comparison 5 (the
-    units' R_G, the array's item 18, and VOFF still ~0.1 V low). So at ~20 ps the row sees the step control as
-    much as the circuit: `cal_top` prints `read_warp_lsb` beside it.
+    units' R_G, the array's item 18, and VOFF still ~0.1 V low). At the bench's coil (14.49 nH, same settings,
+    median step 18.9 ps, best code 13) comparison 1's code 16 went from -7.15% to -1.89% (-1.30% with the warp taken
+    out: on the slope above the peak the low VOFF adds to the gates' loss), `voff_acq_dev_mv` 156.9 -> 118.9, and both
+    runs landed on 13. So at ~20 ps the row sees the step control as much as the circuit: `cal_top` prints
+    `read_warp_lsb` beside it (0.052 there).
 
 ## The reference
 
