@@ -137,6 +137,13 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     divider is unchanged); `cal_top`, the whole core's item 10. Left: the units' R_G (100 kohm) on their gate
     capacitance, ~25-30 ns at slow, keeps bit 4's gates ~0.13 / 0.05 / 0.02 V short at +50 / 75 / 100 ns whatever
     the line does; a smaller R_G (the unit and its drawing) or a later acquisition (the sequence) would take the rest.
+19. **`array_ac` fell back to gmin stepping at every code at tt, -40 C, 1.98 V** once the drivers had their boosts:
+    ~7.5 minutes for that point against ~1 minute for the other tt points beside it (`signoff sim`, 2026-12-21, on a
+    loaded machine). Cause: the boosts' delay and divider nodes started the operating-point search from 0 V while the
+    rest of the driver starts in the parked state (the drawn array's item 5). Fix: those nodes in the bench's
+    `.nodeset` too; the same deck then ran its 32 codes in 20 s with no gmin stepping, admittances within 0.11% of the
+    gmin-stepped run (scratch copy of that run's deck). At fast, -40 C, 1.62 V the bench (before this fix) gave
+    Cmax/Cmin 3.0908 and Q 41.5, as in CI.
 
 ## The drawn array (layout/dtc_array.tcl)
 
