@@ -137,6 +137,13 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     divider is unchanged); `cal_top`, the whole core's item 10. Left: the units' R_G (100 kohm) on their gate
     capacitance, ~25-30 ns at slow, keeps bit 4's gates ~0.13 / 0.05 / 0.02 V short at +50 / 75 / 100 ns whatever
     the line does; a smaller R_G (the unit and its drawing) or a later acquisition (the sequence) would take the rest.
+19. **`array_ac` fell back to gmin stepping at every code at tt, -40 C, 1.98 V** once the drivers had their boosts:
+    ~7.5 minutes for that point against ~1 minute for the other tt points beside it (`signoff sim`, 2026-12-21, on a
+    loaded machine). Cause: the boosts' delay and divider nodes started the operating-point search from 0 V while the
+    rest of the driver starts in the parked state (the drawn array's item 5). Fix: those nodes in the bench's
+    `.nodeset` too; the same deck then ran its 32 codes in 20 s with no gmin stepping, admittances within 0.11% of the
+    gmin-stepped run (scratch copy of that run's deck). At fast, -40 C, 1.62 V the bench (before this fix) gave
+    Cmax/Cmin 3.0908 and Q 41.5, as in CI.
 
 ## The drawn array (layout/dtc_array.tcl)
 
@@ -409,8 +416,11 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     -0.50% at 19, and the tank's trapezoidal warp over their windows (h ~21 ps rms, 0.05-0.07 LSB) accounts for
     +0.33..-0.73% of that, read off the AC sweep (a scratch script on that run's waveforms). With the warp taken out
     the worst read is comparison 1's code 16 at -0.70%, 1.1% under the same code read settled in comparison 5 (the
-    units' R_G, the array's item 18, and VOFF still ~0.1 V low). So at ~20 ps the row sees the step control as
-    much as the circuit: `cal_top` prints `read_warp_lsb` beside it.
+    units' R_G, the array's item 18, and VOFF still ~0.1 V low). At the bench's coil (14.49 nH, same settings,
+    median step 18.9 ps, best code 13) comparison 1's code 16 went from -7.15% to -1.89% (-1.30% with the warp taken
+    out: on the slope above the peak the low VOFF adds to the gates' loss), `voff_acq_dev_mv` 156.9 -> 118.9, and both
+    runs landed on 13. So at ~20 ps the row sees the step control as much as the circuit: `cal_top` prints
+    `read_warp_lsb` beside it (0.052 there).
 
 10. **The calibration transient landed half a code low** (design review C1). Cause: trapezoidal integration at step
     h drives the tank as if its C were (w h)^2 / 6 larger, and under `.tran 1n` ngspice stepped at 58 ps median, 79 ps
