@@ -41,6 +41,9 @@ def deck(header, netlist, vdd, out):
     lines += [".nodeset " + " ".join(f"v(xcore.xarr.{u}_pw)=0" for u in UNITS),
               ".nodeset " + " ".join(f"v(b{b})=0 v(xcore.xdrv.nb{b})={vdd} v(xcore.xdrv.bb{b})=0 v(xcore.g{b})=0 "
                                      f"v(xcore.ch{b})={0.57 * vdd:.4g}" for b in range(5)),
+              # the gate lines' boosts of bits 4-2 with their delays empty (dtc_driver), as in array_ac
+              ".nodeset " + " ".join(f"v(xcore.xdrv.dl{b})=0 v(xcore.xdrv.nbd{b})={vdd} v(xcore.xdrv.bbd{b})=0 "
+                                     f"v(xcore.xdrv.nbe{b})={vdd}" for b in (4, 3, 2)),
               ".option klu", ".control", "set numdgt=12"]
     for index, code in enumerate(CODES):
         lines += [f"alter VB{b} dc = {((code >> b) & 1) * vdd:g}" for b in range(5)]
