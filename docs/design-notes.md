@@ -288,8 +288,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
 
 26. **The first comparison's first read came from another history than the others' reads** (design review
     C3). `cal_top` (`signoff sim`, 2026-12-21, array extracted, the bench's step): in comparison 1 IBD changed by
-    -2.56 / -1.67 mV and VBD by -1.87 / +0.24 mV between the two holds at tt / slow, against at most 0.11 / 0.04 mV
-    (IBD) and 0.15 / 0.61 mV (VBD) in comparisons 2-5. Against the transient's own RF amplitude at each hold
+    -2.56 / -1.67 / -2.84 mV and VBD by -1.87 / +0.24 / -2.64 mV between the two holds at tt / slow / fast, against
+    at most 0.11 / 0.04 / 0.06 mV (IBD) and 0.15 / 0.61 / 0.46 mV (VBD) in comparisons 2-5. Against the transient's own RF amplitude at each hold
     (a quadratic through the eight reads of comparisons 2-5), comparison 1's P read sat +4.2 / -1.0 mV off at P's
     plate. Cause: the logic held DRST high through the 3 us reset. The sink's gate KG had settled through its
     bleed to IBD with OUT at VSS and the sink in triode; at the first fall of DRST, OUT rose with KG cut, KG rose
@@ -299,8 +299,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     logic's item 3), so the first comparison's reset at t = 25 ns follows an acquisition as every other one does.
     The logic change alone (a scratch copy of the tt deck to comparison 2, old bias_ref): comparison 1's IBD
     change 0.12 mV, VBD 0.29 mV. With the reference's item 5 (`cal_top`, `signoff sim` 2026-12-21, array
-    extracted, the bench's step), comparison 1's P read sits -0.13 mV (tt) and +0.45 mV (slow) off the curve of
-    the later reads, within their own scatter about it (0.78 / 0.42 mV). Its N read stays 2.0 mV (tt) and 1.6 mV
+    extracted, the bench's step), comparison 1's P read sits -0.13 / +0.45 / +0.34 mV (tt / slow / fast) off the
+    curve of the later reads, within their own scatter about it (0.78 / 0.42 / 0.92 mV). Its N read stays 2.0 mV (tt) and 1.6 mV
     (slow) low: N reads code 16 after 31 units switch, whose gate lines and VOFF have not settled (design review
     C2, not mended here), so comparison 1's DP - DN moved 10.1 -> 8.7 mV at tt and 12.4 -> 13.8 mV at slow,
     where the P read's error had offset part of N's. With the coil at 12.6 nH at slow (best code 17) the
@@ -378,9 +378,10 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    voltage), with more capacitance. At 2 uA (~17 kohm) and 1 pF VBD still moved 0.26 mV at tt and 0.14 mV at
    slow (comparison 2 at tt, where P and N read 7 and 8, far apart in amplitude); with 3.6 pF, 0.23 mV at tt;
    at 3 uA (~11 kohm, a copy and a half copy of XM1; `bias_startup` at tt 30.0 uW against 25.0) and 3.6 pF,
-   with the logic's item 3, the largest change between two holds is 0.18 / 0.14 mV for VBD and 0.15 / 0.09 mV
-   for IBD at tt / slow (`cal_top`, `signoff sim` 2026-12-21, array extracted, the bench's step; at slow with
-   the coil at 12.6 nH 0.12 and 0.14 mV). VBD sits 0.64 V under the level shift's gate at slow, leaving the
+   with the logic's item 3, the largest change between two holds is 0.18 / 0.14 / 0.13 mV for VBD and
+   0.15 / 0.09 / 0.12 mV for IBD at tt / slow / fast (`cal_top`, `signoff sim` 2026-12-21, array extracted, the
+   bench's step; at slow with the coil at 12.6 nH 0.12 and 0.14 mV); `read_pair` at slow / fast: read
+   difference 0.004 / 0.12 mV, code signal 5.04 / 5.64 mV, ripple 0.19 / 0.38 mV. VBD sits 0.64 V under the level shift's gate at slow, leaving the
    string's pfet 0.22 V at 1.62 V: VBD came out 2.7 mV under the string alone's there.
 
 ## The logic
