@@ -307,6 +307,16 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     transient's own tank is 1.5 mV larger at code 15 than at 16 at the two holds (C1's step warp with C2), N
     reads 3.5 mV low, comparison 1 decides "fell" by +3.5 mV (+0.27 mV in the review's trial before) and the
     final code is 15, the same two-code miss.
+27. **`pkdet_ripple` missed at tt after the VBD change: 0.62 mV** (`read_pair` at tt, `signoff sim` 2026-12-21,
+    array extracted; 0.19 / 0.38 mV at slow / fast, met). Through the long read the S/H input carries a ~0.7 mV p-p
+    modulation with a 100 ns period (79 tone periods, after which the tone's phase against the bench's fixed
+    50 ps output grid repeats), in the old circuit as in the new: a run of the tree before this change (a scratch
+    copy of commit 036efff, same day) shows it too and read 0.27 mV, its 20 ns window on the modulation's flat
+    part, where the new run's sits on its steepest slope; about the window's straight line the two read 0.24 and
+    0.25 mV. With ten times tighter reltol and a quarter of the step ceiling (`SLOT_TUNE_SOLVER=trap_fine`) the new
+    circuit reads ripple 0.27 mV, read difference 0.28 mV, code signal 7.95 mV at tt (0.25 / 0.21 / 7.92 mV on the
+    old circuit in `runs/read_pair_solver.csv`). Not fixed: the row reads the bench's setting, whose numerical
+    modulation takes the whole margin; the bench's step is not mine to change here (CI time).
 
 ## The whole core (cal_top)
 
