@@ -310,7 +310,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
 27. **`pkdet_ripple` missed at tt after the VBD change: 0.62 mV** (`read_pair` at tt, `signoff sim` 2026-12-21,
     array extracted; 0.19 / 0.38 mV at slow / fast, met). Through the long read the S/H input carries a ~0.7 mV p-p
     modulation with a 100 ns period (79 tone periods, after which the tone's phase against the bench's fixed
-    50 ps output grid repeats), in the old circuit as in the new: a run of the tree before this change (a scratch
+    50 ps step grid repeats), in the old circuit as in the new: a run of the tree before this change (a scratch
     copy of commit 036efff, same day) shows it too and read 0.27 mV, its 20 ns window on the modulation's flat
     part, where the new run's sits on its steepest slope; about the window's straight line the two read 0.24 and
     0.25 mV. With ten times tighter reltol and a quarter of the step ceiling (`SLOT_TUNE_SOLVER=trap_fine`) the new
