@@ -315,7 +315,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     part, where the new run's sits on its steepest slope; about the window's straight line the two read 0.24 and
     0.25 mV. With ten times tighter reltol and a quarter of the step ceiling (`SLOT_TUNE_SOLVER=trap_fine`) the new
     circuit reads ripple 0.27 mV, read difference 0.28 mV, code signal 7.95 mV at tt (0.25 / 0.21 / 7.92 mV on the
-    old circuit in `runs/read_pair_solver.csv`). Not fixed: the row reads the bench's setting, whose numerical
+    old circuit in `runs/read_pair_solver.csv`); under the reference setting (`gear_finer`) 0.40 / 0.07 / 8.39 mV
+    (0.30 / 0.16 / 8.28 before; detrended ripple 0.26 mV), so part of the rise may be the circuit's. Not fixed: the row reads the bench's setting, whose numerical
     modulation takes the whole margin; the bench's step is not mine to change here (CI time).
 
 ## The whole core (cal_top)
