@@ -328,8 +328,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
 
 26. **The first comparison's first read came from another history than the others' reads** (design review
     C3). `cal_top` (`signoff sim`, 2026-12-21, array extracted, the bench's step): in comparison 1 IBD changed by
-    -2.56 / -1.67 mV and VBD by -1.87 / +0.24 mV between the two holds at tt / slow, against at most 0.11 / 0.04 mV
-    (IBD) and 0.15 / 0.61 mV (VBD) in comparisons 2-5. Against the transient's own RF amplitude at each hold
+    -2.56 / -1.67 / -2.84 mV and VBD by -1.87 / +0.24 / -2.64 mV between the two holds at tt / slow / fast, against
+    at most 0.11 / 0.04 / 0.06 mV (IBD) and 0.15 / 0.61 / 0.46 mV (VBD) in comparisons 2-5. Against the transient's own RF amplitude at each hold
     (a quadratic through the eight reads of comparisons 2-5), comparison 1's P read sat +4.2 / -1.0 mV off at P's
     plate. Cause: the logic held DRST high through the 3 us reset. The sink's gate KG had settled through its
     bleed to IBD with OUT at VSS and the sink in triode; at the first fall of DRST, OUT rose with KG cut, KG rose
@@ -339,15 +339,26 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     logic's item 3), so the first comparison's reset at t = 25 ns follows an acquisition as every other one does.
     The logic change alone (a scratch copy of the tt deck to comparison 2, old bias_ref): comparison 1's IBD
     change 0.12 mV, VBD 0.29 mV. With the reference's item 5 (`cal_top`, `signoff sim` 2026-12-21, array
-    extracted, the bench's step), comparison 1's P read sits -0.13 mV (tt) and +0.45 mV (slow) off the curve of
-    the later reads, within their own scatter about it (0.78 / 0.42 mV). Its N read stays 2.0 mV (tt) and 1.6 mV
+    extracted, the bench's step), comparison 1's P read sits -0.13 / +0.45 / +0.34 mV (tt / slow / fast) off the
+    curve of the later reads, within their own scatter about it (0.78 / 0.42 / 0.92 mV). Its N read stays 2.0 mV (tt) and 1.6 mV
     (slow) low: N reads code 16 after 31 units switch, whose gate lines and VOFF have not settled (design review
     C2, not mended here), so comparison 1's DP - DN moved 10.1 -> 8.7 mV at tt and 12.4 -> 13.8 mV at slow,
     where the P read's error had offset part of N's. With the coil at 12.6 nH at slow (best code 17) the
     transient's own tank is 1.5 mV larger at code 15 than at 16 at the two holds (C1's step warp with C2), N
     reads 3.5 mV low, comparison 1 decides "fell" by +3.5 mV (+0.27 mV in the review's trial before) and the
     final code is 15, the same two-code miss.
-27. **The comparator's integrating nodes rise ~0.87 V over VDD as CK rises.** In `decision_noise`'s transient
+27. **`pkdet_ripple` missed at tt after the VBD change: 0.62 mV** (`read_pair` at tt, `signoff sim` 2026-12-21,
+    array extracted; 0.19 / 0.38 mV at slow / fast, met). Through the long read the S/H input carries a ~0.7 mV p-p
+    modulation with a 100 ns period (79 tone periods, after which the tone's phase against the bench's fixed
+    50 ps step grid repeats), in the old circuit as in the new: a run of the tree before this change (a scratch
+    copy of commit 036efff, same day) shows it too and read 0.27 mV, its 20 ns window on the modulation's flat
+    part, where the new run's sits on its steepest slope; about the window's straight line the two read 0.24 and
+    0.25 mV. With ten times tighter reltol and a quarter of the step ceiling (`SLOT_TUNE_SOLVER=trap_fine`) the new
+    circuit reads ripple 0.27 mV, read difference 0.28 mV, code signal 7.95 mV at tt (0.25 / 0.21 / 7.92 mV on the
+    old circuit in `runs/read_pair_solver.csv`); under the reference setting (`gear_finer`) 0.40 / 0.07 / 8.39 mV
+    (0.30 / 0.16 / 8.28 before; detrended ripple 0.26 mV), so part of the rise may be the circuit's. Not fixed: the row reads the bench's setting, whose numerical
+    modulation takes the whole margin; the bench's step is not mine to change here (CI time).
+28. **The comparator's integrating nodes rise ~0.87 V over VDD as CK rises.** In `decision_noise`'s transient
     (schematic, tt, 2026-12-21) P and Q go from 1.80 to 2.69 V while the tail node falls: the input pair's
     channels (W L = 90 um^2 each) take their electrons from P and Q, which the precharge pfets have just let go,
     until the pfets' drain junctions to their n-well clamp them. Alike on both sides, and the decisions hold
@@ -489,9 +500,10 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    voltage), with more capacitance. At 2 uA (~17 kohm) and 1 pF VBD still moved 0.26 mV at tt and 0.14 mV at
    slow (comparison 2 at tt, where P and N read 7 and 8, far apart in amplitude); with 3.6 pF, 0.23 mV at tt;
    at 3 uA (~11 kohm, a copy and a half copy of XM1; `bias_startup` at tt 30.0 uW against 25.0) and 3.6 pF,
-   with the logic's item 3, the largest change between two holds is 0.18 / 0.14 mV for VBD and 0.15 / 0.09 mV
-   for IBD at tt / slow (`cal_top`, `signoff sim` 2026-12-21, array extracted, the bench's step; at slow with
-   the coil at 12.6 nH 0.12 and 0.14 mV). VBD sits 0.64 V under the level shift's gate at slow, leaving the
+   with the logic's item 3, the largest change between two holds is 0.18 / 0.14 / 0.13 mV for VBD and
+   0.15 / 0.09 / 0.12 mV for IBD at tt / slow / fast (`cal_top`, `signoff sim` 2026-12-21, array extracted, the
+   bench's step; at slow with the coil at 12.6 nH 0.12 and 0.14 mV); `read_pair` at slow / fast: read
+   difference 0.004 / 0.12 mV, code signal 5.04 / 5.64 mV, ripple 0.19 / 0.38 mV. VBD sits 0.64 V under the level shift's gate at slow, leaving the
    string's pfet 0.22 V at 1.62 V: VBD came out 2.7 mV under the string alone's there.
 
 ## The logic
