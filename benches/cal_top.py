@@ -212,11 +212,11 @@ def tran_deck(header, netlist, vdd, vvp):
 # larger. The quiet reset runs at ngspice's default trtol under the 1 ns ceiling; the run stops 20 ns before the tone
 # and resumes at TONE_TRTOL, which sets the step wherever the circuit moves (ngspice keeps no step ceiling that a
 # resumed run could change). SLOT_TUNE_STEP_SCALE=0.5 halves every step (make cal-half-step), never in CI: the
-# ceiling by 2, trtol by 2^3.5 (near trtol 0.02 the tone's step went as trtol^0.29, not as the bare tank's ^(1/3)).
+# ceiling by 2, trtol by 8: from trtol 0.02 down, the tone's step went as trtol^0.34 (design notes, the whole core 12).
 QUIET_TRTOL = 7  # ngspice's default
 TONE_TRTOL = 0.02  # 14.7 ps median, 0.034 LSB at tt; 0.05 left 0.062 (design notes, the whole core 11-12)
 STEP_SCALE = float(os.environ.get("SLOT_TUNE_STEP_SCALE", "1"))
-TRTOL_POWER = 3.5
+TRTOL_POWER = 3
 
 
 def step_control(t_stop):
