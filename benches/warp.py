@@ -3,6 +3,7 @@
 Each ceiling's transient peak (the capacitance where the tone's steady amplitude peaks, fitted over the
 +/-3% sweep) is compared with AC's; the shift, in LSB of the core at tt, stands beside (w h)^2 / 6 in LSB at
 the ceiling and at the steps taken. Writes runs/warp.csv, its first line the command that made it, failures too.
+The deck holds no device of the kit, so it runs without signoff's ngspice start-up file.
 """
 import csv
 import math

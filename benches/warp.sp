@@ -5,7 +5,7 @@
 .param lcoil=14.49n
 .param rcoil=2.3975
 .param cmid=2.80046p
-* Coil as in cal_top, Q 30 as a series resistance
+* Coil as in cal_top, Q 30 as a series resistance (w L / 30)
 LCOIL RF LX {lcoil}
 RCOIL LX 0 {rcoil}
 * The core near code 15.5, one linear capacitor
