@@ -365,7 +365,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     Half the step for `make cal-half-step`: with the ceiling halved and trtol divided by 2^3.5 (0.0018 in the tone,
     from the 0.02-against-0.01 pair above, step ~ trtol^0.29), the scratch run to 4.25 us at tt stepped 6.5 / 9.4 /
     11.7 ps, 0.44 of trtol 0.02's (warp 0.0064 LSB, replayed 0.0063; 22.1 minutes): the step goes as trtol^0.34 over
-    that range, so `SLOT_TUNE_STEP_SCALE=0.5` now divides trtol by 8 (not run since).
+    that range, so `SLOT_TUNE_STEP_SCALE=0.5` now divides trtol by 8: the same scratch run then stepped 7.5 / 10.8 /
+    13.2 ps, 0.51 / 0.50 / 0.50 of the bench's (warp 0.0084 LSB, replayed 0.0083; 19.2 minutes against 13.6).
 13. **`stop when` held after `resume`**: the condition is still true at the next step, so the resumed run stopped
     again after one step (bare tank, scratch). Fix: `delete all` before `resume`; it also clears the save list, which
     the running plot has already taken (every saved vector kept its points).
