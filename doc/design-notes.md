@@ -357,7 +357,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     circuit reads ripple 0.27 mV, read difference 0.28 mV, code signal 7.95 mV at tt (0.25 / 0.21 / 7.92 mV on the
     old circuit in `runs/read_pair_solver.csv`); under the reference setting (`gear_finer`) 0.40 / 0.07 / 8.39 mV
     (0.30 / 0.16 / 8.28 before; detrended ripple 0.26 mV), so part of the rise may be the circuit's. Not fixed: the row reads the bench's setting, whose numerical
-    modulation takes the whole margin; the bench's step is not mine to change here (CI time).
+    modulation takes the whole margin; the bench's step stays (CI time), and the row is on `signoff/pending`.
 28. **The comparator's integrating nodes rise ~0.87 V over VDD as CK rises.** In `decision_noise`'s transient
     (schematic, tt, 2026-12-21) P and Q go from 1.80 to 2.69 V while the tail node falls: the input pair's
     channels (W L = 90 um^2 each) take their electrons from P and Q, which the precharge pfets have just let go,
