@@ -170,7 +170,7 @@ def edge():
             row["status"] = "failed: no code_error"
         return row
 
-    with ThreadPoolExecutor(min(JOBS, 2)) as pool:
+    with ThreadPoolExecutor(max(1, min(JOBS, len(points)))) as pool:
         rows = list(pool.map(one, points))
     first = ["point", "corner", "TARGET_PEAK", "ac_peak_code", "peak_miss", "SLOT_TUNE_LCOIL", "best_code",
              "final_code", "code_error"]
