@@ -106,8 +106,9 @@ reset as before (ngspice's default trtol, 1 ns ceiling), stops 20 ns before the 
 prints the tone's steps and the warp they imply (`warp_lsb`, row `cal_step_warp`, at most 0.05 LSB). `signoff sim`
 of commit b0bc888 (array extracted, 2026-12-21): at tt, steps 15.3 ps median / 21.8 p95 / 27.2 max, warp 0.034 LSB,
 best code 16, final 15 (error 1), 48.1 minutes; at slow, 15.0 / 21.8 / 25.5 ps, 0.033 LSB, best 13, final 13 (12
-before), 46.6 minutes (two runs at a time on a shared machine). Not run at fast. `cal_top` takes ~3 times as long as
-before: the CI time above no longer holds. `SLOT_TUNE_STEP_SCALE=0.5` halves the step for `make cal-half-step`.
+before), 46.6 minutes (two runs at a time on a shared machine); at fast (commit 2fa2354, the same step control),
+14.7 / 21.7 / 27.4 ps, 0.035 LSB, best 19, final 19, 42.3 minutes. Every `cal_top` row met at all three. `cal_top`
+takes ~3 times as long as before: the CI time above no longer holds. `SLOT_TUNE_STEP_SCALE=0.5` halves the step for `make cal-half-step`.
 
 **Recorded runs** (make targets, not CI; each CSV names its command on its first line):
 - `runs/coil_sweep.csv` (`make coil-sweep`, 2026-12-21, array extracted): `cal_top` at tt with the coil moved so

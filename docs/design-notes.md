@@ -359,7 +359,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     Python (scratch): shifts 0.508 / 0.0334 / 0.0216 LSB against estimates 0.508 / 0.0339 / 0.0217. The whole
     `cal_top` at trtol 0.02 (`signoff sim`, commit b0bc888, array extracted, bench coil, 2026-12-21, two at a time):
     tt, tone steps 15.3 / 21.8 / 27.2 ps, `warp_lsb` 0.034, best code 16, lands 15 (error 1, as before), 48.1
-    minutes; slow, 15.0 / 21.8 / 25.5 ps, 0.033 LSB, best code 13, lands 13 (12 before), 46.6 minutes. At tt the
+    minutes; slow, 15.0 / 21.8 / 25.5 ps, 0.033 LSB, best code 13, lands 13 (12 before), 46.6 minutes; fast (commit
+    2fa2354, same step control), 14.7 / 21.7 / 27.4 ps, 0.035 LSB, best 19, lands 19, 42.3 minutes. At tt the
     AC peak sits at 15.54, 0.04 code from comparison 1's edge, where design review C2 and C3 (~6 mV against a
     7-8 mV one-code signal) decide, not the step. The bench's `minutes` is 90; CI's 30 minutes (DR10) no longer hold.
     Half the step for `make cal-half-step`: with the ceiling halved and trtol divided by 2^3.5 (0.0018 in the tone,
