@@ -57,9 +57,11 @@ def run_ngspice(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
+    # a hang guard only: signoff's `minutes` bounds the bench; one hour cut the fine-step transient at slow when
+    # nine runs shared the machine's eight cores (runs/cal_half_step.csv, design notes)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=3600)
+                              timeout=4 * 3600)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR|error:)", line)
            or "simulation(s) aborted" in line or "Timestep too small" in line]

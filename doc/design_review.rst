@@ -214,3 +214,60 @@ Trials of the new sequence (T0-T4)
      - medium
      - the logic's five-cycle comparison; final code about 27 edges after reset
      - ``cal_top``: final code from edge 24 / 27 / 24 at tt / slow / fast; logic bench 224 passed. Against a converged solver setting at tt (Gear, 0.025 ns, reltol 1e-4; ``make read-pair-solver``, ``runs/read_pair_solver.csv``): read difference and ripple within 0.1 mV of the bench's, code signal 1.26 mV low in the bench (the safe side): **code signal not shown unchanged**, pending; Gear at the bench's own step was the inaccurate setting (design notes, detector items 21-22)
+
+Review of the corners landing (C1-C5)
+-------------------------------------
+
+Each finding of *slot-tune: design review of the plan*, "Review of the corners landing". Unless a row says
+otherwise, figures are from the clean-clone CI run of commit 8adc2c3 (2026-12-21, array extracted, the other blocks
+as schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 40 40
+
+   * - #
+     - Finding
+     - Severity
+     - What shows it fixed here
+     - Latest result
+   * - C1
+     - The calibration transient is biased by half a code (trapezoidal warp of the tank at ~60 ps steps)
+     - high
+     - ``cal_top`` runs its quiet reset as before, stops 20 ns before the tone and resumes at trtol 0.02; it prints
+       the tone's steps and the warp they imply (project row ``cal_step_warp``, at most 0.05 LSB); ``make warp``
+       (``runs/warp.csv``) shows the warp against AC on the bare tank; ``make cal-half-step``
+       (``runs/cal_half_step.csv``) reruns ``cal_top`` at slow at half the step; ``cal_landing`` at every corner
+     - @C1@
+   * - C2
+     - Reads taken on an array whose loss has not settled (gate lines through R_S = 10 kohm, VOFF low)
+     - high
+     - ``dtc_driver``: bits 4-2 get a boost divider of the same ratio for ~0.15 us after a turn-on; ``bias_ref``:
+       a W = 200 VOFF follower with 3.5 uA more sink while EN = 1; ``cal_top`` prints each read's amplitude against
+       the settled AC amplitude of its code (project row ``read_amplitude_error``, at most 0.5%) and VOFF's
+       deviation over the acquisitions (project row ``voff_acquisition_deviation``, at most 20 mV)
+     - @C2@
+   * - C3
+     - The first comparison carries a "fell" error of ~3 mV (IBD and VBD moving between its holds)
+     - high
+     - the logic holds DRST low in reset, so the first comparison's detector reset follows an acquisition like
+       every other (design notes, the logic's item 3); VBD from an lvt source follower (3 uA, 3.6 pF, ~11 kohm);
+       ``cal_top`` prints each bias's change between the two holds of every comparison (project rows
+       ``bias_vbd_drift`` and ``bias_ibd_drift``, at most 300 uV, every corner); ``make coil-sweep-edge``
+       (``runs/coil_sweep_edge.csv``) puts the AC peak at 16.6 and 17.0 at tt and slow
+     - @C3@
+   * - C4
+     - The tuning ratio judged without what shares the port, and with Magic's well capacitances
+     - high
+     - ``port_ac``: Cmax/Cmin and Q at Cmax at the core's RF port with the detector parked (project rows
+       ``port_tuning_ratio``, ``port_q_at_cmax``), and again with the kit's pw2dn and ps2dn at the drawn unit's
+       areas and perimeters in place of Magic's two well capacitors (``layout/kit_junctions.py``,
+       ``layout/well_geometry.py``; project row ``junction_tuning_ratio``); a ``tool:`` row on the extraction
+     - @C4@
+   * - C5
+     - Budgets of the next stage (the model's error terms, ``cmp_offset``'s time, CI time)
+     - medium
+     - the decision's error terms each from a transistor bench: offset (``cmp_offset``), read difference and
+       ripple (``read_pair``), bias drift and read amplitude (``cal_top``), noise (``decision_noise``, an estimate
+       from ``.noise``); CI time recorded
+     - @C5@
