@@ -474,6 +474,15 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     2.94372 pF, L = 13.951 nH, AC peak at 16.662 (the target's plumbing check with `SLOT_TUNE_ONLY_AC=1`,
     2026-12-21, array extracted). The older `make coil-sweep` is unchanged.
 
+15. **Both recorded runs on the merged tree stopped at cal_top's own one-hour ngspice time-out.** `make
+    cal-half-step` and `make coil-sweep-edge` ran side by side with a clean-clone CI run (commit 8adc2c3,
+    2026-12-21): nine fine-step transients on eight cores. The half-step record's two runs (slow, the bench's step
+    and half of it) were cut at 3600 s of their transients (`runs/cal_half_step.csv`, both "timed out", AC figures
+    only), and the CI run's three `cal_top` transients, at 59 minutes, would have been cut as well; that CI run and
+    the four edge runs were stopped. Cause: `run_ngspice`'s `timeout=3600`, set when the transient took ~12 minutes.
+    Fix: a four-hour hang guard, with signoff's `minutes` (110) bounding the bench; the CI run alone on the
+    machine. The two records are to be run again, not beside CI.
+
 ## The reference
 
 1. **The start-up could lock in a dead state at slow, cold**: the injector ran from VP into VN and pinned VP
