@@ -37,7 +37,7 @@ First review (DR1-DR12)
      - Unsettled reference, no synchronizer, no spare edge
      - high
      - ``cal_top`` prints the drift that moves DP - DN (``bias_drift_mv``) and ``landing_edge``; the logic's bench releases reset at 7 phases around the clock for each of the 32 best codes (``make test-logic``)
-     - logic bench: 224 passed, 0 failed; ``cal_top`` (CI run, 2026-12-21, array extracted): final code from edge 24 / 27 / 24 at tt / slow / fast (row ``cal_final_code_edge``, met); drift that moves DP - DN 2.56 / 1.67 / 2.84 mV in the first comparison (at most 0.6 mV in comparisons 2-5 in the earlier run on the array's schematic): **over the 0.3 mV budget**, pending (bias_drift_budget)
+     - logic bench: 224 passed, 0 failed; ``cal_top`` (CI run, 2026-12-21, array extracted): final code from edge 24 / 27 / 24 at tt / slow / fast (row ``cal_final_code_edge``, met); drift that moves DP - DN 2.56 / 1.67 / 2.84 mV in the first comparison in that run; after design review C3 (DRST low in reset, VBD from a follower) at most 0.18 / 0.17 / 0.12 mV in every comparison at tt / slow / fast (CI run of commit 56cdfa9; rows ``bias_vbd_drift``, ``bias_ibd_drift``, met)
    * - DR4
      - DRST rising while the plate follows the detector
      - high
@@ -135,7 +135,7 @@ shortened before the last), with the array extracted, unless a row says otherwis
      - The two reads are not taken alike
      - high
      - sh_bp as two halves frozen together by SHR (architecture, "One comparison"); pkdet's sink gate held on a capacitor with a bleed, so DRST's fall does not kick it; rows ``read_difference``, ``code_signal``
-     - code signal 7.03 / 4.96 / 5.59 mV at tt / slow / fast (met, 4.5 mV); read difference as L1. The drift that moves DP - DN is 2.56 / 1.67 / 2.84 mV in the first comparison (bias still settling after the long reset and the tone's start): over the 0.3 mV budget, pending
+     - code signal 7.03 / 4.96 / 5.59 mV at tt / slow / fast (met, 4.5 mV); read difference as L1. The drift that moves DP - DN, 2.56 / 1.67 / 2.84 mV in the first comparison then, is at most 0.18 mV in every comparison since design review C3 (CI run of commit 56cdfa9)
    * - L3
      - The fast corner's transients stall
      - high
@@ -219,7 +219,7 @@ Review of the corners landing (C1-C5)
 -------------------------------------
 
 Each finding of *slot-tune: design review of the plan*, "Review of the corners landing". Unless a row says
-otherwise, figures are from the clean-clone CI run of commit 8adc2c3 (2026-12-21, array extracted, the other blocks
+otherwise, figures are from the clean-clone CI run of commit 56cdfa9 (2026-12-21, array extracted, the other blocks
 as schematics).
 
 .. list-table::
@@ -238,7 +238,10 @@ as schematics).
        the tone's steps and the warp they imply (project row ``cal_step_warp``, at most 0.05 LSB); ``make warp``
        (``runs/warp.csv``) shows the warp against AC on the bare tank; ``make cal-half-step``
        (``runs/cal_half_step.csv``) reruns ``cal_top`` at slow at half the step; ``cal_landing`` at every corner
-     - @C1@
+     - ``runs/warp.csv`` (``make warp``): the bare tank's transient peak 0.435 / 0.049 / 0.003 LSB below AC at 60 / 20 /
+       5 ps steps, within 0.5% of (w h)^2 / 6. ``cal_top``: the tone's steps 15.3 / 15.0 / 14.6 ps median (27.9 ps at most) and warp 0.035 / 0.033 / 0.035 LSB at tt / slow / fast (row ``cal_step_warp``, met); landing error 1 / 0 / 0 (best code 16 / 13 / 19; at tt the AC peak sits at 15.54, 0.04 code above comparison 1's edge; at slow 0 against 1 before). **Not shown**: the half-step record
+       (``runs/cal_half_step.csv``, slow) was cut by the bench's then one-hour time-out while it shared the machine
+       with a CI run (design notes, the whole core's item 15): pending
    * - C2
      - Reads taken on an array whose loss has not settled (gate lines through R_S = 10 kohm, VOFF low)
      - high
@@ -246,7 +249,11 @@ as schematics).
        a W = 200 VOFF follower with 3.5 uA more sink while EN = 1; ``cal_top`` prints each read's amplitude against
        the settled AC amplitude of its code (project row ``read_amplitude_error``, at most 0.5%) and VOFF's
        deviation over the acquisitions (project row ``voff_acquisition_deviation``, at most 20 mV)
-     - @C2@
+     - comparison 1's read of code 16 in the review's failing case (slow, coil 12.6 nH, ``signoff sim`` at trtol 0.04,
+       2026-12-21): -9.18% before, -0.09% after, landing 15 -> 17 (the best code). In CI: the worst read 0.97 / 1.71 / 0.50% off its settled amplitude at tt / slow / fast, VOFF 124 / 119 / 122 mV off its level over the acquisitions. **Both rows
+       missed**, pending: the units' own R_G (~25-30 ns on their gates at slow) and VOFF's return on a follower's
+       exponential tail (20 mV by the acquisition needs ~19 uA or a loop; design notes, the array's items 18-19, the
+       reference's item 5)
    * - C3
      - The first comparison carries a "fell" error of ~3 mV (IBD and VBD moving between its holds)
      - high
@@ -255,7 +262,9 @@ as schematics).
        ``cal_top`` prints each bias's change between the two holds of every comparison (project rows
        ``bias_vbd_drift`` and ``bias_ibd_drift``, at most 300 uV, every corner); ``make coil-sweep-edge``
        (``runs/coil_sweep_edge.csv``) puts the AC peak at 16.6 and 17.0 at tt and slow
-     - @C3@
+     - ``cal_top``: each bias's largest change between two holds 183 / 175 / 123 uV (VBD) and 148 / 103 / 109 uV (IBD) at tt / slow / fast, rows met at every corner; the final code from edge 24 at all three (row ``cal_final_code_edge``) (2.56 / 1.67 / 2.84 mV in comparison 1 before). ``make coil-sweep-edge``: the four runs were stopped
+       beside CI, **not recorded** (pending); the nearest shown is the failing case of C2, which now lands on its
+       best code 17
    * - C4
      - The tuning ratio judged without what shares the port, and with Magic's well capacitances
      - high
@@ -263,11 +272,18 @@ as schematics).
        ``port_tuning_ratio``, ``port_q_at_cmax``), and again with the kit's pw2dn and ps2dn at the drawn unit's
        areas and perimeters in place of Magic's two well capacitors (``layout/kit_junctions.py``,
        ``layout/well_geometry.py``; project row ``junction_tuning_ratio``); a ``tool:`` row on the extraction
-     - @C4@
+     - ``port_ac`` over 12 points: port Cmax/Cmin 3.03-3.06 at fast (worst 3.031, -40 C, 1.62 V), 3.23-3.26 at tt,
+       3.43-3.47 at slow, Q at Cmax at least 28.4 (met); with the kit's junctions 2.965-3.003 at fast, 3.11-3.16 at
+       tt, 3.26-3.31 at slow: **missed at the fast points by at most 1.2%**, pending; ``tool:`` row
+       ``well_junction_extraction``. The margin is to be won in the drawing (not attempted here)
    * - C5
      - Budgets of the next stage (the model's error terms, ``cmp_offset``'s time, CI time)
      - medium
      - the decision's error terms each from a transistor bench: offset (``cmp_offset``), read difference and
        ripple (``read_pair``), bias drift and read amplitude (``cal_top``), noise (``decision_noise``, an estimate
        from ``.noise``); CI time recorded
-     - @C5@
+     - the decision's terms in the README's decision budget, each with its bench: offset 1.35 / 1.22 mV sigma at tt /
+       slow (**over 1 mV** on the new draws, pending), read difference at most 0.38 mV, ripple 0.62 mV p-p at tt
+       (**over 0.5**, pending), bias drift at most 0.18 mV, read amplitude 0.97 / 1.71 / 0.50% (**over 0.5%**, pending), noise
+       0.50 / 0.37 / 0.60 mV sigma (an estimate). CI time: 3499 s for the clean-clone run of commit 56cdfa9 (``cal_top`` ~3 times longer at the finer
+       step), over the 30-minute aim: pending

@@ -48,20 +48,19 @@ before either read, P reading code k while SHP is high and N reading k + 1 while
 the comparator's INP, so CMPO = 1 means "rose"); `pkdet` has a VOFF port for its input switch, which
 floats at RF behind a series capacitor when the detector is off. One comparison takes five clock cycles,
 with controls on both edges (architecture, "One comparison"); the final code is on the array from the
-27th rising edge after reset at the latest (`cal_top` in the CI run of commit eebf35d: edge 24 at tt and fast, 27
-at slow).
+27th rising edge after reset at the latest (`cal_top` in the CI run of commit 56cdfa9: edge 24 at tt, slow and fast). One departure from the architecture's sequence: reset
+holds DRST low (the detector acquiring), not high, so that the first comparison's detector reset follows an
+acquisition as every later one does (design review C3; design notes, the logic's item 3).
 
 ## Results
 
-Figures come from one run of `.ci/run` in a clean clone of main (commit eebf35d) beside a copy of the shared
-documents, with an empty HOME, on 2026-12-21: exit 0 in 1337 s; `signoff/dtc_array.toml` SIGNOFF PASS in 267 s and
-`signoff/slot_tune.toml` SIGNOFF OPEN in 1309 s, side by side (every open item on the pending list); 57 measurement
-tests and the logic bench's 224 cases passed. A second run after comment and document changes (commit 7c713ff)
-gave every figure the same in 1536 s (dtc_array 450 s, slot_tune 1490 s; each bench ran 10-100% slower than in the
-first, with nothing else of this project's on the machine). The two earlier runs that day (commits 76e215b and 78156ff, 1827 and
-1884 s, with `array_hd3` over 28 periods) gave every figure the same but `array_hd3`'s: its HD3 moved by at most
-0.20 dB at code 0, 0.59 dB at code 16 and 6.6 dB at code 31 (at its numerical floor), its stress and junction
-figures by at most 16 mV (design notes, the array's item 15). In both configurations the array is **extracted**:
+Figures come from one run of `.ci/run` in a clean clone of main (commit 56cdfa9) beside a copy of the shared
+documents, with an empty HOME and nothing else running, on 2026-12-21: 3499 s; `signoff/dtc_array.toml` SIGNOFF PASS
+in 465 s and `signoff/slot_tune.toml` SIGNOFF FAIL in 3461 s, on one row not yet on the pending list
+(`cmp_sh_offset_sigma`, 1.35 / 1.22 mV at tt / slow against 1 mV), since added to it with its cause (commit 6d088b3):
+every other failed row was on the pending list; 111 measurement tests and the logic bench's 224 cases passed. Later
+commits change only `signoff/pending` (which signoff reads: that row), the README and the documents; the whole CI was
+not run again after them. In both configurations the array is **extracted**:
 Magic's C-only extraction of the drawn array, each switch's 15 fingers merged into one device
 (`layout/merge_fingers.py`), simulated with the other blocks (drivers, detector chain, reference) as transistor
 schematics in ngspice 45; signoff prints such a mixed run as "on the schematic". No figure comes from a model.
@@ -70,80 +69,104 @@ the array's rows also at -40/85 C and 1.62/1.98 V at each process corner).
 
 | # | Limit | Figure | Bench and netlist | Status |
 |---|---|---|---|---|
-| 1 | Cmax/Cmin >= 3 at 790 MHz | 3.29-3.33 at tt; worst 3.09 (fast, -40 C, 1.62 V); 3.50-3.54 at slow | `array_ac`, array extracted, 12 points (both configurations) | met (design target 4 at typical not met: pending) |
+| 1 | Cmax/Cmin >= 3 at 790 MHz | 3.30-3.33 at tt; worst 3.09 (fast, -40 C, 1.62 V); 3.51-3.55 at slow; at the core's port, detector parked: worst 3.03 | `array_ac`, array extracted, 12 points (both configurations); `port_ac` | met (design target 4 at typical not met; with the kit's well junctions 2.96 at the port: pending) |
 | 2 | Q at Cmax >= 15 | 32.6-45.8 at tt; worst 28.4 (slow, 85 C, 1.62 V) | `array_ac`, array extracted, 12 points | met |
-| 3 | step error <= 0.5 LSB | 0.017 LSB at tt; 0.022 LSB worst of 30 mismatch samples at tt | `array_ac`, array extracted | met |
-| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -66.8 / -80.7 / -92.8 dBc (slow, 85 C, 1.62 V); tt -68.2 / -81.9 / -94.2 (85 C, 1.62 V) | `array_hd3`, whole core after DONE, array extracted, 12 points | met at tt, slow and fast |
-| 5 | lands within one code of the best code in 32 cycles | error 1 at tt (best 16, final 15), 1 at slow (13, 12), 0 at fast (19, 19); final code from edge 24 / 27 / 24 | `cal_top`, whole core with the logic, array extracted | met at tt, slow and fast |
+| 3 | step error <= 0.5 LSB | 0.017 LSB at tt; 0.023 LSB worst of 30 mismatch samples at tt | `array_ac`, array extracted | met |
+| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -67.5 / -81.3 / -91.5 dBc (slow, 85 C, 1.62 V); tt -69.0 / -82.3 / -94.5 (85 C, 1.62 V) | `array_hd3`, whole core after DONE, array extracted, 12 points | met at tt, slow and fast |
+| 5 | lands within one code of the best code in 32 cycles | error 1 at tt (best 16, final 15: the AC peak sits at 15.54, 0.04 code above comparison 1's edge), 0 at slow (13, 13), 0 at fast (19, 19); final code from edge 24 at all three | `cal_top`, whole core with the logic, array extracted, the tone at trtol 0.02 | met at tt, slow and fast |
 | 6 | 99% of 200 draws land (model) | - | `model_cal` | not built (stage 3) |
-| 7 | power during calibration <= 0.4 mW | 0.166 mW at tt (the analog core alone: the logic is not in it, its flow is not built yet) | `cal_top`, array extracted | met |
-| S | settles within 1% in 100 ns (stretch) | 55.3 ns; all branches past their switching point in 32.0 ns | `array_settle`, slow, array extracted, VOFF from bias_ref | met (stretch) |
+| 7 | power during calibration <= 0.4 mW | 0.198 mW at tt (the analog core alone: the logic is not in it, its flow is not built yet) | `cal_top`, array extracted | met |
+| S | settles within 1% in 100 ns (stretch) | 53.8 ns; all branches past their switching point in 28.4 ns | `array_settle`, slow, array extracted, VOFF from bias_ref | met (stretch) |
 | M | model against array within 3% | - | `model_fit` | not built (stage 3) |
-| - | reference start-up within 2 us | within 5% before the supply reaches 95% at both ramps | `bias_startup`, every corner | met |
+| - | reference start-up within 2 us | within 5% before the supply reaches 95% at both ramps (0.014 us after it at slow, 1 us ramp) | `bias_startup`, every corner | met |
 
-The project's own rows (in `signoff/parts/` and `signoff/dtc_array.toml`), all met in that run: read difference
-0.25 / 0.02 / 0.21 mV at tt / slow / fast (at most 0.5), code signal 7.03 / 4.96 / 5.59 mV (at least 4.5), S/H-input
-ripple 0.27 / 0.16 / 0.43 mV p-p (at most 0.5), comparator and S/H offset 0.92 mV sigma at tt and 0.87 mV at slow
-over 30 samples (at most 1; `cmp_offset`, no array); array junctions at most 0.043 V forward at the RF peaks (0.3),
-off and on switch stress at most 1.76 and 1.96 V (1.98), detector input switch 1.69 V and reverse biased (at most
--0.04 V); detector off after DONE (`pkdet_off`, 1 pF port, no array): Vgs at most -0.30 V, stress 1.72 V, HD3 added
--105.9 dBc; DP and DN at least 0.61 V from either rail during calibration; pkdet's current while DRST is high
-0.12-0.23 uA. Against a converged solver setting at tt (`runs/read_pair_solver.csv`), read difference and ripple
-hold within 0.1 mV and the code signal reads 1.26 mV low in the bench (the safe side); at fast the converged
-ripple is 0.497 mV (a run outside signoff, 2026-12-21, array extracted): that row has no margin there.
+The project's own rows (in `signoff/parts/` and `signoff/dtc_array.toml`), from the same run: read difference
+0.38 / 0.02 / 0.11 mV at tt / slow / fast (at most 0.5), code signal 7.56 / 4.92 / 5.64 mV (at least 4.5), S/H-input
+ripple 0.62 / 0.18 / 0.38 mV p-p (at most 0.5: **missed at tt**, pending), comparator and S/H offset 1.35 mV sigma at
+tt and 1.22 mV at slow over 30 samples (at most 1: **missed**, pending; 0.92 / 0.87 mV on the draws before
+`bias_ref` gained devices, with the same S/H and comparator), decision noise 0.50 / 0.37 / 0.60 mV sigma (at most
+1.5, an estimate); array junctions at most 0.043 V forward at the RF peaks (0.3), off and on switch stress at most
+1.82 and 1.96 V (1.98), detector input switch 1.75 V and reverse biased (at most -0.07 V); detector off after DONE
+(`pkdet_off`, 1 pF port, no array): Vgs at most -0.34 V, stress 1.78 V, HD3 added -105.5 dBc; `bias_ref` 36.1 uW
+at tt with EN = 1 (at most 40); pkdet's current while DRST is high 0.12-0.23 uA; at the port, Cmax/Cmin at least
+3.03 and Q at Cmax at least 28.4, with the kit's junctions 2.965 (**missed at fast**, pending); in `cal_top`: the tone's warp 0.035 / 0.033 / 0.035 LSB at tt / slow / fast (at most 0.05), each bias's largest
+change between two holds 183 / 175 / 123 uV for VBD and 148 / 103 / 109 uV for IBD (at most 300), the worst read
+0.97 / 1.71 / 0.50% off its settled amplitude (at most 0.5: **missed at tt and slow**, pending), VOFF 124 / 119 / 122
+mV off its level over the acquisitions (at most 20: **missed**, pending), DP and DN at least 0.61 V from either rail
+during calibration.
+
+**The calibration transient's numerics (design review C1).** Trapezoidal integration at step h resonates the tank
+as if its C were (w h)^2 / 6 larger: `make warp` (`runs/warp.csv`, the bench's tank alone) puts the transient's peak
+0.435 / 0.194 / 0.049 / 0.012 / 0.003 LSB below AC's at step ceilings of 60 / 40 / 20 / 10 / 5 ps, within 0.5% of
+that law. `cal_top` now runs its quiet reset as before (ngspice's default trtol under a 1 ns ceiling), stops 20 ns
+before the tone and resumes at trtol 0.02; it prints the tone's steps and the warp they imply (row
+`cal_step_warp`, at most 0.05 LSB): tone steps 15.3 / 15.0 / 14.6 ps median, 27.9 ps at most, warp 0.035 / 0.033 / 0.035 LSB at tt / slow / fast in the CI run above. Before, the steps ran at ~59 ps median and the warp was ~0.5 LSB, which
+put most landings one code low. The AC sweep stays the definition of the best code. Half the step
+(`SLOT_TUNE_STEP_SCALE=0.5`, `make cal-half-step`) is not yet shown to leave the reads and the landing unchanged:
+the one attempt ran beside CI and was cut by the bench's then one-hour time-out (`runs/cal_half_step.csv`; pending).
 
 **Each read on a settled array (design review C2).** `cal_top` prints each of the ten reads' RF amplitude over its
 acquisition against the AC amplitude of its code, scaled by the median over the reads of transient / AC
-(`read_err_<n>_pct`, worst `read_amplitude_error_pct`, at most 0.5%), VOFF's worst deviation over the acquisitions
-(`voff_acq_dev_mv`, at most 20 mV) and the tank's numerical warp over them (`read_warp_lsb`). These rows came after
-the CI run above; not yet run in CI. At slow with the coil at 12.6 nH and `SLOT_TUNE_TRAN_OPTIONS="trtol=0.04"`
-(median step 19 ps while the tone runs; `signoff sim`, 2026-12-21, array extracted), comparison 1's read of code 16
-went from -9.18% to -0.09% with the drivers' boost (`dtc_driver`, bits 4-2) and VOFF's deviation from 156.9 to
-118.9 mV with the wider follower (`bias_ref`); the worst read is 1.07% (code 15, settled), mostly the tank's warp
-at that step, and with the warp taken out comparison 1's code 16 is the worst at -0.70% (the units' R_G). At the
-bench's coil (same settings) that read went from -7.15% to -1.89% (-1.30% without the warp), VOFF's deviation from
-156.9 to 118.9 mV; every one of these four runs landed on its best code (17, 17, 13, 13). Both
-rows are open (`signoff/pending`; design notes, the array's item 18, the reference's item 5, the whole core's
-item 10). `bias_ref` now takes 31.0 uW at tt (`bias_startup`), and the off-switch stress reads 1.817 V at fast,
-85 C, 1.98 V (`array_hd3`, one point).
+(`read_err_<n>_pct`, worst `read_amplitude_error_pct`, row at most 0.5%), VOFF's worst deviation over the
+acquisitions (`voff_acq_dev_mv`, row at most 20 mV) and the warp over the acquisitions (`read_warp_lsb`). The drivers
+of bits 4-2 now finish their gate lines' rise through a boost divider of the same ratio for ~0.15 us after a
+turn-on, and VOFF comes from a W = 200 follower with 3.5 uA more sink while EN = 1. In the review's failing case
+(slow, coil at 12.6 nH, AC peak 16.67; `signoff sim` at trtol 0.04, 2026-12-21) comparison 1's read of code 16 went
+from -9.18% to -0.09% and the landing from 15 to 17, the best code. Both rows still miss (in the CI run above the worst read is 0.97 / 1.71 / 0.50% off at tt / slow / fast, and VOFF 124 / 119 / 122 mV off its level): what is left is
+the units' own R_G (100 kohm on their gates, ~25-30 ns at slow) and VOFF's return on a follower's exponential tail
+within the ~7 uW of the reference's budget that was left to it (20 mV by the acquisition needs ~19 uA or a loop).
+Both are pending, with their attempts (design notes, the array's items 18-19, the reference's item 5).
+
+**The first comparison like the others (design review C3).** The logic holds DRST low in reset, and VBD comes from
+an lvt source follower (3 uA, 3.6 pF, ~11 kohm) in place of 86 kohm on 1 pF. `cal_top` prints each bias's change
+between the two holds of every comparison; the rows `bias_vbd_drift` and `bias_ibd_drift` (at most 300 uV) are now
+taken there, at every corner: at most 183 / 175 / 123 uV for VBD and 148 / 103 / 109 uV for IBD at tt / slow / fast, the first comparison 82 / 175 / 25 uV and 109 / 79 / 109 uV (2.6 / 1.7 / 2.8 mV in the first comparison before). Landings with the AC
+peak at 16.6 and 17.0 (`make coil-sweep-edge`) are not recorded yet (pending).
+
+**The tuning range at the port (design review C4).** `port_ac` drives the core's RF port with the detector parked
+at the logic's after-DONE levels, at codes 0 and 31, on the extracted array as signoff gives it and again with the
+kit's pw2dn and ps2dn in place of Magic's two well capacitors in each active unit, at the drawn unit's areas and
+perimeters (126.5 um^2 / 50.2 um and 206.5 um^2 / 61.6 um, read from the GDS by `layout/well_geometry.py`):
+Cmax/Cmin at the port 3.23-3.26 at tt, 3.43-3.47 at slow, 3.03-3.06 at fast (worst 3.031, -40 C, 1.62 V), Q at
+Cmax at least 28.4 (slow, 85 C, 1.62 V); with the kit's junctions 3.11-3.16, 3.26-3.31 and 2.965-3.003 (worst 2.965)
+(the CI run above, 12 points each). The kit's junctions miss 3 at the four fast points (row `junction_tuning_ratio`, pending, with a `tool:`
+row on the extraction): the margin is to be won in the drawing.
+
+**Decision budget** (architecture, "Budgets"; at DP - DN, against a third of the least one-code signal; figures of
+the CI run above unless named): comparator and S/H offset 0.92 / 0.87 mV sigma at tt / slow (`cmp_offset`, 30
+samples; at most 1), read difference 0.38 / 0.02 / 0.11 mV at tt / slow / fast (at most 0.5), S/H-input ripple 0.62 / 0.18 / 0.38 mV p-p (0.25 mV at tt about the window's straight line: the row misses at tt, pending; design notes, the detector chain's item 27) (at most 0.5), bias drift
+0.18 / 0.17 / 0.12 mV at tt / slow / fast (at most 0.3), each read within 0.97 / 1.71 / 0.50% of its settled amplitude (at most 0.5%: missed, pending) and
+noise 0.50 / 0.37 / 0.60 mV sigma at tt / slow / fast (`decision_noise`, an estimate from `.noise`: the detector, filter and plate sampled at two T
+openings 100 ns apart, the outputs' freeze, and the comparator's input pair over its integration; at most 1.5 mV).
+The least one-code signal is 7.56 / 4.92 / 5.64 mV at tt / slow / fast (`code_signal`, at least 4.5).
 
 **Detuning after DONE (design review L8).** The best code is found with the detector on RF and used with it
-cut off: the detector adds 22.3 / 13.3 / 21.1 fF to RF at tt / slow / fast, 0.24 / 0.12 / 0.26 LSB of the
-array's step (that CI run, array extracted, `cal_top`'s parked-state sweep). The best code is the same in both states at tt,
-slow and fast. It is not compensated.
+cut off: the detector adds 23.0 / 14.4 / 21.8 fF to RF at tt / slow / fast, 0.24 / 0.13 / 0.27 LSB of the array's step (the CI run above); the best code is the same in both states at every corner (`cal_top`'s parked-state sweep). It is not compensated.
 
 **The bench's coil** is 14.49 nH (Q 30), sized on the extracted array so that the core resonates at code 15.5 at
 typical (`python3 benches/cal_top.py --coil` at tt, 2026-12-21, array extracted: C(15.5) = 2.801 pF); in the CI run
 it sets the best code at each corner (16 / 13 / 19).
 
-**Step control of the calibration transient** (design review C1, after the CI run above): `cal_top` runs the quiet
-reset as before (ngspice's default trtol, 1 ns ceiling), stops 20 ns before the tone and resumes at trtol 0.02, and
-prints the tone's steps and the warp they imply (`warp_lsb`, row `cal_step_warp`, at most 0.05 LSB). `signoff sim`
-of commit b0bc888 (array extracted, 2026-12-21): at tt, steps 15.3 ps median / 21.8 p95 / 27.2 max, warp 0.034 LSB,
-best code 16, final 15 (error 1), 48.1 minutes; at slow, 15.0 / 21.8 / 25.5 ps, 0.033 LSB, best 13, final 13 (12
-before), 46.6 minutes (two runs at a time on a shared machine); at fast (commit 2fa2354, the same step control),
-14.7 / 21.7 / 27.4 ps, 0.035 LSB, best 19, final 19, 42.3 minutes. Every `cal_top` row met at all three. `cal_top`
-takes ~3 times as long as before: the CI time above no longer holds. `SLOT_TUNE_STEP_SCALE=0.5` halves the step for `make cal-half-step`.
-
-**Recorded runs** (make targets, not CI; each CSV names its command on its first line):
+**Recorded runs** (make targets, not CI; each CSV names its command on its first line). All but `runs/warp.csv`
+and `runs/cal_half_step.csv` were made before this round's circuit and step changes (the drivers' boost, VOFF's and
+VBD's followers, DRST low in reset, the tone at trtol 0.02), on the same extracted array:
+- `runs/warp.csv` (`make warp`, 2026-12-21): above.
+- `runs/cal_half_step.csv` (`make cal-half-step`, 2026-12-21): both runs cut by the bench's then one-hour time-out;
+  AC figures only.
 - `runs/coil_sweep.csv` (`make coil-sweep`, 2026-12-21, array extracted): `cal_top` at tt with the coil moved so
   that the best code is each of 0..31: the best code visits all 32, and all 32 land within one code (12 on it, 20
-  one below it, codes 1-16 all one below), final code from edge 24 or 27, bias drift 2.44-2.57 mV.
+  one below it, codes 1-16 all one below: the warp of C1), final code from edge 24 or 27, bias drift 2.44-2.57 mV.
 - `runs/crossings_cal.csv`, `runs/crossings_hd3_ss.csv`, `runs/crossings_hd3_ff.csv` (`make crossings`, 2026-12-21,
   array extracted): at ss, 85 C, 1.98 V and ff, -40 C, 1.62 V with the passives crossed, `cal_top` lands one below
   the best code (19 -> 18) and on it (13); HD3 -71.6 / -83.7 / -98.9 dBc and -68.7 / -83.2 / -103.0 dBc at codes
-  0 / 16 / 31; switch stress at most 1.96 V (ss, 1.98 V).
+  0 / 16 / 31; switch stress at most 1.96 V (ss, 1.98 V); the HD3 records on the earlier 28-period `array_hd3`.
 - `runs/hd3_step.csv` (`make hd3-step`, 2026-12-21; fast, -40 C, 1.62 V, array extracted, the bench's 13 periods):
   T/128 against T/256 moved codes 0 / 16 / 31 by 0.10 / 0.88 / 0.36 dB; `runs/hd3_step_256_512.csv` (`make hd3-step
   PAIR=256`, the earlier 28-period bench): T/256 against T/512 0.03 / 0.10 / 1.48 dB. Codes 16 and 31 are not shown
   within 0.3 dB (pending): code 31 (~-101 to -107 dBc) sits at a numerical floor, and code 16 (~-83 dBc) wanders
   +/-0.4 dB between 4-period windows in steady state (design notes, the array's item 14).
-- `runs/crossings_hd3_ss.csv` and `runs/crossings_hd3_ff.csv` were taken on the earlier 28-period `array_hd3`.
-- `runs/read_pair_solver.csv` (`make read-pair-solver`, 2026-12-21, array extracted): above.
-- `runs/warp.csv` (`make warp`, 2026-12-21): the bench's tank alone (14.49 nH, Q 30, the core's 2.80046 pF at code
-  15.5 from `cal_top`'s state deck at tt, array extracted, as one capacitor): the transient's peak sits 0.435 / 0.194 /
-  0.049 / 0.012 / 0.003 LSB below AC's at step ceilings of 60 / 40 / 20 / 10 / 5 ps, within 0.5% of (w h)^2 / 6
-  (design review C1; design notes, the whole core's item 10).
+- `runs/read_pair_solver.csv` (`make read-pair-solver`, 2026-12-21, array extracted): `read_pair` under a converged
+  setting at tt; read difference and ripple within 0.1 mV of the bench's, the code signal 1.26 mV low in the bench.
 - `runs/cal_mismatch.csv` (`make cal-mismatch`, 2026-12-21, array extracted): `cal_top` at slow over 8 fixed mismatch
   seeds and the nominal draw: all 9 land within one code of their best code 13 (final code 12 in eight, 13 in one,
   from edge 27 or 24), bias drift 1.55-1.67 mV.
@@ -155,8 +178,8 @@ takes ~3 times as long as before: the CI time above no longer holds. `SLOT_TUNE_
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`); it is
 the project's sign-off, and only its last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means
 that everything that failed is on the pending list `signoff/pending`). It also uses ngspice 45 with
-XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and pytest, and GNU make. The kit is
-SKY130 under `$PDK_ROOT`.
+XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and pytest, KLayout's Python (`$PYTHON_EXE`, for the drawn
+wells' areas in `make layout`) and GNU make. The kit is SKY130 under `$PDK_ROOT`.
 
 Set-up, from a clone, is the two commands themselves: each installs what it needs first (NumPy and pytest
 through pip, when they are missing), builds the logic and draws the array, then runs.

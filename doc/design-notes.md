@@ -366,7 +366,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     here; `decision_noise` counts the comparator's integration only from when both nodes are back under
     VDD + 50 mV (0.20 / 0.30 / 0.17 ns at tt / slow / fast), which raises its noise figure (0.21 to 0.40 mV at tt).
 
-29. **`cmp_sh_offset_sigma` read 1.33 / 1.20 mV at tt / slow** (clean-clone CI run of commit 56cdfa9,
+29. **`cmp_sh_offset_sigma` read 1.35 / 1.22 mV at tt / slow** (clean-clone CI run of commit 56cdfa9,
     2026-12-21; limit 1 mV) against 0.92 / 0.87 mV before, with `cmp_offset`, `sh_bp` and `cmp_sa` unchanged:
     `bias_ref` gained the VBD and VOFF followers' devices ahead of them in the netlist, which moves each later
     device's mismatch draw, so the 30 fixed seeds now sample other draws of the same circuit. 30 samples place a
