@@ -57,8 +57,7 @@ def run_ngspice(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    # a hang guard only: signoff's `minutes` bounds the bench; one hour cut the fine-step transient at slow when
-    # nine runs shared the machine's eight cores (runs/cal_half_step.csv, design notes)
+    # hang guard only; signoff's `minutes` bounds the bench (design notes, the whole core's item 15)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               timeout=4 * 3600)
@@ -356,13 +355,8 @@ def print_read_warp(t, windows, codes, c0, lsb):
     resonates as if its C (C(0) + code LSB, detector calibrating) were (w h)^2 / 6 larger, h^2 the time-weighted mean
     over the window; worst over the reads, in LSB. 0.05 LSB makes code-dependent read errors of a few tenths of a %
     on the tank's slopes (architecture, Numerics of RF transients)."""
-    warp = 0.0
-    for (start, stop), code in zip(windows, codes):
-        h = np.diff(t[(t >= start) & (t <= stop)])
-        if h.size < 2:
-            raise BenchError("no steps in an acquisition")
-        c = c0 + lsb * code
-        warp = max(warp, c * (2 * math.pi * F_TONE) ** 2 * float(np.sum(h ** 3) / np.sum(h)) / 6 / lsb)
+    warp = max(warp_fraction(steps_in(t, start, stop, min_steps=2), F_TONE) * (c0 + lsb * code) / lsb
+               for (start, stop), code in zip(windows, codes))
     print(f"read_warp_lsb = {warp:.3g}")
 
 

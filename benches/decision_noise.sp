@@ -1,14 +1,7 @@
 decision_noise: noise of one decision, the detector chain on bias_ref (an estimate from .noise)
-* pkdet on the tank node (the bench's coil to VSS, the tone's 1 kohm and 50 ohm, no tone), its output through the
-* core's filter resistor into sh_bp, both S/H outputs on cmp_sa: the core's detector chain without the array.
-* 1. P's half reading (EN = 1, DRST = 0, SHP = 1): .noise at P's plate XP, written to noise_read.txt.
-* 2. The outputs tied to VCM (SHR = 1): .noise of DP - DN, the B switches' sampled noise at the freeze
-*    (VCM's own noise is common to both outputs), written to noise_freeze.txt.
-* 3. One decision from VCM on both inputs: the input pair's gm and the integrating nodes, written to
-*    cmp_tran.txt, for the comparator's input-referred noise over its integration time.
-* 4. The filter resistor's res_high_po alone into 1 pF: its density against 4kTR (poly resistors must make noise).
-* The post script (benches/post_decision_noise.py) combines them. No KLU (it breaks .noise).
-* Control levels from DC sources through 1 kohm (the logic's output resistance).
+* pkdet on the tank's DC path (coil, 1 kohm, 50 ohm; no tone) -> filter resistor -> sh_bp -> cmp_sa; no array.
+* Writes noise_read.txt, noise_freeze.txt, cmp_tran.txt, poly.txt for benches/post_decision_noise.py.
+* No KLU: it breaks .noise.
 
 Vdd vdd 0 {vdd}
 Xref vdd 0 en ibd vbd vcm voff bias_ref

@@ -36,8 +36,7 @@ def deck(header, netlist, vdd, out):
     for name, level in PARKED.items():
         lines += [f"V{name} {name}S 0 {level * vdd:g}", f"R{name} {name}S {name} 1k"]
     lines += [f"VB{b} B{b}S 0 0" for b in range(5)] + [f"RB{b} B{b}S B{b} 1k" for b in range(5)]
-    # operating-point start as in array_ac: wells at VSS, drivers parked off. ngspice's default itl1: with
-    # array_ac's 1000 every operating point here still fell to gmin stepping at fast, -40 C, 1.62 V, ~11 s a code
+    # start as in array_ac; default itl1 (design notes, the drawn array's item 12)
     lines += [".nodeset " + " ".join(f"v(xcore.xarr.{u}_pw)=0" for u in UNITS),
               ".nodeset " + " ".join(f"v(b{b})=0 v(xcore.xdrv.nb{b})={vdd} v(xcore.xdrv.bb{b})=0 v(xcore.g{b})=0 "
                                      f"v(xcore.ch{b})={0.57 * vdd:.4g}" for b in range(5)),
