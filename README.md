@@ -59,8 +59,9 @@ documents, with an empty HOME and nothing else running, on 2026-12-21: 3499 s; `
 in 465 s and `signoff/slot_tune.toml` SIGNOFF FAIL in 3461 s, on one row not yet on the pending list
 (`cmp_sh_offset_sigma`, 1.35 / 1.22 mV at tt / slow against 1 mV), since added to it with its cause (commit 6d088b3):
 every other failed row was on the pending list; 111 measurement tests and the logic bench's 224 cases passed. Later
-commits change only `signoff/pending` (which signoff reads: that row), the README and the documents; the whole CI was
-not run again after them. In both configurations the array is **extracted**:
+commits change `signoff/pending` (which signoff reads: that row), the README and the documents, comments, and how
+`cal_top` computes `read_warp_lsb` (through `slotmeas.warp`, the same formula; checked equal on a synthetic window,
+not in a `cal_top` run); the whole CI was not run again after them. In both configurations the array is **extracted**:
 Magic's C-only extraction of the drawn array, each switch's 15 fingers merged into one device
 (`layout/merge_fingers.py`), simulated with the other blocks (drivers, detector chain, reference) as transistor
 schematics in ngspice 45; signoff prints such a mixed run as "on the schematic". No figure comes from a model.
