@@ -9,7 +9,8 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from slotmeas import MeasurementError  # noqa: E402
-from slotmeas.reads import acquisitions, level_deviation, read_errors, tone_amplitude  # noqa: E402
+from slotmeas.reads import (acquisitions, amplitude_shift_lsb, level_deviation, read_errors,  # noqa: E402
+                             tone_amplitude)
 
 F = 790e6
 T_STEP = 100e-9
@@ -113,3 +114,36 @@ def test_acquisitions_pairs_each_hold_with_its_drst_fall():
         acquisitions(t, drst, [20e-9], 0.9, 0.0)  # a hold with no DRST fall before it
     with pytest.raises(MeasurementError):
         acquisitions(t, drst, [], 0.9, 0.0)
+
+
+def test_shift_lsb_known_answer():
+    settled = [1.0 + 0.02 * c for c in range(32)]  # 0.02 a code
+    lsb, worst = amplitude_shift_lsb([0.001, -0.004, 0.002], [5, 0, 31], settled)
+    assert lsb == pytest.approx([0.05, -0.2, 0.1])
+    assert worst == 1
+
+
+def test_shift_lsb_central_slope_at_a_peak():
+    settled = [1.0, 1.2, 1.3, 1.2, 1.0]  # slopes 0.2, 0.15, 0.0 (flat), 0.15, 0.2
+    lsb, _ = amplitude_shift_lsb([0.03, 0.03], [1, 3], settled)
+    assert lsb == pytest.approx([0.2, 0.2])
+    with pytest.raises(MeasurementError):
+        amplitude_shift_lsb([0.03], [2], settled)
+
+
+def test_shift_lsb_worst_both_orders():
+    settled = [1.0 + 0.01 * c for c in range(8)]
+    assert amplitude_shift_lsb([0.001, -0.003], [2, 3], settled)[1] == 1
+    assert amplitude_shift_lsb([-0.003, 0.001], [3, 2], settled)[1] == 0
+
+
+@pytest.mark.parametrize("shifts, codes, settled", [
+    ([0.1], [40], [1.0, 1.1, 1.2]),            # code off the sweep
+    ([0.1, 0.2], [1], [1.0, 1.1, 1.2]),        # a code missing
+    ([float("nan")], [1], [1.0, 1.1, 1.2]),    # garbled shift
+    ([0.1], [1], [1.0, float("nan"), 1.2]),    # garbled sweep
+    ([], [], [1.0, 1.1, 1.2]),                 # nothing
+])
+def test_shift_lsb_bad_input_fails(shifts, codes, settled):
+    with pytest.raises(MeasurementError):
+        amplitude_shift_lsb(shifts, codes, settled)

@@ -117,3 +117,31 @@ def read_errors(amplitudes, codes, settled):
     errors = [100 * (a / (scale * r) - 1) for a, r in zip(amps, refs)]
     worst = max(range(len(errors)), key=lambda k: abs(errors[k]))
     return scale, errors, worst
+
+
+def amplitude_shift_lsb(shifts, codes, settled):
+    """Each read's amplitude shift in LSB: the shift over the settled amplitude's slope at its code, the
+    central difference (settled[c + 1] - settled[c - 1]) / 2, one-sided at codes 0 and the last. `shifts` and
+    `settled` in one unit. Near the peak the slope is small and the same shift reads as more LSB.
+
+    Returns (shifts in LSB, index of the worst |shift|)."""
+    shifts = [float(s) for s in shifts]
+    codes = [int(c) for c in codes]
+    if not shifts or len(shifts) != len(codes):
+        raise MeasurementError("amplitude shifts need one code each")
+    ref = [float(a) for a in settled]
+    if len(ref) < 3 or not all(math.isfinite(a) and a > 0 for a in ref):
+        raise MeasurementError("the settled amplitudes need three or more positive codes")
+    out = []
+    for s, c in zip(shifts, codes):
+        if not math.isfinite(s):
+            raise MeasurementError("an amplitude shift is not a number")
+        if not 0 <= c < len(ref):
+            raise MeasurementError(f"no settled amplitude for code {c}")
+        lo, hi = max(c - 1, 0), min(c + 1, len(ref) - 1)
+        slope = abs(ref[hi] - ref[lo]) / (hi - lo)
+        if slope == 0:
+            raise MeasurementError(f"the settled amplitude is flat at code {c}")
+        out.append(s / slope)
+    worst = max(range(len(out)), key=lambda k: abs(out[k]))
+    return out, worst
