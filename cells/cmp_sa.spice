@@ -9,33 +9,42 @@
 * Ports: VDD VSS INP INN CK OUT   (input common mode ~VCM, 0.79-0.97 V, from sh_bp; in the core INP = DN)
 .subckt cmp_sa VDD VSS INP INN CK OUT
 
-* ---- input pair: nfet_01v8_lvt, W L = 90 um^2 each, 6 um fingers, L = 3 (both inside a model bin) ----
+* ---- input pair: nfet_01v8_lvt, W L = 270 um^2 each, 6 um fingers, L = 3 (both inside a model bin) ----
 * lvt: the input common mode is VCM, 0.78 V at slow (1.62 V, -40 C), where a regular-Vt pair of L = 4 barely
 * conducted and did not decide within 25 ns (read_pair at slow: CMPO stayed 0 against DN - DP = 6.4 mV).
-* sigma_Vth ~3.4 mV um / sqrt(90) = 0.36 mV per device, 0.5 mV for the pair (budget 1 mV with the S/H and latch;
-* the first cut's 40 um^2 pair with 1 um^2 latch devices gave 1.42 mV); long L: low gm/Cgs does not matter with 25 ns
-* to decide, and the pair works near weak inversion (high gm/I), so the latch's own mismatch is divided by a large
-* integration gain. Held off in reset (source at VDD), its input is overlap capacitance only, so sh_bp's alpha stays
-* ~0.8; its kickback as the tail turns on comes after DP - DN has been read
-XM1 P INP TS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ input, INP side
-XM2 Q INN TS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=30 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ input, INN side
+* The lvt coefficient is 5.46 mV um, not nfet_01v8's 3.36: 0.33 mV per device, 0.47 mV for the pair. Held off in
+* reset (source at VDD), its input is ~1.1 fF/um^2 of depleted gate, which sh_bp's C_H (1.5 pF) keeps at alpha ~0.82
+XM1 P INP TS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=90 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ input, INP side
+XM2 Q INN TS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=90 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ input, INN side
 * tail: W/L = 2/0.5 limits the peak current to ~50 uA (supply spike, kickback into the S/H outputs)
 XMT TS CK VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ clocked tail
 * tail hold: TS at VDD while CK = 0 (T1: one pfet here cut the held-input drift to 2-3 uV); minimum device
 XMRT TS CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ holds TS
 
-* ---- regenerative latch: W L = 6 um^2 (sigma 1.4 mV n, 2.4 mV p), referred to the input through the pair's
-* integration gain ~0.1-0.2 mV (1 um^2 in the first cut added ~0.9 mV); 4 um fingers, L = 1.5, inside a bin ----
-XM3 XA XB P VSS sky130_fd_pr__nfet_01v8 L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch nfet, A side
-XM4 XB XA Q VSS sky130_fd_pr__nfet_01v8 L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch nfet, B side
+* ---- regenerative latch: the nfets set most of its offset (P and Q are near VSS when XA, XB part, so their
+* Vth difference meets DP - DN times an integration gain of only ~5); W L = 12 um^2 at L = 0.5 for speed ----
+XM3 XA XB P VSS sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ latch nfet, 0.97 mV sigma
+XM4 XB XA Q VSS sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ latch nfet, B side; W 48 did not decide in 25 ns at slow
 XM5 XA XB VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch pfet, A side
 XM6 XB XA VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch pfet, B side
 
-* ---- precharge: small pfets (1.5 um, inside a bin), ~30 fF per node in a few ns ----
+* ---- precharge: XA, XB on CK (small pfets); P, Q on CKD, wide: their Vth sets P's and Q's start ----
 XMRA XA CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ reset XA
 XMRB XB CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ reset XB
-XMRP P CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ reset P
-XMRQ Q CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ reset Q
+XMRP P CKD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ reset P, 1.5 um fingers
+XMRQ Q CKD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=8 ad=1.74 as=2.175 pd=14.32 ps=17.9 $ reset Q
+
+* ---- CKD: CK delayed ~1 ns (two slow inverters, a sharp pair): P and Q stay held while the pair's channel forms,
+* whose charge otherwise lifted them ~0.9 V over VDD into the pfets' drain junctions; a longer hold slowed the
+* decision at slow and raised the latch nfets' share of the offset ----
+XKD1N CKB1 CK VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
+XKD1P CKB1 CK VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
+XKD2N CKB2 CKB1 VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
+XKD2P CKB2 CKB1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
+XKD3N CKB3 CKB2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ sharpens the edge
+XKD3P CKB3 CKB2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sharpens the edge
+XKD4N CKD CKB3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ drives XMRP, XMRQ
+XKD4P CKD CKB3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives XMRP, XMRQ
 
 * ---- XA/XB buffers: identical inverters, so both latch nodes carry the same load in every reset ----
 * (first cut hung NAND gates directly on XA/XB: one NAND's pull-down channel was formed and the other's not, so the

@@ -18,14 +18,15 @@
 .subckt sh_bp VDD VSS IN VCM SHR SHP SHN DP DN
 
 * ---- hold capacitors: cap_mim_m3_1, top plate (c0) on the floating output, met3 bottom plate on X ----
-* 0.5 pF: alpha = C_H / (C_H + output parasitics + comparator input ~0.12 pF) ~0.79; kT/C 91 uV per sample
-XCHP DP XP sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 0.5 pF ((15.66+0.15)^2 um^2 at 2 fF/um^2), half P
-XCHN DN XN sky130_fd_pr__cap_mim_m3_1 W=15.66 L=15.66 $ 0.5 pF, half N, its own instance
-* ---- filter capacitors on X: 0.75 pF; with the core's 8.1 kohm tau ~7 ns cuts the detector's 790 MHz ripple (DR6) and
+* 1.5 pF: alpha = C_H / (C_H + output parasitics + the comparator's 270 um^2 pair, ~0.3 pF) ~0.82; kT/C 53 uV
+XCHP DP XP sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ 1.5 pF ((27.24+0.15)^2 um^2 at 2 fF/um^2), half P
+XCHN DN XN sky130_fd_pr__cap_mim_m3_1 W=27.24 L=27.24 $ 1.5 pF, half N, its own instance
+* ---- filter capacitors on X: 0.6 pF, so that X carries ~0.86 pF with C_H's series path as before; with the core's
+* 8.1 kohm tau ~7 ns cuts the detector's 790 MHz ripple (DR6) and
 * holds X against the comparator's kickback through C_H; 0.5 pF left 0.59 mV p-p at the S/H input pin at fast (with
 * T at 4 um), against 0.5: the pin sees the ripple divided by R_filter against R_T + 1/(w C_X) ----
-XCXP XP VSS sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ 0.75 pF ((19.21+0.15)^2 um^2 at 2 fF/um^2), half P
-XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 $ 0.75 pF, half N
+XCXP XP VSS sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 $ 0.6 pF ((17.17+0.15)^2 um^2 at 2 fF/um^2), half P
+XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 $ 0.6 pF, half N
 
 * ---- T: IN to X, nfet_01v8_lvt, gate at VDD when on: Vgs >= 1.0 V at 1.62 V with X <= 0.6 V; W = 6 um (inside the
 * 5-7 um bin), ~0.4 kohm: the ripple at the S/H input pin is the detector's ripple divided by R_filter against
@@ -43,17 +44,17 @@ XMG XP GG XN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=
 XMZP XP GG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Z, half P
 XMZN XN GG VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ Z, half N
 * ---- B: output to VCM, lvt transmission gate; it settles each output to VCM within 25 ns from the last kickback
-* (~0.15 V): nfet W = 4 (3-5 um bin) and pfet 2 x 4 um at L = 0.35 (lvt pfet minimum), a few kohm at slow, cold ----
-XMBPN DP BN VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ B, half P
-XMBPP DP BP VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ B, half P
-XMBNN DN BN VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ B, half N
-XMBNP DN BP VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ B, half N
+* (~0.15 V) on 1.8 pF: nfet 3 x 4 um (3-5 um bin) and pfet 6 x 4 um at L = 0.35 (lvt pfet minimum), ~1 kohm at slow ----
+XMBPN DP BN VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ B, half P
+XMBPP DP BP VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ B, half P
+XMBNN DN BN VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ B, half N
+XMBNP DN BP VCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ B, half N
 
 * ---- control: B's gates (BN = SHR, BP = not SHR) hang on one node pair, so both B open at one instant ----
-XMR1N BP SHR VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ SHR inverter
-XMR1P BP SHR VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two B pfets
-XMR2N BN BP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ SHR buffer
-XMR2P BN BP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives two B nfets
+XMR1N BP SHR VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ SHR inverter
+XMR1P BP SHR VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives two 24 um B pfets
+XMR2N BN BP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ SHR buffer
+XMR2P BN BP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives two 12 um B nfets
 * G's gate: BN through two slow inverters (L = 1 um, ~0.5-1 ns each) and a buffer pair: G opens ~1-2 ns after B
 XMD1N GD1 BN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
 XMD1P GD1 BN VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.45 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ slow inverter
@@ -84,8 +85,8 @@ XMN2C TNG SNB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.
 XMN2D TNG GGD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ NOR pull-down
 
 * ---- estimated wire loads (matched between the halves) ----
-Cw_xp XP VSS 10f $ C_H met3 bottom plate and C_X strap (~2% of 0.5 pF), half P
-Cw_xn XN VSS 10f $ the same, half N
+Cw_xp XP VSS 30f $ C_H met3 bottom plate and C_X strap (~2% of 1.5 pF), half P
+Cw_xn XN VSS 30f $ the same, half N
 Cw_dp DP VSS 1f $ top plate strap to the B switch, ~20 um of met4
 Cw_dn DN VSS 1f $ top plate strap, half N
 .ends sh_bp

@@ -7,9 +7,9 @@
 XDRV VDD VSS VOFF B4 B3 B2 B1 B0 G4 G3 G2 G1 G0 CH4 CH3 CH2 CH1 CH0 dtc_driver
 XARR RF VSS VDD G4 G3 G2 G1 G0 CH4 CH3 CH2 CH1 CH0 dtc_array
 XDET VDD VSS RF DOUT EN DRST IBD VBD VOFF pkdet
-* Ripple filter between the detector and the S/H (design review DR6): this resistor and the 0.5 pF filter
-* capacitor on each sh_bp plate (inside sh_bp, where it also holds the plate against the comparator's
-* kickback) make tau ~ 5 ns while a half's T is closed. Both halves read through this one resistor.
+* Ripple filter between the detector and the S/H (design review DR6): this resistor and each sh_bp plate's
+* ~0.9 pF (its 0.6 pF filter capacitor and C_H's series path) make tau ~ 7 ns while a half's T is closed.
+* Both halves read through this one resistor.
 XRLP DOUT DLP VSS sky130_fd_pr__res_high_po W=0.35 L=8 $ ~8.3 kohm with its heads
 XSH VDD VSS DLP VCM SHR SHP SHN DP DN sh_bp
 * DN (the read of k + 1) on INP: CMPO = 1 means the swing rose from k to k + 1
