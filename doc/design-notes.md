@@ -370,9 +370,50 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     2026-12-21; limit 1 mV) against 0.92 / 0.87 mV before, with `cmp_offset`, `sh_bp` and `cmp_sa` unchanged:
     `bias_ref` gained the VBD and VOFF followers' devices ahead of them in the netlist, which moves each later
     device's mismatch draw, so the 30 fixed seeds now sample other draws of the same circuit. 30 samples place a
-    sigma only within ~13% (one standard error); the two sets bracket the limit. Not fixed here: the row is
-    pending; the next step is to find the largest term over the samples (the input pair, ~0.5 mV by its area,
-    or the T and B switches' charge injection) and size it down.
+    sigma only within ~13% (one standard error); the two sets bracket the limit.
+    **Where it came from** (scratch runs of the bench's own tt deck, schematic, 2026-12-21, `/tmp` copies; the
+    kit's mismatch is one Vth draw per device, AVT / sqrt(W L mult), and `mult = 1e12` on a device removes its
+    draw without moving any other device's, so the 30 seeds stay comparable sample by sample):
+    - the input pair: 1.07 mV (the per-sample difference with the pair's draw removed, 30 samples). The cell's
+      comment used nfet_01v8's 3.36 mV um; the lvt pair's coefficient is 5.46 mV um, so 0.81 mV at DP - DN and
+      0.99 mV at the S/H input by Pelgrom (alpha 0.82, from two nominal transients).
+    - the comparator's other devices: 0.94 mV (pair and every sh_bp device without their draws, 15 samples).
+      Offset sensitivities from a 3 mV gate shift of one device (nominal models, the bench's bisection) name
+      them: the latch nfets 0.38 mV per mV (0.74 mV over their 1.37 mV sigma), the P/Q precharge pfets 0.026
+      mV per mV (0.45 mV over their 12.3 mV sigma: the decision starts from P and Q clamped ~0.9 V over VDD
+      through these pfets, item 28), the latch pfets 0.04 (0.13 mV); the XA/XB precharge and the inverters
+      nothing. The "large integration gain" of the cell's comment was ~3: P and Q fall to VSS within ~3 ns,
+      before XA and XB part, so the latch nfets decide on their own Vth against a few mV of P - Q.
+    - sh_bp: 0.30 mV (every comparator device without its draw, 15 samples, and the difference of the two
+      splits alike), of which the B pfets ~0.18 mV (sensitivity 0.02 mV per mV).
+30. **The offset mended: a larger pair on larger hold capacitors, wider latch nfets, P and Q held until the
+    pair's channel has formed.** A larger pair alone does not pay: its held gate (~1.1 fF/um^2) loads C_H, and
+    at 0.5 pF the input-referred pair term cannot fall under ~0.8 mV at any area. Changes: the pair 3x (W 90,
+    L 3, 270 um^2: 0.47 mV at DP - DN); C_H 0.5 -> 1.5 pF (alpha 0.82 as before); C_X 0.75 -> 0.6 pF so each
+    plate carries ~0.86 pF with C_H's series path (the filter's tau and the ripple as before); B 3x and its
+    drivers 2x (the same tau on 3x the output's capacitance); the latch nfets W 4 L 1.5 -> W 24 L 0.5 (12 um^2,
+    short for speed); P and Q's precharge pfets W 1.5 -> 12, released on CK delayed ~1 ns (CKD). Attempts on
+    the way (nominal sensitivities and decision times at 0.83 mV input, scratch, tt and slow): latch nfets W 12
+    L 2 cut their term to 0.27 mV but did not decide within 25 ns at slow (CMPO stayed 0); W 48 L 0.5 took
+    over 25 ns to part XA and XB by 0.8 VDD at slow; holding P and Q ~3-4 ns (L = 4 delay inverters) removed the
+    precharge term but raised the latch nfets' (0.38 mV per mV) and took 22 ns to decide at slow; a 2.5x weaker
+    tail gave a 1.06 mV nominal offset. Decision time of the kept circuit at 0.83 mV: 10.7 / 14.8 ns at tt /
+    slow (10.2 / 18.4 ns before). `cmp_offset` (`signoff sim`, schematic, 2026-12-21, 30 samples): 0.654 mV
+    sigma at tt (mean 0.009 mV; the plates' wire load then still 10 fF, since 30 fF) and 0.693 mV at slow (mean
+    0.120 mV), against 1.35 / 1.22 mV before; the sensitivities foresaw ~0.66 mV at tt.
+    The other rows of the chain on the kept circuit (`signoff sim`, 2026-12-21, each one corner; read_pair on the
+    extracted array, the others schematic): `read_pair` at tt / slow: read difference 0.35 / 0.11 mV, code signal
+    7.25 / 4.98 mV (7.56 / 4.92 in the CI run before), ripple 0.55 / 0.16 mV (0.62 / 0.18; tt still over 0.5, item
+    27), DRST idd 0.12 / 0.12 uA, IBD's kick 4.8 / 3.0 mV, S/H and comparator 14.5 / 9.6 uW; `cmp_zero` 0.023 /
+    0.004 V from a rail; `decision_noise` 0.35 / 0.25 mV (0.50 / 0.37 before: kT/C of 1.5 pF). Not run: fast
+    (no row of this pair is judged there), `cal_top` (cal_power: the bench's supply current over one comparison
+    rose 24.9 -> 28.8 uA at tt, ~7 uW on 0.198 mW, nominal scratch transient). The kickback on the outputs grew:
+    DP falls from 1.20 to 0.56 V during a decision at tt (to 0.67 V before), which B (3x) returns to VCM in the
+    next 25 ns reset, and which read difference and the warm-up reads above include.
+31. **Item 28's overshoot, with the larger pair.** Released on CK, a 270 um^2 pair would take still more channel
+    charge from P and Q. Held by their precharge pfets until CKD, P and Q rise 0.33 V over VDD at tt and
+    0.05 V at slow (nominal, `cmp_offset`'s deck, scratch), against 0.91 / 1.00 V before; at tt the pair's
+    channel is still forming when CKD rises, and a longer hold costs decision time at slow (item 30).
 
 ## The whole core (cal_top)
 
