@@ -4,7 +4,7 @@
 * and pulled a held input by up to 10 mV); the SR latch holds the last decision on OUT.
 * CK = 1: the input pair discharges P and Q, the cross-coupled pair regenerates, XA (INP > INN) or XB falls,
 * and the SR latch (NOR pair behind two inverters) sets OUT = 1 (INP > INN) or OUT = 0, always at a rail.
-* At an exact tie (no tone) the decision still resolves within a few ns (simulated: the opposite of the previous one),
+* At an exact tie (no tone) the decision still resolves within CK's 25 ns (cmp_zero; the opposite of the previous one),
 * so OUT is at a rail when the logic reads it (DR9).
 * Ports: VDD VSS INP INN CK OUT   (input common mode ~VCM, 0.79-0.97 V, from sh_bp; in the core INP = DN)
 .subckt cmp_sa VDD VSS INP INN CK OUT
@@ -23,8 +23,8 @@ XMRT TS CK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.217
 
 * ---- regenerative latch: the nfets set most of its offset (P and Q are near VSS when XA, XB part, so their
 * Vth difference meets DP - DN times an integration gain of only ~5); W L = 12 um^2 at L = 0.5 for speed ----
-XM3 XA XB P VSS sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ latch nfet, 0.97 mV sigma
-XM4 XB XA Q VSS sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ latch nfet, B side; W 48 did not decide in 25 ns at slow
+XM3 XA XB P VSS sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ latch nfet, A side
+XM4 XB XA Q VSS sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ latch nfet, B side
 XM5 XA XB VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch pfet, A side
 XM6 XB XA VDD VDD sky130_fd_pr__pfet_01v8 L=1.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ latch pfet, B side
 
