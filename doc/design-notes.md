@@ -397,8 +397,9 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     L 2 cut their term to 0.27 mV but did not decide within 25 ns at slow (CMPO stayed 0); W 48 L 0.5 took
     over 25 ns to part XA and XB by 0.8 VDD at slow; holding P and Q ~3-4 ns (L = 4 delay inverters) removed the
     precharge term but raised the latch nfets' (0.38 mV per mV) and took 22 ns to decide at slow; a 2.5x weaker
-    tail gave a 1.06 mV nominal offset. Decision time of the kept circuit at 0.83 mV: 10.7 / 14.8 ns at tt /
-    slow (10.2 / 18.4 ns before). `cmp_offset` (`signoff sim`, schematic, 2026-12-21, 30 samples): 0.654 mV
+    tail gave a 1.06 mV nominal offset. Decision time of the kept circuit (XA, XB 0.8 VDD apart) at 0.83 mV:
+    10.7 / 14.7 ns at tt / slow (10.2 / 18.4 ns before); at 0.25 mV at slow 20.2 ns, where the circuit before had
+    not parted them by the end of CK's 25 ns. `cmp_offset` (`signoff sim`, schematic, 2026-12-21, 30 samples): 0.654 mV
     sigma at tt (mean 0.009 mV; the plates' wire load then still 10 fF, since 30 fF) and 0.693 mV at slow (mean
     0.120 mV), against 1.35 / 1.22 mV before; the sensitivities foresaw ~0.66 mV at tt.
     The other rows of the chain on the kept circuit (`signoff sim`, 2026-12-21, each one corner; read_pair on the
