@@ -400,7 +400,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     tail gave a 1.06 mV nominal offset. Decision time of the kept circuit (XA, XB 0.8 VDD apart) at 0.83 mV:
     10.7 / 14.7 ns at tt / slow (10.2 / 18.4 ns before); at 0.25 mV at slow 20.2 ns, where the circuit before had
     not parted them by the end of CK's 25 ns. `cmp_offset` (`signoff sim`, schematic, 2026-12-21, 30 samples): 0.654 mV
-    sigma at tt (mean 0.009 mV; the plates' wire load then still 10 fF, since 30 fF) and 0.693 mV at slow (mean
+    sigma at tt (mean 0.008 mV; 0.654 mV with the plates' wire load still at 10 fF) and 0.693 mV at slow (mean
     0.120 mV), against 1.35 / 1.22 mV before; the sensitivities foresaw ~0.66 mV at tt.
     The other rows of the chain on the kept circuit (`signoff sim`, 2026-12-21, each one corner; read_pair on the
     extracted array, the others schematic): `read_pair` at tt / slow: read difference 0.35 / 0.11 mV, code signal
