@@ -9,7 +9,7 @@
 #   make tone-phase      recorded run: cal_top at a second tone phase (long)
 #   make cal-mismatch    recorded run: cal_top at slow over 8 fixed mismatch seeds (long)
 #   make crossings       recorded run: cal_top and array_hd3 at ss hot 1.98 V and ff cold 1.62 V (long)
-#   make read-pair-solver recorded run: read_pair under its own solver setting and a converged one (runs/read_pair_solver.csv)
+#   make read-pair-solver recorded run: read_pair under its own solver setting and a finer one (runs/read_pair_solver.csv)
 #   make hd3-step        recorded run: array_hd3 at fast at half the step ceiling (runs/hd3_step.csv)
 #   make warp            recorded run: the bench's tank, AC against transients at five step ceilings (runs/warp.csv)
 #   make cal-half-step   recorded run: cal_top at slow at its step and at half of it (long; runs/cal_half_step.csv)

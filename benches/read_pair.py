@@ -14,7 +14,8 @@ Figures: read_difference_mv = |DP - DN| of (a), 0.2 ns before CK rises; code_sig
 DN - DP and (c)'s DP - DN (a wrong sign is negative); cmpo_rose_v, cmpo_fell_v (CMPO after the decisions of (b) and
 (c)); ripple_mv (p-p at the S/H input pin over the last 20 ns of the long read; ripple_x_mv the same at P's plate;
 ripple_detrended_mv, ripple_x_detrended_mv about the window's least-squares line); held_drift_mv (P's held output from 2 ns after its T opens to the decision, across N's reset
-and acquisition: the comparator's hold of its inputs, design review T1); idd_drst_ua (pkdet's supply current over the last 15 ns of a reset); dp/dn extremes; power.
+and acquisition: the comparator's hold of its inputs, design review T1); idd_drst_ua (pkdet's supply current over the last 15 ns of a reset); dp/dn extremes; power;
+tone_steps_at_ceiling_pct and tone_step_min_ps (the solver's steps from the first comparison on).
 SLOT_TUNE_SOLVER names the transient's solver setting (SOLVERS below; unset or "first" is the bench's own);
 benches/solver_check.py compares settings (runs/read_pair_solver.csv).
 """
@@ -38,24 +39,22 @@ T_CMP = 250e-9
 EDGE = 0.2e-9                    # control edges
 R_TANK = 300.0                   # source impedance standing for the loaded tank at the detector's input
 WARMUP = 5
-# Transient solver settings: (integration method, step ceiling, reltol or None for ngspice's 1e-3). The tone's
-# period is 1.27 ns; abstol stays at 1e-12 in all of them (see tran_deck). Figures at tt on the extracted array
-# (read difference / code signal / ripple, mV; runs/read_pair_solver.csv and design notes, "read_pair's solver").
+# Transient solver settings: (integration method, step ceiling, reltol or None for ngspice's 1e-3); abstol stays at
+# 1e-12 in all of them (see tran_deck). Figures: runs/read_pair_solver.csv and the design notes (the detector chain's
+# items 21, 22 and 27).
 SOLVERS = {
-    # the bench's own: 0.25 / 7.03 / 0.27, 4 min at tt; within 0.1 mV of gear_finer in read difference and ripple,
-    # the code signal 1.3 mV low (the safe side of its minimum)
-    "first": ("trap", 0.2e-9, None),
-    # Gear at the bench's step: 0.19 / 7.19 / 0.69, the ripple more than twice the converged 0.30 (a false miss)
+    # the bench's own: an eighth of the tone's period
+    "first": ("trap", 1 / (8 * F_TONE), None),
+    # the reference: a quarter of that
+    "trap_t32": ("trap", 1 / (32 * F_TONE), None),
+    "trap_t16": ("trap", 1 / (16 * F_TONE), None),
+    "gear_t16": ("gear", 1 / (16 * F_TONE), None),
+    # earlier settings, kept to repeat recorded runs; none divides the tone's period
+    "grid_0p2": ("trap", 0.2e-9, None),
     "second": ("gear", 0.2e-9, None),
-    # a quarter of the ceiling, reltol ten times tighter: 0.21 / 7.92 / 0.25, 17 min
     "trap_fine": ("trap", 0.05e-9, 1e-4),
-    # the same under Gear: 0.10 / 4.77 / 0.31, the code signal 40% low (the follower's ~0.2 ns charging pulses at the
-    # tone's peaks likely not resolved)
     "gear_fine": ("gear", 0.05e-9, 1e-4),
-    # an eighth of the ceiling: stops with "timestep too small" 0.48 us into the supply ramp (SHN's source)
     "trap_finer": ("trap", 0.025e-9, 1e-4),
-    # an eighth of the ceiling under Gear, the reference: 0.16 / 8.28 / 0.30, 16 min at tt; outside signoff 22 min at
-    # slow (0.06 / 5.30 / 0.15) and 27 min at fast (0.32 / 6.43 / 0.50), beyond the bench's 20 minutes
     "gear_finer": ("gear", 0.025e-9, 1e-4),
 }
 SOLVER = os.environ.get("SLOT_TUNE_SOLVER", "") or "first"
@@ -119,14 +118,10 @@ def envelope(comps):
 
 def tran_deck(header, netlist, vdd, comps, t_stop):
     ctl = controls(vdd, comps)
-    # The bench's own setting (SOLVERS["first"]): step ceiling 0.2 ns (a sixth of the tone's period; ngspice's error
-    # control takes the steps further down while the tone runs), trapezoidal integration, default reltol. Against
-    # Gear at an eighth of that ceiling and reltol 1e-4 it holds read_difference and the ripple to 0.1 mV at tt and
-    # slow (at fast it reads them 0.11 and 0.07 mV low) and reads the code signal 0.3-1.3 mV low; Gear at the bench's
-    # ceiling is further off (ripple 0.69 mV at tt, code signal 7.17 mV at slow against the reference's 0.30 and
-    # 5.30). The same setting moved read_difference by 0.06 mV when the tone's amplitude moved by
-    # 0.02%, so figures carry that much numerical scatter. abstol stays at ngspice's 1e-12: the trials' 1e-10 let a
-    # floating S/H output gather a false 0.41 mV (cmp_offset, nominal, tt).
+    # Step ceiling a whole fraction of the tone's period: the solver runs at the ceiling while the tone runs, so a
+    # ceiling that does not divide the period slides against the tone and beats with it (0.2 ns: every 79 periods,
+    # a 0.7 mV p-p false modulation at the S/H input). abstol stays at ngspice's 1e-12: 1e-10 let a floating S/H
+    # output gather a false 0.41 mV (cmp_offset, nominal, tt).
     method, tmax, reltol = SOLVERS[SOLVER]
     opts = ".options abstol=1e-12" + (f" reltol={reltol:g}" if reltol else "") + (" method=gear" if method == "gear" else "")
     lines = ["* read_pair: the detector chain through the comparison sequence",
@@ -150,6 +145,7 @@ def tran_deck(header, netlist, vdd, comps, t_stop):
               "set wr_singlescale", "set wr_vecnames",
               "save v(dp) v(dn) v(dlp) v(xsh.xp) v(dout) v(cmpo) v(vdd) v(ck) v(drst) v(vcm) v(ibd) i(videt) i(vish) i(vicmp)",
               "run",
+              "wrdata steps.txt v(vdd)",
               "linearize",
               "wrdata pair.txt v(dp) v(dn) v(dlp) v(xsh.xp) v(dout) v(cmpo) v(vdd) v(ck) v(drst) v(vcm) v(ibd) "
               "i(videt) i(vish) i(vicmp)", ".endc", ".end"]
@@ -181,6 +177,12 @@ def main():
     run_ngspice(tran_deck(header, netlist, vdd, comps, t_stop), "pair_tran", folder)
     w = read_table(folder / "pair.txt")
     t = w["time"]
+    # the solver's own time points while the tone runs: on a ceiling that divides the tone's period, steps held at the
+    # ceiling keep one phase of the tone (a cut step moves the grid's phase)
+    raw = read_table(folder / "steps.txt")["time"]
+    tone = np.diff(raw[raw >= T0])
+    print(f"tone_steps_at_ceiling_pct = {100 * float(np.mean(tone > 0.999 * SOLVERS[SOLVER][1])):.4g}")
+    print(f"tone_step_min_ps = {float(tone.min()) * 1e12:.4g}")
 
     def at(name, when):
         if not t[0] <= when <= t[-1]:

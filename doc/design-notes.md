@@ -358,6 +358,22 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     old circuit in `runs/read_pair_solver.csv`); under the reference setting (`gear_finer`) 0.40 / 0.07 / 8.39 mV
     (0.30 / 0.16 / 8.28 before; detrended ripple 0.26 mV), so part of the rise may be the circuit's. Not fixed: the row reads the bench's setting, whose numerical
     modulation takes the whole margin; the bench's step stays (CI time), and the row is on `signoff/pending`.
+    Attempt 1, found numerical (scratch copies of the tt deck keeping the solver's own time points, 2026-12-21,
+    array extracted): every step of the long read sat at the 0.2 ns ceiling, 6.33 steps a tone period, so the step
+    grid slid a third of a step each period and came back to the tone's phase every 79 periods (the tone's 19th
+    harmonic lies 10 MHz off 15 GHz). Fitted over the read's last 250 ns, the 10 MHz part is 0.73 mV p-p at the S/H
+    input and 0.81 mV at pkdet's output, 0.001 mV on IBD and ~0.01 mV on VBD: it starts in the detector, not in the
+    bias. With the tone at 791 MHz it moved to 29 MHz (19 x 791 MHz - 15 GHz), where a beat against anything in the
+    circuit would have stayed near 10 MHz; with the ceiling at T/8 of the tone (0.158 ns), which keeps one phase, the
+    long read settled as one exponential (10 MHz part 0.011 mV, window 0.243 mV p-p). The ripple within a period is
+    the same at T/8 and T/32 (0.244 and 0.243 mV), while pkdet's level moved 8.8 mV (0.374 to 0.383 V; 0.378 V at
+    0.2 ns), alike in both reads of a comparison. Fix tried: the bench's ceiling at T/8 (one ceiling for the whole
+    run; `read_pair` now prints the share of its steps at the ceiling from the first comparison on). `signoff sim`
+    (2026-12-21, array extracted, folders outside the tree): ripple 0.233 / 0.129 / 1.023 mV at tt / slow / fast,
+    read difference 0.048 / 0.028 / 0.058 mV, code signal 7.60 / 5.81 / 5.00 mV, 200 / 300 / 699 s (the 0.2 ns
+    setting: 0.619 mV and 324 s at tt the same day). Failed at fast: there only 80% of the steps stayed at the
+    ceiling (cut to 0.5 ps at the follower's charging pulses), each cut moves the grid's phase, and pkdet's output
+    wanders by ~1 mV p-p from period to period.
 28. **The comparator's integrating nodes rise ~0.87 V over VDD as CK rises.** In `decision_noise`'s transient
     (schematic, tt, 2026-12-21) P and Q go from 1.80 to 2.69 V while the tail node falls: the input pair's
     channels (W L = 90 um^2 each) take their electrons from P and Q, which the precharge pfets have just let go,
