@@ -43,12 +43,14 @@ WARMUP = 5
 # 1e-12 in all of them (see tran_deck). Figures: runs/read_pair_solver.csv and the design notes (the detector chain's
 # items 21, 22 and 27).
 SOLVERS = {
-    # the bench's own: an eighth of the tone's period
-    "first": ("trap", 1 / (8 * F_TONE), None),
-    # the reference: a quarter of that
+    # the bench's own: Gear at a sixteenth of the tone's period
+    "first": ("gear", 1 / (16 * F_TONE), None),
+    # the reference
     "trap_t32": ("trap", 1 / (32 * F_TONE), None),
+    # trapezoidal at T/8: steps cut at fast, the grid's phase lost
+    "trap_t8": ("trap", 1 / (8 * F_TONE), None),
+    # trapezoidal at T/16: past 15 minutes at fast
     "trap_t16": ("trap", 1 / (16 * F_TONE), None),
-    "gear_t16": ("gear", 1 / (16 * F_TONE), None),
     # earlier settings, kept to repeat recorded runs; none divides the tone's period
     "grid_0p2": ("trap", 0.2e-9, None),
     "second": ("gear", 0.2e-9, None),
@@ -120,7 +122,8 @@ def tran_deck(header, netlist, vdd, comps, t_stop):
     ctl = controls(vdd, comps)
     # Step ceiling a whole fraction of the tone's period: the solver runs at the ceiling while the tone runs, so a
     # ceiling that does not divide the period slides against the tone and beats with it (0.2 ns: every 79 periods,
-    # a 0.7 mV p-p false modulation at the S/H input). abstol stays at ngspice's 1e-12: 1e-10 let a floating S/H
+    # a 0.7 mV p-p false modulation at the S/H input), and a step cut by the error control moves the grid's phase
+    # (trapezoidal at T/8 cut a fifth of them at fast). abstol stays at ngspice's 1e-12: 1e-10 let a floating S/H
     # output gather a false 0.41 mV (cmp_offset, nominal, tt).
     method, tmax, reltol = SOLVERS[SOLVER]
     opts = ".options abstol=1e-12" + (f" reltol={reltol:g}" if reltol else "") + (" method=gear" if method == "gear" else "")

@@ -1,7 +1,7 @@
 """Recorded check: read_pair's mV figures under the bench's solver setting and a reference one (make read-pair-solver).
 
 Runs read_pair (one `signoff sim` each, on the extracted array that signoff/slot_tune.toml simulates) with the bench's
-own setting (SLOT_TUNE_SOLVER=first: trapezoidal, step ceiling T/8 of the tone, default tolerances) and with the
+own setting (SLOT_TUNE_SOLVER=first: Gear, step ceiling T/16 of the tone, default tolerances) and with the
 reference (REFERENCE below, one of read_pair's SOLVERS) at REFERENCE_CORNERS (tt, slow and fast by default), and
 writes runs/read_pair_solver.csv: per corner and setting, read_difference_mv, code_signal_mv, ripple_mv and the raw
 DP - DN of the three measured comparisons with each run's wall time, then, where both ran, each figure's change
@@ -28,9 +28,9 @@ JOBS = int(os.environ.get("JOBS", "2"))
 CORNERS = os.environ.get("CORNERS", "tt slow fast").split()
 REFERENCE_CORNERS = [c for c in os.environ.get("REFERENCE_CORNERS", "tt slow fast").split() if c in CORNERS]
 BENCH = "first"
-# The reference: trapezoidal at a quarter of the bench's step ceiling (T/32 of the tone), which also divides the tone's
-# period. The earlier reference, gear_finer (0.025 ns), ran 16-27 minutes and, not dividing the period, carried a beat
-# of its own (ripple 0.40 mV at tt against 0.23 mV at T/8 and T/32). Design notes, the detector chain's item 27.
+# The reference: trapezoidal at T/32 of the tone, half the bench's step ceiling and another method. The earlier
+# reference, gear_finer (0.025 ns), ran 16-27 minutes and, not dividing the tone's period, carried a beat of its own.
+# Design notes, the detector chain's item 27.
 REFERENCE = "trap_t32"
 FIGURES = ["read_difference_mv", "code_signal_mv", "ripple_mv", "dp_dn_equal_mv", "dp_dn_rose_mv", "dp_dn_fell_mv"]
 # the judged figures, each with the side its row limits (max: read_difference, pkdet_ripple; min: code_signal), and the
