@@ -294,8 +294,9 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     slow and fast and the reference at tt). Outside signoff the reference at fast (27 minutes) reads the
     ripple 0.497 mV, 0.07 mV over the bench's 0.427: pkdet_ripple has no margin at fast. A 0.02% change in
     the tone's amplitude moved read difference by ~0.06 mV: the figures carry about that much numerical
-    scatter. The bench keeps its setting (255 / 503 / 134 s at tt / slow / fast against 982 / 1333 / 1611 s for
-    the reference); the code signal, low on the safe side, is not unchanged: pending.
+    scatter. The bench kept its setting then (255 / 503 / 134 s at tt / slow / fast against 982 / 1333 / 1611 s for
+    the reference); the code signal, low on the safe side, is not unchanged: pending. Since item 27 the bench runs
+    Gear at T/16 of the tone.
 22. **Gear at 0.05 ns with reltol 1e-4 read the code signal 40% low** (4.77 mV against 7.9-8.3 mV at tt): the
     follower's ~0.2 ns charging pulses at the tone's peaks are a small part of the hold capacitor's charge, so
     the error control does not shorten the step for them. Fix: a step halved again (0.025 ns), and two methods
@@ -374,6 +375,18 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     setting: 0.619 mV and 324 s at tt the same day). Failed at fast: there only 80% of the steps stayed at the
     ceiling (cut to 0.5 ps at the follower's charging pulses), each cut moves the grid's phase, and pkdet's output
     wanders by ~1 mV p-p from period to period.
+    Attempt 2, settings that divide the period, at fast first (`signoff sim`, same day, array extracted, folders
+    outside the tree; ripple / read difference / code signal in mV, share of steps at the ceiling, wall time on the
+    shared machine): trapezoidal at T/32 0.454 / 0.431 / 2.89 (97.5%, 459 s), its code signal half of every other
+    setting's; trapezoidal at T/16 stopped by hand after 905 s (and after 13 minutes at tt in a scratch run); Gear at
+    T/16 0.424 / 0.174 / 5.33 (95.0%, 880 s). Gear at T/16 at tt 0.253 / 0.084 / 7.47 (94.8%, 813 s) and at slow
+    0.128 / 0.084 / 5.93 (95.6%, 979 s); the 10 MHz part at the S/H input 0.011 / 0.024 / 0.010 mV. Trapezoidal at
+    T/32 at tt: 0.343 / 0.365 / 8.02 (96.9%, 818 s). Fix: the bench's own setting is Gear at T/16 (0.079 ns); every
+    read_pair row is met at the three corners. The ripple left at fast, ~0.42 mV, is the circuit's own (the same
+    within a period under trapezoidal at T/32), 0.08 mV under the limit. Left: read_pair takes 13-16 minutes a corner
+    on the shared machine (was 2-8) against its 20-minute bench limit; the code signal at fast is not settled between
+    settings (2.89 mV at trapezoidal T/32, 5.33 at Gear T/16, 6.43 at Gear 0.025 ns in item 21): pending
+    `read_pair_second_setting`.
 28. **The comparator's integrating nodes rise ~0.87 V over VDD as CK rises.** In `decision_noise`'s transient
     (schematic, tt, 2026-12-21) P and Q go from 1.80 to 2.69 V while the tail node falls: the input pair's
     channels (W L = 90 um^2 each) take their electrons from P and Q, which the precharge pfets have just let go,
