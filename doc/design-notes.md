@@ -383,8 +383,9 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     0.128 / 0.084 / 5.93 (95.6%, 979 s); the 10 MHz part at the S/H input 0.011 / 0.024 / 0.010 mV. Trapezoidal at
     T/32 at tt: 0.343 / 0.365 / 8.02 (96.9%, 818 s). Fix: the bench's own setting is Gear at T/16 (0.079 ns); every
     read_pair row is met at the three corners. The ripple left at fast, ~0.42 mV, is the circuit's own (the same
-    within a period under trapezoidal at T/32), 0.08 mV under the limit. Left: read_pair takes 13-16 minutes a corner
-    on the shared machine (was 2-8) against its 20-minute bench limit; the code signal at fast is not settled between
+    within a period under trapezoidal at T/32), 0.08 mV under the limit. Left: read_pair takes 13-18 minutes a corner
+    on the shared machine (was 2-8; 1074 / 1094 s at tt / fast in a rerun of the committed bench, same figures)
+    against its 20-minute bench limit; the code signal at fast is not settled between
     settings (2.89 mV at trapezoidal T/32, 5.33 at Gear T/16, 6.43 at Gear 0.025 ns in item 21): pending
     `read_pair_second_setting`.
 28. **The comparator's integrating nodes rise ~0.87 V over VDD as CK rises.** In `decision_noise`'s transient
