@@ -49,6 +49,8 @@ SOLVERS = {
     "trap_t32": ("trap", 1 / (32 * F_TONE), None),
     # trapezoidal at T/8: steps cut at fast, the grid's phase lost
     "trap_t8": ("trap", 1 / (8 * F_TONE), None),
+    # Gear at T/8: steps cut at tt too
+    "gear_t8": ("gear", 1 / (8 * F_TONE), None),
     # trapezoidal at T/16: past 15 minutes at fast
     "trap_t16": ("trap", 1 / (16 * F_TONE), None),
     # earlier settings, kept to repeat recorded runs; none divides the tone's period

@@ -388,6 +388,9 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     against its 20-minute bench limit; the code signal at fast is not settled between
     settings (2.89 mV at trapezoidal T/32, 5.33 at Gear T/16, 6.43 at Gear 0.025 ns in item 21): pending
     `read_pair_second_setting`.
+    Attempt 3, a cheaper Gear setting (same day, same kind of runs): Gear at T/8 ran in 332 / 277 s at tt / fast but
+    kept only 76 / 83% of its steps at the ceiling; ripple 1.43 mV at tt (0.33 at fast), read difference 0.34 / 0.28,
+    code signal 6.80 / 5.44 mV. Not kept; the bench stays at Gear T/16.
 28. **The comparator's integrating nodes rise ~0.87 V over VDD as CK rises.** In `decision_noise`'s transient
     (schematic, tt, 2026-12-21) P and Q go from 1.80 to 2.69 V while the tail node falls: the input pair's
     channels (W L = 90 um^2 each) take their electrons from P and Q, which the precharge pfets have just let go,
