@@ -9,12 +9,12 @@
 *        Move it with XRVBD's length: ~20 mV per 10 um (res_high_po W=0.35 is ~1 kohm/um).
 *   VCM  S/H common mode ~VDD/2: lvt source follower on an EN-gated string VDD-R-replica-R-diode-VSS with
 *        equal R (the two V_GS nearly cancel); 3.6 pF MIM on the node.
-*   VOFF ~1.0 V at 1.8 V: lvt source follower on a second, always-on string; it needs no reference current,
-*        so it comes up with VDD; 10.9 pF MIM on the node.
+*   VOFF ~1.0 V at 1.8 V: flipped voltage follower on a second, always-on string (lvt input, lvt pfet shunt
+*        from VDD); 21.8 pF MIM on the node.
 * EN = 1: all on. EN = 0: IBD, VBD, VCM and their branches carry no current and sit at VSS; the core
 * and VOFF stay alive. Supply current (bias_startup, tt, 1.8 V): see the design notes, the reference's items 5-6.
-* The core's two-mirror loop has a gain below one at its operating point; the design holds no feedback
-* amplifier. No deep n-well: each lvt follower and its replica share the substrate body and sit at the same
+* The core's two-mirror loop has a gain below one at its operating point; VOFF's follower is the one feedback
+* loop (bench voff_loop). No deep n-well: each lvt follower and its replica share the substrate body and sit at the same
 * source voltage, so their body effects match. (A deep n-well would need the kit's pw2dn junction, whose series
 * resistance scales to ~1e-11 ohm and breaks ngspice's transient on any p-well node that is not stiff.)
 
@@ -75,25 +75,30 @@ XMDBD VBD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.
 * RF leaking back meets ~56 ohm at 790 MHz (decoupling: one m= draw is fine)
 XCBD VBD VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=2 $ 3.6 pF
 
-* ---- VOFF: string VDD - R1 - replica - R2 - diode - VSS, always on (~1 uA); lvt follower ----
+* ---- VOFF: string VDD - R1 - replica - R2 - diode - VSS, always on (~1 uA); flipped voltage follower ----
 * VRO = r VDD + (1 - r) V_D - r V_GS(replica), r = R2/(R1 + R2) ~0.69: ~1.0 V at tt
 XRO1 VDD VGO VSS sky130_fd_pr__res_high_po W=0.35 L=280 $ ~280 kohm
-* replica at 1 uA / 20 um, the follower at 5.5 uA (EN = 1) or 2 uA / 200 um: VOFF ~20-60 mV above VRO
-* (bias_startup, tt: 1.035 V with EN = 1, 1.067 V with EN = 0)
+* replica at 1 uA / 20 um; the input at I_X ~2-4 uA / 40 um sits ~30 mV lower: VOFF ~1.0 V at tt
 XMROF VGO VGO VRO VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ replica
 XRO2 VRO NDO VSS sky130_fd_pr__res_high_po W=0.35 L=620 $ ~620 kohm
 XMDOF NDO NDO VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ offsets most of V_GS
-* follower: wide, so the ~mA of a 16-unit turn-off takes less V_GS (W=40 sat in strong inversion: design notes,
-* the reference's item 5); lvt for gate headroom at 1.62 V
-XMFOF VDD VGO VOFF VSS sky130_fd_pr__nfet_01v8_lvt W=200 L=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ VOFF follower
+* Loop: VOFF low -> XMFOF pulls VXO down -> XMSOF sources from VDD. XMFOF's current is V_SG(XMSOF) / R_X, the
+* rest of the sink goes through XMSOF; loop gain ~gm(XMSOF) R_X. Stability: bench voff_loop.
+XMFOF VXO VGO VOFF VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ input, lvt for headroom
+XRXO VDD VXO VSS sky130_fd_pr__res_high_po W=0.35 L=120 $ R_X ~120 kohm: VXO's pole above the loop's crossover
+* shunt: ~0.5 mA at V_SG 0.9 V at ss, -40 C (a burst's ~8 pC in tens of ns); L=0.5, not 0.35: at ff, 85 C a
+* W=40 L=0.35 leaked ~5.6 uA at V_SG = 0, nearly the whole sink, and VOFF could not be pulled back down
+XMSOF VOFF VXO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=120 L=0.5 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.3 $ shunt
+* regular-Vt diode: strong only at ff, where it lifts VXO back after a burst before the shunt overshoots VOFF
+XMCOF VXO VXO VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ VXO clamp
 XMKOF VOFF VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA sink, copy of XM1
-* EN = 1: 3.5 uA more (6.3 uW): the follower's last approach, C n UT / I, is 2.75x faster while the reads are taken
-XMKOE KOE VN VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 nf=2 ad=1.015 as=2.03 pd=8.58 ps=17.16 $ 3.5 uA, 1.75 copies of XM1
+* EN = 1: 4.5 uA more, the loop's gain and speed while the reads are taken
+XMKOE KOE VN VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=2 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ 4.5 uA, 2.25 copies of XM1
 XMSOE VOFF EN KOE VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch of the sink
-* the follower's gate stays put while its source dips; R1 C = 0.3 us at power-up (3 pF held VOFF back ~0.5 us)
+* the input's gate stays put while its source dips; R1 C = 0.3 us at power-up (3 pF held VOFF back ~0.5 us)
 XCGO VGO VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF
-* 6 x 1.82 pF on VOFF: the first ns of a burst, before the follower turns hard on (decoupling: one m= draw is fine)
-XCOF VOFF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6 $ 10.9 pF
+* 12 x 1.82 pF on VOFF: the first ns of a burst, and the loop's dominant pole (decoupling: one m= draw is fine)
+XCOF VOFF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=12 $ 21.8 pF
 
 * ---- VCM: EN-gated string VDD - R - replica - R - diode - VSS with equal R: VRC ~ VDD/2; lvt follower ----
 XMSCD RC0 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ EN switch of the string
