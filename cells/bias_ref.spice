@@ -12,7 +12,7 @@
 *   VOFF ~1.0 V at 1.8 V: flipped voltage follower on a second, always-on string (lvt input, lvt pfet shunt
 *        from VDD); 21.8 pF MIM on the node.
 * EN = 1: all on. EN = 0: IBD, VBD, VCM and their branches carry no current and sit at VSS; the core
-* and VOFF stay alive. Supply current (bias_startup, tt, 1.8 V): see the design notes, the reference's items 5-6.
+* and VOFF stay alive. Supply current (bias_startup, tt, 1.8 V): see the design notes, the reference's items 5-7.
 * The core's two-mirror loop has a gain below one at its operating point; VOFF's follower is the one feedback
 * loop (bench voff_loop). No deep n-well: each lvt follower and its replica share the substrate body and sit at the same
 * source voltage, so their body effects match. (A deep n-well would need the kit's pw2dn junction, whose series
