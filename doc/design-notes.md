@@ -528,6 +528,55 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    bench's step; at slow with the coil at 12.6 nH 0.12 and 0.14 mV); `read_pair` at slow / fast: read
    difference 0.004 / 0.12 mV, code signal 5.04 / 5.64 mV, ripple 0.19 / 0.38 mV. VBD sits 0.64 V under the level shift's gate at slow, leaving the
    string's pfet 0.22 V at 1.62 V: VBD came out 2.7 mV under the string alone's there.
+7. **VOFF's third attempt, a flipped voltage follower: its shunt leaked at ff** (design review C2; item 5's open
+   end). The string's gate VGO on an lvt input (XMFOF) whose source is VOFF and whose drain VXO sits on R_X from VDD;
+   VXO drives an lvt pfet shunt (XMSOF) from VDD; the sinks take what R_X does not. Scratch deck for items 7-12: the
+   core with the extracted array and drivers, no logic or tone, code 15 from the supply ramp, then 15 -> 16 -> 7 -> 8
+   -> 23 -> 24 from 3.0 us, 0.1-0.15 us apart; the figure is VOFF's worst deviation from its level over +50..+100 ns
+   of each change (2026-12-21). On the design of item 5 it reads 119.6 mV at slow, where `cal_top` read 119 (CI run
+   of commit 56cdfa9). Shunt W = 40, L = 0.35, R_X 200 kohm, the sinks as before (5.5 uA), 10.9 pF: 18.4 / 14.4 /
+   108.9 mV at tt / slow / fast. Cause: at ff, 85 C the shunt carries ~5.6 uA at V_SG = 0, nearly the whole sink; VXO
+   sits 33 mV under VDD, and after a turn-on's upward kick only the sink's remainder pulls VOFF down (~100 mV high
+   for 100 ns). Not kept.
+8. **Shunt L = 0.5 (a quarter of the leakage a um): slow or fast, not both.** W = 8-80, R_X 100-200 kohm, 5.5-7.5 uA
+   of sink, 10.9 or 21.8 pF (scratch deck of item 7). Small shunts met fast and missed slow (W = 32, 150 kohm, 21.8
+   pF: 9.1 / 114 mV at fast / slow): at ss, -40 C VXO bottoms at VOFF, so V_SG <= 0.89 V and W = 32 gives ~0.2 mA
+   against a burst of ~8 pC. Wide ones (W = 80) read 26-30 mV at slow and overshot at fast by 50-200 mV: VXO returns
+   through R_X (~30-50 ns on the wide gate) while the shunt keeps sourcing, and only the sink pulls back. The loop's
+   DC output conductance is only gm1 (1 + gm2 R_X) ~0.5 mS: the channel lines' own tail (~10-20 uA at +50 ns) leaves
+   20-40 mV. Not kept.
+9. **0.3 pF from VXO to VOFF** (a feed-forward zero): more overshoot at fast, 106.6 mV. Not kept.
+10. **An lvt pfet diode on VXO** (a 1:10 mirror into the shunt, to pull VXO back after a burst): it took the loop's
+    gain, 73.8 / 106.5 mV at fast (W = 80 and W = 40 shunts). Not kept.
+11. **The shunt's gate AC-coupled from VXO** (1 pF, its DC from a 1:8 replica at 0.5 uA through 500 kohm), so that
+    its quiescent current is set whatever its leakage: the coupling capacitor's charge walked with each burst, 69 /
+    125 mV at fast / slow. Not kept.
+12. **Kept: a wide L = 0.5 shunt with a regular-Vt clamp on its gate.** Shunt W = 120 (~0.5 mA at V_SG 0.89 V at ss,
+    -40 C; ~1.7 uA at V_SG = 0 at ff, 85 C); R_X 120 kohm; a pfet_01v8 diode W = 6, L = 0.15 on VXO, off at ss and
+    cold, which at ff lifts VXO back after a burst before the shunt overshoots; input W = 40 (W = 80 kicked VGO 25 mV
+    at slow through its gate); 21.8 pF on VOFF (the dip falls to 0.1-0.2 V, and the loop's dominant pole); the EN = 1
+    sink 4.5 uA, 6.5 uA in all (5.5 uA more took `bias_power` to 40.4 uW at tt). Scratch deck: 13.7 / 13.9 / 15.8 mV
+    at tt / slow / fast (12.1 / 12.1 / 12.0 with the 5.5 uA sink). VOFF sits ~30 mV lower: 1.007 V at tt with EN = 1
+    and 1.023 V with EN = 0 (1.035 / 1.067 V before). `bias_startup` (`signoff sim`, 2026-12-21): `bias_power` 38.19
+    uW at tt (36.1 in the CI run of 56cdfa9); start-up within 0.016 us (tt, slow, fast, 1 us ramp); VOFF 0.840 /
+    1.192 V at slow / fast with EN = 1 (0.889 V at slow before); its lumped burst (16 channel lines as 1.5 kohm and
+    10.9 pF) dips 76 mV at tt and rings once (+3 mV at +25 ns, -31 mV at +50 ns, -7 mV at +125 ns), where the real
+    lines, each behind its R_CH, showed at most +14 mV after a dip in the scratch deck. Loop gain (`voff_loop`:
+    broken at the shunt's gate by Middlebrook's two injections, whole core with the coil, codes 0 and 31, `signoff
+    sim` 2026-12-21, extracted array): phase margin 76.6 / 96.5 / 79.7 degrees at tt / slow / fast (worst state),
+    crossover 0.8-3.3 MHz, gain 19.1 / 10.5 / 20.8 dB with EN = 1; with EN = 0 the 2 uA sink leaves the shunt nearly
+    off (3 dB at tt, none at slow). `array_hd3` at fast, 85 C, 1.98 V (`signoff sim`, 2026-12-21, extracted array):
+    off-switch stress 1.841 V (1.817 V before; VOFF with EN = 0 at 1.230 V in `bias_startup` at fast, where the
+    shunt's leakage nears the 2 uA sink), on-switch 1.958 V, junctions 0.041 V forward, HD3 -73.7 / -86.3 / -100.3
+    dBc; `port_ac` at fast, -40 C, 1.62 V: Cmax/Cmin 3.0273, 2.9609 with the kit's junctions (unchanged);
+    `array_settle` at slow: 1% settling 50.0 ns (53.8 before), switching point 25.5 ns (28.4). `cal_top` at slow
+    (`signoff sim`, 2026-12-21, bench's coil 14.49 nH, extracted array, tone at trtol 0.02): `voff_acq_dev_mv` 14.05
+    (119 in the CI run of 56cdfa9), VOFF 0.840 V before the tone; `read_amplitude_error_pct` 1.296 (1.71): the reads
+    err -0.31 / -1.30 / +0.36 / +0.18 / +0.03 / +0.02 / -0.02 / -0.30 / +0.19 / -0.04%, the worst comparison 1's read
+    of code 16, where bit 4 turns on (the cause left by the array's item 18, its units' R_G, not looked at here);
+    best code 13, landed on 13 at edge 24; power 0.153 mW; largest change between two holds 190 uV for VBD
+    (comparison 1) and 102 uV for IBD; warp 0.033 LSB (tone steps 15.0 ps median), over the acquisitions 0.033 LSB;
+    detuning when parked 0.134 LSB.
 
 ## The logic
 
