@@ -108,3 +108,11 @@ def test_break_loop_refuses_a_missing_shunt():
         break_loop(NETLIST.replace("XMSOF VOFF VXO", "XMSOF VOFF VYY"))
     with pytest.raises(BenchError):
         break_loop(NETLIST.replace("bias_ref", "bias_x"))
+
+
+def test_read_run_refuses_missing_and_garbled_files():
+    from voff_loop import read_run
+    with pytest.raises(BenchError):
+        read_run(os.path.join(HERE, "cases", "voff_loop_garbled.txt"))
+    with pytest.raises(BenchError):
+        read_run(os.path.join(HERE, "cases", "no_such_voff_loop_run.txt"))
