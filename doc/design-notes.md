@@ -576,7 +576,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     of code 16, where bit 4 turns on (the cause left by the array's item 18, its units' R_G, not looked at here);
     best code 13, landed on 13 at edge 24; power 0.153 mW; largest change between two holds 190 uV for VBD
     (comparison 1) and 102 uV for IBD; warp 0.033 LSB (tone steps 15.0 ps median), over the acquisitions 0.033 LSB;
-    detuning when parked 0.134 LSB.
+    detuning when parked 0.134 LSB. At fast (the same, 2026-12-21): `voff_acq_dev_mv` 12.18, worst read 0.42% (met), landed 19 on 19 at edge 24, power 0.262 mW, VBD 114 uV, IBD 106 uV, warp 0.035 LSB. tt not rerun.
 
 ## The logic
 
