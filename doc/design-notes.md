@@ -566,7 +566,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     Fix: a four-hour hang guard, with signoff's `minutes` (110) bounding the bench; the CI run alone on the
     machine. The two records are to be run again, not beside CI.
 16. **The half-step record, alone** (`make cal-half-step`, slow, commit 243bd5d, 2026-12-21, array extracted, two
-    runs with one helper's design runs beside them): own step 14.98 ps median, warp 0.033 LSB, 3245 s; half step
+    runs beside other design runs, at most eight ngspice on eight cores): own step 14.98 ps median, warp 0.033 LSB, 3245 s; half step
     7.42 ps, warp 0.008 LSB, 6403 s. Best code 13 and landing 13 in both (code error 0). The ten reads moved by
     -0.50 to +0.60 mV of 159-278 mV, 0.020-0.025 LSB each over the AC amplitude's slope at the read's code
     (`read_shift_worst_lsb` 0.0247; limit 0.05), all of one size: the warp's own 0.025 LSB. The record predates
