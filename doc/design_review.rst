@@ -239,9 +239,11 @@ as schematics).
        (``runs/warp.csv``) shows the warp against AC on the bare tank; ``make cal-half-step``
        (``runs/cal_half_step.csv``) reruns ``cal_top`` at slow at half the step; ``cal_landing`` at every corner
      - ``runs/warp.csv`` (``make warp``): the bare tank's transient peak 0.435 / 0.049 / 0.003 LSB below AC at 60 / 20 /
-       5 ps steps, within 0.5% of (w h)^2 / 6. ``cal_top``: the tone's steps 15.3 / 15.0 / 14.6 ps median (27.9 ps at most) and warp 0.035 / 0.033 / 0.035 LSB at tt / slow / fast (row ``cal_step_warp``, met); landing error 1 / 0 / 0 (best code 16 / 13 / 19; at tt the AC peak sits at 15.54, 0.04 code above comparison 1's edge; at slow 0 against 1 before). **Not shown**: the half-step record
-       (``runs/cal_half_step.csv``, slow) was cut by the bench's then one-hour time-out while it shared the machine
-       with a CI run (design notes, the whole core's item 15): pending
+       5 ps steps, within 0.5% of (w h)^2 / 6. ``cal_top``: the tone's steps 15.3 / 15.0 / 14.6 ps median (27.9 ps at most) and warp 0.035 / 0.033 / 0.035 LSB at tt / slow / fast (row ``cal_step_warp``, met); landing error 1 / 0 / 0 (best code 16 / 13 / 19; at tt the AC peak sits at 15.54, 0.04 code above comparison 1's edge; at slow 0 against 1 before). Half the step
+       (``runs/cal_half_step.csv``, ``make cal-half-step``, slow, commit 243bd5d, 2026-12-21, array extracted):
+       landing 13 in both (best 13), warp 0.033 -> 0.008 LSB, each read's shift 0.020-0.025 LSB over the AC
+       amplitude's slope at its code (at most 0.05; design notes, the whole core's item 16). The record predates
+       VOFF's loop and the larger S/H and comparator
    * - C2
      - Reads taken on an array whose loss has not settled (gate lines through R_S = 10 kohm, VOFF low)
      - high
