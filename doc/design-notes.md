@@ -572,6 +572,12 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     (`read_shift_worst_lsb` 0.0247; limit 0.05), all of one size: the warp's own 0.025 LSB. The record predates
     VOFF's flipped voltage follower and the larger S/H and comparator (the reference's items 7-12, the detector
     chain's items 29-31), merged after it.
+17. **The edge record** (`make coil-sweep-edge`, commit b3428ce's circuit, 2026-12-21, array extracted, four runs
+    side by side, at most ten ngspice on eight cores in their last 20 minutes): with the AC peak placed at 16.662 /
+    17.056 at tt and 16.631 / 17.027 at slow (targets 16.6 / 17.0), all four land on the best code 17 from edge 24.
+    Worst read 0.56 / 0.56% at tt and 0.81 / 0.82% at slow (row limit 0.5), VOFF 12.95 and 14.04 mV off its level,
+    largest drift between two holds 173 uV (VBD) and 121 uV (IBD), warp 0.033-0.034 LSB; 76-79 minutes a run. The
+    review's failing case (slow, peak 16.67) landed on 15 before the drivers' boost.
 
 ## The reference
 
