@@ -264,9 +264,9 @@ as schematics).
        ``cal_top`` prints each bias's change between the two holds of every comparison (project rows
        ``bias_vbd_drift`` and ``bias_ibd_drift``, at most 300 uV, every corner); ``make coil-sweep-edge``
        (``runs/coil_sweep_edge.csv``) puts the AC peak at 16.6 and 17.0 at tt and slow
-     - ``cal_top``: each bias's largest change between two holds 183 / 175 / 123 uV (VBD) and 148 / 103 / 109 uV (IBD) at tt / slow / fast, rows met at every corner; the final code from edge 24 at all three (row ``cal_final_code_edge``) (2.56 / 1.67 / 2.84 mV in comparison 1 before). ``make coil-sweep-edge``: the four runs were stopped
-       beside CI, **not recorded** (pending); the nearest shown is the failing case of C2, which now lands on its
-       best code 17
+     - ``cal_top``: each bias's largest change between two holds 183 / 175 / 123 uV (VBD) and 148 / 103 / 109 uV (IBD) at tt / slow / fast, rows met at every corner; the final code from edge 24 at all three (row ``cal_final_code_edge``) (2.56 / 1.67 / 2.84 mV in comparison 1 before). ``make coil-sweep-edge`` (``runs/coil_sweep_edge.csv``, 2026-12-21, array
+       extracted): AC peak at 16.66 / 17.06 at tt and 16.63 / 17.03 at slow, all four land on the best code 17
+       (design notes, the whole core's item 17)
    * - C4
      - The tuning ratio judged without what shares the port, and with Magic's well capacitances
      - high
