@@ -103,8 +103,10 @@ that law. `cal_top` now runs its quiet reset as before (ngspice's default trtol 
 before the tone and resumes at trtol 0.02; it prints the tone's steps and the warp they imply (row
 `cal_step_warp`, at most 0.05 LSB): tone steps 15.3 / 15.0 / 14.6 ps median, 27.9 ps at most, warp 0.035 / 0.033 / 0.035 LSB at tt / slow / fast in the CI run above. Before, the steps ran at ~59 ps median and the warp was ~0.5 LSB, which
 put most landings one code low. The AC sweep stays the definition of the best code. Half the step
-(`SLOT_TUNE_STEP_SCALE=0.5`, `make cal-half-step`) is not yet shown to leave the reads and the landing unchanged:
-the one attempt ran beside CI and was cut by the bench's then one-hour time-out (`runs/cal_half_step.csv`; pending).
+(`SLOT_TUNE_STEP_SCALE=0.5`, `make cal-half-step`, `runs/cal_half_step.csv`: slow, commit 243bd5d, before VOFF's loop
+and the larger S/H and comparator) leaves the landing on 13 (the best code) and moves each read by 0.020-0.025 LSB
+over the AC amplitude's slope at its code (at most 0.05), the warp going from 0.033 to 0.008 LSB; it took 6403 s
+against 3245 s.
 
 **Each read on a settled array (design review C2).** `cal_top` prints each of the ten reads' RF amplitude over its
 acquisition against the AC amplitude of its code, scaled by the median over the reads of transient / AC
@@ -121,8 +123,9 @@ Both are pending, with their attempts (design notes, the array's items 18-19, th
 **The first comparison like the others (design review C3).** The logic holds DRST low in reset, and VBD comes from
 an lvt source follower (3 uA, 3.6 pF, ~11 kohm) in place of 86 kohm on 1 pF. `cal_top` prints each bias's change
 between the two holds of every comparison; the rows `bias_vbd_drift` and `bias_ibd_drift` (at most 300 uV) are now
-taken there, at every corner: at most 183 / 175 / 123 uV for VBD and 148 / 103 / 109 uV for IBD at tt / slow / fast, the first comparison 82 / 175 / 25 uV and 109 / 79 / 109 uV (2.6 / 1.7 / 2.8 mV in the first comparison before). Landings with the AC
-peak at 16.6 and 17.0 (`make coil-sweep-edge`) are not recorded yet (pending).
+taken there, at every corner: at most 183 / 175 / 123 uV for VBD and 148 / 103 / 109 uV for IBD at tt / slow / fast, the first comparison 82 / 175 / 25 uV and 109 / 79 / 109 uV (2.6 / 1.7 / 2.8 mV in the first comparison before). With the AC peak
+placed at 16.6 and 17.0 at tt and slow (`make coil-sweep-edge`, `runs/coil_sweep_edge.csv`, 2026-12-21, array
+extracted; peaks at 16.66 / 17.06 and 16.63 / 17.03), all four runs land on the best code 17.
 
 **The tuning range at the port (design review C4).** `port_ac` drives the core's RF port with the detector parked
 at the logic's after-DONE levels, at codes 0 and 31, on the extracted array as signoff gives it and again with the
@@ -148,12 +151,15 @@ cut off: the detector adds 23.0 / 14.4 / 21.8 fF to RF at tt / slow / fast, 0.24
 typical (`python3 benches/cal_top.py --coil` at tt, 2026-12-21, array extracted: C(15.5) = 2.801 pF); in the CI run
 it sets the best code at each corner (16 / 13 / 19).
 
-**Recorded runs** (make targets, not CI; each CSV names its command on its first line). All but `runs/warp.csv`
-and `runs/cal_half_step.csv` were made before this round's circuit and step changes (the drivers' boost, VOFF's and
-VBD's followers, DRST low in reset, the tone at trtol 0.02), on the same extracted array:
+**Recorded runs** (make targets, not CI; each CSV names its command on its first line). `runs/coil_sweep_edge.csv`
+is of the circuit as it stands; `runs/warp.csv` is the bare tank; `runs/cal_half_step.csv` predates VOFF's loop and
+the larger S/H and comparator; the others were made before the drivers' boost, VOFF's and VBD's followers, DRST low
+in reset and the tone at trtol 0.02, on the same extracted array:
 - `runs/warp.csv` (`make warp`, 2026-12-21): above.
-- `runs/cal_half_step.csv` (`make cal-half-step`, 2026-12-21): both runs cut by the bench's then one-hour time-out;
-  AC figures only.
+- `runs/cal_half_step.csv` (`make cal-half-step`, slow, 2026-12-21): above.
+- `runs/coil_sweep_edge.csv` (`make coil-sweep-edge`, 2026-12-21, array extracted): `cal_top` at tt and slow with
+  the AC peak at 16.6 and 17.0: all four on the best code 17, from edge 24; worst read 0.56% at tt and 0.82% at
+  slow, VOFF at most 14.0 mV off its level, drift at most 173 uV.
 - `runs/coil_sweep.csv` (`make coil-sweep`, 2026-12-21, array extracted): `cal_top` at tt with the coil moved so
   that the best code is each of 0..31: the best code visits all 32, and all 32 land within one code (12 on it, 20
   one below it, codes 1-16 all one below: the warp of C1), final code from edge 24 or 27, bias drift 2.44-2.57 mV.
