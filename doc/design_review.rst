@@ -67,7 +67,7 @@ First review (DR1-DR12)
      - No tone, and exact ties
      - medium
      - ``cmp_zero`` shows the comparator's output at a rail with zero input (project row ``cmp_tie_rail``); the no-tone flag of the logic is stage 3
-     - ``cmp_zero``: within 10 uV of a rail at tt, slow, fast (met); the no-tone flag is stage 3 (pending)
+     - ``cmp_zero`` (CI run of commit b3428ce): within 23 mV of a rail at tt, slow, fast (row at most 0.09 V, met); the no-tone flag is stage 3 (pending)
    * - DR10
      - CI time
      - medium
@@ -248,14 +248,16 @@ as schematics).
      - Reads taken on an array whose loss has not settled (gate lines through R_S = 10 kohm, VOFF low)
      - high
      - ``dtc_driver``: bits 4-2 get a boost divider of the same ratio for ~0.15 us after a turn-on; ``bias_ref``:
-       a W = 200 VOFF follower with 3.5 uA more sink while EN = 1; ``cal_top`` prints each read's amplitude against
-       the settled AC amplitude of its code (project row ``read_amplitude_error``, at most 0.5%) and VOFF's
-       deviation over the acquisitions (project row ``voff_acquisition_deviation``, at most 20 mV)
+       VOFF from a flipped voltage follower (lvt pfet shunt from VDD, 21.8 pF, 4.5 uA more sink while EN = 1), its
+       loop judged by ``voff_loop`` (project row ``voff_loop_phase_margin``, at least 45 degrees); ``cal_top``
+       prints each read's amplitude against the settled AC amplitude of its code (project row
+       ``read_amplitude_error``, at most 0.5%) and VOFF's deviation over the acquisitions (project row
+       ``voff_acquisition_deviation``, at most 20 mV)
      - comparison 1's read of code 16 in the review's failing case (slow, coil 12.6 nH, ``signoff sim`` at trtol 0.04,
-       2026-12-21): -9.18% before, -0.09% after, landing 15 -> 17 (the best code). In CI: the worst read 0.97 / 1.71 / 0.50% off its settled amplitude at tt / slow / fast, VOFF 124 / 119 / 122 mV off its level over the acquisitions. **Both rows
-       missed**, pending: the units' own R_G (~25-30 ns on their gates at slow) and VOFF's return on a follower's
-       exponential tail (20 mV by the acquisition needs ~19 uA or a loop; design notes, the array's items 18-19, the
-       reference's item 5)
+       2026-12-21): -9.18% before, -0.09% after the boost, landing 15 -> 17 (the best code). In CI (commit b3428ce): the worst read 0.86 / 1.30 / 0.42% off its settled amplitude at tt / slow / fast, VOFF 10.8 / 14.1 / 12.2 mV off its level over the acquisitions (row met). VOFF's
+       loop: phase margin 76.6 / 96.5 / 79.7 degrees at tt / slow / fast. **The read row missed**, pending after four
+       recorded attempts: what is left is the units' own R_G (~25-30 ns on their gates at slow), a change of the
+       drawn array (design notes, the array's items 18-19, the reference's items 5 and 7-12)
    * - C3
      - The first comparison carries a "fell" error of ~3 mV (IBD and VBD moving between its holds)
      - high
@@ -284,8 +286,4 @@ as schematics).
      - the decision's error terms each from a transistor bench: offset (``cmp_offset``), read difference and
        ripple (``read_pair``), bias drift and read amplitude (``cal_top``), noise (``decision_noise``, an estimate
        from ``.noise``); CI time recorded
-     - the decision's terms in the README's decision budget, each with its bench: offset 1.35 / 1.22 mV sigma at tt /
-       slow (**over 1 mV** on the new draws, pending), read difference at most 0.38 mV, ripple 0.62 mV p-p at tt
-       (**over 0.5**, pending), bias drift at most 0.18 mV, read amplitude 0.97 / 1.71 / 0.50% (**over 0.5%**, pending), noise
-       0.50 / 0.37 / 0.60 mV sigma (an estimate). CI time: 3499 s for the clean-clone run of commit 56cdfa9 (``cal_top`` ~3 times longer at the finer
-       step), over the 30-minute aim: pending
+     - the decision's terms in the README's decision budget, each with its bench, from the CI run (commit b3428ce): offset 0.57 / 0.53 mV sigma at tt / slow, read difference at most 0.35 mV, ripple at most 0.40 mV p-p, bias drift at most 0.19 mV, read amplitude 0.86 / 1.30 / 0.42% (**over 0.5%** at tt and slow, pending), noise 0.35 / 0.25 / 0.42 mV sigma (an estimate). CI time: 4874 s for the clean-clone run of commit b3428ce (four edge runs beside its first 20 minutes; ``cal_top`` the last to end, ~55 minutes a corner), over the 30-minute aim: pending

@@ -48,20 +48,17 @@ before either read, P reading code k while SHP is high and N reading k + 1 while
 the comparator's INP, so CMPO = 1 means "rose"); `pkdet` has a VOFF port for its input switch, which
 floats at RF behind a series capacitor when the detector is off. One comparison takes five clock cycles,
 with controls on both edges (architecture, "One comparison"); the final code is on the array from the
-27th rising edge after reset at the latest (`cal_top` in the CI run of commit 56cdfa9: edge 24 at tt, slow and fast). One departure from the architecture's sequence: reset
+27th rising edge after reset at the latest (`cal_top` in the CI run of commit b3428ce: edge 24 at tt, slow and fast). One departure from the architecture's sequence: reset
 holds DRST low (the detector acquiring), not high, so that the first comparison's detector reset follows an
 acquisition as every later one does (design review C3; design notes, the logic's item 3).
 
 ## Results
 
-Figures come from one run of `.ci/run` in a clean clone of main (commit 56cdfa9) beside a copy of the shared
-documents, with an empty HOME and nothing else running, on 2026-12-21: 3499 s; `signoff/dtc_array.toml` SIGNOFF PASS
-in 465 s and `signoff/slot_tune.toml` SIGNOFF FAIL in 3461 s, on one row not yet on the pending list
-(`cmp_sh_offset_sigma`, 1.35 / 1.22 mV at tt / slow against 1 mV), since added to it with its cause (commit 6d088b3):
-every other failed row was on the pending list; 111 measurement tests and the logic bench's 224 cases passed. Later
-commits change `signoff/pending` (which signoff reads: that row), the README and the documents, comments, and how
-`cal_top` computes `read_warp_lsb` (through `slotmeas.warp`, the same formula; checked equal on a synthetic window,
-not in a `cal_top` run); the whole CI was not run again after them. In both configurations the array is **extracted**:
+Figures come from one run of `.ci/run` in a clean clone of main (commit b3428ce) beside a copy of the shared
+documents, with an empty HOME, on 2026-12-21/22: 4874 s; `signoff/dtc_array.toml` SIGNOFF PASS in 972 s and
+`signoff/slot_tune.toml` SIGNOFF OPEN in 4807 s, every failed row on the pending list; 128 measurement tests and the logic bench's 224 cases passed. Four `cal_top` runs of `make coil-sweep-edge` shared the machine with
+the run's first 20 minutes; later commits change the README, the documents and `signoff/pending`'s rows without a
+colon (which signoff does not read). In both configurations the array is **extracted**:
 Magic's C-only extraction of the drawn array, each switch's 15 fingers merged into one device
 (`layout/merge_fingers.py`), simulated with the other blocks (drivers, detector chain, reference) as transistor
 schematics in ngspice 45; signoff prints such a mixed run as "on the schematic". No figure comes from a model.
@@ -70,31 +67,29 @@ the array's rows also at -40/85 C and 1.62/1.98 V at each process corner).
 
 | # | Limit | Figure | Bench and netlist | Status |
 |---|---|---|---|---|
-| 1 | Cmax/Cmin >= 3 at 790 MHz | 3.30-3.33 at tt; worst 3.09 (fast, -40 C, 1.62 V); 3.51-3.55 at slow; at the core's port, detector parked: worst 3.03 | `array_ac`, array extracted, 12 points (both configurations); `port_ac` | met (design target 4 at typical not met; with the kit's well junctions 2.96 at the port: pending) |
-| 2 | Q at Cmax >= 15 | 32.6-45.8 at tt; worst 28.4 (slow, 85 C, 1.62 V) | `array_ac`, array extracted, 12 points | met |
-| 3 | step error <= 0.5 LSB | 0.017 LSB at tt; 0.023 LSB worst of 30 mismatch samples at tt | `array_ac`, array extracted | met |
-| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -67.5 / -81.3 / -91.5 dBc (slow, 85 C, 1.62 V); tt -69.0 / -82.3 / -94.5 (85 C, 1.62 V) | `array_hd3`, whole core after DONE, array extracted, 12 points | met at tt, slow and fast |
+| 1 | Cmax/Cmin >= 3 at 790 MHz | 3.29-3.33 at tt; worst 3.09 (fast, -40 C, 1.62 V); 3.50-3.54 at slow ; at the core's port, detector parked: worst 3.03 | `array_ac`, array extracted, 12 points (both configurations); `port_ac` | met (design target 4 at typical not met; with the kit's well junctions 2.961 at the port: pending) |
+| 2 | Q at Cmax >= 15 | 32.6-45.7 at tt; worst 28.4 (slow, 85 C, 1.62 V) | `array_ac`, array extracted, 12 points | met |
+| 3 | step error <= 0.5 LSB | 0.017 LSB at tt; 0.021 LSB worst of 30 mismatch samples at tt | `array_ac`, array extracted | met |
+| 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -66.9 / -80.9 / -92.5 dBc (slow); tt -68.7 / -82.1 / -94.5 | `array_hd3`, whole core after DONE, array extracted, 12 points | met at tt, slow and fast |
 | 5 | lands within one code of the best code in 32 cycles | error 1 at tt (best 16, final 15: the AC peak sits at 15.54, 0.04 code above comparison 1's edge), 0 at slow (13, 13), 0 at fast (19, 19); final code from edge 24 at all three | `cal_top`, whole core with the logic, array extracted, the tone at trtol 0.02 | met at tt, slow and fast |
 | 6 | 99% of 200 draws land (model) | - | `model_cal` | not built (stage 3) |
-| 7 | power during calibration <= 0.4 mW | 0.198 mW at tt (the analog core alone: the logic is not in it, its flow is not built yet) | `cal_top`, array extracted | met |
-| S | settles within 1% in 100 ns (stretch) | 53.8 ns; all branches past their switching point in 28.4 ns | `array_settle`, slow, array extracted, VOFF from bias_ref | met (stretch) |
+| 7 | power during calibration <= 0.4 mW | 0.205 mW at tt (the analog core alone: the logic is not in it, its flow is not built yet) | `cal_top`, array extracted | met |
+| S | settles within 1% in 100 ns (stretch) | 50.0 ns; all branches past their switching point in 25.5 ns | `array_settle`, slow, array extracted, VOFF from bias_ref | met (stretch) |
 | M | model against array within 3% | - | `model_fit` | not built (stage 3) |
-| - | reference start-up within 2 us | within 5% before the supply reaches 95% at both ramps (0.014 us after it at slow, 1 us ramp) | `bias_startup`, every corner | met |
+| - | reference start-up within 2 us | within 5% before the supply reaches 95% at both ramps (0.018 us after it at slow, 1 us ramp) | `bias_startup`, every corner | met |
 
 The project's own rows (in `signoff/parts/` and `signoff/dtc_array.toml`), from the same run: read difference
-0.38 / 0.02 / 0.11 mV at tt / slow / fast (at most 0.5), code signal 7.56 / 4.92 / 5.64 mV (at least 4.5), S/H-input
-ripple 0.62 / 0.18 / 0.38 mV p-p (at most 0.5: **missed at tt**, pending), comparator and S/H offset 1.35 mV sigma at
-tt and 1.22 mV at slow over 30 samples (at most 1: **missed**, pending; 0.92 / 0.87 mV on the draws before
-`bias_ref` gained devices, with the same S/H and comparator), decision noise 0.50 / 0.37 / 0.60 mV sigma (at most
-1.5, an estimate); array junctions at most 0.043 V forward at the RF peaks (0.3), off and on switch stress at most
-1.82 and 1.96 V (1.98), detector input switch 1.75 V and reverse biased (at most -0.07 V); detector off after DONE
-(`pkdet_off`, 1 pF port, no array): Vgs at most -0.34 V, stress 1.78 V, HD3 added -105.5 dBc; `bias_ref` 36.1 uW
-at tt with EN = 1 (at most 40); pkdet's current while DRST is high 0.12-0.23 uA; at the port, Cmax/Cmin at least
-3.03 and Q at Cmax at least 28.4, with the kit's junctions 2.965 (**missed at fast**, pending); in `cal_top`: the tone's warp 0.035 / 0.033 / 0.035 LSB at tt / slow / fast (at most 0.05), each bias's largest
-change between two holds 183 / 175 / 123 uV for VBD and 148 / 103 / 109 uV for IBD (at most 300), the worst read
-0.97 / 1.71 / 0.50% off its settled amplitude (at most 0.5: **missed at tt and slow**, pending), VOFF 124 / 119 / 122
-mV off its level over the acquisitions (at most 20: **missed**, pending), DP and DN at least 0.61 V from either rail
-during calibration.
+0.35 / 0.03 / 0.28 mV at tt / slow / fast (at most 0.5), code signal 7.34 / 5.99 / 5.90 mV (at least 4.5), S/H-input ripple 0.24 / 0.13 / 0.40 mV p-p (at most
+0.5; `read_pair` at Gear, a sixteenth of the tone's period, 1013-1134 s a corner), comparator and S/H offset 0.57 / 0.53 mV
+sigma at tt / slow over 30 samples (at most 1), decision noise 0.35 / 0.25 / 0.42 mV sigma (at most 1.5, an estimate); array
+junctions at most 0.043 V forward at the RF peaks (0.3), off and on switch stress at most 1.84 and 1.96 V (1.98),
+detector input switch at most 1.78 and reverse biased (at most -0.03 V) V (1.98); detector off after DONE (`pkdet_off`, 1 pF port, no array): Vgs at most -0.29 V, stress 1.81 V, HD3 added -105.9 dBc;
+`bias_ref` 38.2 uW at tt with EN = 1 (at most 40); VOFF's loop phase margin 76.6 / 96.5 / 79.7 at tt / slow / fast degrees (at least 45); pkdet's
+current while DRST is high 0.13-0.26 uA; at the port, Cmax/Cmin at least 3.03 and Q at Cmax at least 28.4, with the
+kit's junctions 2.961 (**missed at fast**, pending); in `cal_top`: the tone's warp 0.035 / 0.033 / 0.035 LSB at tt / slow / fast (at
+most 0.05), each bias's largest change between two holds 155 / 188 / 104 uV for VBD and 141 / 103 / 108 uV for IBD (at most 300), the
+worst read 0.86 / 1.30 / 0.42% off its settled amplitude (at most 0.5: **missed** at tt and slow, pending), VOFF 10.8 / 14.1 / 12.2 mV off its level
+over the acquisitions (at most 20), DP and DN at least 0.51 V from either rail during calibration.
 
 **The calibration transient's numerics (design review C1).** Trapezoidal integration at step h resonates the tank
 as if its C were (w h)^2 / 6 larger: `make warp` (`runs/warp.csv`, the bench's tank alone) puts the transient's peak
@@ -112,13 +107,16 @@ against 3245 s.
 acquisition against the AC amplitude of its code, scaled by the median over the reads of transient / AC
 (`read_err_<n>_pct`, worst `read_amplitude_error_pct`, row at most 0.5%), VOFF's worst deviation over the
 acquisitions (`voff_acq_dev_mv`, row at most 20 mV) and the warp over the acquisitions (`read_warp_lsb`). The drivers
-of bits 4-2 now finish their gate lines' rise through a boost divider of the same ratio for ~0.15 us after a
-turn-on, and VOFF comes from a W = 200 follower with 3.5 uA more sink while EN = 1. In the review's failing case
-(slow, coil at 12.6 nH, AC peak 16.67; `signoff sim` at trtol 0.04, 2026-12-21) comparison 1's read of code 16 went
-from -9.18% to -0.09% and the landing from 15 to 17, the best code. Both rows still miss (in the CI run above the worst read is 0.97 / 1.71 / 0.50% off at tt / slow / fast, and VOFF 124 / 119 / 122 mV off its level): what is left is
-the units' own R_G (100 kohm on their gates, ~25-30 ns at slow) and VOFF's return on a follower's exponential tail
-within the ~7 uW of the reference's budget that was left to it (20 mV by the acquisition needs ~19 uA or a loop).
-Both are pending, with their attempts (design notes, the array's items 18-19, the reference's item 5).
+of bits 4-2 finish their gate lines' rise through a boost divider of the same ratio for ~0.15 us after a turn-on.
+VOFF comes from a flipped voltage follower: an lvt input follower on the string's node and an lvt pfet shunt from
+VDD (W = 120, L = 0.5) that sources the turn-off bursts, on 21.8 pF, with 4.5 uA more sink while EN = 1; its loop
+gain is 10.5-20.8 dB and its phase margin at least 76.6 degrees (`voff_loop`, row `voff_loop_phase_margin`, at least
+45, whole core at codes 0 and 31, EN on and off). In the CI run above VOFF stays within 10.8 / 14.1 / 12.2 mV of its level over
+the acquisitions at tt / slow / fast (119-124 mV on the open follower before), and the worst read is 0.86 / 1.30 / 0.42% off its
+settled amplitude: **missed** at tt and slow, pending after four recorded attempts (smaller R_S, the drivers' boost, a
+wider VOFF follower, the flipped voltage follower). The worst read is comparison 1's read of code 16, where all
+units change state; what is left is the units' own R_G (100 kohm on their gates, ~25-30 ns at slow), a change of
+the drawn array (design notes, the array's items 18-19, the reference's items 5 and 7-12).
 
 **The first comparison like the others (design review C3).** The logic holds DRST low in reset, and VBD comes from
 an lvt source follower (3 uA, 3.6 pF, ~11 kohm) in place of 86 kohm on 1 pF. `cal_top` prints each bias's change
@@ -137,15 +135,15 @@ Cmax at least 28.4 (slow, 85 C, 1.62 V); with the kit's junctions 3.11-3.16, 3.2
 row on the extraction): the margin is to be won in the drawing.
 
 **Decision budget** (architecture, "Budgets"; at DP - DN, against a third of the least one-code signal; figures of
-the CI run above unless named): comparator and S/H offset 0.92 / 0.87 mV sigma at tt / slow (`cmp_offset`, 30
-samples; at most 1), read difference 0.38 / 0.02 / 0.11 mV at tt / slow / fast (at most 0.5), S/H-input ripple 0.62 / 0.18 / 0.38 mV p-p (0.25 mV at tt about the window's straight line: the row misses at tt, pending; design notes, the detector chain's item 27) (at most 0.5), bias drift
-0.18 / 0.17 / 0.12 mV at tt / slow / fast (at most 0.3), each read within 0.97 / 1.71 / 0.50% of its settled amplitude (at most 0.5%: missed, pending) and
-noise 0.50 / 0.37 / 0.60 mV sigma at tt / slow / fast (`decision_noise`, an estimate from `.noise`: the detector, filter and plate sampled at two T
-openings 100 ns apart, the outputs' freeze, and the comparator's input pair over its integration; at most 1.5 mV).
-The least one-code signal is 7.56 / 4.92 / 5.64 mV at tt / slow / fast (`code_signal`, at least 4.5).
+the CI run above): comparator and S/H offset 0.57 / 0.53 mV sigma at tt / slow (`cmp_offset`, 30 samples; at most 1),
+read difference 0.35 / 0.03 / 0.28 mV at tt / slow / fast (at most 0.5), S/H-input ripple 0.24 / 0.13 / 0.40 mV p-p (at most 0.5), bias drift
+0.16 / 0.19 / 0.11 mV (at most 0.3), each read within 0.86 / 1.30 / 0.42% of its settled amplitude (at most 0.5%: missed, pending) and noise
+0.35 / 0.25 / 0.42 mV sigma (`decision_noise`, an estimate from `.noise`: the detector, filter and plate sampled at two T openings
+100 ns apart, the outputs' freeze, and the comparator's input pair over its integration; at most 1.5 mV). The least
+one-code signal is 7.34 / 5.99 / 5.90 mV at tt / slow / fast (`code_signal`, at least 4.5).
 
 **Detuning after DONE (design review L8).** The best code is found with the detector on RF and used with it
-cut off: the detector adds 23.0 / 14.4 / 21.8 fF to RF at tt / slow / fast, 0.24 / 0.13 / 0.27 LSB of the array's step (the CI run above); the best code is the same in both states at every corner (`cal_top`'s parked-state sweep). It is not compensated.
+cut off: the detector adds 22.7 / 14.6 / 21.9 fF to RF at tt / slow / fast, 0.24 / 0.13 / 0.27 LSB of the array's step (the CI run above); the best code is the same in both states at every corner (`cal_top`'s parked-state sweep). It is not compensated.
 
 **The bench's coil** is 14.49 nH (Q 30), sized on the extracted array so that the core resonates at code 15.5 at
 typical (`python3 benches/cal_top.py --coil` at tt, 2026-12-21, array extracted: C(15.5) = 2.801 pF); in the CI run
