@@ -1,5 +1,5 @@
 # slot-tune: the user's verbs.
-#   make build           build what the benches need from source (the logic for d_cosim)
+#   make build           build what the benches need from source (the logic for d_cosim, the model's OSDI)
 #   make cal             the main job: the whole core calibrating with its logic, at typical
 #   make bench BENCH=array_ac CORNER=tt   one bench at one corner
 #   make signoff         `signoff run`, whole, on each configuration in signoff/
@@ -27,16 +27,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean
+.PHONY: deps layout build rtl model cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements.
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
-build: rtl
+build: rtl model
 
 rtl: $(BUILD)/rtl/slot_tune_cal.vvp
+
+# The Verilog-A model, one block a file, compiled by OpenVAF for ngspice's OSDI (pre_osdi in a deck).
+MODEL_VA := $(wildcard model/*.va)
+model: $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(MODEL_VA))
+
+$(BUILD)/model/%.osdi: model/%.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 $(BUILD)/rtl/slot_tune_cal.vvp: rtl/slot_tune_cal_cosim.sv $(RTL)
 	mkdir -p $(@D)

@@ -1,0 +1,271 @@
+"""Command bench model_cal: one mismatch draw calibrated by the model with the logic (row model_yield).
+
+One ngspice run of the draw's blocks on transistors (signoff's seed), then one model run with the logic:
+1. The array (dtc_driver, dtc_array on bias_ref's VOFF) in the bench's tank: AC at code 0 and each bit alone,
+   which set the model array's C and loss; then the three codes around the peak that their sum predicts (the
+   branches are independent: model_fit shows the sum against all 32 codes), the draw's best code among them.
+2. A transient of pkdet (its filter and an S/H half as load) and, beside it, sh_bp + cmp_sa, on one bias_ref:
+   the detector reads a tone at two amplitudes (its gain, pedestal and settling), and a ramp of comparisons
+   with the step dv between the two reads rising by DV_STEP (the S/H and comparator offset, to DV_STEP / 2).
+3. The model chain (benches/modelchain.py) with those parameters and the logic through d_cosim.
+Prints landed, final_code, best_code, peak_code and the fitted figures; writes $SIGNOFF_DIR/model_cal.json.
+"""
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cal_top import EDGE, F_TONE, L_COIL, Q_COIL, R_SERIES, R_SOURCE, V_TONE, BenchError, run_ngspice  # noqa: E402
+from modelchain import array_params, array_tank_lines, chain_deck, parse_figures, read_rows, signoff_env  # noqa: E402
+from slotmeas import MeasurementError  # noqa: E402
+from slotmeas.calibration import landing, rising_edges  # noqa: E402
+from slotmeas.model import first_order, peak_code, tank_amplitude, trip_point  # noqa: E402
+
+BASIS = [0, 1, 2, 4, 8, 16]
+# the tone at the detector: the tank's peak amplitude with the coil's loss alone, and 0.8 of it
+W = 2 * math.pi * F_TONE
+R_COIL_P = Q_COIL * W * L_COIL
+A_HIGH = V_TONE * R_COIL_P / (R_COIL_P + R_SOURCE + R_SERIES)
+A_LOW = 0.8 * A_HIGH
+# the offset ramp: comparisons of 250 ns (architecture, "One comparison"), one to warm up, then dv rising
+T_CMP0 = 0.5e-6
+DV_STEP = 0.5e-3
+DV_LEVELS = [DV_STEP * (k - 5) for k in range(11)]
+# detector reads (s), after the ramp so that the tone runs only for them: a tone step at t0, DRST high from
+# t0 + 25 ns to t0 + 50 ns, acquisition to t0 + 100 ns
+T_DET = (T_CMP0 + (len(DV_LEVELS) + 1) * 250e-9, T_CMP0 + (len(DV_LEVELS) + 1) * 250e-9 + 100e-9)
+FIT_STEP = 15e-9
+V_IN = 0.4  # the S/H input's level during the reads, as in benches/cmp_offset.sp
+
+
+def array_deck(header, netlist, vdd, out):
+    r_src = R_SOURCE + R_SERIES
+    y_coil = 1 / complex(W * L_COIL / Q_COIL, W * L_COIL)
+    lines = ["* model_cal: the draw's array in the bench's tank", f".include {header}", f".include {netlist}",
+             *array_tank_lines(vdd), ".control", "set numdgt=10", "setplot const"]
+    for code in BASIS:
+        lines += [f"alter VB{b} dc = {((code >> b) & 1) * vdd:g}" for b in range(5)]
+        lines += [f"ac lin 1 {F_TONE:g} {F_TONE:g}", *_read_ac(), "setplot const", "destroy all",
+                  f"let gr{code} = $yretxt", f"let gi{code} = $yimtxt", f'echo "{code} $yretxt $yimtxt $magtxt" >> {out}']
+    # the sum over bits of the basis admittances, and the tank's |1 + R Y| at each code (smallest = peak)
+    lines += ["let dmin = 1e30", "let kbest = -1", "let k = 0", "while k < 32",
+              "  let g = gr0", "  let bi = gi0"]
+    for b in range(5):
+        lines += [f"  let bit = floor(k / {2 ** b}) - 2 * floor(k / {2 ** (b + 1)})",
+                  f"  let g = g + bit * (gr{2 ** b} - gr0)", f"  let bi = bi + bit * (gi{2 ** b} - gi0)"]
+    lines += [f"  let d = (1 + {r_src:g} * (g + {y_coil.real:.10g})) ^ 2 + ({r_src:g} * (bi - {-y_coil.imag:.10g})) ^ 2",
+              "  if d < dmin", "    let dmin = d", "    let kbest = k", "  end", "  let k = k + 1", "end",
+              'echo "predicted_best = $&kbest"',
+              "let kn = kbest - 1", "while kn <= kbest + 1", "  if kn >= 0", "  if kn <= 31"]
+    for b in range(5):
+        lines += [f"    let x{b} = (floor(kn / {2 ** b}) - 2 * floor(kn / {2 ** (b + 1)})) * {vdd}",
+                  f"    alter VB{b} dc = $&x{b}"]
+    lines += ['    set kntxt = "$&kn"', f"    ac lin 1 {F_TONE:g} {F_TONE:g}", *["    " + x for x in _read_ac()],
+              "    setplot const", "    destroy all", f'    echo "$kntxt $yretxt $yimtxt $magtxt" >> near_{out}',
+              "  end", "  end", "  let kn = kn + 1", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _read_ac():
+    """Control lines after an AC analysis: the array's admittance and |V(RF)| into strings."""
+    return ["let ya = i(vsense) / v(rfa)", "let yre = real(ya)", "let yim = imag(ya)", "let mag = abs(v(rf))",
+            'set yretxt = "$&yre"', 'set yimtxt = "$&yim"', 'set magtxt = "$&mag"']
+
+
+def _pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def _pulses(edges, vdd, t_end):
+    """PWL of a 0/VDD control with 0.2 ns edges: edges = [(t, level)], starting low."""
+    points, level = [(0, 0)], 0
+    for t, new in edges:
+        points += [(t, level * vdd), (t + 0.2e-9, new * vdd)]
+        level = new
+    return _pwl(points + [(t_end, level * vdd)])
+
+
+def blocks_deck(header, netlist, vdd):
+    """pkdet reading the tone at A_LOW then A_HIGH, and sh_bp + cmp_sa through the ramp of comparisons, on one
+    bias_ref (EN high from a 0.3 us supply ramp)."""
+    n = len(DV_LEVELS) + 1
+    t_end = T_DET[1] + 110e-9
+    ctl = {k: [] for k in ("shr", "shp", "shn", "ck")}
+    shin = [(0, 0)]
+    for j in range(n):
+        tc = T_CMP0 + j * 250e-9
+        dv = DV_LEVELS[j - 1] if j else 0.0
+        ctl["shr"] += [(tc, 1), (tc + 25e-9, 0)]
+        ctl["shp"] += [(tc + 25e-9, 1), (tc + 100e-9, 0)]
+        ctl["shn"] += [(tc + 125e-9, 1), (tc + 200e-9, 0)]
+        ctl["ck"] += [(tc + 225e-9, 1), (tc + 250e-9, 0)]
+        # the S/H input as the detector drives it: 0 while DRST is high, V_IN while P reads, V_IN + dv for N
+        shin += [(tc + 50e-9, 0), (tc + 51e-9, V_IN), (tc + 125e-9, V_IN), (tc + 126e-9, 0), (tc + 150e-9, 0),
+                 (tc + 151e-9, V_IN + dv), (tc + 225e-9, V_IN + dv), (tc + 226e-9, 0)]
+    t0, t1 = T_DET
+    drst = [(0, 1), (t0 + 50e-9, 0), (t1 + 25e-9, 1), (t1 + 50e-9, 0)]
+    # the second tone source starts 100 ns (79 whole periods) after the first, in phase with it
+    lines = ["* model_cal: pkdet's transfer and the S/H and comparator offset", f".include {header}",
+             f".include {netlist}",
+             f"VDD vdd 0 pwl(0 0 0.3u {vdd})", "XREF vdd 0 en ibd vbd vcm voff bias_ref",
+             f"VT1 ta 0 sin(0 {A_LOW:.6g} {F_TONE:g} {t0:g})", f"VT2 tb ta sin(0 {A_HIGH - A_LOW:.6g} {F_TONE:g} {t1:g})",
+             "RT tb in 50", "REN vdd en 1k", "XDET vdd 0 in dout en drsti ibd vbd voff pkdet",
+             "XRLP dout dlp 0 sky130_fd_pr__res_high_po W=0.35 L=8",
+             # the detector's load: an S/H half reading (SHP high), as in the core
+             "XSHL vdd 0 dlp vcm 0 shpl 0 dpl dnl sh_bp", "RSHPL vdd shpl 1k",
+             f"VDR drs 0 pwl({_drst_pwl(drst, vdd, t_end)})", "RDR drs drsti 1k",
+             f"VIN shs 0 pwl({_pwl(shin + [(t_end, 0)])})",
+             "XRF shs shin 0 sky130_fd_pr__res_high_po W=0.35 L=8",
+             *[f"V{k.upper()} {k}s 0 pwl({_pulses(v, vdd, t_end)})" for k, v in ctl.items()],
+             *[f"R{k.upper()} {k}s {k} 1k" for k in ctl],
+             "XSH vdd 0 shin vcm shr shp shn dp dn sh_bp", "XCMP vdd 0 dn dp ck cmpo cmp_sa", "CLOGIC cmpo 0 5f",
+             "CWDP dp 0 2f", "CWDN dn 0 2f",
+             f".tran 0.1n {t_end:.6g} 0 1n", ".control", "set numdgt=10", "run"]
+    for name, t in _det_samples():
+        lines += [f"meas tran {name} find v(dlp) at={t:.6g}"]
+    for j in range(1, n):
+        lines += [f"meas tran d{j} find v(cmpo) at={T_CMP0 + j * 250e-9 + 249e-9:.6g}"]
+    names = [name for name, _ in _det_samples()] + [f"d{j}" for j in range(1, n)]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def _drst_pwl(levels, vdd, t_end):
+    points, level = [], levels[0][1]
+    points.append((0, level * vdd))
+    for t, new in levels[1:]:
+        points += [(t, level * vdd), (t + 0.2e-9, new * vdd)]
+        level = new
+    return _pwl(points + [(t_end, level * vdd)])
+
+
+def _det_samples():
+    """(name, t): three samples FIT_STEP apart ending at each acquisition's end, and three in the second reset."""
+    out = []
+    for i, t0 in enumerate(T_DET):
+        end = t0 + 100e-9
+        out += [(f"a{i}_{k}", end - (2 - k) * FIT_STEP) for k in range(3)]
+    t1 = T_DET[1]
+    out += [(f"r_{k}", t1 + 25e-9 + 5e-9 + k * 7.5e-9) for k in range(3)]
+    return out
+
+
+def detector_params(fig):
+    """Gain, pedestal, acquisition and reset settling of pkdet from the transient's samples."""
+    targets, taus = [], []
+    for i in range(2):
+        y_inf, tau = first_order(*(fig[f"a{i}_{k}"] for k in range(3)), FIT_STEP)
+        targets.append(y_inf)
+        taus.append(tau)
+    gain = (targets[1] - targets[0]) / (A_HIGH - A_LOW)
+    if not gain > 0:
+        raise MeasurementError(f"the detector's output does not rise with the tone ({targets})")
+    v_rst, tau_rst = first_order(*(fig[f"r_{k}"] for k in range(3)), 7.5e-9)
+    return {"det_gain": gain, "det_ped": targets[0] - gain * A_LOW, "det_tau": float(np.mean(taus)),
+            "det_tau_rst": tau_rst, "det_rst": v_rst}
+
+
+def offset(fig, vdd):
+    """The S/H and comparator offset at the S/H input from the ramp's decisions (each at a rail)."""
+    decisions = []
+    for j in range(1, len(DV_LEVELS) + 1):
+        v = fig[f"d{j}"]
+        if min(abs(v), abs(v - vdd)) > 0.1 * vdd:
+            raise MeasurementError(f"decision {j} at {v:g} V is not at a rail")
+        decisions.append(int(v > vdd / 2))
+    return trip_point(DV_LEVELS, decisions)
+
+
+def chain_result(path, vdd):
+    """Final code and landing edge of the model chain's waveforms."""
+    with open(path) as handle:
+        names = [n.lower() for n in handle.readline().split()]
+        data = np.loadtxt(handle)
+    w = {name: data[:, k] for k, name in enumerate(names)}
+    t = w["time"]
+    reset_rise = rising_edges(t, w["v(rstn)"], vdd / 2)[0]
+    return landing(t, w["v(clk)"], [w[f"v(c{b})"] for b in range(4, -1, -1)], reset_rise, vdd, EDGE)
+
+
+def main():
+    start = time.monotonic()
+    folder, header, netlist, vdd = signoff_env()
+    for name in ("basis.txt", "near_basis.txt", "chain.txt"):
+        (folder / name).unlink(missing_ok=True)
+    run_ngspice(array_deck(header, netlist, vdd, "basis.txt"), "cal_array", folder)
+    basis = read_rows(folder / "basis.txt", BASIS)
+    near = read_rows(folder / "near_basis.txt", _near_codes(folder / "near_basis.txt"))
+    t_array = time.monotonic() - start
+    params = array_params(basis)
+    fig = parse_figures(run_ngspice(blocks_deck(header, netlist, vdd), "cal_blocks", folder))
+    params.update(detector_params(fig))
+    params["offset"] = offset(fig, vdd)
+    t_blocks = time.monotonic() - start
+
+    # the draw's best code among the simulated codes around the peak; it must not sit at their edge
+    codes = sorted(near)
+    mags = [near[k][2] for k in codes]
+    best = codes[int(np.argmax(mags))]
+    if best != codes[1] and 0 < best < 31:
+        raise MeasurementError(f"the peak of codes {codes} is at their edge ({best})")
+    # the sum's own amplitude at those codes against the transistors' (superposition)
+    sum_err = max(abs(_sum_amplitude(params, k) / near[k][2] - 1) for k in codes)
+    peak = peak_code(mags) + codes[0] if len(codes) == 3 else float(best)
+
+    run_ngspice(chain_deck(params, vdd, "chain.txt"), "cal_chain", folder)
+    final, edge = chain_result(folder / "chain.txt", vdd)
+    landed = int(abs(final - best) <= 1)
+    elapsed = time.monotonic() - start
+    record = {"seed": int(os.environ.get("SIGNOFF_SEED", "0") or 0), "corner": os.environ.get("SIGNOFF_CORNER", ""),
+              "best_code": best, "final_code": final, "landed": landed, "no_tone": 0,
+              "c0_pf": params["c0"] * 1e12, "lsb_ff": (params["dc0"] + params["dc1"] + params["dc2"] + params["dc3"]
+                                                       + params["dc4"]) / 31 * 1e15,
+              "q_cmax": _q_cmax(params), "det_gain": params["det_gain"], "offset_mv": params["offset"] * 1e3,
+              "peak_code": peak}
+    (folder / "model_cal.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"landed = {landed}")
+    print(f"final_code = {final}")
+    print(f"best_code = {best}")
+    print(f"landing_edge = {edge}")
+    print(f"peak_code = {peak:.4f}")
+    print(f"offset_mv = {params['offset'] * 1e3:.4g}")
+    print(f"det_gain = {params['det_gain']:.5g}")
+    print(f"det_tau_ns = {params['det_tau'] * 1e9:.4g}")
+    print(f"c0_pf = {record['c0_pf']:.6g}")
+    print(f"lsb_ff = {record['lsb_ff']:.6g}")
+    print(f"superposition_error_pct = {sum_err * 100:.3g}")
+    print(f"array_s = {t_array:.3g}")
+    print(f"blocks_s = {t_blocks - t_array:.3g}")
+    print(f"sample_s = {elapsed:.3g}")
+    return 0
+
+
+def _near_codes(path):
+    if not path.exists():
+        raise BenchError(f"{path} was not written: the peak search did not run")
+    return [int(float(line.split()[0])) for line in path.read_text().splitlines() if line.strip()]
+
+
+def _sum_amplitude(params, code):
+    g = params["g0"] + sum(params[f"dg{b}"] for b in range(5) if (code >> b) & 1)
+    c = params["c0"] + sum(params[f"dc{b}"] for b in range(5) if (code >> b) & 1)
+    return tank_amplitude(g, c, L_COIL, Q_COIL, R_SOURCE + R_SERIES, V_TONE, F_TONE)
+
+
+def _q_cmax(params):
+    g = params["g0"] + sum(params[f"dg{b}"] for b in range(5))
+    c = params["c0"] + sum(params[f"dc{b}"] for b in range(5))
+    return W * c / g
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"model_cal: {error}", file=sys.stderr)
+        sys.exit(1)
