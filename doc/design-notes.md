@@ -134,7 +134,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     went off, got no boost (1.18 V at +50 ns); an nfet on nb now empties the delay at the turn-off.
     With the fix (`signoff sim`, 2026-12-21, array extracted): `array_settle` at slow, switching point 28.4 ns (was
     32.0) and 1% settling 53.8 ns (55.3); `array_hd3` at fast, 85 C, 1.98 V, on-switch stress 1.958 V (the hold
-    divider is unchanged); `cal_top`, the whole core's item 10. Left: the units' R_G (100 kohm) on their gate
+    divider is unchanged); `cal_top`, the whole core's item 18. Left: the units' R_G (100 kohm) on their gate
     capacitance, ~25-30 ns at slow, keeps bit 4's gates ~0.13 / 0.05 / 0.02 V short at +50 / 75 / 100 ns whatever
     the line does; a smaller R_G (the unit and its drawing) or a later acquisition (the sequence) would take the rest.
 19. **`array_ac` fell back to gmin stepping at every code at tt, -40 C, 1.98 V** once the drivers had their boosts:
@@ -500,22 +500,6 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    bracket of 19.5 uV; four slow samples moved by at most 9 uV, 22-26 s a sample in place of 29-37). The next
    clean-clone CI run (commit eebf35d) took 1337 s: slot_tune 1309 s, dtc_array 267 s (566 s before); the last
    (commit 7c713ff) 1536 s, `cal_top` ending at ~1480 s: it is the critical path, with ~4.5 minutes to spare.
-10. **Comparison 1's second read stood 9.2% under the settled amplitude of its code** (design review C2;
-    `cal_top` at slow with the coil at 12.6 nH and `SLOT_TUNE_TRAN_OPTIONS="trtol=0.04"`, median step 19 ps while
-    the tone runs, array extracted, 2026-12-21, before the array's item 18 and the reference's item 5): its read of
-    code 16 had bit 4's gate line at 1.137-1.353 V over the acquisition and VOFF 0.16 V low (`read_err_2_pct` -9.18,
-    `voff_acq_dev_mv` 156.9). That run landed on 17, its best code (the review saw 15 at 35 ps). The same run after
-    both fixes: `read_err_2_pct` -0.09, `voff_acq_dev_mv` 118.9, landing on 17; `read_amplitude_error_pct` 1.07,
-    from read 1 (code 15, on the array since the supply ramp). The ten reads fall with the code, +1.07% at 15 to
-    -0.50% at 19, and the tank's trapezoidal warp over their windows (h ~21 ps rms, 0.05-0.07 LSB) accounts for
-    +0.33..-0.73% of that, read off the AC sweep (a scratch script on that run's waveforms). With the warp taken out
-    the worst read is comparison 1's code 16 at -0.70%, 1.1% under the same code read settled in comparison 5 (the
-    units' R_G, the array's item 18, and VOFF still ~0.1 V low). At the bench's coil (14.49 nH, same settings,
-    median step 18.9 ps, best code 13) comparison 1's code 16 went from -7.15% to -1.89% (-1.30% with the warp taken
-    out: on the slope above the peak the low VOFF adds to the gates' loss), `voff_acq_dev_mv` 156.9 -> 118.9, and both
-    runs landed on 13. So at ~20 ps the row sees the step control as much as the circuit: `cal_top` prints
-    `read_warp_lsb` beside it (0.052 there).
-
 10. **The calibration transient landed half a code low** (design review C1). Cause: trapezoidal integration at step
     h drives the tank as if its C were (w h)^2 / 6 larger, and under `.tran 1n` ngspice stepped at 58 ps median, 79 ps
     p95 while the tone ran: 0.51 LSB at code 15.5 (scratch run of cal_top's transient to 4.25 us, tt, array
@@ -579,6 +563,22 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     largest drift between two holds 173 uV (VBD) and 121 uV (IBD), warp 0.033-0.034 LSB; 76-79 minutes a run. The
     review's failing case (slow, peak 16.67) landed on 15 before the drivers' boost.
 
+18. **Comparison 1's second read stood 9.2% under the settled amplitude of its code** (design review C2;
+    `cal_top` at slow with the coil at 12.6 nH and `SLOT_TUNE_TRAN_OPTIONS="trtol=0.04"`, median step 19 ps while
+    the tone runs, array extracted, 2026-12-21, before the array's item 18 and the reference's item 5): its read of
+    code 16 had bit 4's gate line at 1.137-1.353 V over the acquisition and VOFF 0.16 V low (`read_err_2_pct` -9.18,
+    `voff_acq_dev_mv` 156.9). That run landed on 17, its best code (the review saw 15 at 35 ps). The same run after
+    both fixes: `read_err_2_pct` -0.09, `voff_acq_dev_mv` 118.9, landing on 17; `read_amplitude_error_pct` 1.07,
+    from read 1 (code 15, on the array since the supply ramp). The ten reads fall with the code, +1.07% at 15 to
+    -0.50% at 19, and the tank's trapezoidal warp over their windows (h ~21 ps rms, 0.05-0.07 LSB) accounts for
+    +0.33..-0.73% of that, read off the AC sweep (a scratch script on that run's waveforms). With the warp taken out
+    the worst read is comparison 1's code 16 at -0.70%, 1.1% under the same code read settled in comparison 5 (the
+    units' R_G, the array's item 18, and VOFF still ~0.1 V low). At the bench's coil (14.49 nH, same settings,
+    median step 18.9 ps, best code 13) comparison 1's code 16 went from -7.15% to -1.89% (-1.30% with the warp taken
+    out: on the slope above the peak the low VOFF adds to the gates' loss), `voff_acq_dev_mv` 156.9 -> 118.9, and both
+    runs landed on 13. So at ~20 ps the row sees the step control as much as the circuit: `cal_top` prints
+    `read_warp_lsb` beside it (0.052 there).
+
 ## The reference
 
 1. **The start-up could lock in a dead state at slow, cold**: the injector ran from VP into VN and pinned VP
@@ -601,7 +601,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    With the fix (`signoff sim`, 2026-12-21): `bias_startup` at tt, `bias_power` 31.0 uW (was 25), start-up met, VOFF
    1.035 V with EN = 1 and 1.067 V with EN = 0; `array_hd3` at fast, 85 C, 1.98 V (array extracted), off-switch
    stress 1.817 V against at most 1.76 V over the 12 points in the CI run of commit eebf35d (VOFF higher after DONE);
-   `cal_top` at slow with the coil at 12.6 nH (the whole core's item 10): `voff_acq_dev_mv` 156.9 -> 118.9.
+   `cal_top` at slow with the coil at 12.6 nH (the whole core's item 18): `voff_acq_dev_mv` 156.9 -> 118.9.
 6. **VBD moved up to 0.61 mV between the two holds of a comparison** (`cal_top` at slow, comparison 2,
    `signoff sim` 2026-12-21, array extracted; 0.15 mV at tt; budget 0.3 mV). Cause: each read's reset and
    acquisition push charge from the follower gate FG through pkdet's 67 kohm of gate-bias resistors into VBD,
