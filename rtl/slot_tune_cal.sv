@@ -1,50 +1,31 @@
 `timescale 1ns/1ps
-// slot_tune_cal: calibration sequencer of slot-tune (slope-sign bisection over the 5-bit code).
-//
-// Each comparison takes k = (lo + hi) >> 1, reads the detected swing at k on the S/H's P half and at k + 1 on
-// its N half, and keeps [k + 1, hi] when it rose (cmp = 1), else [lo, k]. Five comparisons take [0, 31] to one
-// code. One comparison is five 50 ns clock cycles (architecture, "One comparison"); controls move on both clock
-// edges (t in ns from its start, which is a rising edge):
-//     0  code = k; sh_r = 1 (outputs to VCM, plates joined); cmp latched and [lo, hi] updated at this edge
-//    25  sh_r = 0 (sh_bp opens both B, then G); det_rst = 1; sh_p = 1 (P's T closes after G opens)
-//    50  det_rst = 0: acquire k
-//   100  sh_p = 0: P holds V(k); code = k + 1
-//   125  det_rst = 1; sh_n = 1
-//   150  det_rst = 0: acquire k + 1
-//   200  sh_n = 0: N holds V(k + 1)
-//   225  cmp_clk = 1: decide and latch
-//   250  cmp_clk = 0 = the next comparison's 0
-// After the fifth comparison (at its t = 250): code = lo (= hi), done = 1, en = 0, and the analog controls are
-// parked at sh_r = 1, det_rst = 1, sh_p = sh_n = 0, cmp_clk = 0: with en = 0 the detector and the S/H are
-// unbiased, and these levels tie every detector and S/H node to a driven level.
-//
-// Reset: rst_n is asynchronous, active low, released through a two-flop synchronizer (rst_sync). Reset holds
-// code 15, en = 1, sh_r = 1, det_rst = 0, sh_p = sh_n = 0, cmp_clk = 0: the first comparison's first half cycle
-// (t = 0 to 25), as in every other comparison. det_rst stays low in reset so that the detector is acquiring when
-// the first comparison's reset comes, as it is before each later one (design review C3). The rising edge that
-// releases rst_sync (the 2nd after rst_n rises) is that comparison's t = 0, so the fifth decision's code is on
-// `code` at the 27th rising edge after rst_n rises (the 28th when the synchronizer misses an edge), before the 32nd.
-//
-// Outputs: code, en, done are flip-flops. det_rst, sh_r, sh_p, sh_n, cmp_clk change on both edges: each is the
-// XOR of a rising-edge flop and a falling-edge flop (a dual-edge register: at each edge exactly one of the two
-// changes, so the XOR output changes at most once and cannot glitch); det_rst is then AND'ed with rst_sync, which
-// falls before the flops it resets and rises at an edge where det_rst stays low. cmp reaches only flops.
+// Calibration sequencer of slot-tune: a slope-sign bisection over the 5-bit code (architecture, "One comparison").
 
 module slot_tune_cal (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cmp,
+    input  logic       clk,       // 20 MHz
+    input  logic       rst_n,     // asynchronous, active low
+    input  logic       cmp,       // 1: the swing rose from k to k + 1
+    input  logic       recal,     // a pulse of one clock or longer: search again
+    input  logic       man_en,    // 1: code = man_code, no search
+    input  logic [4:0] man_code,
     output logic [4:0] code,
-    output logic       en,
+    output logic       en,        // detector chain on
     output logic       det_rst,
     output logic       sh_r,
     output logic       sh_p,
     output logic       sh_n,
     output logic       cmp_clk,
-    output logic       done
+    output logic       done,
+    output logic       no_tone    // the last search saw no tone; code parked at FALLBACK
 );
 
-    // ---- reset synchronizer ----
+    localparam logic [4:0] START    = 5'd15;  // first k
+    localparam logic [4:0] FALLBACK = 5'd15;  // mid-range: no tone
+    // EN is low after DONE and in manual mode, so bias_ref's IBD, VBD and VCM are off: the same 3 us that the
+    // supply gets before RST_N rises
+    localparam int         SETTLE   = 64;
+
+    // ---- synchronizers ----
     logic sync1, rst_sync;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -56,107 +37,208 @@ module slot_tune_cal (
         end
     end
 
+    // same depth as rst_sync's, so a tied man_en takes over at release
+    logic       man1, man_s;
+    logic [2:0] rec;        // two stages, then the previous level
+    logic [4:0] mc1, mc2, mc3;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            man1  <= 1'b0;
+            man_s <= 1'b0;
+            rec   <= 3'b000;
+            mc1   <= 5'd0;
+            mc2   <= 5'd0;
+            mc3   <= 5'd0;
+        end else begin
+            man1  <= man_en;
+            man_s <= man1;
+            rec   <= {rec[1:0], recal};
+            mc1   <= man_code;
+            mc2   <= mc1;
+            mc3   <= mc2;
+        end
+    end
+    logic rec_start;
+    assign rec_start = rec[1] & ~rec[2];
+    logic mc_stable;  // a bus sampled mid-change is not taken
+    assign mc_stable = (mc2 == mc3);
+
     // ---- sequencer state (rising edge) ----
-    // cyc: cycle of the comparison, 0..4 (cycle c spans t = 50c .. 50c + 50 ns); cnt: comparison 0..4
-    logic [2:0] cyc;
-    logic [2:0] cnt;
-    logic [4:0] lo, hi;
+    typedef enum logic [2:0] {
+        SEARCH,  // five comparisons
+        CHECK,   // one more window on the final code: no-tone check
+        PARKED,  // done
+        WAIT,    // EN back on after a request; the bias settles
+        MANUAL
+    } mode_t;
+
+    mode_t      mode, mode_n;
+    logic [2:0] cyc, cyc_n;       // cycle c spans t = 50c .. 50c + 50 ns of a comparison
+    logic [2:0] cnt, cnt_n;       // comparison 0..4
+    logic [4:0] lo, hi, lo_n, hi_n;
+    logic [4:0] code_n;
+    logic       en_n, done_n, no_tone_n;
+    logic [5:0] wait_cnt, wait_cnt_n;
 
     logic [4:0] k;
     assign k = 5'((6'(lo) + 6'(hi)) >> 1);
 
-    // result of the comparison that ends at this edge (used at cyc == 4 only)
-    logic [4:0] lo_next, hi_next, k_next;
+    // the comparison that ends at this edge
+    logic [4:0] lo_cmp, hi_cmp, k_cmp;
     always_comb begin
-        if (cmp) begin
-            lo_next = k + 5'd1;
-            hi_next = hi;
-        end else begin
-            lo_next = lo;
-            hi_next = k;
+        if (cmp) begin  // rose: keep [k + 1, hi]
+            lo_cmp = k + 5'd1;
+            hi_cmp = hi;
+        end else begin  // fell: keep [lo, k]
+            lo_cmp = lo;
+            hi_cmp = k;
         end
-        k_next = 5'((6'(lo_next) + 6'(hi_next)) >> 1);
+        k_cmp = 5'((6'(lo_cmp) + 6'(hi_cmp)) >> 1);
     end
 
-    logic last;  // this edge ends the fifth comparison
-    assign last = (cyc == 3'd4) && (cnt == 3'd4);
+    // d = 1 (final code 31) holds N's detector in reset, d = 0 (code 0) P's
+    logic held_n;
+    assign held_n = code[4];
 
-    always_ff @(posedge clk or negedge rst_sync) begin
-        if (!rst_sync) begin
-            cyc  <= 3'd0;
-            cnt  <= 3'd0;
-            lo   <= 5'd0;
-            hi   <= 5'd31;
-            code <= 5'd15;
-            done <= 1'b0;
-            en   <= 1'b1;
-        end else if (!done) begin
-            case (cyc)
-                3'd1: begin  // the edge at t = 100: read k + 1 next
-                    cyc  <= 3'd2;
-                    code <= k + 5'd1;
+    always_comb begin
+        mode_n     = mode;
+        cyc_n      = cyc;
+        cnt_n      = cnt;
+        lo_n       = lo;
+        hi_n       = hi;
+        code_n     = code;
+        en_n       = en;
+        done_n     = done;
+        no_tone_n  = no_tone;
+        wait_cnt_n = wait_cnt;
+        if (man_s) begin
+            mode_n    = MANUAL;
+            en_n      = 1'b0;
+            done_n    = 1'b1;
+            no_tone_n = 1'b0;
+            if (mc_stable) code_n = mc3;
+        end else if (mode == MANUAL || rec_start) begin  // the reset state, held SETTLE cycles
+            mode_n     = WAIT;
+            cyc_n      = 3'd0;
+            cnt_n      = 3'd0;
+            lo_n       = 5'd0;
+            hi_n       = 5'd31;
+            code_n     = START;
+            en_n       = 1'b1;
+            done_n     = 1'b0;
+            no_tone_n  = 1'b0;
+            wait_cnt_n = 6'd0;
+        end else begin
+            case (mode)
+                WAIT: begin
+                    wait_cnt_n = wait_cnt + 6'd1;
+                    if (wait_cnt == 6'(SETTLE - 1)) mode_n = SEARCH;  // this edge is the first comparison's t = 0
                 end
-                3'd4: begin  // the edge at t = 250: latch cmp, update, start the next comparison
-                    lo  <= lo_next;
-                    hi  <= hi_next;
-                    cyc <= 3'd0;
-                    if (last) begin
-                        code <= lo_next;
-                        done <= 1'b1;
-                        en   <= 1'b0;
-                    end else begin
-                        code <= k_next;
-                        cnt  <= cnt + 3'd1;
-                    end
+                SEARCH: begin
+                    case (cyc)
+                        3'd1: begin  // t = 100: read k + 1
+                            cyc_n  = 3'd2;
+                            code_n = k + 5'd1;
+                        end
+                        3'd4: begin  // t = 250: latch cmp, next comparison
+                            lo_n  = lo_cmp;
+                            hi_n  = hi_cmp;
+                            cyc_n = 3'd0;
+                            if (cnt == 3'd4) begin
+                                code_n = lo_cmp;
+                                // five equal decisions end on 0 or 31, and only they do
+                                if (lo_cmp == 5'd0 || lo_cmp == 5'd31) mode_n = CHECK;
+                                else begin
+                                    mode_n = PARKED;
+                                    done_n = 1'b1;
+                                    en_n   = 1'b0;
+                                end
+                            end else begin
+                                code_n = k_cmp;
+                                cnt_n  = cnt + 3'd1;
+                            end
+                        end
+                        default: cyc_n = cyc + 3'd1;
+                    endcase
                 end
-                default: cyc <= cyc + 3'd1;
+                CHECK: begin  // code stays on the final code
+                    if (cyc == 3'd4) begin
+                        // with a tone the released half wins: cmp = !d; with none the offset repeats d
+                        if (cmp == held_n) begin
+                            no_tone_n = 1'b1;
+                            code_n    = FALLBACK;
+                        end
+                        cyc_n  = 3'd0;
+                        mode_n = PARKED;
+                        done_n = 1'b1;
+                        en_n   = 1'b0;
+                    end else cyc_n = cyc + 3'd1;
+                end
+                default: ;  // PARKED
             endcase
         end
     end
 
-    // ---- dual-edge controls ----
-    // Wanted levels in each 25 ns half cycle: half h = 2 cyc (after a rising edge) or 2 cyc + 1 (after a
-    // falling edge).    h:   0 1 2 3 4 5 6 7 8 9
-    //               shr:    1 0 0 0 0 0 0 0 0 0
-    //               drst:   0 1 0 0 0 1 0 0 0 0
-    //               shp:    0 1 1 1 0 0 0 0 0 0
-    //               shn:    0 0 0 0 0 1 1 1 0 0
-    //               cmpck:  0 0 0 0 0 0 0 0 0 1
-    // Rising edge: the next state's cycle, even half. Falling edge: the present cycle, odd half.
-    localparam logic [9:0] SHR_H   = 10'b00_0000_0001;  // bit h
-    localparam logic [9:0] DRST_H  = 10'b00_0010_0010;
-    localparam logic [9:0] SHP_H   = 10'b00_0000_1110;
-    localparam logic [9:0] SHN_H   = 10'b00_1110_0000;
-    localparam logic [9:0] CMPCK_H = 10'b10_0000_0000;
-    localparam logic [4:0] PARKED  = 5'b00011;  // {cmpck, shn, shp, shr, drst}
-    localparam logic [4:0] RESET   = 5'b00010;  // h = 0: sh_r high, the detector acquiring
-
-    // the cycle and done flag that hold after this rising edge
-    logic [2:0] cyc_after;
-    logic       done_after;
-    always_comb begin
-        if (done) begin
-            cyc_after  = cyc;
-            done_after = 1'b1;
+    always_ff @(posedge clk or negedge rst_sync) begin
+        if (!rst_sync) begin  // the first comparison's first half cycle
+            mode     <= SEARCH;
+            cyc      <= 3'd0;
+            cnt      <= 3'd0;
+            lo       <= 5'd0;
+            hi       <= 5'd31;
+            code     <= START;
+            en       <= 1'b1;
+            done     <= 1'b0;
+            no_tone  <= 1'b0;
+            wait_cnt <= 6'd0;
         end else begin
-            cyc_after  = (cyc == 3'd4) ? 3'd0 : cyc + 3'd1;
-            done_after = last;
+            mode     <= mode_n;
+            cyc      <= cyc_n;
+            cnt      <= cnt_n;
+            lo       <= lo_n;
+            hi       <= hi_n;
+            code     <= code_n;
+            en       <= en_n;
+            done     <= done_n;
+            no_tone  <= no_tone_n;
+            wait_cnt <= wait_cnt_n;
         end
     end
 
-    logic [3:0] h_r, h_f;
-    assign h_r = {cyc_after, 1'b0};
-    assign h_f = {cyc, 1'b1};
+    // ---- dual-edge controls ----
+    // Levels in each 25 ns half cycle h = 2 cyc (after a rising edge) or 2 cyc + 1 (after a falling edge):
+    //                 h:   0 1 2 3 4 5 6 7 8 9
+    //               shr:   1 0 0 0 0 0 0 0 0 0
+    //              drst:   0 1 0 0 0 1 0 0 0 0    check, P held: 0 1 1 1 1 1 0 0 0 0; N held: 0 1 0 0 0 1 1 1 1 1
+    //               shp:   0 1 1 1 0 0 0 0 0 0
+    //               shn:   0 0 0 0 0 1 1 1 0 0
+    //             cmpck:   0 0 0 0 0 0 0 0 0 1
+    localparam logic [9:0] SHR_H    = 10'b00_0000_0001;  // bit h
+    localparam logic [9:0] DRST_H   = 10'b00_0010_0010;
+    localparam logic [9:0] DRST_P_H = 10'b00_0011_1110;  // through P's acquisition and T opening
+    localparam logic [9:0] DRST_N_H = 10'b11_1110_0010;  // through N's, then parked high
+    localparam logic [9:0] SHP_H    = 10'b00_0000_1110;
+    localparam logic [9:0] SHN_H    = 10'b00_1110_0000;
+    localparam logic [9:0] CMPCK_H  = 10'b10_0000_0000;
+    localparam logic [4:0] PARK     = 5'b00011;  // {cmpck, shn, shp, shr, drst}
+    localparam logic [4:0] RESET    = 5'b00010;  // h = 0: sh_r high, the detector acquiring
+
+    function automatic logic [4:0] levels(input mode_t m, input logic [3:0] h, input logic n_held);
+        logic [9:0] drst;
+        drst = (m == CHECK) ? (n_held ? DRST_N_H : DRST_P_H) : DRST_H;
+        case (m)
+            SEARCH, CHECK: levels = {CMPCK_H[h], SHN_H[h], SHP_H[h], SHR_H[h], drst[h]};
+            WAIT:          levels = RESET;
+            default:       levels = PARK;
+        endcase
+    endfunction
 
     logic [4:0] want_r, want_f;  // {cmpck, shn, shp, shr, drst}
-    always_comb begin
-        if (done_after) want_r = PARKED;
-        else want_r = {CMPCK_H[h_r], SHN_H[h_r], SHP_H[h_r], SHR_H[h_r], DRST_H[h_r]};
-        if (done) want_f = PARKED;
-        else want_f = {CMPCK_H[h_f], SHN_H[h_f], SHP_H[h_f], SHR_H[h_f], DRST_H[h_f]};
-    end
+    assign want_r = levels(mode_n, {cyc_n, 1'b0}, code_n[4]);          // after this rising edge
+    assign want_f = man_s ? PARK : levels(mode, {cyc, 1'b1}, held_n);  // after this falling edge
 
-    logic [4:0] q_r, q_f;  // outputs are q_r ^ q_f
+    // each output is q_r ^ q_f: one of the two changes at each edge, so it moves at most once and cannot glitch
+    logic [4:0] q_r, q_f;
     always_ff @(posedge clk or negedge rst_sync) begin
         if (!rst_sync) q_r <= RESET;
         else           q_r <= want_r ^ q_f;
@@ -168,6 +250,7 @@ module slot_tune_cal (
 
     logic [4:0] q;
     assign q       = q_r ^ q_f;
+    // rst_sync falls before the flops it resets, and rises at an edge where det_rst stays low
     assign det_rst = q[0] & rst_sync;
     assign sh_r    = q[1];
     assign sh_p    = q[2];

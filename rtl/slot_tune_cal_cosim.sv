@@ -1,32 +1,32 @@
 `timescale 1ns/1ps
-// slot_tune_cal_cosim: a thin wrapper for ngspice's d_cosim (Icarus, simulation="ivlng"): one input vector
-// and one output vector.
-//   din[0] = clk, din[1] = rst_n, din[2] = cmp
-//   dout[4:0] = code[4:0], dout[5] = en, dout[6] = det_rst, dout[7] = sh_r, dout[8] = sh_p, dout[9] = sh_n,
-//   dout[10] = cmp_clk. done is not brought out: done = ~en.
-// In the d_cosim instance a vector's bits go MSB first:
-//   adut [cmp rst_n clk] [cmpck shn shp shr drst en b4 b3 b2 b1 b0] slot_tune_cal_model
+// d_cosim wrapper of slot_tune_cal (Icarus, simulation="ivlng"): one input and one output vector.
+// A d_cosim instance lists a vector's bits MSB first:
+//   ACAL [mc4 mc3 mc2 mc1 mc0 man recal cmp rstn clk] [notone done cmpck shn shp shr drst en c4 c3 c2 c1 c0] cosim
 
 module slot_tune_cal_cosim (
-    input  logic [2:0]  din,
-    output logic [10:0] dout
+    input  logic [9:0]  din,   // {man_code, man_en, recal, cmp, rst_n, clk}
+    output logic [12:0] dout   // {no_tone, done, cmp_clk, sh_n, sh_p, sh_r, det_rst, en, code}
 );
     logic [4:0] code;
-    logic       en, det_rst, sh_r, sh_p, sh_n, cmp_clk, done;
+    logic       en, det_rst, sh_r, sh_p, sh_n, cmp_clk, done, no_tone;
 
     slot_tune_cal u_cal (
-        .clk     (din[0]),
-        .rst_n   (din[1]),
-        .cmp     (din[2]),
-        .code    (code),
-        .en      (en),
-        .det_rst (det_rst),
-        .sh_r    (sh_r),
-        .sh_p    (sh_p),
-        .sh_n    (sh_n),
-        .cmp_clk (cmp_clk),
-        .done    (done)
+        .clk      (din[0]),
+        .rst_n    (din[1]),
+        .cmp      (din[2]),
+        .recal    (din[3]),
+        .man_en   (din[4]),
+        .man_code (din[9:5]),
+        .code     (code),
+        .en       (en),
+        .det_rst  (det_rst),
+        .sh_r     (sh_r),
+        .sh_p     (sh_p),
+        .sh_n     (sh_n),
+        .cmp_clk  (cmp_clk),
+        .done     (done),
+        .no_tone  (no_tone)
     );
 
-    assign dout = {cmp_clk, sh_n, sh_p, sh_r, det_rst, en, code};
+    assign dout = {no_tone, done, cmp_clk, sh_n, sh_p, sh_r, det_rst, en, code};
 endmodule
