@@ -46,6 +46,10 @@ $(BUILD)/rtl/tb_slot_tune_cal.vvp: tests/logic/tb_slot_tune_cal.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+$(BUILD)/rtl/tb_slot_tune_cal_reset.vvp: tests/logic/tb_slot_tune_cal_reset.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 # The array's layout, drawn by layout/dtc_array.tcl with the kit's Magic generators (signoff/dtc_array.toml
 # reads it; never committed).
 layout: $(BUILD)/layout/dtc_array.gds $(BUILD)/layout/dtc_array_nf.spice $(BUILD)/layout/dtc_array_wells.json
@@ -92,8 +96,9 @@ test: deps test-python test-logic
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-logic: $(BUILD)/rtl/tb_slot_tune_cal.vvp
-	vvp -n $<
+test-logic: $(BUILD)/rtl/tb_slot_tune_cal.vvp $(BUILD)/rtl/tb_slot_tune_cal_reset.vvp
+	vvp -n $(BUILD)/rtl/tb_slot_tune_cal.vvp
+	vvp -n $(BUILD)/rtl/tb_slot_tune_cal_reset.vvp
 
 check: deps build test signoff
 

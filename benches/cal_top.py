@@ -194,14 +194,7 @@ def tran_deck(header, netlist, vdd, vvp):
              # output through 1 kohm (an hd buffer's output resistance) into the core.
              ".model adcb adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p",
              ".model dacb dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=2f t_rise=150p t_fall=150p",
-             # d_cosim runs the logic in Icarus through its wrapper (din = {cmp, rst_n, clk},
-             # dout = {cmp_clk, sh_n, sh_p, sh_r, det_rst, en, code}, MSB first in the brackets),
-             # with 350 ps from a clock edge to its outputs, about a flop's clock-to-output delay.
-             f'.model cosim d_cosim simulation="ivlng" delay=350p sim_args=["./{vvp.name}"]',
-             "AIN [CMPO RSTN CLK] [cmp_d rstn_d clk_d] adcb",
-             "ACAL [cmp_d rstn_d clk_d] [cmpck_d shn_d shp_d shr_d drst_d en_d c4_d c3_d c2_d c1_d c0_d] cosim",
-             "AOUT [cmpck_d shn_d shp_d shr_d drst_d en_d c4_d c3_d c2_d c1_d c0_d] "
-             "[cmpck shn shp shr drst en b4 b3 b2 b1 b0] dacb",
+             *logic_lines(vvp),
              "RCK cmpck CMPCK 1k", "RSN shn SHN 1k", "RSP shp SHP 1k", "RSR shr SHR 1k", "RDR drst DRST 1k",
              "REN en EN 1k",
              *[f"RB{b} b{b} B{b} 1k" for b in range(5)],
@@ -210,6 +203,24 @@ def tran_deck(header, netlist, vdd, vvp):
              "save " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)",
              *tone_run(), "wrdata tran.txt " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# The logic through its d_cosim wrapper (rtl/slot_tune_cal_cosim.sv; MSB first in the brackets), with 350 ps from
+# a clock edge to its outputs, about a flop's clock-to-output delay. recal, man_en and man_code tied low, as a user
+# who never asks for them ties them; done and no_tone are left on digital nodes (EN = not DONE).
+LOGIC_IN = ["0", "0", "0", "0", "0", "0", "0", "CMPO", "RSTN", "CLK"]
+LOGIC_IN_D = ["mc4_d", "mc3_d", "mc2_d", "mc1_d", "mc0_d", "man_d", "recal_d", "cmp_d", "rstn_d", "clk_d"]
+LOGIC_OUT_D = ["notone_d", "done_d", "cmpck_d", "shn_d", "shp_d", "shr_d", "drst_d", "en_d",
+               "c4_d", "c3_d", "c2_d", "c1_d", "c0_d"]
+LOGIC_OUT = ["cmpck", "shn", "shp", "shr", "drst", "en", "b4", "b3", "b2", "b1", "b0"]  # bridged to the core
+
+
+def logic_lines(vvp):
+    """The d_cosim instance of the logic and its bridges."""
+    return [f'.model cosim d_cosim simulation="ivlng" delay=350p sim_args=["./{vvp.name}"]',
+            f"AIN [{' '.join(LOGIC_IN)}] [{' '.join(LOGIC_IN_D)}] adcb",
+            f"ACAL [{' '.join(LOGIC_IN_D)}] [{' '.join(LOGIC_OUT_D)}] cosim",
+            f"AOUT [{' '.join(LOGIC_OUT_D[2:])}] [{' '.join(LOGIC_OUT)}] dacb"]
 
 
 # Step control (design review C1). Trapezoidal integration at step h resonates the tank as if its C were (w h)^2 / 6
