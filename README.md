@@ -52,6 +52,40 @@ with controls on both edges (architecture, "One comparison"); the final code is 
 holds DRST low (the detector acquiring), not high, so that the first comparison's detector reset follows an
 acquisition as every later one does (design review C3; design notes, the logic's item 3).
 
+### Ports
+
+| Block | Ports (in order) | Notes |
+|---|---|---|
+| `slot_tune_core` | VDD VSS RF B4 B3 B2 B1 B0 EN DRST SHR SHP SHN CMPCK CMPO | B, EN, DRST, SHR, SHP, SHN, CMPCK from the logic; CMPO to it |
+| `dtc_array` | RF VSS VDD G4..G0 CH4..CH0 | VDD biases the deep n-wells only |
+| `dtc_unit` | RF VSS VDD G CH | one CTC branch; 1, 2, 4, 8, 16 units per bit, each its own instance |
+| `dtc_driver` | VDD VSS VOFF B4..B0 G4..G0 CH4..CH0 | G = B to VDD/VSS; CH = not B, high level VOFF |
+| `pkdet` | VDD VSS IN OUT EN DRST IBD VBD VOFF | IN is the tank node, through a series capacitor and a switch floating at VOFF when off |
+| `sh_bp` | VDD VSS IN VCM SHR SHP SHN DP DN | two halves frozen together by SHR; P reads code k, N code k + 1 |
+| `cmp_sa` | VDD VSS INP INN CK OUT | OUT latched, 1 when INP > INN, always at a rail |
+| `bias_ref` | VDD VSS EN IBD VBD VCM VOFF | IBD, VBD, VCM on while EN is high; VOFF always |
+| `slot_tune_cal` | clk rst_n cmp recal man_en man_code[4:0] -> code[4:0] en det_rst sh_r sh_p sh_n cmp_clk done no_tone | d_cosim wrapper: din = {man_code, man_en, recal, cmp, rst_n, clk}, dout = {no_tone, done, cmp_clk, sh_n, sh_p, sh_r, det_rst, en, code} |
+
+The logic's user ports (`rtl/slot_tune_cal.sv`); tie recal, man_en and man_code low when unused:
+- **rst_n**: asynchronous, active low; a calibration starts at its release (two-flop synchronizer). Release it
+  with the supply up and the tone on; the bench waits 3 us after the supply reaches 95%.
+- **done**: high when the code is final; EN = not DONE, so the detector chain is then off and cut from RF.
+- **no_tone**: set when the search found no tone; the code is then parked at 15, mid-range. When all five
+  decisions agree (the search ends at 0 or 31), the logic spends one more comparison, five cycles, on that
+  code: one S/H half reads with the detector released, the other with it held in reset. The flag rises when
+  the detected swing of the final code, seen at DP - DN, is smaller than the comparator and S/H input offset
+  pushing the same way, so that the offset, not the tone, decides again (that offset is 0.57 / 0.53 mV sigma at
+  tt / slow, `cmp_offset`, 30 samples, CI run of commit b3428ce). It is not stated as a tone level at RF: no run
+  has measured the detector at such small swings. done then rises at the 32nd rising edge after rst_n; the code
+  itself, with a tone, does not move after the 27th. With mixed decisions there is no check.
+- **man_en, man_code**: man_en = 1 sets code = man_code (taken once two samples agree, so a bus caught
+  mid-change is not applied), done = 1, EN = 0 and the controls parked, within four clock cycles; each is
+  synchronized. man_en falling starts a new search, as recal does.
+- **recal**: a pulse of one clock or longer (synchronized; its rise counts) starts a new search without rst_n.
+  The logic first holds the reset state with EN high for 64 cycles (3.2 us), as long as the supply gets before
+  rst_n rises, since EN low has kept IBD, VBD and VCM off. The first comparison starts at the 67th rising
+  edge counted from the first that sees recal high, and the code is final 25 edges after that.
+
 ## Results
 
 Figures come from one run of `.ci/run` in a clean clone of main (commit b3428ce) beside a copy of the shared
