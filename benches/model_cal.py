@@ -5,8 +5,9 @@ One ngspice run of the draw's blocks on transistors (signoff's seed), then one m
    which set the model array's C and loss; then the three codes around the peak that their sum predicts (the
    branches are independent: model_fit shows the sum against all 32 codes), the draw's best code among them.
 2. A transient of pkdet (its filter and an S/H half as load) and, beside it, sh_bp + cmp_sa, on one bias_ref:
-   the detector reads a tone at two amplitudes (its gain, pedestal and settling), and a ramp of comparisons
-   with the step dv between the two reads rising by DV_STEP (the S/H and comparator offset, to DV_STEP / 2).
+   comparisons of the real sequence with the step dv between the two reads at the S/H input set by a bisection
+   in ngspice's control language between comparisons (the S/H and comparator offset, benches/cmp_offset.sp's
+   measurement in one run), then the detector reads a tone at two amplitudes (gain, pedestal, settling).
 3. The model chain (benches/modelchain.py) with those parameters and the logic through d_cosim.
 Prints landed, final_code, best_code, peak_code and the fitted figures; writes $SIGNOFF_DIR/model_cal.json.
 """
@@ -24,7 +25,7 @@ from cal_top import EDGE, F_TONE, L_COIL, Q_COIL, R_SERIES, R_SOURCE, V_TONE, Be
 from modelchain import array_params, array_tank_lines, chain_deck, parse_figures, read_rows, signoff_env  # noqa: E402
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.calibration import landing, rising_edges  # noqa: E402
-from slotmeas.model import first_order, peak_code, tank_amplitude, trip_point  # noqa: E402
+from slotmeas.model import bracket_middle, first_order, peak_code, tank_amplitude  # noqa: E402
 
 BASIS = [0, 1, 2, 4, 8, 16]
 # the tone at the detector: the tank's peak amplitude with the coil's loss alone, and 0.8 of it
@@ -32,13 +33,15 @@ W = 2 * math.pi * F_TONE
 R_COIL_P = Q_COIL * W * L_COIL
 A_HIGH = V_TONE * R_COIL_P / (R_COIL_P + R_SOURCE + R_SERIES)
 A_LOW = 0.8 * A_HIGH
-# the offset ramp: comparisons of 250 ns (architecture, "One comparison"), one to warm up, then dv rising
+# the offset's bisection: comparisons of 250 ns (architecture, "One comparison"), one to warm up, then
+# BISECTIONS over +/-DV_SPAN (a last bracket of 125 uV)
 T_CMP0 = 0.5e-6
-DV_STEP = 0.5e-3
-DV_LEVELS = [DV_STEP * (k - 5) for k in range(11)]
-# detector reads (s), after the ramp so that the tone runs only for them: a tone step at t0, DRST high from
-# t0 + 25 ns to t0 + 50 ns, acquisition to t0 + 100 ns
-T_DET = (T_CMP0 + (len(DV_LEVELS) + 1) * 250e-9, T_CMP0 + (len(DV_LEVELS) + 1) * 250e-9 + 100e-9)
+DV_SPAN = 4e-3
+BISECTIONS = 6
+T_CMP_END = T_CMP0 + (BISECTIONS + 1) * 250e-9
+# detector reads (s), after the comparisons so that the tone runs only for them: a tone step at t0, DRST high
+# from t0 + 25 ns to t0 + 50 ns, acquisition to t0 + 100 ns
+T_DET = (T_CMP_END, T_CMP_END + 100e-9)
 FIT_STEP = 15e-9
 V_IN = 0.4  # the S/H input's level during the reads, as in benches/cmp_offset.sp
 
@@ -93,20 +96,20 @@ def _pulses(edges, vdd, t_end):
 def blocks_deck(header, netlist, vdd):
     """pkdet reading the tone at A_LOW then A_HIGH, and sh_bp + cmp_sa through the ramp of comparisons, on one
     bias_ref (EN high from a 0.3 us supply ramp)."""
-    n = len(DV_LEVELS) + 1
+    n = BISECTIONS + 1
     t_end = T_DET[1] + 110e-9
     ctl = {k: [] for k in ("shr", "shp", "shn", "ck")}
     shin = [(0, 0)]
     for j in range(n):
         tc = T_CMP0 + j * 250e-9
-        dv = DV_LEVELS[j - 1] if j else 0.0
         ctl["shr"] += [(tc, 1), (tc + 25e-9, 0)]
         ctl["shp"] += [(tc + 25e-9, 1), (tc + 100e-9, 0)]
         ctl["shn"] += [(tc + 125e-9, 1), (tc + 200e-9, 0)]
         ctl["ck"] += [(tc + 225e-9, 1), (tc + 250e-9, 0)]
-        # the S/H input as the detector drives it: 0 while DRST is high, V_IN while P reads, V_IN + dv for N
+        # the S/H input as the detector drives it: 0 while DRST is high, V_IN while P and N read; VDV adds dv
+        # to N's read
         shin += [(tc + 50e-9, 0), (tc + 51e-9, V_IN), (tc + 125e-9, V_IN), (tc + 126e-9, 0), (tc + 150e-9, 0),
-                 (tc + 151e-9, V_IN + dv), (tc + 225e-9, V_IN + dv), (tc + 226e-9, 0)]
+                 (tc + 151e-9, V_IN), (tc + 225e-9, V_IN), (tc + 226e-9, 0)]
     t0, t1 = T_DET
     drst = [(0, 1), (t0 + 50e-9, 0), (t1 + 25e-9, 1), (t1 + 50e-9, 0)]
     # the second tone source starts 100 ns (79 whole periods) after the first, in phase with it
@@ -120,19 +123,31 @@ def blocks_deck(header, netlist, vdd):
              "XSHL vdd 0 dlp vcm 0 shpl 0 dpl dnl sh_bp", "RSHPL vdd shpl 1k",
              f"VDR drs 0 pwl({_drst_pwl(drst, vdd, t_end)})", "RDR drs drsti 1k",
              f"VIN shs 0 pwl({_pwl(shin + [(t_end, 0)])})",
-             "XRF shs shin 0 sky130_fd_pr__res_high_po W=0.35 L=8",
+             f"VDV shs2 shs pulse({_dv_pulse(1, 0)})",
+             "XRF shs2 shin 0 sky130_fd_pr__res_high_po W=0.35 L=8",
              *[f"V{k.upper()} {k}s 0 pwl({_pulses(v, vdd, t_end)})" for k, v in ctl.items()],
              *[f"R{k.upper()} {k}s {k} 1k" for k in ctl],
              "XSH vdd 0 shin vcm shr shp shn dp dn sh_bp", "XCMP vdd 0 dn dp ck cmpo cmp_sa", "CLOGIC cmpo 0 5f",
              "CWDP dp 0 2f", "CWDN dn 0 2f",
-             f".tran 0.1n {t_end:.6g} 0 1n", ".control", "set numdgt=10", "run"]
+             f".tran 0.1n {t_end:.6g} 0 1n", ".control", "set numdgt=10",
+             f"let lo = {-DV_SPAN:g}", f"let hi = {DV_SPAN:g}",
+             f"stop when time > {T_CMP0 + 248e-9:.6g}", "run"]
+    # each comparison: dv = the bracket's middle on N's read, then CMPO just before CK falls
+    for j in range(1, n):
+        lines += ["let mid = (lo + hi) / 2", f"alter @vdv[pulse] = [ {_dv_pulse(j, '$&mid')} ]", "delete all",
+                  f"stop when time > {T_CMP0 + j * 250e-9 + 249e-9:.6g}", "resume",
+                  "let vo = v(cmpo)[length(v(cmpo)) - 1]", f'echo "cmpo_{j} = $&vo"',
+                  f"if vo > {vdd / 2:g}", "  let hi = mid", "else", "  let lo = mid", "end"]
+    lines += ["delete all", "resume", 'echo "offset_lo = $&lo"', 'echo "offset_hi = $&hi"']
     for name, t in _det_samples():
         lines += [f"meas tran {name} find v(dlp) at={t:.6g}"]
-    for j in range(1, n):
-        lines += [f"meas tran d{j} find v(cmpo) at={T_CMP0 + j * 250e-9 + 249e-9:.6g}"]
-    names = [name for name, _ in _det_samples()] + [f"d{j}" for j in range(1, n)]
-    lines += [f'echo "{name} = $&{name}"' for name in names]
+    lines += [f'echo "{name} = $&{name}"' for name, _ in _det_samples()]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def _dv_pulse(j, level):
+    """VDV's pulse parameters: `level` on N's read (150 to 225 ns into each comparison) from comparison j on."""
+    return f"0 {level} {T_CMP0 + j * 250e-9 + 150e-9:.6g} 1e-9 1e-9 74e-9 250e-9"
 
 
 def _drst_pwl(levels, vdd, t_end):
@@ -171,25 +186,24 @@ def detector_params(fig):
 
 
 def offset(fig, vdd):
-    """The S/H and comparator offset at the S/H input from the ramp's decisions (each at a rail)."""
-    decisions = []
-    for j in range(1, len(DV_LEVELS) + 1):
-        v = fig[f"d{j}"]
+    """The S/H and comparator offset at the S/H input: the bisection's last bracket, each decision at a rail."""
+    for j in range(1, BISECTIONS + 1):
+        v = fig[f"cmpo_{j}"]
         if min(abs(v), abs(v - vdd)) > 0.1 * vdd:
             raise MeasurementError(f"decision {j} at {v:g} V is not at a rail")
-        decisions.append(int(v > vdd / 2))
-    return trip_point(DV_LEVELS, decisions)
+    return bracket_middle(fig["offset_lo"], fig["offset_hi"], DV_SPAN)
 
 
 def chain_result(path, vdd):
-    """Final code and landing edge of the model chain's waveforms."""
+    """Final code, landing edge and no_tone (after the 32nd edge) of the model chain's waveforms."""
     with open(path) as handle:
         names = [n.lower() for n in handle.readline().split()]
         data = np.loadtxt(handle)
     w = {name: data[:, k] for k, name in enumerate(names)}
     t = w["time"]
     reset_rise = rising_edges(t, w["v(rstn)"], vdd / 2)[0]
-    return landing(t, w["v(clk)"], [w[f"v(c{b})"] for b in range(4, -1, -1)], reset_rise, vdd, EDGE)
+    final, edge = landing(t, w["v(clk)"], [w[f"v(c{b})"] for b in range(4, -1, -1)], reset_rise, vdd, EDGE)
+    return final, edge, int(w["v(notone)"][-1] > vdd / 2)
 
 
 def main():
@@ -218,11 +232,11 @@ def main():
     peak = peak_code(mags) + codes[0] if len(codes) == 3 else float(best)
 
     run_ngspice(chain_deck(params, vdd, "chain.txt"), "cal_chain", folder)
-    final, edge = chain_result(folder / "chain.txt", vdd)
+    final, edge, no_tone = chain_result(folder / "chain.txt", vdd)
     landed = int(abs(final - best) <= 1)
     elapsed = time.monotonic() - start
     record = {"seed": int(os.environ.get("SIGNOFF_SEED", "0") or 0), "corner": os.environ.get("SIGNOFF_CORNER", ""),
-              "best_code": best, "final_code": final, "landed": landed, "no_tone": 0,
+              "best_code": best, "final_code": final, "landed": landed, "no_tone": no_tone,
               "c0_pf": params["c0"] * 1e12, "lsb_ff": (params["dc0"] + params["dc1"] + params["dc2"] + params["dc3"]
                                                        + params["dc4"]) / 31 * 1e15,
               "q_cmax": _q_cmax(params), "det_gain": params["det_gain"], "offset_mv": params["offset"] * 1e3,
@@ -232,6 +246,7 @@ def main():
     print(f"final_code = {final}")
     print(f"best_code = {best}")
     print(f"landing_edge = {edge}")
+    print(f"no_tone = {no_tone}")
     print(f"peak_code = {peak:.4f}")
     print(f"offset_mv = {params['offset'] * 1e3:.4g}")
     print(f"det_gain = {params['det_gain']:.5g}")

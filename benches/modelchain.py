@@ -14,11 +14,11 @@ OSDI = ["dtc_array", "tank_env", "pkdet", "sh_bp", "cmp_sa"]
 VVP = ROOT / "build" / "rtl" / "slot_tune_cal.vvp"
 
 # The logic's d_cosim wrapper (rtl/slot_tune_cal_cosim.sv), its vectors MSB first as the instance takes them:
-# din = {cmp, rst_n, clk}, dout = {cmp_clk, sh_n, sh_p, sh_r, det_rst, en, code}. Inputs the chain does not
-# drive are tied low.
-COSIM_IN = ["cmp", "rstn", "clk"]
-COSIM_OUT = ["cmpck", "shn", "shp", "shr", "drst", "en", "c4", "c3", "c2", "c1", "c0"]
-TIED_LOW = []
+# din = {man_code, man_en, recal, cmp, rst_n, clk}, dout = {no_tone, done, cmp_clk, sh_n, sh_p, sh_r, det_rst, en,
+# code}. Inputs that a deck does not drive are tied low.
+COSIM_IN = ["mc4", "mc3", "mc2", "mc1", "mc0", "man", "recal", "cmp", "rstn", "clk"]
+COSIM_OUT = ["notone", "done", "cmpck", "shn", "shp", "shr", "drst", "en", "c4", "c3", "c2", "c1", "c0"]
+CHAIN_IN = {"cmp": "cmpo", "rstn": "rstn", "clk": "clk"}
 
 
 def osdi_lines():
@@ -128,19 +128,22 @@ def model_ac_deck(params, vdd, out):
 T_CHAIN_RELEASE = T_RELEASE - 70 * T_CLK
 
 
-def chain_deck(params, vdd, out, vvp=VVP):
+def chain_deck(params, vdd, out, vvp=VVP, inputs=None, extra=(), t_stop=None, tone=1.0):
     """The model's array, tank envelope, detector, S/H and comparator with the logic through d_cosim, from reset
-    to the 33rd rising clock edge after RST_N rises; the clock and reset as in cal_top (200 ps edges through
-    1 kohm), the logic's outputs through dac_bridge (150 ps edges) and 1 kohm. Writes the waveforms to out."""
+    to the 33rd rising clock edge after RST_N rises (or t_stop); the clock and reset as in cal_top (200 ps edges
+    through 1 kohm), the logic's outputs through dac_bridge (150 ps edges) and 1 kohm. inputs maps more of the
+    logic's inputs (COSIM_IN names) to nodes that `extra` lines drive; tone scales the tone (0: none). Writes
+    every logic line and the chain's nodes to out."""
     if not Path(vvp).exists():
         raise BenchError(f"{vvp} is missing: run make rtl")
-    t_stop = T_CHAIN_RELEASE + CLK_DELAY + (EDGE + 1) * T_CLK + 20e-9
+    if t_stop is None:
+        t_stop = T_CHAIN_RELEASE + CLK_DELAY + (EDGE + 1) * T_CLK + 20e-9
     p = params
-    nodes = {"cmp": "cmpo", "rstn": "rstn", "clk": "clk"}
+    nodes = {**CHAIN_IN, **(inputs or {})}
     ins = [nodes.get(n, "0") for n in COSIM_IN]
     lines = ["* model chain: the model with the logic through d_cosim", *osdi_lines(), *_model_cards(p, vdd),
              f".model tankm tank_env_va l={L_COIL:.6g} ql={Q_COIL:g} rsrc={R_SOURCE + R_SERIES:g} "
-             f"vs={V_TONE:.6g} f0={F_TONE:g}",
+             f"vs={V_TONE * tone:.6g} f0={F_TONE:g}",
              f".model detm pkdet_va gain={p['det_gain']:.8g} vped={p['det_ped']:.8g} tau_acq={p['det_tau']:.6g} "
              f"tau_rst={p['det_tau_rst']:.6g} vrst={p['det_rst']:.8g} vth={vdd / 2:g}",
              f".model shm sh_bp_va vth={vdd / 2:g}",
@@ -163,12 +166,12 @@ def chain_deck(params, vdd, out, vvp=VVP):
              "NDET env dout drst 0 detm",
              "NSH dout shr shp shn dp dn vdd 0 shm",
              # DN (the read of k + 1) on INP: CMPO = 1 means the swing rose
-             "NCMP dn dp cmpo vdd 0 cmpm",
+             "NCMP dn dp cmpo vdd 0 cmpm", *extra,
              ".options method=gear",
              f".tran 1n {t_stop:.6g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             f"wrdata {out} v(clk) v(rstn) v(c4) v(c3) v(c2) v(c1) v(c0) v(cmpo) v(dp) v(dn) v(env) v(dout) "
-             "v(drst) v(cmpck)", ".endc", ".end"]
+             f"wrdata {out} v(rstn) v(cmpo) v(dp) v(dn) v(env) v(dout) "
+             + " ".join(f"v({n})" for n in COSIM_OUT + ["clk"]), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

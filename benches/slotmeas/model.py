@@ -81,19 +81,14 @@ def first_order(y1, y2, y3, step):
     return y3 + d2 * r / (1 - r), -step / math.log(r)
 
 
-def trip_point(levels, decisions):
-    """Input-referred offset from a ramp of comparisons: levels (the step dv at the S/H input, rising) and
-    decisions (0/1, CMPO = 1 when dv read as rising). Exactly one 0 -> 1 change is allowed; the offset is the
-    middle of the bracket."""
-    levels, decisions = [float(x) for x in levels], list(decisions)
-    if len(levels) < 2 or len(levels) != len(decisions):
-        raise MeasurementError(f"{len(levels)} levels and {len(decisions)} decisions")
-    if any(b <= a for a, b in zip(levels, levels[1:])) or not all(math.isfinite(x) for x in levels):
-        raise MeasurementError("the ramp's levels must be finite and rising")
-    if any(d not in (0, 1) for d in decisions):
-        raise MeasurementError(f"decisions must be 0 or 1, got {decisions}")
-    changes = [k for k in range(1, len(decisions)) if decisions[k] != decisions[k - 1]]
-    if decisions[0] != 0 or decisions[-1] != 1 or len(changes) != 1:
-        raise MeasurementError(f"the ramp does not bracket one trip point: {decisions}")
-    k = changes[0]
-    return (levels[k - 1] + levels[k]) / 2
+def bracket_middle(lo, hi, span):
+    """The middle of a bisection's last bracket [lo, hi] over +/-span; a bracket at either end of the span means
+    the trip point lies outside it, and is refused."""
+    values = (lo, hi, span)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values) or span <= 0:
+        raise MeasurementError(f"bracket needs finite numbers and a positive span, got {values!r}")
+    if not -span <= lo < hi <= span:
+        raise MeasurementError(f"[{lo:g}, {hi:g}] is no bracket within +/-{span:g}")
+    if lo == -span or hi == span:
+        raise MeasurementError(f"the trip point lies at or beyond the search's end ({lo:g}, {hi:g})")
+    return (lo + hi) / 2
