@@ -14,6 +14,7 @@
 #   make warp            recorded run: the bench's tank, AC against transients at five step ceilings (runs/warp.csv)
 #   make cal-half-step   recorded run: cal_top at slow at its step and at half of it (long; runs/cal_half_step.csv)
 #   make coil-sweep-edge recorded run: cal_top at tt and slow, AC peak at code 16.6 and 17.0 (long)
+#   make model-yield     recorded run: model_cal over 200 draws at slow (runs/model_yield.csv, ~40 min at -j 3)
 #   make layout          draws the array in Magic and writes its netlist for simulation (build/layout/)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
@@ -27,7 +28,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps layout build rtl model cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean
+.PHONY: deps layout build rtl model cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge model-yield clean
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements.
 deps:
@@ -139,6 +140,12 @@ cal-half-step: deps build layout
 
 coil-sweep-edge: deps build layout
 	$(PYTHON) benches/sweeps.py edge
+
+# The model's yield over 200 draws (row model_yield), failures too; the CSV's rows come from each sample's record.
+YIELD_OUT := $(BUILD)/records/model_yield
+model-yield: deps build layout
+	status=0; signoff sim $(CONFIG) model_cal --corner slow --samples 200 -j 3 --out $(YIELD_OUT) || status=$$?; \
+	$(PYTHON) benches/modelchain.py yield $(YIELD_OUT)/spec/model_cal runs/model_yield.csv && exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -7,7 +7,8 @@ One ngspice run of the draw's blocks on transistors (signoff's seed), then one m
 2. A transient of pkdet (its filter and an S/H half as load) and, beside it, sh_bp + cmp_sa, on one bias_ref:
    comparisons of the real sequence with the step dv between the two reads at the S/H input set by a bisection
    in ngspice's control language between comparisons (the S/H and comparator offset, benches/cmp_offset.sp's
-   measurement in one run), then the detector reads a tone at two amplitudes (gain, pedestal, settling).
+   measurement in one run), then the detector reads no tone and a tone at two amplitudes near the draw's peak
+   amplitude (its no-tone level, a power-law transfer through the three, and its settling).
 3. The model chain (benches/modelchain.py) with those parameters and the logic through d_cosim.
 Prints landed, final_code, best_code, peak_code and the fitted figures; writes $SIGNOFF_DIR/model_cal.json.
 """
@@ -25,23 +26,23 @@ from cal_top import EDGE, F_TONE, L_COIL, Q_COIL, R_SERIES, R_SOURCE, V_TONE, Be
 from modelchain import array_params, array_tank_lines, chain_deck, parse_figures, read_rows, signoff_env  # noqa: E402
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.calibration import landing, rising_edges  # noqa: E402
-from slotmeas.model import bracket_middle, first_order, peak_code, tank_amplitude  # noqa: E402
+from slotmeas.model import bracket_middle, first_order, peak_code, power_law, tank_amplitude  # noqa: E402
 
 BASIS = [0, 1, 2, 4, 8, 16]
-# the tone at the detector: the tank's peak amplitude with the coil's loss alone, and 0.8 of it
 W = 2 * math.pi * F_TONE
-R_COIL_P = Q_COIL * W * L_COIL
-A_HIGH = V_TONE * R_COIL_P / (R_COIL_P + R_SOURCE + R_SERIES)
-A_LOW = 0.8 * A_HIGH
+# the detector's two tone reads: the draw's tank amplitude at its best code (its AC) and this share of it
+A_LOW_SHARE = 0.8
 # the offset's bisection: comparisons of 250 ns (architecture, "One comparison"), one to warm up, then
 # BISECTIONS over +/-DV_SPAN (a last bracket of 125 uV)
-T_CMP0 = 0.5e-6
+T_CMP0 = 0.35e-6
 DV_SPAN = 4e-3
 BISECTIONS = 6
 T_CMP_END = T_CMP0 + (BISECTIONS + 1) * 250e-9
-# detector reads (s), after the comparisons so that the tone runs only for them: a tone step at t0, DRST high
-# from t0 + 25 ns to t0 + 50 ns, acquisition to t0 + 100 ns
-T_DET = (T_CMP_END, T_CMP_END + 100e-9)
+# detector reads (s) after the comparisons: one with no tone (DRST falls at T_ZERO + 50 ns, acquisition to
+# + 100 ns), then the tone's two (so that it runs only for them): a tone step at t0, DRST high from t0 + 25 ns to
+# t0 + 50 ns, acquisition to t0 + 100 ns
+T_ZERO = T_CMP_END
+T_DET = (T_ZERO + 100e-9, T_ZERO + 200e-9)
 FIT_STEP = 15e-9
 V_IN = 0.4  # the S/H input's level during the reads, as in benches/cmp_offset.sp
 
@@ -93,9 +94,10 @@ def _pulses(edges, vdd, t_end):
     return _pwl(points + [(t_end, level * vdd)])
 
 
-def blocks_deck(header, netlist, vdd):
-    """pkdet reading the tone at A_LOW then A_HIGH, and sh_bp + cmp_sa through the ramp of comparisons, on one
-    bias_ref (EN high from a 0.3 us supply ramp)."""
+def blocks_deck(header, netlist, vdd, a_high):
+    """sh_bp + cmp_sa through the offset's bisection, then pkdet reading no tone, a_high * A_LOW_SHARE and a_high,
+    on one bias_ref (EN high from a 0.3 us supply ramp)."""
+    a_low = A_LOW_SHARE * a_high
     n = BISECTIONS + 1
     t_end = T_DET[1] + 110e-9
     ctl = {k: [] for k in ("shr", "shp", "shn", "ck")}
@@ -111,12 +113,12 @@ def blocks_deck(header, netlist, vdd):
         shin += [(tc + 50e-9, 0), (tc + 51e-9, V_IN), (tc + 125e-9, V_IN), (tc + 126e-9, 0), (tc + 150e-9, 0),
                  (tc + 151e-9, V_IN), (tc + 225e-9, V_IN), (tc + 226e-9, 0)]
     t0, t1 = T_DET
-    drst = [(0, 1), (t0 + 50e-9, 0), (t1 + 25e-9, 1), (t1 + 50e-9, 0)]
+    drst = [(0, 1), (T_ZERO + 50e-9, 0), (T_ZERO + 100e-9, 1), (t0 + 50e-9, 0), (t1 + 25e-9, 1), (t1 + 50e-9, 0)]
     # the second tone source starts 100 ns (79 whole periods) after the first, in phase with it
     lines = ["* model_cal: pkdet's transfer and the S/H and comparator offset", f".include {header}",
              f".include {netlist}",
              f"VDD vdd 0 pwl(0 0 0.3u {vdd})", "XREF vdd 0 en ibd vbd vcm voff bias_ref",
-             f"VT1 ta 0 sin(0 {A_LOW:.6g} {F_TONE:g} {t0:g})", f"VT2 tb ta sin(0 {A_HIGH - A_LOW:.6g} {F_TONE:g} {t1:g})",
+             f"VT1 ta 0 sin(0 {a_low:.6g} {F_TONE:g} {t0:g})", f"VT2 tb ta sin(0 {a_high - a_low:.6g} {F_TONE:g} {t1:g})",
              "RT tb in 50", "REN vdd en 1k", "XDET vdd 0 in dout en drsti ibd vbd voff pkdet",
              "XRLP dout dlp 0 sky130_fd_pr__res_high_po W=0.35 L=8",
              # the detector's load: an S/H half reading (SHP high), as in the core
@@ -160,8 +162,8 @@ def _drst_pwl(levels, vdd, t_end):
 
 
 def _det_samples():
-    """(name, t): three samples FIT_STEP apart ending at each acquisition's end, and three in the second reset."""
-    out = []
+    """(name, t): three samples FIT_STEP apart ending at each acquisition's end, and three in the last reset."""
+    out = [(f"z_{k}", T_ZERO + 100e-9 - (2 - k) * FIT_STEP) for k in range(3)]
     for i, t0 in enumerate(T_DET):
         end = t0 + 100e-9
         out += [(f"a{i}_{k}", end - (2 - k) * FIT_STEP) for k in range(3)]
@@ -170,18 +172,17 @@ def _det_samples():
     return out
 
 
-def detector_params(fig):
-    """Gain, pedestal, acquisition and reset settling of pkdet from the transient's samples."""
-    targets, taus = [], []
-    for i in range(2):
-        y_inf, tau = first_order(*(fig[f"a{i}_{k}"] for k in range(3)), FIT_STEP)
-        targets.append(y_inf)
+def detector_params(fig, a_low, a_high):
+    """pkdet's transfer (no-tone level, gain and exponent), acquisition and reset settling from the transient's
+    samples: each read's settled level from its three samples."""
+    levels, taus = [], []
+    for name in ("z", "a0", "a1"):
+        y_inf, tau = first_order(*(fig[f"{name}_{k}"] for k in range(3)), FIT_STEP)
+        levels.append(y_inf)
         taus.append(tau)
-    gain = (targets[1] - targets[0]) / (A_HIGH - A_LOW)
-    if not gain > 0:
-        raise MeasurementError(f"the detector's output does not rise with the tone ({targets})")
+    gain, expo = power_law(levels[0], a_low, levels[1], a_high, levels[2])
     v_rst, tau_rst = first_order(*(fig[f"r_{k}"] for k in range(3)), 7.5e-9)
-    return {"det_gain": gain, "det_ped": targets[0] - gain * A_LOW, "det_tau": float(np.mean(taus)),
+    return {"det_gain": gain, "det_expo": expo, "det_vz": levels[0], "det_tau": float(np.mean(taus[1:])),
             "det_tau_rst": tau_rst, "det_rst": v_rst}
 
 
@@ -216,11 +217,6 @@ def main():
     near = read_rows(folder / "near_basis.txt", _near_codes(folder / "near_basis.txt"))
     t_array = time.monotonic() - start
     params = array_params(basis)
-    fig = parse_figures(run_ngspice(blocks_deck(header, netlist, vdd), "cal_blocks", folder))
-    params.update(detector_params(fig))
-    params["offset"] = offset(fig, vdd)
-    t_blocks = time.monotonic() - start
-
     # the draw's best code among the simulated codes around the peak; it must not sit at their edge
     codes = sorted(near)
     mags = [near[k][2] for k in codes]
@@ -231,6 +227,14 @@ def main():
     sum_err = max(abs(_sum_amplitude(params, k) / near[k][2] - 1) for k in codes)
     peak = peak_code(mags) + codes[0] if len(codes) == 3 else float(best)
 
+    a_high = max(mags)
+    fig = parse_figures(run_ngspice(blocks_deck(header, netlist, vdd, a_high), "cal_blocks", folder))
+    params.update(detector_params(fig, A_LOW_SHARE * a_high, a_high))
+    params["offset"] = offset(fig, vdd)
+    # the detector's slope at the peak's amplitude (V/V), the figure that scales a comparison's signal
+    slope = params["det_gain"] * params["det_expo"] * a_high ** (params["det_expo"] - 1)
+    t_blocks = time.monotonic() - start
+
     run_ngspice(chain_deck(params, vdd, "chain.txt"), "cal_chain", folder)
     final, edge, no_tone = chain_result(folder / "chain.txt", vdd)
     landed = int(abs(final - best) <= 1)
@@ -239,9 +243,10 @@ def main():
               "best_code": best, "final_code": final, "landed": landed, "no_tone": no_tone,
               "c0_pf": params["c0"] * 1e12, "lsb_ff": (params["dc0"] + params["dc1"] + params["dc2"] + params["dc3"]
                                                        + params["dc4"]) / 31 * 1e15,
-              "q_cmax": _q_cmax(params), "det_gain": params["det_gain"], "offset_mv": params["offset"] * 1e3,
+              "q_cmax": _q_cmax(params), "det_gain": slope, "offset_mv": params["offset"] * 1e3,
               "peak_code": peak}
     (folder / "model_cal.json").write_text(json.dumps(record, indent=1) + "\n")
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     print(f"landed = {landed}")
     print(f"final_code = {final}")
     print(f"best_code = {best}")
@@ -249,7 +254,10 @@ def main():
     print(f"no_tone = {no_tone}")
     print(f"peak_code = {peak:.4f}")
     print(f"offset_mv = {params['offset'] * 1e3:.4g}")
-    print(f"det_gain = {params['det_gain']:.5g}")
+    print(f"det_gain = {slope:.5g}")
+    print(f"det_expo = {params['det_expo']:.4g}")
+    print(f"det_vz_mv = {params['det_vz'] * 1e3:.4g}")
+    print(f"det_rst_mv = {params['det_rst'] * 1e3:.4g}")
     print(f"det_tau_ns = {params['det_tau'] * 1e9:.4g}")
     print(f"c0_pf = {record['c0_pf']:.6g}")
     print(f"lsb_ff = {record['lsb_ff']:.6g}")

@@ -1,5 +1,6 @@
 """The model chain: decks of the Verilog-A model (model/, OSDI from build/model) alone and with the logic through
 d_cosim, and the transistor decks whose results set its parameters at the bench's corner."""
+import json
 import math
 import os
 import re
@@ -144,7 +145,8 @@ def chain_deck(params, vdd, out, vvp=VVP, inputs=None, extra=(), t_stop=None, to
     lines = ["* model chain: the model with the logic through d_cosim", *osdi_lines(), *_model_cards(p, vdd),
              f".model tankm tank_env_va l={L_COIL:.6g} ql={Q_COIL:g} rsrc={R_SOURCE + R_SERIES:g} "
              f"vs={V_TONE * tone:.6g} f0={F_TONE:g}",
-             f".model detm pkdet_va gain={p['det_gain']:.8g} vped={p['det_ped']:.8g} tau_acq={p['det_tau']:.6g} "
+             f".model detm pkdet_va gain={p['det_gain']:.8g} expo={p['det_expo']:.6g} vz={p['det_vz']:.8g} "
+             f"tau_acq={p['det_tau']:.6g} "
              f"tau_rst={p['det_tau_rst']:.6g} vrst={p['det_rst']:.8g} vth={vdd / 2:g}",
              f".model shm sh_bp_va vth={vdd / 2:g}",
              f".model cmpm cmp_sa_va vos={p['offset']:.8g}",
@@ -191,3 +193,58 @@ def signoff_env():
 
 __all__ = ["array_tank_lines", "array_code_lines", "read_rows", "array_params", "model_caps", "model_ac_deck",
            "chain_deck", "osdi_lines", "parse_figures", "signoff_env", "run_ngspice"]
+
+
+# ---- the recorded 200-draw run (make model-yield) ----
+
+RECORD_KEYS = ["seed", "corner", "best_code", "final_code", "landed", "no_tone", "c0_pf", "lsb_ff", "q_cmax",
+               "det_gain", "offset_mv", "peak_code"]
+
+
+def yield_rows(folder):
+    """One row a sample folder (NAME_sample_N) under folder: its model_cal.json record, or the failure that left
+    none (the command log's last line)."""
+    rows = []
+    samples = sorted(Path(folder).glob("*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
+    if not samples:
+        raise BenchError(f"no sample folders under {folder}")
+    for path in samples:
+        record = path / "model_cal.json"
+        row = {"sample": int(path.name.rsplit("_", 1)[1])}
+        if record.exists():
+            data = json.loads(record.read_text())
+            row.update({k: data[k] for k in RECORD_KEYS})
+            row["status"] = "ok"
+        else:
+            log = path / "command.log"
+            lines = log.read_text(errors="replace").strip().splitlines() if log.exists() else []
+            row["status"] = "failed: " + (lines[-1] if lines else "no log").replace(",", ";")
+        rows.append(row)
+    return rows
+
+
+def write_yield_csv(folder, out, commit, date):
+    """runs/model_yield.csv from a model_cal run's sample folders; returns (landed, samples that ran)."""
+    rows = yield_rows(folder)
+    done = [r for r in rows if r["status"] == "ok"]
+    landed = sum(r["landed"] for r in done)
+    with open(out, "w") as handle:
+        handle.write(f"# make model-yield (benches/modelchain.py from {folder}), {date}, commit {commit}; "
+                     f"figures from the model with its blocks' parameters from transistors (array extracted); "
+                     f"{landed} of {len(done)} landed, {len(rows) - len(done)} failed\n")
+        handle.write(",".join(["sample"] + RECORD_KEYS + ["status"]) + "\n")
+        for r in rows:
+            handle.write(",".join(str(r.get(k, "")) for k in ["sample"] + RECORD_KEYS + ["status"]) + "\n")
+    return landed, len(done), len(rows)
+
+
+if __name__ == "__main__":
+    import subprocess
+    import sys
+    import time
+    if len(sys.argv) != 4 or sys.argv[1] != "yield":
+        sys.exit("usage: modelchain.py yield SAMPLES_FOLDER OUT.csv")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    landed, done, total = write_yield_csv(sys.argv[2], sys.argv[3], commit, time.strftime("%Y-%m-%d"))
+    print(f"{landed} of {done} samples landed ({total} run)")

@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.model import (bit_sum, bracket_middle, cap_error_pct, first_order, fit_bits, peak_code,  # noqa: E402
-                            tank_amplitude)
+                            power_law, tank_amplitude)
 
 W = 2 * math.pi * 790e6
 
@@ -152,3 +152,25 @@ def test_bracket_middle_known_answer_and_sign():
 def test_bracket_middle_refuses_an_unbracketed_or_garbled_search(lo, hi):
     with pytest.raises(MeasurementError):
         bracket_middle(lo, hi, 4e-3)
+
+
+# ---- the detector's power law ----
+
+@pytest.mark.parametrize("expo", [1.0, 1.5, 0.7])
+def test_power_law_known_answer(expo):
+    y0, gain = 0.18, 0.6
+
+    def y(a):
+        return y0 + gain * a ** expo
+
+    got_gain, got_expo = power_law(y0, 0.24, y(0.24), 0.3, y(0.3))
+    assert got_gain == pytest.approx(gain, rel=1e-9)
+    assert got_expo == pytest.approx(expo, rel=1e-9)
+
+
+@pytest.mark.parametrize("args", [(0.18, 0.3, 0.30, 0.24, 0.33), (0.18, 0.24, 0.33, 0.3, 0.30),
+                                  (0.35, 0.24, 0.30, 0.3, 0.33), (0.18, 0.0, 0.30, 0.3, 0.33),
+                                  (0.18, 0.24, float("nan"), 0.3, 0.33)])
+def test_power_law_refuses_swapped_falling_or_garbled(args):
+    with pytest.raises(MeasurementError):
+        power_law(*args)

@@ -81,6 +81,20 @@ def first_order(y1, y2, y3, step):
     return y3 + d2 * r / (1 - r), -step / math.log(r)
 
 
+def power_law(y0, a1, y1, a2, y2):
+    """y = y0 + gain * a^expo through (0, y0), (a1, y1), (a2, y2) with 0 < a1 < a2: returns (gain, expo). Refuses
+    levels that do not rise with a."""
+    values = (y0, a1, y1, a2, y2)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise MeasurementError(f"power law needs finite numbers, got {values!r}")
+    if not 0 < a1 < a2:
+        raise MeasurementError(f"amplitudes {a1:g}, {a2:g} are not positive and rising")
+    if not y0 < y1 < y2:
+        raise MeasurementError(f"levels {y0:g}, {y1:g}, {y2:g} do not rise with the amplitude")
+    expo = math.log((y2 - y0) / (y1 - y0)) / math.log(a2 / a1)
+    return (y1 - y0) / a1 ** expo, expo
+
+
 def bracket_middle(lo, hi, span):
     """The middle of a bisection's last bracket [lo, hi] over +/-span; a bracket at either end of the span means
     the trip point lies outside it, and is refused."""
