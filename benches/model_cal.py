@@ -4,11 +4,12 @@ One ngspice run of the draw's blocks on transistors (signoff's seed), then one m
 1. The array (dtc_driver, dtc_array on bias_ref's VOFF) in the bench's tank: AC at code 0 and each bit alone,
    which set the model array's C and loss; then the three codes around the peak that their sum predicts (the
    branches are independent: model_fit shows the sum against all 32 codes), the draw's best code among them.
-2. A transient of pkdet (its filter and an S/H half as load) and, beside it, sh_bp + cmp_sa, on one bias_ref:
+2. A transient of sh_bp + cmp_sa and, beside them, pkdet (its filter and an S/H half as load), on one bias_ref:
    comparisons of the real sequence with the step dv between the two reads at the S/H input set by a bisection
    in ngspice's control language between comparisons (the S/H and comparator offset, benches/cmp_offset.sp's
-   measurement in one run), then the detector reads no tone and a tone at two amplitudes near the draw's peak
-   amplitude (its no-tone level, a power-law transfer through the three, and its settling).
+   measurement in one run); then, on biases as settled as cal_top's at reset release, the detector reads no
+   tone and a tone at two amplitudes near the draw's peak amplitude (its no-tone level, a power-law transfer
+   through the three, and its settling).
 3. The model chain (benches/modelchain.py) with those parameters and the logic through d_cosim.
 Prints landed, final_code, best_code, peak_code and the fitted figures; writes $SIGNOFF_DIR/model_cal.json.
 """
@@ -33,15 +34,17 @@ W = 2 * math.pi * F_TONE
 # the detector's two tone reads: the draw's tank amplitude at its best code (its AC) and this share of it
 A_LOW_SHARE = 0.8
 # the offset's bisection: comparisons of 250 ns (architecture, "One comparison"), one to warm up, then
-# BISECTIONS over +/-DV_SPAN (a last bracket of 125 uV)
+# BISECTIONS over +/-DV_SPAN (a last bracket of 187.5 uV; the offset's sigma is ~0.5 mV at slow)
 T_CMP0 = 0.35e-6
-DV_SPAN = 4e-3
-BISECTIONS = 6
+DV_SPAN = 3e-3
+BISECTIONS = 5
 T_CMP_END = T_CMP0 + (BISECTIONS + 1) * 250e-9
-# detector reads (s) after the comparisons: one with no tone (DRST falls at T_ZERO + 50 ns, acquisition to
-# + 100 ns), then the tone's two (so that it runs only for them): a tone step at t0, DRST high from t0 + 25 ns to
-# t0 + 50 ns, acquisition to t0 + 100 ns
-T_ZERO = T_CMP_END
+# detector reads (s) from 3 us after the supply reaches 95%, as cal_top releases reset (the sink's gate IBD still
+# moves ~15 mV from 1 to 2 us after a 0.3 us ramp at slow): one with no tone (DRST falls at T_ZERO + 50 ns,
+# acquisition to + 100 ns), then the tone's two: a tone step at t0, DRST high from t0 + 25 ns to t0 + 50 ns,
+# acquisition to t0 + 100 ns; the tone runs only for them
+T_SUPPLY = 0.3e-6
+T_ZERO = max(0.95 * T_SUPPLY + 3e-6, T_CMP_END)
 T_DET = (T_ZERO + 100e-9, T_ZERO + 200e-9)
 FIT_STEP = 15e-9
 V_IN = 0.4  # the S/H input's level during the reads, as in benches/cmp_offset.sp
@@ -96,7 +99,7 @@ def _pulses(edges, vdd, t_end):
 
 def blocks_deck(header, netlist, vdd, a_high):
     """sh_bp + cmp_sa through the offset's bisection, then pkdet reading no tone, a_high * A_LOW_SHARE and a_high,
-    on one bias_ref (EN high from a 0.3 us supply ramp)."""
+    on one bias_ref (EN high from the supply ramp)."""
     a_low = A_LOW_SHARE * a_high
     n = BISECTIONS + 1
     t_end = T_DET[1] + 110e-9
@@ -117,7 +120,7 @@ def blocks_deck(header, netlist, vdd, a_high):
     # the second tone source starts 100 ns (79 whole periods) after the first, in phase with it
     lines = ["* model_cal: pkdet's transfer and the S/H and comparator offset", f".include {header}",
              f".include {netlist}",
-             f"VDD vdd 0 pwl(0 0 0.3u {vdd})", "XREF vdd 0 en ibd vbd vcm voff bias_ref",
+             f"VDD vdd 0 pwl(0 0 {T_SUPPLY:g} {vdd})", "XREF vdd 0 en ibd vbd vcm voff bias_ref",
              f"VT1 ta 0 sin(0 {a_low:.6g} {F_TONE:g} {t0:g})", f"VT2 tb ta sin(0 {a_high - a_low:.6g} {F_TONE:g} {t1:g})",
              "RT tb in 50", "REN vdd en 1k", "XDET vdd 0 in dout en drsti ibd vbd voff pkdet",
              "XRLP dout dlp 0 sky130_fd_pr__res_high_po W=0.35 L=8",
