@@ -677,3 +677,38 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    (EN and SHR high, as before); det_rst is AND'ed with rst_sync so that the flops' asynchronous reset cannot
    glitch it. The final code's edge is unchanged (24 / 27 at tt / slow in `cal_top`); the logic's bench passes
    its 224 cases with the new reset levels.
+
+## The model (model/, model_fit, model_cal)
+
+1. **model_fit took 81 s a corner at tt** (`signoff sim`, 2026-12-22, extracted array), against "well under a
+   minute" for a bench that a fault reruns at every corner. Its array deck had `array_ac`'s `.option itl1=1000`:
+   13 of the 32 codes' operating points ran 1000 Newton iterations before gmin stepping. With ngspice's default
+   the same deck took 25.6 s against 50.8 s (standalone, tt, scratch copy), every admittance within 9e-6 of the
+   first. Fix: the model's decks keep the default; a false operating point at a code would show in model_fit as a
+   code off the bit sum (cap_error_pct).
+2. **model_cal over its budget with 32 AC analyses a draw**: each code's operating point on the extracted array
+   costs ~0.75 s at slow (`array_ac`'s deck with a mismatch draw: 27.7 s for 32 codes, 4.2 s for the first).
+   Fix: AC at code 0 and each bit alone (the model's C and loss), then at the three codes around the peak that
+   their sum predicts, found in ngspice's control language in the same run; the draw's best code is taken among
+   those three on transistors (the sum against them: 0.018% of amplitude, slow, 2026-12-22). model_fit holds the
+   sum against all 32 codes at every corner.
+3. **The tone ran through the whole block transient**: the detector's reads came first and their sine sources
+   kept the step at a fraction of 790 MHz for the 3.5 us of comparisons after them: 88-102 s a draw. Fix: the
+   reads after the comparisons, the tone only for them.
+4. **An offset ramp of 11 comparisons** (0.5 mV steps, 3.5 us, 21 s standalone under load) stood in for
+   `cmp_offset`'s 11 runs. Fix: a bisection in one run: the step dv on N's read is a pulse source altered
+   between comparisons (`stop` / `alter @VDV[pulse]` / `resume`), five comparisons over +/-3 mV after one to warm
+   up, a last bracket of 187.5 uV. A bracket at either end of the span fails the draw.
+5. **The detector's straight-line fit put its no-tone level at 155 mV; a no-tone read gives 178 mV** (slow,
+   sample 1, 2026-12-22; 0.06 mV in reset). The logic's no-tone check compares a released read with a held one, so
+   that level matters. Fix: a third read with no tone and a power law through the three (exponent 1.2-1.6 over
+   the first draws).
+6. **The detector's reads on a bias still settling**: read at 1.2 us after a 0.3 us supply ramp, the no-tone level
+   was 196 mV against 178 mV at 2.1 us (IBD moves ~15 mV from 1 to 2 us at slow). Fix: the reads 3 us after the
+   supply reaches 95%, as `cal_top` releases reset.
+7. **A stale OSDI build ignored the detector's new parameters**: ngspice warns "unrecognized parameter - ignored"
+   and runs on. Runs of model_cal between the power law's commit and `make model` used the old detector with its
+   defaults (the 2-draw checks of 2026-12-22, 03:00-03:05); the 200-draw run was built fresh.
+8. **Time a draw: 23-25 s on one core at a load of ~4-5, 40 s at ~8** (`signoff sim ... model_cal --corner slow
+   --samples 2`, 2026-12-22; `sample_s` printed by the bench from its own clock, split into `array_s` ~8 s,
+   `blocks_s` ~15 s and the model with the logic ~1.5 s), against DR10's 15 s. Not met.
