@@ -24,7 +24,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cal_top import EDGE, F_TONE, L_COIL, Q_COIL, R_SERIES, R_SOURCE, V_TONE, BenchError, run_ngspice  # noqa: E402
-from modelchain import array_params, array_tank_lines, chain_deck, parse_figures, read_rows, signoff_env  # noqa: E402
+from modelchain import (array_params, array_tank_lines, chain_deck, parse_figures, read_rows, run_model,  # noqa: E402
+                        signoff_env)
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.calibration import landing, rising_edges  # noqa: E402
 from slotmeas.model import bracket_middle, first_order, peak_code, power_law, tank_amplitude  # noqa: E402
@@ -190,12 +191,16 @@ def detector_params(fig, a_low, a_high):
 
 
 def offset(fig, vdd):
-    """The S/H and comparator offset at the S/H input: the bisection's last bracket, each decision at a rail."""
+    """The S/H and comparator offset at the S/H input: the bisection's last bracket. A decision off the rails 24 ns
+    after CK rises is a near-tie (dv within the latch's metastable window of the trip point): it is read at VDD / 2
+    as the logic's bridge reads it, and counted."""
+    off_rail = 0
     for j in range(1, BISECTIONS + 1):
         v = fig[f"cmpo_{j}"]
-        if min(abs(v), abs(v - vdd)) > 0.1 * vdd:
-            raise MeasurementError(f"decision {j} at {v:g} V is not at a rail")
-    return bracket_middle(fig["offset_lo"], fig["offset_hi"], DV_SPAN)
+        if not -0.1 * vdd < v < 1.1 * vdd:
+            raise MeasurementError(f"decision {j} at {v:g} V is outside the rails")
+        off_rail += min(abs(v), abs(v - vdd)) > 0.1 * vdd
+    return bracket_middle(fig["offset_lo"], fig["offset_hi"], DV_SPAN), off_rail
 
 
 def chain_result(path, vdd):
@@ -233,12 +238,12 @@ def main():
     a_high = max(mags)
     fig = parse_figures(run_ngspice(blocks_deck(header, netlist, vdd, a_high), "cal_blocks", folder))
     params.update(detector_params(fig, A_LOW_SHARE * a_high, a_high))
-    params["offset"] = offset(fig, vdd)
+    params["offset"], off_rail = offset(fig, vdd)
     # the detector's slope at the peak's amplitude (V/V), the figure that scales a comparison's signal
     slope = params["det_gain"] * params["det_expo"] * a_high ** (params["det_expo"] - 1)
     t_blocks = time.monotonic() - start
 
-    run_ngspice(chain_deck(params, vdd, "chain.txt"), "cal_chain", folder)
+    run_model(chain_deck(params, vdd, "chain.txt"), "cal_chain", folder)
     final, edge, no_tone = chain_result(folder / "chain.txt", vdd)
     landed = int(abs(final - best) <= 1)
     elapsed = time.monotonic() - start
@@ -257,6 +262,7 @@ def main():
     print(f"no_tone = {no_tone}")
     print(f"peak_code = {peak:.4f}")
     print(f"offset_mv = {params['offset'] * 1e3:.4g}")
+    print(f"decisions_off_rail = {off_rail}")
     print(f"det_gain = {slope:.5g}")
     print(f"det_expo = {params['det_expo']:.4g}")
     print(f"det_vz_mv = {params['det_vz'] * 1e3:.4g}")

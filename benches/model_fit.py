@@ -10,8 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cal_top import F_TONE, BenchError, run_ngspice  # noqa: E402
-from modelchain import (ROOT, array_code_lines, array_params, array_tank_lines, model_ac_deck, model_caps,  # noqa: E402
-                        read_rows, signoff_env)
+from modelchain import (array_code_lines, array_params, array_tank_lines, model_ac_deck, model_caps,  # noqa: E402
+                        read_rows, run_model, signoff_env)
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.calibration import best_code  # noqa: E402
 from slotmeas.model import cap_error_pct, peak_code  # noqa: E402
@@ -35,7 +35,7 @@ def main():
     run_ngspice(array_deck(header, netlist, vdd, "array_fit.txt"), "array_fit", folder)
     array = read_rows(folder / "array_fit.txt", CODES)
     params = array_params(array)
-    run_ngspice(model_ac_deck(params, vdd, "model_fit.txt"), "model_fit", folder)
+    run_model(model_ac_deck(params, vdd, "model_fit.txt"), "model_fit", folder)
     model = read_rows(folder / "model_fit.txt", CODES)
 
     c_array = [array[k][1] / w for k in CODES]

@@ -23,12 +23,23 @@ CHAIN_IN = {"cmp": "cmpo", "rstn": "rstn", "clk": "clk"}
 
 
 def osdi_lines():
-    """The control block that loads the model's compiled blocks; fails when one is not built."""
+    """The control block that loads the model's compiled blocks; fails when one is not built or older than its
+    source (ngspice ignores a parameter that an old build lacks, with a warning only)."""
     paths = [ROOT / "build" / "model" / f"{name}.osdi" for name in OSDI]
-    missing = [str(p) for p in paths if not p.exists()]
-    if missing:
-        raise BenchError(f"{missing} not built: run make model")
+    stale = [str(p) for p, name in zip(paths, OSDI)
+             if not p.exists() or p.stat().st_mtime < (ROOT / "model" / f"{name}.va").stat().st_mtime]
+    if stale:
+        raise BenchError(f"{stale} not built from the present model/: run make model")
     return [".control", *[f"pre_osdi {p}" for p in paths], ".endc"]
+
+
+def run_model(deck_text, name, folder):
+    """run_ngspice for a deck of the model, which also fails on a model parameter that ngspice ignored."""
+    text = run_ngspice(deck_text, name, folder)
+    ignored = [line for line in text.splitlines() if "unrecognized parameter" in line]
+    if ignored:
+        raise BenchError(f"{name}: {ignored[:3]}")
+    return text
 
 
 # ---- transistor decks ----
@@ -192,7 +203,7 @@ def signoff_env():
 
 
 __all__ = ["array_tank_lines", "array_code_lines", "read_rows", "array_params", "model_caps", "model_ac_deck",
-           "chain_deck", "osdi_lines", "parse_figures", "signoff_env", "run_ngspice"]
+           "chain_deck", "osdi_lines", "run_model", "parse_figures", "signoff_env", "run_ngspice"]
 
 
 # ---- the recorded 200-draw run (make model-yield) ----
