@@ -225,7 +225,8 @@ def yield_rows(folder):
         if record.exists():
             data = json.loads(record.read_text())
             row.update({k: data[k] for k in RECORD_KEYS})
-            row["status"] = "ok"
+            # a draw rerun in its own folder after a failure keeps the first run's log as command_first.log
+            row["status"] = "ok, rerun" if (path / "command_first.log").exists() else "ok"
         else:
             log = path / "command.log"
             lines = log.read_text(errors="replace").strip().splitlines() if log.exists() else []
@@ -237,12 +238,13 @@ def yield_rows(folder):
 def write_yield_csv(folder, out, commit, date):
     """runs/model_yield.csv from a model_cal run's sample folders; returns (landed, samples that ran)."""
     rows = yield_rows(folder)
-    done = [r for r in rows if r["status"] == "ok"]
+    done = [r for r in rows if r["status"].startswith("ok")]
     landed = sum(r["landed"] for r in done)
     with open(out, "w") as handle:
         handle.write(f"# make model-yield (benches/modelchain.py from {folder}), {date}, commit {commit}; "
                      f"figures from the model with its blocks' parameters from transistors (array extracted); "
-                     f"{landed} of {len(done)} landed, {len(rows) - len(done)} failed\n")
+                     f"{landed} of {len(done)} landed, {len(rows) - len(done)} failed, "
+                     f"{sum(r['status'] == 'ok, rerun' for r in rows)} rerun in their folders after a failure\n")
         handle.write(",".join(["sample"] + RECORD_KEYS + ["status"]) + "\n")
         for r in rows:
             handle.write(",".join(str(r.get(k, "")) for k in ["sample"] + RECORD_KEYS + ["status"]) + "\n")
