@@ -712,3 +712,17 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
 8. **Time a draw: 23-25 s on one core at a load of ~4-5, 40 s at ~8** (`signoff sim ... model_cal --corner slow
    --samples 2`, 2026-12-22; `sample_s` printed by the bench from its own clock, split into `array_s` ~8 s,
    `blocks_s` ~15 s and the model with the logic ~1.5 s), against DR10's 15 s. Not met.
+9. **Five of the 200 draws stopped on a decision off the rails** (`make model-yield`, 2026-12-22, draws 41, 93,
+   152, 161, 176): the bisection puts dv within microvolts of the trip point by design, and there the latch had
+   not reached a rail 24 ns after CK (0.22-1.00 V at 1.62 V). The bench had refused such a decision. Fix: read at
+   VDD / 2, as the logic's bridge reads CMPO, and counted (`decisions_off_rail`). The five were rerun in their own
+   folders with signoff's header, netlist and start-up file: one near-tie each again, all five within one code.
+   Run outside signoff without its start-up file (`ngbehavior=hsa`), none of the three tried had a near-tie.
+10. **The no-tone check cannot flag on this detector.** The logic's check reads the final code with one S/H half
+    released and the other held in reset, and flags no tone when the offset decides again. With no tone the
+    released detector reads its no-tone level, 177-207 mV at the S/H input against 0.05-0.06 mV held in reset
+    (model_cal's transistor reads, slow, 2026-12-22), so the check sees a tone every time: the model chain with no
+    tone (sample 1's parameters, fresh OSDI) ends at code 0 with no_tone = 0; with a tone it lands on the best
+    code (13), and with the peak moved to 31 or 0 it lands there, no_tone = 0. An earlier run that flagged no tone
+    used the stale build of item 7 (no-tone level at the reset level). Open: the check needs a held half that
+    reads the no-tone level (the logic's and the detector's owners).
