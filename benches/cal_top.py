@@ -195,9 +195,8 @@ def tran_deck(header, netlist, vdd, vvp):
              ".model adcb adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p",
              ".model dacb dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=2f t_rise=150p t_fall=150p",
              *logic_lines(vvp),
-             "RCK cmpck CMPCK 1k", "RSN shn SHN 1k", "RSP shp SHP 1k", "RSR shr SHR 1k", "RDR drst DRST 1k",
-             "REN en EN 1k",
-             *[f"RB{b} b{b} B{b} 1k" for b in range(5)],
+             # ngspice folds node names to lower case: the bridge's side needs names of its own
+             *[f"R{n.upper()} {n}_o {n} 1k" for n in LOGIC_OUT],
              *SOLVER, *step_control(t_stop), *[f".options {o}" for o in TRAN_OPTIONS],
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(f"v({s})" for s in SAVED) + " i(VSUP)",
@@ -220,7 +219,7 @@ def logic_lines(vvp):
     return [f'.model cosim d_cosim simulation="ivlng" delay=350p sim_args=["./{vvp.name}"]',
             f"AIN [{' '.join(LOGIC_IN)}] [{' '.join(LOGIC_IN_D)}] adcb",
             f"ACAL [{' '.join(LOGIC_IN_D)}] [{' '.join(LOGIC_OUT_D)}] cosim",
-            f"AOUT [{' '.join(LOGIC_OUT_D[2:])}] [{' '.join(LOGIC_OUT)}] dacb"]
+            f"AOUT [{' '.join(LOGIC_OUT_D[2:])}] [{' '.join(n + '_o' for n in LOGIC_OUT)}] dacb"]
 
 
 # Step control (design review C1). Trapezoidal integration at step h resonates the tank as if its C were (w h)^2 / 6
