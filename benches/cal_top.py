@@ -78,6 +78,16 @@ UNITS = [f"xu4_{i}" for i in range(16)] + [f"xu3_{i}" for i in range(8)] + [f"xu
 # Each unit's p-well starts the operating-point search at VSS, where R_W holds it (at ff, 85 C the search
 # otherwise finds a false point with wells above VDD; design notes).
 WELL_NODESET = [".nodeset " + " ".join(f"v(xcore.xarr.{u}_pw)=0" for u in UNITS)]
+
+
+def parked_nodesets(vdd):
+    """The core's operating-point start of array_ac: wells at VSS, drivers parked at code 0 (B low, nb high,
+    bb low, G at VSS, CH near VOFF) and the boosts of bits 4-2 with their delays empty (port_ac, voff_loop)."""
+    return WELL_NODESET + [
+        ".nodeset " + " ".join(f"v(b{b})=0 v(xcore.xdrv.nb{b})={vdd} v(xcore.xdrv.bb{b})=0 v(xcore.g{b})=0 "
+                               f"v(xcore.ch{b})={0.57 * vdd:.4g}" for b in range(5)),
+        ".nodeset " + " ".join(f"v(xcore.xdrv.dl{b})=0 v(xcore.xdrv.nbd{b})={vdd} v(xcore.xdrv.bbd{b})=0 "
+                               f"v(xcore.xdrv.nbe{b})={vdd}" for b in (4, 3, 2))]
 # Extra .options of the transient deck, for design runs outside signoff (e.g. "trtol=0.1"); empty in CI.
 TRAN_OPTIONS = os.environ.get("SLOT_TUNE_TRAN_OPTIONS", "").split()
 # KLU: the extracted array adds ~1,300 nets and ~7,000 elements to the core; the transient at tt took 17.5 minutes

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "layout"))
-from cal_top import UNITS, BenchError, run_ngspice  # noqa: E402
+from cal_top import BenchError, parked_nodesets, run_ngspice  # noqa: E402
 from kit_junctions import JunctionError, with_kit_junctions  # noqa: E402
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.admittance import c_and_q, read_sweep  # noqa: E402
@@ -37,13 +37,7 @@ def deck(header, netlist, vdd, out):
         lines += [f"V{name} {name}S 0 {level * vdd:g}", f"R{name} {name}S {name} 1k"]
     lines += [f"VB{b} B{b}S 0 0" for b in range(5)] + [f"RB{b} B{b}S B{b} 1k" for b in range(5)]
     # start as in array_ac; default itl1 (design notes, the drawn array's item 12)
-    lines += [".nodeset " + " ".join(f"v(xcore.xarr.{u}_pw)=0" for u in UNITS),
-              ".nodeset " + " ".join(f"v(b{b})=0 v(xcore.xdrv.nb{b})={vdd} v(xcore.xdrv.bb{b})=0 v(xcore.g{b})=0 "
-                                     f"v(xcore.ch{b})={0.57 * vdd:.4g}" for b in range(5)),
-              # the gate lines' boosts of bits 4-2 with their delays empty (dtc_driver), as in array_ac
-              ".nodeset " + " ".join(f"v(xcore.xdrv.dl{b})=0 v(xcore.xdrv.nbd{b})={vdd} v(xcore.xdrv.bbd{b})=0 "
-                                     f"v(xcore.xdrv.nbe{b})={vdd}" for b in (4, 3, 2)),
-              ".option klu", ".control", "set numdgt=12"]
+    lines += parked_nodesets(vdd) + [".option klu", ".control", "set numdgt=12"]
     for index, code in enumerate(CODES):
         lines += [f"alter VB{b} dc = {((code >> b) & 1) * vdd:g}" for b in range(5)]
         lines += ["ac lin 1 790meg 790meg", "let yre = -real(i(vport))", "let yim = -imag(i(vport))",

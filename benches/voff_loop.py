@@ -19,7 +19,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from cal_top import F_TONE, L_COIL, Q_COIL, R_SERIES, R_SOURCE, UNITS, BenchError, run_ngspice  # noqa: E402
+from cal_top import (F_TONE, L_COIL, Q_COIL, R_SERIES, R_SOURCE, BenchError, parked_nodesets,  # noqa: E402
+                     run_ngspice)
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.loop import middlebrook, phase_margin  # noqa: E402
 
@@ -64,13 +65,8 @@ def deck(header, netlist, vdd):
              "VTONE T 0 0", f"RSRC T T1 {R_SOURCE:g}", f"RSER T1 RF {R_SERIES:g}"]
     lines += [f"V{name} {name}S 0 0" for name in CAL] + [f"R{name} {name}S {name} 1k" for name in CAL]
     lines += [f"VB{b} B{b}S 0 0" for b in range(5)] + [f"RB{b} B{b}S B{b} 1k" for b in range(5)]
-    # operating-point start as in port_ac (parked drivers, wells at VSS)
-    lines += [".nodeset " + " ".join(f"v(xcore.xarr.{u}_pw)=0" for u in UNITS),
-              ".nodeset " + " ".join(f"v(b{b})=0 v(xcore.xdrv.nb{b})={vdd} v(xcore.xdrv.bb{b})=0 v(xcore.g{b})=0 "
-                                     f"v(xcore.ch{b})={0.57 * vdd:.4g}" for b in range(5)),
-              ".nodeset " + " ".join(f"v(xcore.xdrv.dl{b})=0 v(xcore.xdrv.nbd{b})={vdd} v(xcore.xdrv.bbd{b})=0 "
-                                     f"v(xcore.xdrv.nbe{b})={vdd}" for b in (4, 3, 2)),
-              ".option klu", ".control", "set numdgt=12", "set wr_singlescale"]
+    # operating-point start as in array_ac (parked drivers, wells at VSS)
+    lines += parked_nodesets(vdd) + [".option klu", ".control", "set numdgt=12", "set wr_singlescale"]
     for name, code, levels in STATES:
         for run, (lb_v, lb_i) in (("v", (1, 0)), ("i", (0, 1))):
             lines += [f"alterparam lb_v={lb_v}", f"alterparam lb_i={lb_i}", "reset"]
