@@ -15,6 +15,12 @@
 #   make cal-half-step   recorded run: cal_top at slow at its step and at half of it (long; runs/cal_half_step.csv)
 #   make coil-sweep-edge recorded run: cal_top at tt and slow, AC peak at code 16.6 and 17.0 (long)
 #   make layout          draws the array in Magic and writes its netlist for simulation (build/layout/)
+#   make datasheet       doc/datasheet.md and its plots, from the recorded runs in runs/ (doc/datasheet.py)
+#   make array-cq        recorded run: array_ac at tt, slow, fast, extracted and schematic (runs/array_cq.csv)
+#   make hd3-power       recorded run: array_hd3 over the input power, CORNERS=tt (runs/hd3_power.csv; long)
+#   make cal-transient   recorded run: cal_top at tt, code, DP - DN and EN (runs/cal_transient_tt.csv; long);
+#                        FROM=a cal_top run folder COMMIT=its commit DATE=its date records an earlier run
+#   make ci-values FROM=a clean clone's build   copies its spec values (runs/ci_values_*.csv)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -27,7 +33,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean
+.PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean \
+	datasheet deps-doc array-cq hd3-power cal-transient ci-values
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements.
 deps:
@@ -126,6 +133,27 @@ cal-half-step: deps build layout
 
 coil-sweep-edge: deps build layout
 	$(PYTHON) benches/sweeps.py edge
+
+# The datasheet's records (benches/records.py) and the datasheet itself (doc/datasheet.py, which needs matplotlib).
+array-cq: deps build layout
+	$(PYTHON) benches/records.py cq
+
+hd3-power: deps build layout
+	$(PYTHON) benches/records.py hd3-power $(or $(CORNERS),tt)
+
+cal-transient: deps build layout
+	$(PYTHON) benches/records.py cal-transient $(FROM) $(COMMIT) $(DATE)
+
+ci-values:
+	@test -n "$(FROM)" || { echo "make ci-values FROM=path-to-a-clean-clone's-build"; exit 1; }
+	$(PYTHON) benches/records.py ci-values $(FROM)
+
+deps-doc: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+
+datasheet: deps-doc
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf $(BUILD)

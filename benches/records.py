@@ -10,6 +10,7 @@ Each CSV's first line names its generator, the date, the commit and whether its 
 extracted. Failed points are recorded too, with their reason.
 """
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -117,7 +118,190 @@ def record_cq():
               CQ_KEYS, rows)
 
 
-COMMANDS = {"cq": record_cq}
+# ---- HD3 against input power ----
+
+# array_hd3's port source: 2 V peak open circuit through 50 ohm, +10 dBm available (no parameter in the deck)
+HD3_SOURCE = "VSIG SRC 0 dc 0 sin(0 2 {fin})"
+HD3_POWERS_DBM = (0, 4, 7, 10, 13)
+HD3_KEYS = ["corner", "temp", "vdd", "p_dbm", "vsig_v", "hd3_code0_dbc", "hd3_code16_dbc", "hd3_code31_dbc",
+            "rf_peak_code0_v", "rf_peak_code16_v", "rf_peak_code31_v", "stress_max_v", "fwd_max_v", "det_fwd_max_v",
+            "status"]
+HD3_WANTED = ("hd3_code0_dbc", "hd3_code16_dbc", "hd3_code31_dbc")
+
+
+def vsig_of(p_dbm):
+    """Open-circuit peak volts of a source of 50 ohm with p_dbm available: P = V^2 / (8 R)."""
+    return (8 * R_PORT * 1e-3 * 10 ** (p_dbm / 10)) ** 0.5
+
+
+def dbm_of(vsig):
+    return 10 * np.log10(vsig ** 2 / (8 * R_PORT) / 1e-3)
+
+
+def hd3_power_deck(text):
+    """array_hd3's deck with the port's open-circuit amplitude as parameter vsig (default 2 V) and its core's
+    include made absolute, for a copy outside the tree."""
+    if text.count(HD3_SOURCE) != 1:
+        raise RecordError(f"benches/array_hd3.sp has no single line {HD3_SOURCE!r}")
+    if text.count(".include ../cells/") != 1:
+        raise RecordError("benches/array_hd3.sp has no single .include ../cells/")
+    text = text.replace(HD3_SOURCE, ".param vsig=2\n" + HD3_SOURCE.replace("sin(0 2 ", "sin(0 {vsig} "))
+    return text.replace(".include ../cells/", f".include {ROOT}/cells/")
+
+
+def figures_of(text):
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            pass
+    return found
+
+
+def hd3_rows(bench_folder):
+    folders = sorted(p for p in Path(bench_folder).iterdir() if p.is_dir()) if Path(bench_folder).is_dir() else []
+    if not folders:
+        raise RecordError(f"no run folders under {bench_folder}")
+    rows = []
+    for folder in folders:
+        match = re.search(r"vsig_([\d.]+)", folder.name)
+        if not match:
+            raise RecordError(f"run folder {folder.name!r} names no vsig")
+        vsig = float(match.group(1))
+        corner, temp, vdd = point_of(folder.name)
+        row = {"corner": corner, "temp": temp, "vdd": vdd, "vsig_v": f"{vsig:.4g}", "p_dbm": f"{dbm_of(vsig):.2f}"}
+        log = folder / "post.log"
+        figures = figures_of(log.read_text(errors="replace")) if log.exists() else {}
+        row.update({k: f"{v:.6g}" for k, v in figures.items() if k in HD3_KEYS})
+        missing = [k for k in HD3_WANTED if k not in figures]
+        row["status"] = "ok" if not missing else "failed: no " + " ".join(missing)
+        rows.append(row)
+    return sorted(rows, key=lambda r: (r["corner"], float(r["p_dbm"])))
+
+
+def record_hd3_power(corners="tt"):
+    deck = WORK / "array_hd3_power.sp"
+    config = WORK / "hd3_power.toml"
+    WORK.mkdir(parents=True, exist_ok=True)
+    deck.write_text(hd3_power_deck((ROOT / "benches" / "array_hd3.sp").read_text()))
+    config.write_text('# a copy of array_hd3 with the port power as a parameter (make hd3-power; not CI)\n'
+                      'include = ["signoff/slot_tune.toml"]\n\n[[bench]]\nname = "array_hd3_power"\n'
+                      f'deck = "{deck.relative_to(ROOT)}"\npost = "python3 benches/post_array_hd3.py"\n'
+                      'as_printed = ["fwd_max_v", "det_fwd_max_v", "fwd_code0_v", "fwd_code16_v", "fwd_code31_v"]\n')
+    sweep = ",".join(f"{vsig_of(p):.4g}" for p in HD3_POWERS_DBM)
+    rows = []
+    for corner in corners.split(","):
+        out = WORK / f"hd3_power_{corner}"
+        code = signoff_sim("array_hd3_power", out, "--corner", corner, "--at", f"vsig={sweep}",
+                           config=str(config.relative_to(ROOT)))
+        print(f"array_hd3_power {corner}: signoff sim exit {code}")
+        rows += hd3_rows(out / "spec" / "array_hd3_power")
+    write_csv(RUNS / "hd3_power.csv",
+              header_line("hd3-power", f"extracted (the drawn array, with the core's other blocks as schematics); "
+                          f"a copy of array_hd3 (whole core after DONE on a 50 ohm port) with the port's open-circuit "
+                          f"amplitude vsig as a parameter, at {corners} (each corner's own temperature and supply), "
+                          f"p_dbm = available power"),
+              HD3_KEYS, rows)
+
+
+# ---- the last CI run's spec values ----
+
+CI_CONFIGS = {"slot_tune": "extracted array, the other blocks as transistor schematics (signoff's netlist column "
+                            "says schematic for such a mixed run)",
+              "dtc_array": "the drawn array alone, extracted (netlist column layout)"}
+
+
+def record_ci_values(build):
+    """Copies BUILD/signoff/CONFIG/spec/values.csv to runs/ci_values_CONFIG.csv, headed by the run's commit (the
+    clone's HEAD beside BUILD) and date (the file's)."""
+    build = Path(build).resolve()
+    done = subprocess.run(["git", "-C", str(build.parent), "rev-parse", "--short=7", "HEAD"], text=True,
+                          capture_output=True)
+    run_commit = done.stdout.strip()
+    if done.returncode != 0 or not run_commit:
+        raise RecordError(f"{build.parent} is no clone: the run's commit is unknown")
+    for config, netlist in CI_CONFIGS.items():
+        source = build / "signoff" / config / "spec" / "values.csv"
+        if not source.is_file():
+            raise RecordError(f"{source}: no such file")
+        lines = source.read_text().splitlines()
+        if not lines or lines[0].split(",") != ["row", "where", "value", "unit", "netlist"] or len(lines) < 2:
+            raise RecordError(f"{source}: not signoff's values table")
+        date = datetime.fromtimestamp(source.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+        target = RUNS / f"ci_values_{config}.csv"
+        target.write_text(f"# copied by `make ci-values FROM={build}` (benches/records.py ci-values): "
+                          f"signoff run of signoff/{config}.toml in the clean-clone CI run of commit "
+                          f"{run_commit}, {date}; {netlist}\n" + "\n".join(lines) + "\n")
+        print(f"{target.relative_to(ROOT)}: {len(lines) - 1} rows")
+
+
+# ---- the calibration transient ----
+
+CAL_BITS = ["v(b4)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
+CAL_COLUMNS = ["time", "v(rstn)", "v(xcore.dp)", "v(xcore.dn)", "v(en)", "v(vdd)", *CAL_BITS]
+CAL_KEYS = ["time_us", "code", "dp_dn_mv", "en_v"]
+CAL_QUIET_STEP, CAL_STEP, CAL_LEAD = 20e-9, 0.5e-9, 200e-9
+
+
+def read_tran(path):
+    """The columns of cal_top's tran.txt (wrdata, one time scale, vector names) that the record needs."""
+    try:
+        with open(path) as handle:
+            names = [n.lower() for n in handle.readline().split()]
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    missing = [c for c in CAL_COLUMNS if c not in names]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)} (the code lines need SLOT_TUNE_EXTRA_SAVE='b4 b3 b2 b1 b0')")
+    if data.shape[1] != len(names) or data.shape[0] < 100 or np.any(np.diff(data[:, 0]) < 0):
+        raise RecordError(f"{path}: {data.shape} does not match its {len(names)} columns, or time runs back")
+    return {c: data[:, names.index(c)] for c in CAL_COLUMNS}
+
+
+def cal_transient_rows(w):
+    """Code (B4..B0 at half the final supply), DP - DN and EN on a grid: 20 ns in the quiet reset, 0.5 ns from
+    200 ns before RST_N rises."""
+    t = w["time"]
+    half = 0.5 * float(np.median(w["v(vdd)"][t >= 0.9 * t[-1]]))
+    rise = np.nonzero((w["v(rstn)"][:-1] < half) & (w["v(rstn)"][1:] >= half))[0]
+    if rise.size != 1:
+        raise RecordError(f"RST_N rises {rise.size} times, not once")
+    start = t[rise[0]] - CAL_LEAD
+    grid = np.concatenate([np.arange(t[0], start, CAL_QUIET_STEP), np.arange(start, t[-1], CAL_STEP)])
+    code = np.zeros(grid.size, dtype=int)
+    for bit in CAL_BITS:
+        code = 2 * code + (np.interp(grid, t, w[bit]) >= half)
+    dp_dn = np.interp(grid, t, w["v(xcore.dp)"] - w["v(xcore.dn)"])
+    en = np.interp(grid, t, w["v(en)"])
+    return [{"time_us": f"{a * 1e6:.6f}", "code": int(c), "dp_dn_mv": f"{d * 1e3:.4f}", "en_v": f"{e:.4f}"}
+            for a, c, d, e in zip(grid, code, dp_dn, en)], t[rise[0]]
+
+
+def record_cal_transient(folder=None, made_at=None, date=None):
+    """cal_top at tt (signoff sim, the code lines saved) or an earlier run's folder with its commit and date."""
+    if folder is None:
+        out = WORK / "cal_tt"
+        os.environ["SLOT_TUNE_EXTRA_SAVE"] = "b4 b3 b2 b1 b0"
+        code = signoff_sim("cal_top", out, "--corner", "tt")
+        print(f"cal_top tt: signoff sim exit {code}")
+        folder = out / "spec" / "cal_top" / "tt"
+    elif not (made_at and date):
+        raise RecordError("an earlier run's folder needs its commit and its date")
+    rows, reset = cal_transient_rows(read_tran(Path(folder) / "tran.txt"))
+    log = Path(folder) / "command.log"
+    figures = figures_of(log.read_text(errors="replace")) if log.exists() else {}
+    found = ", ".join(f"{k} {figures[k]:g}" for k in ("best_code", "final_code", "landing_edge") if k in figures)
+    write_csv(RUNS / "cal_transient_tt.csv",
+              header_line("cal-transient", f"extracted (the drawn array, the other blocks as transistor schematics, "
+                          f"the logic through d_cosim); cal_top at tt, RST_N rising at {reset * 1e6:.4f} us; "
+                          f"{found or 'no figures in command.log'}; code from B4..B0 at half the supply",
+                          date=date, made_at=made_at),
+              CAL_KEYS, rows)
+
+
+COMMANDS = {"cq": record_cq, "ci-values": record_ci_values, "hd3-power": record_hd3_power, "cal-transient": record_cal_transient}
 
 
 def main(argv):
