@@ -34,12 +34,13 @@ RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
 .PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean \
-	datasheet deps-doc array-cq hd3-power cal-transient ci-values
+	datasheet array-cq hd3-power cal-transient ci-values
 
-# What the project imports from outside the machine's image: NumPy and pytest for the measurements.
+# What the project imports from outside the machine's image: NumPy and pytest for the measurements, matplotlib
+# for the datasheet's plots (tests/test_datasheet.py draws them too).
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 build: rtl
 
@@ -134,7 +135,7 @@ cal-half-step: deps build layout
 coil-sweep-edge: deps build layout
 	$(PYTHON) benches/sweeps.py edge
 
-# The datasheet's records (benches/records.py) and the datasheet itself (doc/datasheet.py, which needs matplotlib).
+# The datasheet's records (benches/records.py) and the datasheet itself (doc/datasheet.py).
 array-cq: deps build layout
 	$(PYTHON) benches/records.py cq
 
@@ -148,11 +149,7 @@ ci-values:
 	@test -n "$(FROM)" || { echo "make ci-values FROM=path-to-a-clean-clone's-build"; exit 1; }
 	$(PYTHON) benches/records.py ci-values $(FROM)
 
-deps-doc: deps
-	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-
-datasheet: deps-doc
+datasheet: deps
 	$(PYTHON) doc/datasheet.py
 
 clean:
