@@ -268,7 +268,10 @@ def cal_transient_rows(w):
     rise = np.nonzero((w["v(rstn)"][:-1] < half) & (w["v(rstn)"][1:] >= half))[0]
     if rise.size != 1:
         raise RecordError(f"RST_N rises {rise.size} times, not once")
-    start = t[rise[0]] - CAL_LEAD
+    i = rise[0]
+    v0, v1 = w["v(rstn)"][i], w["v(rstn)"][i + 1]
+    reset = t[i] + (half - v0) * (t[i + 1] - t[i]) / (v1 - v0)
+    start = reset - CAL_LEAD
     grid = np.concatenate([np.arange(t[0], start, CAL_QUIET_STEP), np.arange(start, t[-1], CAL_STEP)])
     code = np.zeros(grid.size, dtype=int)
     for bit in CAL_BITS:
@@ -276,7 +279,7 @@ def cal_transient_rows(w):
     dp_dn = np.interp(grid, t, w["v(xcore.dp)"] - w["v(xcore.dn)"])
     en = np.interp(grid, t, w["v(en)"])
     return [{"time_us": f"{a * 1e6:.6f}", "code": int(c), "dp_dn_mv": f"{d * 1e3:.4f}", "en_v": f"{e:.4f}"}
-            for a, c, d, e in zip(grid, code, dp_dn, en)], t[rise[0]]
+            for a, c, d, e in zip(grid, code, dp_dn, en)], reset
 
 
 def record_cal_transient(folder=None, made_at=None, date=None):
