@@ -254,7 +254,8 @@ def read_tran(path):
         raise RecordError(f"{path}: {error}") from None
     missing = [c for c in CAL_COLUMNS if c not in names]
     if missing:
-        raise RecordError(f"{path}: no {', '.join(missing)} (the code lines need SLOT_TUNE_EXTRA_SAVE='b4 b3 b2 b1 b0')")
+        raise RecordError(f"{path}: no {', '.join(missing)} "
+                          "(the code lines need SLOT_TUNE_EXTRA_SAVE='b4 b3 b2 b1 b0')")
     if data.shape[1] != len(names) or data.shape[0] < 100 or np.any(np.diff(data[:, 0]) < 0):
         raise RecordError(f"{path}: {data.shape} does not match its {len(names)} columns, or time runs back")
     return {c: data[:, names.index(c)] for c in CAL_COLUMNS}
@@ -304,7 +305,8 @@ def record_cal_transient(folder=None, made_at=None, date=None):
               CAL_KEYS, rows)
 
 
-COMMANDS = {"cq": record_cq, "ci-values": record_ci_values, "hd3-power": record_hd3_power, "cal-transient": record_cal_transient}
+COMMANDS = {"cq": record_cq, "ci-values": record_ci_values, "hd3-power": record_hd3_power,
+            "cal-transient": record_cal_transient}
 
 
 def main(argv):

@@ -140,35 +140,39 @@ def fmt(value):
 # ---- the characteristics ----
 
 # (row, parameter, conditions); the limits and units come from the configurations
+# (row, netlist, parameter, conditions); the limits and units come from the configurations. extracted: the
+# drawn array's extraction with the other blocks as transistor schematics; schematic: no array in the bench.
 ROWS = [
-    ("tuning_ratio", "Cmax / Cmin, array alone", "790 MHz, every corner, -40 / 85 C, 1.62 / 1.98 V"),
-    ("port_tuning_ratio", "Cmax / Cmin at the core's RF port", "detector parked (after DONE), 790 MHz"),
-    ("junction_tuning_ratio", "Cmax / Cmin at the RF port, kit's well diodes", "as above, pw2dn and ps2dn in place "
-     "of the extraction's well capacitors"),
-    ("q_at_cmax", "Q at Cmax (code 31), array alone", "790 MHz"),
-    ("port_q_at_cmax", "Q at Cmax at the core's RF port", "detector parked, 790 MHz"),
-    ("step_error_typical", "Step error, worst of 31 steps", "tt"),
-    ("step_error_mismatch", "Step error over mismatch", "tt, 30 fixed-seed draws"),
-    ("hd3_min_code", "HD3 at code 0", "+10 dBm available from 50 ohm, core after DONE"),
-    ("hd3_mid_code", "HD3 at code 16", "as above"),
-    ("hd3_max_code", "HD3 at code 31", "as above"),
-    ("array_switch_stress_off", "Switch stress, off branches", "peak \\|Vgs\\|, \\|Vgd\\|, \\|Vds\\| at +10 dBm"),
-    ("array_switch_stress_on", "Switch stress, on branches", "as above"),
-    ("cal_landing", "Calibration: \\|final - best code\\|", "0 dBm tone, coil Q 30, 32 clock cycles"),
-    ("cal_final_code_edge", "Calibration: final code from edge", "rising CLK edges after RST_N rises"),
-    ("cal_power", "Supply power during calibration, analog core", "tt, RST_N rising to the 32nd edge"),
-    ("bias_power", "bias_ref power", "EN = 1"),
-    ("settling_stretch", "Capacitance settles within 1%", "after a code change, slow, -40 C, 1.62 V"),
-    ("array_switching_point", "All switching branches past their switching point", "as above"),
-    ("reference_startup", "Reference start-up after the supply reaches 95%", "supply ramps of 1 us and 100 us"),
-    ("code_signal", "Least one-code signal at DP - DN", "calibration, each corner"),
-    ("cmp_sh_offset_sigma", "Comparator and S/H offset, sigma", "30 draws"),
-    ("decision_noise", "Decision noise, sigma (estimate from .noise)", "calibration"),
+    ("tuning_ratio", "extracted", "Cmax / Cmin, array alone", "790 MHz, every corner, -40 / 85 C, 1.62 / 1.98 V"),
+    ("port_tuning_ratio", "extracted", "Cmax / Cmin at the core's RF port", "detector parked (after DONE), 790 MHz"),
+    ("junction_tuning_ratio", "extracted", "Cmax / Cmin at the RF port, kit's well diodes",
+     "as above, pw2dn and ps2dn in place of the extraction's well capacitors"),
+    ("q_at_cmax", "extracted", "Q at Cmax (code 31), array alone", "790 MHz"),
+    ("port_q_at_cmax", "extracted", "Q at Cmax at the core's RF port", "detector parked, 790 MHz"),
+    ("step_error_typical", "extracted", "Step error, worst of 31 steps", "tt"),
+    ("step_error_mismatch", "extracted", "Step error over mismatch", "tt, 30 fixed-seed draws"),
+    ("hd3_min_code", "extracted", "HD3 at code 0", "+10 dBm available from 50 ohm, core after DONE"),
+    ("hd3_mid_code", "extracted", "HD3 at code 16", "as above"),
+    ("hd3_max_code", "extracted", "HD3 at code 31", "as above"),
+    ("array_switch_stress_off", "extracted", "Switch stress, off branches",
+     "peak \\|Vgs\\|, \\|Vgd\\|, \\|Vds\\| at +10 dBm"),
+    ("array_switch_stress_on", "extracted", "Switch stress, on branches", "as above"),
+    ("cal_landing", "extracted", "Calibration: \\|final - best code\\|", "0 dBm tone, coil Q 30, 32 clock cycles"),
+    ("cal_final_code_edge", "extracted", "Calibration: final code from edge", "rising CLK edges after RST_N rises"),
+    ("cal_power", "extracted", "Supply power during calibration, analog core", "tt, RST_N rising to the 32nd edge"),
+    ("bias_power", "schematic", "bias_ref power", "EN = 1"),
+    ("settling_stretch", "extracted", "Capacitance settles within 1%", "after a code change, slow, -40 C, 1.62 V"),
+    ("array_switching_point", "extracted", "All switching branches past their switching point", "as above"),
+    ("reference_startup", "schematic", "Reference start-up after the supply reaches 95%",
+     "supply ramps of 1 us and 100 us"),
+    ("code_signal", "extracted", "Least one-code signal at DP - DN", "calibration, each corner"),
+    ("cmp_sh_offset_sigma", "schematic", "Comparator and S/H offset, sigma", "30 draws"),
+    ("decision_noise", "schematic", "Decision noise, sigma (estimate from .noise)", "calibration"),
 ]
 DRAWN_ROWS = [
-    ("drawn_tuning_ratio", "Cmax / Cmin, drawn array (its own configuration)", "790 MHz"),
-    ("drawn_q_at_cmax", "Q at Cmax, drawn array", "790 MHz"),
-    ("drawn_step_error_typical", "Step error, drawn array", "tt"),
+    ("drawn_tuning_ratio", "extracted", "Cmax / Cmin, drawn array (its own configuration)", "790 MHz"),
+    ("drawn_q_at_cmax", "extracted", "Q at Cmax, drawn array", "790 MHz"),
+    ("drawn_step_error_typical", "extracted", "Step error, drawn array", "tt"),
 ]
 
 
@@ -184,19 +188,21 @@ def bound_text(spec):
 
 
 def characteristics(records, spec_limits):
-    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Points |", "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Points |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for key, table, note in (("ci_slot_tune", ROWS, "a"), ("ci_dtc_array", DRAWN_ROWS, "b")):
         first, rows = records[key]
         by_row = {}
         for row in rows:
             by_row.setdefault(row["row"], []).append(row)
-        for name, parameter, conditions in table:
+        for name, netlist, parameter, conditions in table:
             if name not in by_row:
                 raise DatasheetError(f"{RECORDS[key]}: no row {name}")
             low, typ, high, corners, count = summarise(by_row[name], RECORDS[key])
             unit = by_row[name][0]["unit"] or "-"
             lines.append(f"| {parameter} | {conditions} | {low} | {typ} | {high} | {unit} | "
-                         f"{bound_text(spec_limits.get(name))} | {count} at {', '.join(corners)} ({note}) |")
+                         f"{bound_text(spec_limits.get(name))} | {netlist} | "
+                         f"{count} at {', '.join(corners)} ({note}) |")
     return lines
 
 
