@@ -578,6 +578,12 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     Worst read 0.56 / 0.56% at tt and 0.81 / 0.82% at slow (row limit 0.5), VOFF 12.95 and 14.04 mV off its level,
     largest drift between two holds 173 uV (VBD) and 121 uV (IBD), warp 0.033-0.034 LSB; 76-79 minutes a run. The
     review's failing case (slow, peak 16.67) landed on 15 before the drivers' boost.
+18. **The bench's 1 kohm logic outputs are shorts.** `cal_top.py` puts each d_cosim output through
+    `RB4 b4 B4 1k`, `REN en EN 1k` and so on (eleven resistors), but ngspice folds node names to lower case, so
+    each resistor joins a node to itself and the dac_bridge drives the core directly (a two-resistor deck,
+    2026-12-22: `R1 a B 1k` and `R2 b 0 1k` give v(b) = 0.5 V from 1 V). Found reading the deck for the
+    calibration transient's record; every cal_top figure so far has the logic with no output resistance. Not
+    fixed on this branch (it moves cal_top's figures): the fix is a bridge-side name of its own (`b4_o`, `en_o`).
 
 ## The reference
 
