@@ -325,7 +325,7 @@ def plot_yield(records, path):
         ax_err.axvline(edge, color="k", ls=":", lw=0.8)
     ax_err.set(xlabel="final - best code", ylabel="draws", title=f"{len(records)} draws (model)")
     ax_peak.hist([r["peak_code"] for r in records], bins=20)
-    ax_peak.set(xlabel="fractional AC peak code (transistors)", ylabel="draws", title="the draws' peaks")
+    ax_peak.set(xlabel="fractional AC peak code", ylabel="draws", title="the draws' peaks")
     fig.tight_layout()
     save(fig, path)
 
