@@ -190,19 +190,21 @@ def record_hd3_power(corners="tt"):
                       f'deck = "{deck.relative_to(ROOT)}"\npost = "python3 benches/post_array_hd3.py"\n'
                       'as_printed = ["fwd_max_v", "det_fwd_max_v", "fwd_code0_v", "fwd_code16_v", "fwd_code31_v"]\n')
     sweep = ",".join(f"{vsig_of(p):.4g}" for p in HD3_POWERS_DBM)
-    rows = []
+    rows, done = [], []
     for corner in corners.split(","):
         out = WORK / f"hd3_power_{corner}"
         code = signoff_sim("array_hd3_power", out, "--corner", corner, "--at", f"vsig={sweep}",
                            config=str(config.relative_to(ROOT)))
         print(f"array_hd3_power {corner}: signoff sim exit {code}")
         rows += hd3_rows(out / "spec" / "array_hd3_power")
-    write_csv(RUNS / "hd3_power.csv",
-              header_line("hd3-power", f"extracted (the drawn array, with the core's other blocks as schematics); "
-                          f"a copy of array_hd3 (whole core after DONE on a 50 ohm port) with the port's open-circuit "
-                          f"amplitude vsig as a parameter, at {corners} (each corner's own temperature and supply), "
-                          f"p_dbm = available power"),
-              HD3_KEYS, rows)
+        done.append(corner)
+        # written after each corner, so that a long second corner leaves the first one recorded
+        write_csv(RUNS / "hd3_power.csv",
+                  header_line("hd3-power", f"extracted (the drawn array, with the core's other blocks as "
+                              f"schematics); a copy of array_hd3 (whole core after DONE on a 50 ohm port) with the "
+                              f"port's open-circuit amplitude vsig as a parameter, at {', '.join(done)} (each "
+                              f"corner's own temperature and supply), p_dbm = available power"),
+                  HD3_KEYS, rows)
 
 
 # ---- the last CI run's spec values ----
