@@ -169,6 +169,16 @@ ROWS = [
     ("cmp_sh_offset_sigma", "schematic", "Comparator and S/H offset, sigma", "30 draws"),
     ("decision_noise", "schematic", "Decision noise, sigma (estimate from .noise)", "calibration"),
 ]
+# rows of stage 3 (the model, the logic): printed when the recorded CI run has them, named as absent otherwise
+LATER_ROWS = [
+    ("model_agreement", "model", "Model C against the extracted array, worst code", "790 MHz, 32 codes"),
+    ("logic_bench", "logic", "Logic bench failures (model chain)", "d_cosim with the Verilog-A model"),
+    ("logic_reset", "logic", "Unknown outputs after reset", "Icarus"),
+    ("logic_routed", "logic", "Route violations", "OpenROAD, sky130_fd_sc_hd"),
+    ("logic_setup_slack", "logic", "Setup slack, worst", "slow and fast, 5% derate, 20 MHz"),
+    ("logic_hold_slack", "logic", "Hold slack, worst", "slow and fast, 5% derate"),
+    ("logic_power", "logic", "Logic power", "routed, 20 MHz"),
+]
 DRAWN_ROWS = [
     ("drawn_tuning_ratio", "extracted", "Cmax / Cmin, drawn array (its own configuration)", "790 MHz"),
     ("drawn_q_at_cmax", "extracted", "Q at Cmax, drawn array", "790 MHz"),
@@ -190,12 +200,16 @@ def bound_text(spec):
 def characteristics(records, spec_limits):
     lines = ["| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Points |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for key, table, note in (("ci_slot_tune", ROWS, "a"), ("ci_dtc_array", DRAWN_ROWS, "b")):
+    absent = []
+    for key, table, note in (("ci_slot_tune", ROWS + LATER_ROWS, "a"), ("ci_dtc_array", DRAWN_ROWS, "b")):
         first, rows = records[key]
         by_row = {}
         for row in rows:
             by_row.setdefault(row["row"], []).append(row)
         for name, netlist, parameter, conditions in table:
+            if name not in by_row and (name, netlist, parameter, conditions) in LATER_ROWS:
+                absent.append(name)
+                continue
             if name not in by_row:
                 raise DatasheetError(f"{RECORDS[key]}: no row {name}")
             low, typ, high, corners, count = summarise(by_row[name], RECORDS[key])
@@ -203,6 +217,8 @@ def characteristics(records, spec_limits):
             lines.append(f"| {parameter} | {conditions} | {low} | {typ} | {high} | {unit} | "
                          f"{bound_text(spec_limits.get(name))} | {netlist} | "
                          f"{count} at {', '.join(corners)} ({note}) |")
+    if absent:
+        lines += ["", f"Not in the recorded CI run (a), so not given here: {', '.join(absent)}."]
     return lines
 
 
@@ -515,6 +531,13 @@ def build(runs, out):
         f"![The drawn array]({LAYOUT_PNG})",
         "",
         "*The drawn array (layout/dtc_array.tcl, Magic; layout/dtc_array_png.py).*",
+        "",
+        "## Not covered here",
+        "",
+        "- The crossed corners (ss hot at 1.98 V, ff cold at 1.62 V, passives crossed) are recorded runs of their "
+        "own (`runs/crossings_*.csv`), not CI rows.",
+        "- Noise figures are estimates from `.noise` (ngspice has no periodic noise analysis).",
+        "- The calibration transient is one run at tt; the other corners' landings are in the table (a).",
         "",
         "## Records",
         "",

@@ -90,3 +90,14 @@ def test_a_corner_without_its_own_cq_run_fails(folders, capsys):
     path.write_text("\n".join(l for l in lines if "fast_temp_85_vdd_1.98" not in l) + "\n")
     assert datasheet.main(["--runs", str(runs), "--out", str(out)]) == 1
     assert "no extracted run at fast" in capsys.readouterr().err
+
+
+def test_a_later_row_shows_when_the_ci_run_has_it(folders):
+    runs, out = folders
+    path = runs / "ci_values_slot_tune.csv"
+    path.write_text(path.read_text() + "model_agreement,tt,1.25,%,schematic\nmodel_agreement,slow,2.5,%,schematic\n")
+    assert datasheet.main(["--runs", str(runs), "--out", str(out)]) == 0
+    text = (out / "datasheet.md").read_text()
+    assert "| Model C against the extracted array, worst code | 790 MHz, 32 codes | 1.25 | 1.25 | 2.50 | % | <= 3 |" \
+        in text
+    assert "so not given here: logic_bench," in text and "model_agreement," not in text
