@@ -56,7 +56,7 @@ START_DATE = datetime.now(timezone.utc).strftime("%Y-%m-%d")
 def write_csv(path, first_line, keys, rows):
     with open(path, "w", newline="") as handle:
         handle.write(first_line)
-        writer = csv.DictWriter(handle, keys, extrasaction="ignore")
+        writer = csv.DictWriter(handle, keys, extrasaction="ignore", lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
     print(f"{Path(path).relative_to(ROOT)}: {len(rows)} rows")
