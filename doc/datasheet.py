@@ -473,7 +473,8 @@ def build(runs, out):
         "![C and Q against code](datasheet_cq.png)",
         "",
         f"*C and Q against code at 790 MHz, tt, slow and fast at their own temperature and supply; extracted "
-        f"(solid) and schematic (dashed). Record: {records['cq'][0]}.*",
+        f"(solid) and schematic (dashed; the array's schematic carries no wiring since it was drawn, so its "
+        f"Cmin is lower). Record: {records['cq'][0]}.*",
         "",
         "![HD3 against input power](datasheet_hd3.png)",
         "",
