@@ -21,6 +21,7 @@
 #   make cal-transient   recorded run: cal_top at tt, code, DP - DN and EN (runs/cal_transient_tt.csv; long);
 #                        FROM=a cal_top run folder COMMIT=its commit DATE=its date records an earlier run
 #   make ci-values FROM=a clean clone's build   copies its spec values (runs/ci_values_*.csv)
+#   make yield-report    the model's yield from the last signoff run's model_cal draws (benches/model_yield.py)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -34,7 +35,7 @@ RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
 .PHONY: deps layout build rtl cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean \
-	datasheet array-cq hd3-power cal-transient ci-values
+	datasheet array-cq hd3-power cal-transient ci-values yield-report
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements, matplotlib
 # for the datasheet's plots (tests/test_datasheet.py draws them too).
@@ -151,6 +152,10 @@ ci-values:
 
 datasheet: deps
 	$(PYTHON) doc/datasheet.py
+
+# After `make signoff`: every draw's record read back, missing, duplicated or garbled ones failing.
+yield-report:
+	$(PYTHON) benches/model_yield.py $(BUILD)/signoff/slot_tune/spec/model_cal --expect 200
 
 clean:
 	rm -rf $(BUILD)
