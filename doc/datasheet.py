@@ -478,7 +478,8 @@ def build(runs, out):
         "",
         "![HD3 against input power](datasheet_hd3.png)",
         "",
-        f"*HD3 at the port against available input power, codes 0, 16 and 31. Record: {records['hd3'][0]}.*",
+        f"*HD3 at the port against available input power, codes 0, 16 and 31; code 31 lies near the transient's "
+        f"numerical floor (design notes, the array's item 14). Record: {records['hd3'][0]}.*",
         "",
         "## Timing of one comparison",
         "",
