@@ -346,6 +346,26 @@ def plot_yield(records, path):
     save(fig, path)
 
 
+def stress_line(rows, spec_limits):
+    """The switches' peak stress against input power, from hd3_power.csv's stress_max_v, against the stress row's
+    bound."""
+    bound = spec_limits["array_switch_stress_on"]["max"]
+    ok = [r for r in rows if r["status"] == "ok" and r.get("stress_max_v")]
+    if not ok:
+        return "The input-power record holds no stress figure."
+    powers = sorted({number(r, "p_dbm", "hd3_power.csv") for r in ok})
+    worst = {p: max(number(r, "stress_max_v", "hd3_power.csv") for r in ok if number(r, "p_dbm", "hd3") == p)
+             for p in powers}
+    within = [p for p in powers if worst[p] <= bound]
+    over = [p for p in powers if worst[p] > bound]
+    corners = ", ".join(sorted({r["corner"] for r in ok}))
+    text = (f"Peak switch stress (|Vgs|, |Vgd|, |Vds|, codes 0, 16, 31, at {corners}): "
+            + ", ".join(f"{worst[p]:.2f} V at {p:+.0f} dBm" for p in powers) + f"; the devices' bound is {bound:g} V")
+    if over:
+        text += f", passed above +{max(within):.0f} dBm" if within else ", passed at every power recorded"
+    return text + ". Keep the available input power at or below +10 dBm, where the rows hold it."
+
+
 # ---- the page ----
 
 PINS = [
@@ -409,6 +429,7 @@ def build(runs, out):
     power_rows = [row for row in logic if "power" in row[0]]
     if not power_rows:
         raise DatasheetError("logic_flow.csv: no power figure")
+    stress = stress_line(records["hd3"][1], spec_limits)
     cal_power = [r for r in records["ci_slot_tune"][1] if r["row"] == "cal_power"]
     bias_power = [r for r in records["ci_slot_tune"][1] if r["row"] == "bias_power"]
 
@@ -480,6 +501,8 @@ def build(runs, out):
         "",
         f"*HD3 at the port against available input power, codes 0, 16 and 31; code 31 lies near the transient's "
         f"numerical floor (design notes, the array's item 14). Record: {records['hd3'][0]}.*",
+        "",
+        stress,
         "",
         "## Timing of one comparison",
         "",
