@@ -101,3 +101,12 @@ def test_a_later_row_shows_when_the_ci_run_has_it(folders):
     assert "| Model C against the extracted array, worst code | 790 MHz, 32 codes | 1.25 | 1.25 | 2.50 | % | <= 3 |" \
         in text
     assert "so not given here: logic_bench," in text and "model_agreement," not in text
+
+
+def test_stress_against_power_names_the_last_power_within_the_bound():
+    spec = {"array_switch_stress_on": {"max": 1.98}}
+    rows = [{"corner": c, "p_dbm": p, "stress_max_v": v, "status": "ok"}
+            for c, p, v in (("tt", "10", "1.78"), ("fast", "10", "1.96"), ("tt", "13", "1.88"), ("fast", "13", "2.09"))]
+    for order in (rows, rows[::-1]):
+        text = datasheet.stress_line(order, spec)
+        assert "1.96 V at +10 dBm, 2.09 V at +13 dBm" in text and "passed above +10 dBm" in text
