@@ -316,15 +316,20 @@ def plot_cal(rows, path):
     fine = next((i for i in range(1, len(t)) if t[i] - t[i - 1] < 0.005), 0)
     t = t[fine:]
     rows = rows[fine:]
-    fig, (ax_code, ax_dp, ax_en) = plt.subplots(3, 1, figsize=(8, 6), sharex=True,
-                                                gridspec_kw={"height_ratios": [2, 2, 1]})
+    fig, (ax_code, ax_dp, ax_zoom, ax_en) = plt.subplots(4, 1, figsize=(8, 7.5), sharex=True,
+                                                         gridspec_kw={"height_ratios": [2, 2, 2, 1]})
     ax_code.step(t, [int(r["code"]) for r in rows], where="post")
     ax_code.set(ylabel="code (B4..B0)", ylim=(-1, 32))
-    ax_dp.plot(t, [number(r, "dp_dn_mv", "cal") for r in rows], lw=0.7)
+    dp_dn = [number(r, "dp_dn_mv", "cal") for r in rows]
+    ax_dp.plot(t, dp_dn, lw=0.7)
     ax_dp.set(ylabel="DP - DN (mV)")
+    # the decisions: a few mV once both halves hold, against the read's own swing above
+    ax_zoom.plot(t, dp_dn, lw=0.7)
+    ax_zoom.axhline(0, color="k", lw=0.5)
+    ax_zoom.set(ylabel="DP - DN (mV)", ylim=(-15, 15))
     ax_en.plot(t, [number(r, "en_v", "cal") for r in rows], lw=0.8)
     ax_en.set(ylabel="EN (V)", xlabel="time (us)")
-    for ax in (ax_code, ax_dp, ax_en):
+    for ax in (ax_code, ax_dp, ax_zoom, ax_en):
         ax.grid(True, alpha=0.3)
     ax_code.set_title("Calibration at tt on transistors")
     fig.tight_layout()
@@ -516,7 +521,8 @@ def build(runs, out):
         "",
         "![Calibration transient](datasheet_cal.png)",
         "",
-        f"*The code on the array, DP - DN and EN against time, from 200 ns before RST_N rises. "
+        f"*The code on the array, DP - DN (whole, and within 15 mV, where each decision is taken once both halves "
+        f"hold) and EN against time, from 200 ns before RST_N rises. "
         f"Record: {records['cal'][0]}.*",
         "",
         "## Power",
