@@ -351,6 +351,19 @@ def plot_yield(records, path):
     save(fig, path)
 
 
+def total_line(cal_power, power_rows):
+    """The analog core's calibration power and the logic's, added, against limit 7 (0.4 mW at tt)."""
+    scale = {"uW": 1e-3, "mW": 1.0}
+    if len(cal_power) != 1 or cal_power[0]["unit"] != "mW":
+        raise DatasheetError("ci_values_slot_tune.csv: no single cal_power in mW")
+    logic = [(name, float(value) * scale[unit]) for name, value, unit in power_rows if unit in scale]
+    if len(logic) != 1:
+        return "The logic's power is not one figure in uW or mW, so no total is given."
+    analog = number(cal_power[0], "value", "cal_power")
+    return (f"Analog core and logic together during calibration: {analog + logic[0][1]:.3f} mW at tt (limit 7: "
+            f"0.4 mW), the logic's figure from its routed netlist, the core's from cal_top.")
+
+
 def stress_line(rows, spec_limits):
     """The switches' peak stress against input power, from hd3_power.csv's stress_max_v, against the stress row's
     bound."""
@@ -435,6 +448,11 @@ def build(runs, out):
     if not power_rows:
         raise DatasheetError("logic_flow.csv: no power figure")
     stress = stress_line(records["hd3"][1], spec_limits)
+    edge_rows = [r for r in records["ci_slot_tune"][1] if r["row"] == "cal_final_code_edge"]
+    if not edge_rows:
+        raise DatasheetError("ci_values_slot_tune.csv: no row cal_final_code_edge")
+    edges = "final code from edge " + ", ".join(
+        f"{fmt(number(r, 'value', 'cal_final_code_edge'))} at {r['where']}" for r in edge_rows)
     cal_power = [r for r in records["ci_slot_tune"][1] if r["row"] == "cal_power"]
     bias_power = [r for r in records["ci_slot_tune"][1] if r["row"] == "bias_power"]
 
@@ -513,7 +531,7 @@ def build(runs, out):
         "",
         "Controls move on both clock edges (T = 50 ns at 20 MHz); one comparison takes five cycles, five "
         "comparisons 25, so the final code is on the array by about the 27th rising edge after RST_N rises "
-        "(edge 24 at tt, slow and fast in the CI run above). When all five decisions are equal the logic spends "
+        f"({edges} in the CI run (a)). When all five decisions are equal the logic spends "
         "one more comparison window on the no-tone check (one half read with the detector held in reset); with "
         "no tone, NO_TONE = 1 and the code parks on 15. DONE rises when the search (or the check) ends.",
         "",
@@ -536,6 +554,8 @@ def build(runs, out):
             *[(f"Logic: {name}", f"{value} {unit}", "routed netlist, 20 MHz", "logic_flow (c)")
               for name, value, unit in power_rows],
         ]),
+        "",
+        total_line(cal_power, power_rows),
         "",
         f"(c) {records['logic'][0]}.",
         "",

@@ -32,6 +32,7 @@ def test_datasheet_from_the_records(folders):
     assert "| 3 | 103 | 13 | 11 | -2.95 | 12.9 |" in text
     # the logic's power beside the core's, and the electrical table's min / typ / max of a row
     assert "| Logic: power_uw | 41.5 uW |" in text and "| 0.205 mW |" in text
+    assert "together during calibration: 0.247 mW" in text      # 0.205 mW + 41.5 uW, not + 41.5 mW
     assert "| 3.09 | 3.29 to 3.33 | 3.54 | - | >= 3 |" in text
     # min over the 12 points of the CI run
     assert "| HD3 at code 0 | +10 dBm available from 50 ohm, core after DONE | -73.7 |" in text
