@@ -107,7 +107,7 @@ def yield_records(rows, where):
     return records
 
 
-def corner_points(spec_limits):
+def corner_points():
     """tt, slow, fast: (temperature, supply) of each, from the locked limits."""
     text = tomllib.loads((ROOT / "signoff" / "slot_tune.limits.toml").read_text())
     return {c["name"]: c for c in text["corner"]}
@@ -435,7 +435,7 @@ def build(runs, out):
     if not layout.is_file() or layout.stat().st_size > PNG_LIMIT:
         raise DatasheetError(f"{layout}: missing, or over {PNG_LIMIT} bytes")
     spec_limits = limits()
-    corners = corner_points(spec_limits)
+    corners = corner_points()
     char = characteristics(records, spec_limits)
     picked = nominal_runs(records["cq"][1], corners)
     yields = yield_records(records["yield"][1], RECORDS["yield"])
