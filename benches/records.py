@@ -53,13 +53,18 @@ START_COMMIT = commit()
 START_DATE = datetime.now(timezone.utc).strftime("%Y-%m-%d")
 
 
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def write_csv(path, first_line, keys, rows):
     with open(path, "w", newline="") as handle:
         handle.write(first_line)
         writer = csv.DictWriter(handle, keys, extrasaction="ignore", lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
-    print(f"{Path(path).relative_to(ROOT)}: {len(rows)} rows")
+    print(f"{shown(path)}: {len(rows)} rows")
 
 
 def signoff_sim(bench, out, *extra, config=CONFIG):
@@ -235,7 +240,7 @@ def record_ci_values(build):
         target.write_text(f"# copied by `make ci-values FROM={build}` (benches/records.py ci-values): "
                           f"signoff run of signoff/{config}.toml in the clean-clone CI run of commit "
                           f"{run_commit}, {date}; {netlist}\n" + "\n".join(lines) + "\n")
-        print(f"{target.relative_to(ROOT)}: {len(lines) - 1} rows")
+        print(f"{shown(target)}: {len(lines) - 1} rows")
 
 
 # ---- the calibration transient ----

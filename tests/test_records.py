@@ -87,3 +87,24 @@ def test_cal_transient_fails_without_reset_or_code_lines(tmp_path):
         records.read_tran(path)
     with pytest.raises(records.RecordError):
         records.read_tran(tmp_path / "missing.txt")
+
+
+def test_ci_values_copy_needs_a_clone_and_signoff_tables(tmp_path, monkeypatch):
+    build = tmp_path / "clone" / "build"
+    for config in records.CI_CONFIGS:
+        folder = build / "signoff" / config / "spec"
+        folder.mkdir(parents=True)
+        (folder / "values.csv").write_text("row,where,value,unit,netlist\ntuning_ratio,tt,3.3,,schematic\n")
+    monkeypatch.setattr(records, "RUNS", tmp_path / "runs")
+    (tmp_path / "runs").mkdir()
+    with pytest.raises(records.RecordError, match="no clone"):
+        records.record_ci_values(build)
+    os.system(f"git -C {tmp_path / 'clone'} init -q && git -C {tmp_path / 'clone'} -c user.name=t -c user.email=t "
+              f"commit -q --allow-empty -m x")
+    records.record_ci_values(build)
+    first, *rest = (tmp_path / "runs" / "ci_values_slot_tune.csv").read_text().splitlines()
+    assert first.startswith("# copied by `make ci-values") and "CI run of commit" in first
+    assert rest == ["row,where,value,unit,netlist", "tuning_ratio,tt,3.3,,schematic"]
+    (build / "signoff" / "dtc_array" / "spec" / "values.csv").write_text("name,value\nx,1\n")
+    with pytest.raises(records.RecordError, match="not signoff's values table"):
+        records.record_ci_values(build)
