@@ -562,13 +562,6 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     Worst read 0.56 / 0.56% at tt and 0.81 / 0.82% at slow (row limit 0.5), VOFF 12.95 and 14.04 mV off its level,
     largest drift between two holds 173 uV (VBD) and 121 uV (IBD), warp 0.033-0.034 LSB; 76-79 minutes a run. The
     review's failing case (slow, peak 16.67) landed on 15 before the drivers' boost.
-18. **The bench's 1 kohm logic outputs are shorts.** `cal_top.py` puts each d_cosim output through
-    `RB4 b4 B4 1k`, `REN en EN 1k` and so on (eleven resistors), but ngspice folds node names to lower case, so
-    each resistor joins a node to itself and the dac_bridge drives the core directly (a two-resistor deck,
-    2026-12-22: `R1 a B 1k` and `R2 b 0 1k` give v(b) = 0.5 V from 1 V). Found reading the deck for the
-    calibration transient's record; every cal_top figure so far has the logic with no output resistance. Not
-    fixed on this branch (it moves cal_top's figures): the fix is a bridge-side name of its own (`b4_o`, `en_o`).
-
 18. **Comparison 1's second read stood 9.2% under the settled amplitude of its code** (design review C2;
     `cal_top` at slow with the coil at 12.6 nH and `SLOT_TUNE_TRAN_OPTIONS="trtol=0.04"`, median step 19 ps while
     the tone runs, array extracted, 2026-12-21, before the array's item 18 and the reference's item 5): its read of
@@ -584,6 +577,14 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     out: on the slope above the peak the low VOFF adds to the gates' loss), `voff_acq_dev_mv` 156.9 -> 118.9, and both
     runs landed on 13. So at ~20 ps the row sees the step control as much as the circuit: `cal_top` prints
     `read_warp_lsb` beside it (0.052 there).
+
+19. **The bench's 1 kohm logic outputs are shorts.** `cal_top.py` puts each d_cosim output through
+    `RB4 b4 B4 1k`, `REN en EN 1k` and so on (eleven resistors), but ngspice folds node names to lower case, so
+    each resistor joins a node to itself and the dac_bridge drives the core directly (a two-resistor deck,
+    2026-12-22: `R1 a B 1k` and `R2 b 0 1k` give v(b) = 0.5 V from 1 V). Found reading the deck for the
+    calibration transient's record; every cal_top figure up to commit 6669ff4 has the logic with no output
+    resistance. Fix (commit 7d8b871): the bridge's side has names of its own (`b4_o`, `en_o`); a copy of B's
+    shortened cal_top deck (tt, to 4.41 us, no tone) with the fix leaves reset as before, each control ~0.5 ns later.
 
 ## The reference
 
