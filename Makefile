@@ -16,6 +16,13 @@
 #   make coil-sweep-edge recorded run: cal_top at tt and slow, AC peak at code 16.6 and 17.0 (long)
 #   make model-yield     recorded run: model_cal over 200 draws at slow (runs/model_yield.csv, ~40 min at -j 3)
 #   make layout          draws the array in Magic and writes its netlist for simulation (build/layout/)
+#   make datasheet       doc/datasheet.md and its plots, from the recorded runs in runs/ (doc/datasheet.py)
+#   make array-cq        recorded run: array_ac at tt, slow, fast, extracted and schematic (runs/array_cq.csv)
+#   make hd3-power       recorded run: array_hd3 over the input power, CORNERS=tt (runs/hd3_power.csv; long)
+#   make cal-transient   recorded run: cal_top at tt, code, DP - DN and EN (runs/cal_transient_tt.csv; long);
+#                        FROM=a cal_top run folder COMMIT=its commit DATE=its date records an earlier run
+#   make ci-values FROM=a clean clone's build   copies its spec values (runs/ci_values_*.csv)
+#   make yield-report    the model's yield from the last signoff run's model_cal draws (benches/model_yield.py)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -28,12 +35,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps layout build rtl model cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge model-yield clean
+.PHONY: deps layout build rtl model cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean \
+	datasheet array-cq hd3-power cal-transient ci-values yield-report model-yield
 
-# What the project imports from outside the machine's image: NumPy and pytest for the measurements.
+# What the project imports from outside the machine's image: NumPy and pytest for the measurements, matplotlib
+# for the datasheet's plots (tests/test_datasheet.py draws them too).
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 build: rtl model
 
@@ -141,11 +150,32 @@ cal-half-step: deps build layout
 coil-sweep-edge: deps build layout
 	$(PYTHON) benches/sweeps.py edge
 
-# The model's yield over 200 draws (row model_yield), failures too; the CSV's rows come from each sample's record.
+# The datasheet's records (benches/records.py) and the datasheet itself (doc/datasheet.py).
+array-cq: deps build layout
+	$(PYTHON) benches/records.py cq
+
+hd3-power: deps build layout
+	$(PYTHON) benches/records.py hd3-power $(or $(CORNERS),tt)
+
+cal-transient: deps build layout
+	$(PYTHON) benches/records.py cal-transient $(FROM) $(COMMIT) $(DATE)
+
+ci-values:
+	@test -n "$(FROM)" || { echo "make ci-values FROM=path-to-a-clean-clone's-build"; exit 1; }
+	$(PYTHON) benches/records.py ci-values $(FROM)
+
+datasheet: deps
+	$(PYTHON) doc/datasheet.py
+
+# After `make signoff`: every draw's record read back, missing, duplicated or garbled ones failing.
+yield-report:
+	$(PYTHON) benches/model_yield.py $(BUILD)/signoff/slot_tune/spec/model_cal --expect 200
+
+# The model's yield over 200 draws (row model_yield) run apart from CI, its CSV from the draws' records.
 YIELD_OUT := $(BUILD)/records/model_yield
 model-yield: deps build layout
 	status=0; signoff sim $(CONFIG) model_cal --corner slow --samples 200 -j 3 --out $(YIELD_OUT) || status=$$?; \
-	$(PYTHON) benches/modelchain.py yield $(YIELD_OUT)/spec/model_cal runs/model_yield.csv && exit $$status
+	$(PYTHON) benches/model_yield.py $(YIELD_OUT)/spec/model_cal --expect 200 --csv runs/model_yield.csv && exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,6 +1,5 @@
 """The model chain: decks of the Verilog-A model (model/, OSDI from build/model) alone and with the logic through
 d_cosim, and the transistor decks whose results set its parameters at the bench's corner."""
-import json
 import math
 import os
 import re
@@ -21,7 +20,6 @@ COSIM_IN = ["mc4", "mc3", "mc2", "mc1", "mc0", "man", "recal", "cmp", "rstn", "c
 COSIM_OUT = ["notone", "done", "cmpck", "shn", "shp", "shr", "drst", "en", "c4", "c3", "c2", "c1", "c0"]
 CHAIN_IN = {"cmp": "cmpo", "rstn": "rstn", "clk": "clk"}
 
-
 def osdi_lines():
     """The control block that loads the model's compiled blocks; fails when one is not built or older than its
     source (ngspice ignores a parameter that an old build lacks, with a warning only)."""
@@ -32,7 +30,6 @@ def osdi_lines():
         raise BenchError(f"{stale} not built from the present model/: run make model")
     return [".control", *[f"pre_osdi {p}" for p in paths], ".endc"]
 
-
 def run_model(deck_text, name, folder):
     """run_ngspice for a deck of the model, which also fails on a model parameter that ngspice ignored."""
     text = run_ngspice(deck_text, name, folder)
@@ -40,7 +37,6 @@ def run_model(deck_text, name, folder):
     if ignored:
         raise BenchError(f"{name}: {ignored[:3]}")
     return text
-
 
 # ---- transistor decks ----
 
@@ -52,7 +48,6 @@ def _driver_nodesets(vdd):
             ".nodeset " + " ".join(f"v(xdrv.dl{b})=0 v(xdrv.nbd{b})={vdd} v(xdrv.bbd{b})=0 v(xdrv.nbe{b})={vdd} "
                                    f"v(xdrv.pa{b})=0 v(xdrv.pb{b})=0 v(xdrv.qb{b})=0" for b in (4, 3, 2)),
             ".nodeset " + " ".join(f"v(xdrv.gp{b})=0" for b in range(5))]
-
 
 def array_tank_lines(vdd):
     """dtc_driver and dtc_array on bias_ref's VOFF (EN low, as after DONE) in the bench's tank: the tone source
@@ -66,14 +61,12 @@ def array_tank_lines(vdd):
             f"LCOIL rf lx {L_COIL:.6g}", f"RCOIL lx 0 {2 * math.pi * F_TONE * L_COIL / Q_COIL:.6g}",
             "VSENSE rf rfa 0", *_driver_nodesets(vdd), ".option klu"]
 
-
 def array_code_lines(code, vdd, out):
     """Control lines: the code on B4..B0, one AC analysis at the tone, 'code Re(Y) Im(Y) |V(RF)|' appended to out."""
     lines = [f"alter VB{b} dc = {((code >> b) & 1) * vdd:g}" for b in range(5)]
     return lines + [f"ac lin 1 {F_TONE:g} {F_TONE:g}", "let ya = i(vsense) / v(rfa)", "let yre = real(ya)",
                     "let yim = imag(ya)", "let mag = abs(v(rf))", f'echo "{code} $&yre $&yim $&mag" >> {out}',
                     "destroy all"]
-
 
 def read_rows(path, codes):
     """{code: (Re Y, Im Y, |V(RF)|)} from an array deck's output; each code once, all finite."""
@@ -93,7 +86,6 @@ def read_rows(path, codes):
         raise BenchError(f"{path}: codes {sorted(rows)}, expected {sorted(codes)}")
     return rows
 
-
 def array_params(rows):
     """The model array's parameters from the array's admittance ({code: (Re Y, Im Y, ...)}) at the fit codes
     present (0, each bit alone, 31 where given): C = Im Y / w and G = Re Y, each a least-squares bit sum."""
@@ -103,11 +95,9 @@ def array_params(rows):
     g0, dg = fit_bits({c: rows[c][0] for c in fit_codes})
     return {"c0": c0, **{f"dc{b}": dc[b] for b in range(5)}, "g0": g0, **{f"dg{b}": dg[b] for b in range(5)}}
 
-
 def model_caps(params, codes=range(32)):
     """C of the model's equation at each code (the bit sum), for checks against the simulated model."""
     return [bit_sum(params["c0"], [params[f"dc{b}"] for b in range(5)], k) for k in codes]
-
 
 # ---- the model alone ----
 
@@ -115,9 +105,7 @@ def _model_cards(params, vdd):
     card = " ".join(f"{k}={v:.10g}" for k, v in params.items() if k in ARRAY_KEYS)
     return [f".model dtcm dtc_array_va {card} f0={F_TONE:g} vth={vdd / 2:g}"]
 
-
 ARRAY_KEYS = ["c0", "g0"] + [f"dc{b}" for b in range(5)] + [f"dg{b}" for b in range(5)]
-
 
 def model_ac_deck(params, vdd, out):
     """The model array (OSDI) in the bench's tank as in array_tank_lines, 32 AC analyses at the tone."""
@@ -132,13 +120,11 @@ def model_ac_deck(params, vdd, out):
         lines += array_code_lines(code, vdd, out)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
-
 # ---- the model with the logic ----
 
 # The model has no bias to settle: RST_N rises 70 clock periods earlier than in cal_top, at the same phase of the
 # clock (9.5 ns before a rising edge).
 T_CHAIN_RELEASE = T_RELEASE - 70 * T_CLK
-
 
 def chain_deck(params, vdd, out, vvp=VVP, inputs=None, extra=(), t_stop=None, tone=1.0):
     """The model's array, tank envelope, detector, S/H and comparator with the logic through d_cosim, from reset
@@ -187,11 +173,9 @@ def chain_deck(params, vdd, out, vvp=VVP, inputs=None, extra=(), t_stop=None, to
              + " ".join(f"v({n})" for n in COSIM_OUT + ["clk"]), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
-
 def parse_figures(text):
     """'name = number' lines of a log, as floats."""
     return {k: float(v) for k, v in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
-
 
 def signoff_env():
     """(folder, header, netlist, vdd) from signoff's environment."""
@@ -201,63 +185,6 @@ def signoff_env():
     except KeyError as error:
         raise BenchError(f"{error} is not set: run under signoff") from None
 
-
 __all__ = ["array_tank_lines", "array_code_lines", "read_rows", "array_params", "model_caps", "model_ac_deck",
            "chain_deck", "osdi_lines", "run_model", "parse_figures", "signoff_env", "run_ngspice"]
 
-
-# ---- the recorded 200-draw run (make model-yield) ----
-
-RECORD_KEYS = ["seed", "corner", "best_code", "final_code", "landed", "no_tone", "c0_pf", "lsb_ff", "q_cmax",
-               "det_gain", "offset_mv", "peak_code"]
-
-
-def yield_rows(folder):
-    """One row a sample folder (NAME_sample_N) under folder: its model_cal.json record, or the failure that left
-    none (the command log's last line)."""
-    rows = []
-    samples = sorted(Path(folder).glob("*_sample_*"), key=lambda p: int(p.name.rsplit("_", 1)[1]))
-    if not samples:
-        raise BenchError(f"no sample folders under {folder}")
-    for path in samples:
-        record = path / "model_cal.json"
-        row = {"sample": int(path.name.rsplit("_", 1)[1])}
-        if record.exists():
-            data = json.loads(record.read_text())
-            row.update({k: data[k] for k in RECORD_KEYS})
-            # a draw rerun in its own folder after a failure keeps the first run's log as command_first.log
-            row["status"] = "ok, rerun" if (path / "command_first.log").exists() else "ok"
-        else:
-            log = path / "command.log"
-            lines = log.read_text(errors="replace").strip().splitlines() if log.exists() else []
-            row["status"] = "failed: " + (lines[-1] if lines else "no log").replace(",", ";")
-        rows.append(row)
-    return rows
-
-
-def write_yield_csv(folder, out, commit, date):
-    """runs/model_yield.csv from a model_cal run's sample folders; returns (landed, samples that ran)."""
-    rows = yield_rows(folder)
-    done = [r for r in rows if r["status"].startswith("ok")]
-    landed = sum(r["landed"] for r in done)
-    with open(out, "w") as handle:
-        handle.write(f"# make model-yield (benches/modelchain.py from {folder}), {date}, commit {commit}; "
-                     f"figures from the model with its blocks' parameters from transistors (array extracted); "
-                     f"{landed} of {len(done)} landed, {len(rows) - len(done)} failed, "
-                     f"{sum(r['status'] == 'ok, rerun' for r in rows)} rerun in their folders after a failure\n")
-        handle.write(",".join(["sample"] + RECORD_KEYS + ["status"]) + "\n")
-        for r in rows:
-            handle.write(",".join(str(r.get(k, "")) for k in ["sample"] + RECORD_KEYS + ["status"]) + "\n")
-    return landed, len(done), len(rows)
-
-
-if __name__ == "__main__":
-    import subprocess
-    import sys
-    import time
-    if len(sys.argv) != 4 or sys.argv[1] != "yield":
-        sys.exit("usage: modelchain.py yield SAMPLES_FOLDER OUT.csv")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    landed, done, total = write_yield_csv(sys.argv[2], sys.argv[3], commit, time.strftime("%Y-%m-%d"))
-    print(f"{landed} of {done} samples landed ({total} run)")
