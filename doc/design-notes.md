@@ -725,6 +725,8 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    VDD / 2, as the logic's bridge reads CMPO, and counted (`decisions_off_rail`). The five were rerun in their own
    folders with signoff's header, netlist and start-up file: one near-tie each again, all five within one code.
    Run outside signoff without its start-up file (`ngbehavior=hsa`), none of the three tried had a near-tie.
+   `runs/model_yield.csv` holds the 195 draws of the run (the bench of commit f3567d7) and the five reruns (commit
+   010ec33, which differs from it in reading such a decision and in the decks' checks of item 7).
 10. **The no-tone check cannot flag on this detector.** The logic's check reads the final code with one S/H half
     released and the other held in reset, and flags no tone when the offset decides again. With no tone the
     released detector reads its no-tone level, 177-207 mV at the S/H input against 0.05-0.06 mV held in reset
