@@ -40,28 +40,22 @@ module slot_tune_cal (
     // same depth as rst_sync's, so a tied man_en takes over at release
     logic       man1, man_s;
     logic [2:0] rec;        // two stages, then the previous level
-    logic [4:0] mc1, mc2, mc3;
+    logic [4:0] mc1;        // code is the second stage
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             man1  <= 1'b0;
             man_s <= 1'b0;
             rec   <= 3'b000;
             mc1   <= 5'd0;
-            mc2   <= 5'd0;
-            mc3   <= 5'd0;
         end else begin
             man1  <= man_en;
             man_s <= man1;
             rec   <= {rec[1:0], recal};
             mc1   <= man_code;
-            mc2   <= mc1;
-            mc3   <= mc2;
         end
     end
     logic rec_start;
     assign rec_start = rec[1] & ~rec[2];
-    logic mc_stable;  // a bus sampled mid-change is not taken
-    assign mc_stable = (mc2 == mc3);
 
     // ---- sequencer state (rising edge) ----
     typedef enum logic [2:0] {
@@ -74,26 +68,31 @@ module slot_tune_cal (
 
     mode_t      mode, mode_n;
     logic [2:0] cyc, cyc_n;       // cycle c spans t = 50c .. 50c + 50 ns of a comparison
-    logic [2:0] cnt, cnt_n;       // comparison 0..4
-    logic [4:0] lo, hi, lo_n, hi_n;
+    logic [2:0] cnt, cnt_n;       // comparison 0..4; with cyc, the wait's count
+    logic [4:0] lo, lo_n;         // [lo, hi] with hi = lo + 2 half - 1
     logic [4:0] code_n;
-    logic       en_n, done_n, no_tone_n;
-    logic [5:0] wait_cnt, wait_cnt_n;
+    logic       done_n, no_tone_n;
+
+    logic [4:0] half;             // 16 >> cnt
+    always_comb begin
+        case (cnt)
+            3'd0:    half = 5'd16;
+            3'd1:    half = 5'd8;
+            3'd2:    half = 5'd4;
+            3'd3:    half = 5'd2;
+            default: half = 5'd1;
+        endcase
+    end
 
     logic [4:0] k;
-    assign k = 5'((6'(lo) + 6'(hi)) >> 1);
+    assign k = lo | (half - 5'd1);  // (lo + hi) >> 1
 
     // the comparison that ends at this edge
-    logic [4:0] lo_cmp, hi_cmp, k_cmp;
+    logic [4:0] lo_cmp, k_cmp;
     always_comb begin
-        if (cmp) begin  // rose: keep [k + 1, hi]
-            lo_cmp = k + 5'd1;
-            hi_cmp = hi;
-        end else begin  // fell: keep [lo, k]
-            lo_cmp = lo;
-            hi_cmp = k;
-        end
-        k_cmp = 5'((6'(lo_cmp) + 6'(hi_cmp)) >> 1);
+        if (cmp) lo_cmp = lo | half;  // rose: keep [k + 1, hi]
+        else     lo_cmp = lo;         // fell: keep [lo, k]
+        k_cmp = lo_cmp | ((half >> 1) - 5'd1);
     end
 
     // d = 1 (final code 31) holds N's detector in reset, d = 0 (code 0) P's
@@ -105,34 +104,27 @@ module slot_tune_cal (
         cyc_n      = cyc;
         cnt_n      = cnt;
         lo_n       = lo;
-        hi_n       = hi;
         code_n     = code;
-        en_n       = en;
         done_n     = done;
         no_tone_n  = no_tone;
-        wait_cnt_n = wait_cnt;
         if (man_s) begin
             mode_n    = MANUAL;
-            en_n      = 1'b0;
             done_n    = 1'b1;
             no_tone_n = 1'b0;
-            if (mc_stable) code_n = mc3;
+            code_n    = mc1;
         end else if (mode == MANUAL || rec_start) begin  // the reset state, held SETTLE cycles
             mode_n     = WAIT;
             cyc_n      = 3'd0;
             cnt_n      = 3'd0;
             lo_n       = 5'd0;
-            hi_n       = 5'd31;
             code_n     = START;
-            en_n       = 1'b1;
             done_n     = 1'b0;
             no_tone_n  = 1'b0;
-            wait_cnt_n = 6'd0;
         end else begin
             case (mode)
-                WAIT: begin
-                    wait_cnt_n = wait_cnt + 6'd1;
-                    if (wait_cnt == 6'(SETTLE - 1)) mode_n = SEARCH;  // this edge is the first comparison's t = 0
+                WAIT: begin  // {cnt, cyc} counts the wait and wraps to 0 at its last edge, the search's t = 0
+                    {cnt_n, cyc_n} = {cnt, cyc} + 6'd1;
+                    if ({cnt, cyc} == 6'(SETTLE - 1)) mode_n = SEARCH;
                 end
                 SEARCH: begin
                     case (cyc)
@@ -142,7 +134,6 @@ module slot_tune_cal (
                         end
                         3'd4: begin  // t = 250: latch cmp, next comparison
                             lo_n  = lo_cmp;
-                            hi_n  = hi_cmp;
                             cyc_n = 3'd0;
                             if (cnt == 3'd4) begin
                                 code_n = lo_cmp;
@@ -151,7 +142,6 @@ module slot_tune_cal (
                                 else begin
                                     mode_n = PARKED;
                                     done_n = 1'b1;
-                                    en_n   = 1'b0;
                                 end
                             end else begin
                                 code_n = k_cmp;
@@ -171,7 +161,6 @@ module slot_tune_cal (
                         cyc_n  = 3'd0;
                         mode_n = PARKED;
                         done_n = 1'b1;
-                        en_n   = 1'b0;
                     end else cyc_n = cyc + 3'd1;
                 end
                 default: ;  // PARKED
@@ -185,23 +174,17 @@ module slot_tune_cal (
             cyc      <= 3'd0;
             cnt      <= 3'd0;
             lo       <= 5'd0;
-            hi       <= 5'd31;
             code     <= START;
-            en       <= 1'b1;
             done     <= 1'b0;
             no_tone  <= 1'b0;
-            wait_cnt <= 6'd0;
         end else begin
             mode     <= mode_n;
             cyc      <= cyc_n;
             cnt      <= cnt_n;
             lo       <= lo_n;
-            hi       <= hi_n;
             code     <= code_n;
-            en       <= en_n;
             done     <= done_n;
             no_tone  <= no_tone_n;
-            wait_cnt <= wait_cnt_n;
         end
     end
 
@@ -256,5 +239,6 @@ module slot_tune_cal (
     assign sh_p    = q[2];
     assign sh_n    = q[3];
     assign cmp_clk = q[4];
+    assign en      = ~done;
 
 endmodule

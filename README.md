@@ -78,9 +78,9 @@ The logic's user ports (`rtl/slot_tune_cal.sv`); tie recal, man_en and man_code 
   tt / slow, `cmp_offset`, 30 samples, CI run of commit b3428ce). It is not stated as a tone level at RF: no run
   has measured the detector at such small swings. done then rises at the 32nd rising edge after rst_n; the code
   itself, with a tone, does not move after the 27th. With mixed decisions there is no check.
-- **man_en, man_code**: man_en = 1 sets code = man_code (taken once two samples agree, so a bus caught
-  mid-change is not applied), done = 1, EN = 0 and the controls parked, within four clock cycles; each is
-  synchronized. man_en falling starts a new search, as recal does.
+- **man_en, man_code**: man_en = 1 sets code = man_code, done = 1, EN = 0 and the controls parked, within four
+  clock cycles; each is synchronized by two flops, bit by bit, so a change of man_code caught mid-way may stand
+  one cycle as a mix of the old and new codes. man_en falling starts a new search, as recal does.
 - **recal**: a pulse of one clock or longer (synchronized; its rise counts) starts a new search without rst_n.
   The logic first holds the reset state with EN high for 64 cycles (3.2 us), as long as the supply gets before
   rst_n rises, since EN low has kept IBD, VBD and VCM off. The first comparison starts at the 67th rising
