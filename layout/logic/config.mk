@@ -1,0 +1,29 @@
+# slot_tune_cal through the stock ORFS flow on sky130hd (benches/logic_flow.py runs it from a copy under build/).
+export DESIGN_NAME     = slot_tune_cal
+export DESIGN_NICKNAME = slot_tune_cal
+export PLATFORM        = sky130hd
+
+LOGIC_DIR := $(dir $(abspath $(DESIGN_CONFIG)))
+export VERILOG_FILES = $(LOGIC_DIR)slot_tune_cal.sv
+export SDC_FILE      = $(LOGIC_DIR)constraint.sdc
+# SystemVerilog (enums, typed functions)
+export SYNTH_HDL_FRONTEND = slang
+
+# slow: ss, -40 C, 1.60 V (the project's 1.62 V); fast: ff, 100 C, 1.95 V (85 C, 1.98 V): the nearest views
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# ~3,900 um^2 of cells: ~50% of the core (81% in 70 x 70 um stopped CTS's legaliser)
+export DIE_AREA  = 0 0 110 110
+export CORE_AREA = 10 10 100 100
+export PLACE_DENSITY = 0.5
+
+# 43 sinks at 20 MHz: small buffers, large clusters (the default built 9 clkbuf_16; the clock is ~a third of the
+# logic's power)
+export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4
+export CTS_CLUSTER_SIZE     = 50
+export CTS_CLUSTER_DIAMETER = 200
