@@ -134,7 +134,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     went off, got no boost (1.18 V at +50 ns); an nfet on nb now empties the delay at the turn-off.
     With the fix (`signoff sim`, 2026-12-21, array extracted): `array_settle` at slow, switching point 28.4 ns (was
     32.0) and 1% settling 53.8 ns (55.3); `array_hd3` at fast, 85 C, 1.98 V, on-switch stress 1.958 V (the hold
-    divider is unchanged); `cal_top`, the whole core's item 10. Left: the units' R_G (100 kohm) on their gate
+    divider is unchanged); `cal_top`, the whole core's item 18. Left: the units' R_G (100 kohm) on their gate
     capacitance, ~25-30 ns at slow, keeps bit 4's gates ~0.13 / 0.05 / 0.02 V short at +50 / 75 / 100 ns whatever
     the line does; a smaller R_G (the unit and its drawing) or a later acquisition (the sequence) would take the rest.
 19. **`array_ac` fell back to gmin stepping at every code at tt, -40 C, 1.98 V** once the drivers had their boosts:
@@ -500,22 +500,6 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    bracket of 19.5 uV; four slow samples moved by at most 9 uV, 22-26 s a sample in place of 29-37). The next
    clean-clone CI run (commit eebf35d) took 1337 s: slot_tune 1309 s, dtc_array 267 s (566 s before); the last
    (commit 7c713ff) 1536 s, `cal_top` ending at ~1480 s: it is the critical path, with ~4.5 minutes to spare.
-10. **Comparison 1's second read stood 9.2% under the settled amplitude of its code** (design review C2;
-    `cal_top` at slow with the coil at 12.6 nH and `SLOT_TUNE_TRAN_OPTIONS="trtol=0.04"`, median step 19 ps while
-    the tone runs, array extracted, 2026-12-21, before the array's item 18 and the reference's item 5): its read of
-    code 16 had bit 4's gate line at 1.137-1.353 V over the acquisition and VOFF 0.16 V low (`read_err_2_pct` -9.18,
-    `voff_acq_dev_mv` 156.9). That run landed on 17, its best code (the review saw 15 at 35 ps). The same run after
-    both fixes: `read_err_2_pct` -0.09, `voff_acq_dev_mv` 118.9, landing on 17; `read_amplitude_error_pct` 1.07,
-    from read 1 (code 15, on the array since the supply ramp). The ten reads fall with the code, +1.07% at 15 to
-    -0.50% at 19, and the tank's trapezoidal warp over their windows (h ~21 ps rms, 0.05-0.07 LSB) accounts for
-    +0.33..-0.73% of that, read off the AC sweep (a scratch script on that run's waveforms). With the warp taken out
-    the worst read is comparison 1's code 16 at -0.70%, 1.1% under the same code read settled in comparison 5 (the
-    units' R_G, the array's item 18, and VOFF still ~0.1 V low). At the bench's coil (14.49 nH, same settings,
-    median step 18.9 ps, best code 13) comparison 1's code 16 went from -7.15% to -1.89% (-1.30% with the warp taken
-    out: on the slope above the peak the low VOFF adds to the gates' loss), `voff_acq_dev_mv` 156.9 -> 118.9, and both
-    runs landed on 13. So at ~20 ps the row sees the step control as much as the circuit: `cal_top` prints
-    `read_warp_lsb` beside it (0.052 there).
-
 10. **The calibration transient landed half a code low** (design review C1). Cause: trapezoidal integration at step
     h drives the tank as if its C were (w h)^2 / 6 larger, and under `.tran 1n` ngspice stepped at 58 ps median, 79 ps
     p95 while the tone ran: 0.51 LSB at code 15.5 (scratch run of cal_top's transient to 4.25 us, tt, array
@@ -579,6 +563,22 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     largest drift between two holds 173 uV (VBD) and 121 uV (IBD), warp 0.033-0.034 LSB; 76-79 minutes a run. The
     review's failing case (slow, peak 16.67) landed on 15 before the drivers' boost.
 
+18. **Comparison 1's second read stood 9.2% under the settled amplitude of its code** (design review C2;
+    `cal_top` at slow with the coil at 12.6 nH and `SLOT_TUNE_TRAN_OPTIONS="trtol=0.04"`, median step 19 ps while
+    the tone runs, array extracted, 2026-12-21, before the array's item 18 and the reference's item 5): its read of
+    code 16 had bit 4's gate line at 1.137-1.353 V over the acquisition and VOFF 0.16 V low (`read_err_2_pct` -9.18,
+    `voff_acq_dev_mv` 156.9). That run landed on 17, its best code (the review saw 15 at 35 ps). The same run after
+    both fixes: `read_err_2_pct` -0.09, `voff_acq_dev_mv` 118.9, landing on 17; `read_amplitude_error_pct` 1.07,
+    from read 1 (code 15, on the array since the supply ramp). The ten reads fall with the code, +1.07% at 15 to
+    -0.50% at 19, and the tank's trapezoidal warp over their windows (h ~21 ps rms, 0.05-0.07 LSB) accounts for
+    +0.33..-0.73% of that, read off the AC sweep (a scratch script on that run's waveforms). With the warp taken out
+    the worst read is comparison 1's code 16 at -0.70%, 1.1% under the same code read settled in comparison 5 (the
+    units' R_G, the array's item 18, and VOFF still ~0.1 V low). At the bench's coil (14.49 nH, same settings,
+    median step 18.9 ps, best code 13) comparison 1's code 16 went from -7.15% to -1.89% (-1.30% with the warp taken
+    out: on the slope above the peak the low VOFF adds to the gates' loss), `voff_acq_dev_mv` 156.9 -> 118.9, and both
+    runs landed on 13. So at ~20 ps the row sees the step control as much as the circuit: `cal_top` prints
+    `read_warp_lsb` beside it (0.052 there).
+
 ## The reference
 
 1. **The start-up could lock in a dead state at slow, cold**: the injector ran from VP into VN and pinned VP
@@ -601,7 +601,7 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    With the fix (`signoff sim`, 2026-12-21): `bias_startup` at tt, `bias_power` 31.0 uW (was 25), start-up met, VOFF
    1.035 V with EN = 1 and 1.067 V with EN = 0; `array_hd3` at fast, 85 C, 1.98 V (array extracted), off-switch
    stress 1.817 V against at most 1.76 V over the 12 points in the CI run of commit eebf35d (VOFF higher after DONE);
-   `cal_top` at slow with the coil at 12.6 nH (the whole core's item 10): `voff_acq_dev_mv` 156.9 -> 118.9.
+   `cal_top` at slow with the coil at 12.6 nH (the whole core's item 18): `voff_acq_dev_mv` 156.9 -> 118.9.
 6. **VBD moved up to 0.61 mV between the two holds of a comparison** (`cal_top` at slow, comparison 2,
    `signoff sim` 2026-12-21, array extracted; 0.15 mV at tt; budget 0.3 mV). Cause: each read's reset and
    acquisition push charge from the follower gate FG through pkdet's 67 kohm of gate-bias resistors into VBD,
@@ -677,3 +677,38 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    (EN and SHR high, as before); det_rst is AND'ed with rst_sync so that the flops' asynchronous reset cannot
    glitch it. The final code's edge is unchanged (24 / 27 at tt / slow in `cal_top`); the logic's bench passes
    its 224 cases with the new reset levels.
+
+## The model (model/, model_fit, model_cal)
+
+1. **model_fit took 81 s a corner at tt** (`signoff sim`, 2026-12-22, extracted array), against "well under a
+   minute" for a bench that a fault reruns at every corner. Its array deck had `array_ac`'s `.option itl1=1000`:
+   13 of the 32 codes' operating points ran 1000 Newton iterations before gmin stepping. With ngspice's default
+   the same deck took 25.6 s against 50.8 s (standalone, tt, scratch copy), every admittance within 9e-6 of the
+   first. Fix: the model's decks keep the default; a false operating point at a code would show in model_fit as a
+   code off the bit sum (cap_error_pct).
+2. **model_cal over its budget with 32 AC analyses a draw**: each code's operating point on the extracted array
+   costs ~0.75 s at slow (`array_ac`'s deck with a mismatch draw: 27.7 s for 32 codes, 4.2 s for the first).
+   Fix: AC at code 0 and each bit alone (the model's C and loss), then at the three codes around the peak that
+   their sum predicts, found in ngspice's control language in the same run; the draw's best code is taken among
+   those three on transistors (the sum against them: 0.018% of amplitude, slow, 2026-12-22). model_fit holds the
+   sum against all 32 codes at every corner.
+3. **The tone ran through the whole block transient**: the detector's reads came first and their sine sources
+   kept the step at a fraction of 790 MHz for the 3.5 us of comparisons after them: 88-102 s a draw. Fix: the
+   reads after the comparisons, the tone only for them.
+4. **An offset ramp of 11 comparisons** (0.5 mV steps, 3.5 us, 21 s standalone under load) stood in for
+   `cmp_offset`'s 11 runs. Fix: a bisection in one run: the step dv on N's read is a pulse source altered
+   between comparisons (`stop` / `alter @VDV[pulse]` / `resume`), five comparisons over +/-3 mV after one to warm
+   up, a last bracket of 187.5 uV. A bracket at either end of the span fails the draw.
+5. **The detector's straight-line fit put its no-tone level at 155 mV; a no-tone read gives 178 mV** (slow,
+   sample 1, 2026-12-22; 0.06 mV in reset). The logic's no-tone check compares a released read with a held one, so
+   that level matters. Fix: a third read with no tone and a power law through the three (exponent 1.2-1.6 over
+   the first draws).
+6. **The detector's reads on a bias still settling**: read at 1.2 us after a 0.3 us supply ramp, the no-tone level
+   was 196 mV against 178 mV at 2.1 us (IBD moves ~15 mV from 1 to 2 us at slow). Fix: the reads 3 us after the
+   supply reaches 95%, as `cal_top` releases reset.
+7. **A stale OSDI build ignored the detector's new parameters**: ngspice warns "unrecognized parameter - ignored"
+   and runs on. Runs of model_cal between the power law's commit and `make model` used the old detector with its
+   defaults (the 2-draw checks of 2026-12-22, 03:00-03:05); the 200-draw run was built fresh.
+8. **Time a draw: 23-25 s on one core at a load of ~4-5, 40 s at ~8** (`signoff sim ... model_cal --corner slow
+   --samples 2`, 2026-12-22; `sample_s` printed by the bench from its own clock, split into `array_s` ~8 s,
+   `blocks_s` ~15 s and the model with the logic ~1.5 s), against DR10's 15 s. Not met.
