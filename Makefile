@@ -16,6 +16,7 @@
 #   make coil-sweep-edge recorded run: cal_top at tt and slow, AC peak at code 16.6 and 17.0 (long)
 #   make model-yield     recorded run: model_cal over 200 draws at slow (runs/model_yield.csv, ~40 min at -j 3)
 #   make layout          draws the array in Magic and writes its netlist for simulation (build/layout/)
+#   make logic-flow      recorded run: the logic through the stock OpenROAD flow (runs/logic_flow.csv, ~6-9 min)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -28,7 +29,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps layout build rtl model cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge model-yield clean
+.PHONY: deps layout build rtl model logic-flow cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge model-yield clean
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements.
 deps:
@@ -146,6 +147,11 @@ YIELD_OUT := $(BUILD)/records/model_yield
 model-yield: deps build layout
 	status=0; signoff sim $(CONFIG) model_cal --corner slow --samples 200 -j 3 --out $(YIELD_OUT) || status=$$?; \
 	$(PYTHON) benches/modelchain.py yield $(YIELD_OUT)/spec/model_cal runs/model_yield.csv && exit $$status
+
+# The logic through ORFS on sky130hd, timed at slow and fast, its power at typical (benches/logic_flow.py, the same
+# script as the command bench logic_flow), failures too.
+logic-flow: deps
+	$(PYTHON) benches/logic_flow.py --csv runs/logic_flow.csv
 
 clean:
 	rm -rf $(BUILD)

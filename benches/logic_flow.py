@@ -186,16 +186,20 @@ def main():
     return 0
 
 
-def write_csv(path, figures, annotated):
+def write_csv(path, figures, annotated=None, error=None):
+    """The recorded run; on a failure, its header names it and no figure follows."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
                            text=True).stdout.strip()
-    lines = [f"# make logic-flow (benches/logic_flow.py), {datetime.date.today().isoformat()}, commit {commit}"
-             f"{' with local changes' if dirty else ''}; routed netlist (ORFS, sky130hd), extracted parasitics; "
-             f"power at tt 1.80 V with the Icarus calibration's activity ({annotated} pins from the VCD)",
-             "figure,value,unit"]
-    lines += [f"{name},{value:.6g},{unit}" for name, value, unit in figures]
+    head = (f"# make logic-flow (benches/logic_flow.py), {datetime.date.today().isoformat()}, commit {commit}"
+            f"{' with local changes' if dirty else ''}; ")
+    if error:
+        head += f"FAILED: {error}".replace("\n", " ")
+    else:
+        head += ("routed netlist (ORFS, sky130hd), extracted parasitics; power at tt 1.80 V with the activity of "
+                 f"the Icarus bench's calibration on the routed netlist ({annotated} pins from the VCD)")
+    lines = [head, "figure,value,unit"] + [f"{name},{value:.6g},{unit}" for name, value, unit in figures]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -204,4 +208,6 @@ if __name__ == "__main__":
         sys.exit(main())
     except (FlowError, subprocess.TimeoutExpired, OSError, ValueError) as error:
         print(f"logic_flow: {error}", file=sys.stderr)
+        if "--csv" in sys.argv:
+            write_csv(Path(sys.argv[sys.argv.index("--csv") + 1]), [], error=str(error))
         sys.exit(1)

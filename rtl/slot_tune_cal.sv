@@ -40,22 +40,27 @@ module slot_tune_cal (
     // same depth as rst_sync's, so a tied man_en takes over at release
     logic       man1, man_s;
     logic [2:0] rec;        // two stages, then the previous level
-    logic [4:0] mc1;        // code is the second stage
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             man1  <= 1'b0;
             man_s <= 1'b0;
             rec   <= 3'b000;
-            mc1   <= 5'd0;
         end else begin
             man1  <= man_en;
             man_s <= man1;
             rec   <= {rec[1:0], recal};
-            mc1   <= man_code;
         end
     end
     logic rec_start;
     assign rec_start = rec[1] & ~rec[2];
+
+    // code is the second stage; clocked in manual mode only
+    logic [4:0] mc1;
+    logic       clk_mc;
+    always_ff @(posedge clk_mc or negedge rst_n) begin
+        if (!rst_n) mc1 <= 5'd0;
+        else        mc1 <= man_code;
+    end
 
     // ---- sequencer state (rising edge) ----
     typedef enum logic [2:0] {
@@ -111,7 +116,7 @@ module slot_tune_cal (
             mode_n    = MANUAL;
             done_n    = 1'b1;
             no_tone_n = 1'b0;
-            code_n    = mc1;
+            if (mode == MANUAL) code_n = mc1;  // mc1 is fresh from the second edge on
         end else if (mode == MANUAL || rec_start) begin  // the reset state, held SETTLE cycles
             mode_n     = WAIT;
             cyc_n      = 3'd0;
@@ -168,10 +173,18 @@ module slot_tune_cal (
         end
     end
 
+    // everything but cyc moves only at these edges (clock power: 41 fJ a flop a cycle at tt)
+    logic seq_en, clk_seq;
+    assign seq_en = man_s || rec_start || mode == MANUAL || mode == WAIT ||
+                    ((mode == SEARCH || mode == CHECK) && (cyc == 3'd1 || cyc == 3'd4));
+
     always_ff @(posedge clk or negedge rst_sync) begin
+        if (!rst_sync) cyc <= 3'd0;
+        else           cyc <= cyc_n;
+    end
+    always_ff @(posedge clk_seq or negedge rst_sync) begin
         if (!rst_sync) begin  // the first comparison's first half cycle
             mode     <= SEARCH;
-            cyc      <= 3'd0;
             cnt      <= 3'd0;
             lo       <= 5'd0;
             code     <= START;
@@ -179,7 +192,6 @@ module slot_tune_cal (
             no_tone  <= 1'b0;
         end else begin
             mode     <= mode_n;
-            cyc      <= cyc_n;
             cnt      <= cnt_n;
             lo       <= lo_n;
             code     <= code_n;
@@ -187,6 +199,20 @@ module slot_tune_cal (
             no_tone  <= no_tone_n;
         end
     end
+
+    // ---- clock gates: the kit's latch gate in the flow ----
+`ifdef SYNTHESIS
+    OPENROAD_CLKGATE u_cg_seq (.CK(clk), .E(seq_en), .GCK(clk_seq));
+    OPENROAD_CLKGATE u_cg_mc  (.CK(clk), .E(man_s),  .GCK(clk_mc));
+`else
+    logic seq_en_l, man_l;
+    always_latch if (!clk) begin  // transparent while the clock is low
+        seq_en_l = seq_en;
+        man_l    = man_s;
+    end
+    assign clk_seq = clk & seq_en_l;
+    assign clk_mc  = clk & man_l;
+`endif
 
     // ---- dual-edge controls ----
     // Levels in each 25 ns half cycle h = 2 cyc (after a rising edge) or 2 cyc + 1 (after a falling edge):

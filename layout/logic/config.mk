@@ -2,12 +2,16 @@
 export DESIGN_NAME     = slot_tune_cal
 export DESIGN_NICKNAME = slot_tune_cal
 export PLATFORM        = sky130hd
+# OpenROAD's threads (the flow would take every core)
+export NUM_CORES       = 2
 
 LOGIC_DIR := $(dir $(abspath $(DESIGN_CONFIG)))
 export VERILOG_FILES = $(LOGIC_DIR)slot_tune_cal.sv
 export SDC_FILE      = $(LOGIC_DIR)constraint.sdc
 # SystemVerilog (enums, typed functions)
 export SYNTH_HDL_FRONTEND = slang
+# the RTL's clock gates as the platform's latch gate (cells_clkgate_hd.v)
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 
 # slow: ss, -40 C, 1.60 V (the project's 1.62 V); fast: ff, 100 C, 1.95 V (85 C, 1.98 V): the nearest views
 LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -21,6 +25,8 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA  = 0 0 110 110
 export CORE_AREA = 10 10 100 100
 export PLACE_DENSITY = 0.5
+# the ports reach the analog blocks beside it: no port buffers (22 of them took ~3 uW)
+export DONT_BUFFER_PORTS = 1
 
 # 43 sinks at 20 MHz: small buffers, large clusters (the default built 9 clkbuf_16; the clock is ~a third of the
 # logic's power)

@@ -677,6 +677,22 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    (EN and SHR high, as before); det_rst is AND'ed with rst_sync so that the flops' asynchronous reset cannot
    glitch it. The final code's edge is unchanged (24 / 27 at tt / slow in `cal_top`); the logic's bench passes
    its 224 cases with the new reset levels.
+4. **The flow's first floorplan was too small** (`benches/logic_flow.py`, 2026-12-22, 67 flops): a 70 x 70 um
+   core held 3,860 um^2 of cells after resizing (81%), and CTS's detailed placement stopped (DPL-0036). Fix: a
+   90 x 90 um core, ~50%.
+5. **The logic took 280 uW at 20 MHz against its 60 uW budget** (first routed run, 67 flops, tt Liberty,
+   2026-12-22). Three causes: a 0.5 ns clock uncertainty that held for hold too made the flow insert 116 delay
+   cells on 93 endpoints; the stock CTS built 9 clkbuf_16 for 67 sinks; and the VCD, taken from the RTL,
+   annotated only the 23 ports, the rest at OpenSTA's default activity. With the hold uncertainty at 0.05 ns,
+   CTS on clkbuf_4/8 and the VCD from the routed netlist (all 1,209 pins): 97.2 uW, of which the flops 49 uW
+   (dfrtp_1's clock pin alone takes 41 fJ a cycle at tt, 0.82 uW at 20 MHz) and the clock tree 30 uW. With 43
+   flops (hi rebuilt from lo and the comparison count, the wait counted on {cnt, cyc}, man_code's synchronizer
+   ending in code, en = not done) and CTS on clkbuf_4 in clusters of 50: 73.7 uW (flops 40.6, clock 17.9,
+   combinational 15.1). Fix: two of the kit's latch clock gates (`OPENROAD_CLKGATE`, sky130_fd_sc_hd__dlclkp_1):
+   mode, cnt, lo, code, done and no_tone are clocked only at the edges where they can move (cycles 1 and 4 of a
+   comparison, the wait, a request, manual mode), man_code's first stage only in manual mode.
+6. **The flow took every core**: OpenROAD ran with `-threads 8` (ORFS's NUM_CORES defaults to nproc). Fix:
+   NUM_CORES = 2 in `layout/logic/config.mk`.
 
 ## The model (model/, model_fit, model_cal)
 
