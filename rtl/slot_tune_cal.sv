@@ -65,7 +65,7 @@ module slot_tune_cal (
     // ---- sequencer state (rising edge) ----
     typedef enum logic [2:0] {
         SEARCH,  // five comparisons
-        CHECK,   // one more window on the final code: no-tone check
+        CHECK,   // one more comparison: the final code against the far end (no-tone check)
         PARKED,  // done
         WAIT,    // EN back on after a request; the bias settles
         MANUAL
@@ -100,9 +100,12 @@ module slot_tune_cal (
         k_cmp = lo_cmp | ((half >> 1) - 5'd1);
     end
 
-    // d = 1 (final code 31) holds N's detector in reset, d = 0 (code 0) P's
-    logic held_n;
-    assign held_n = code[4];
+    // no-tone check: five equal decisions d end on f = 0 or 31 (lo); the far end ~f reads on the half that a
+    // tone makes lose, so a tone decides !d and the offset alone d: d = 0 reads ~f on P, d = 1 on N
+    logic       d;
+    logic [4:0] far;
+    assign d   = lo[4];
+    assign far = ~lo;
 
     always_comb begin
         mode_n     = mode;
@@ -143,7 +146,10 @@ module slot_tune_cal (
                             if (cnt == 3'd4) begin
                                 code_n = lo_cmp;
                                 // five equal decisions end on 0 or 31, and only they do
-                                if (lo_cmp == 5'd0 || lo_cmp == 5'd31) mode_n = CHECK;
+                                if (lo_cmp == 5'd0 || lo_cmp == 5'd31) begin
+                                    mode_n = CHECK;
+                                    code_n = (lo_cmp == 5'd31) ? lo_cmp : ~lo_cmp;  // P's read
+                                end
                                 else begin
                                     mode_n = PARKED;
                                     done_n = 1'b1;
@@ -156,10 +162,15 @@ module slot_tune_cal (
                         default: cyc_n = cyc + 3'd1;
                     endcase
                 end
-                CHECK: begin  // code stays on the final code
-                    if (cyc == 3'd4) begin
-                        // with a tone the released half wins: cmp = !d; with none the offset repeats d
-                        if (cmp == held_n) begin
+                CHECK: begin
+                    if (cyc == 3'd1) begin  // t = 100: N's read
+                        cyc_n  = 3'd2;
+                        code_n = d ? far : lo;
+                    end else if (cyc == 3'd3) begin  // t = 200: N holds; back on f
+                        cyc_n  = 3'd4;
+                        code_n = lo;
+                    end else if (cyc == 3'd4) begin
+                        if (cmp == d) begin  // the offset, not a tone, decided
                             no_tone_n = 1'b1;
                             code_n    = FALLBACK;
                         end
@@ -176,7 +187,8 @@ module slot_tune_cal (
     // everything but cyc moves only at these edges (clock power: 41 fJ a flop a cycle at tt)
     logic seq_en, clk_seq;
     assign seq_en = man_s || rec_start || mode == MANUAL || mode == WAIT ||
-                    ((mode == SEARCH || mode == CHECK) && (cyc == 3'd1 || cyc == 3'd4));
+                    ((mode == SEARCH || mode == CHECK) && (cyc == 3'd1 || cyc == 3'd4)) ||
+                    (mode == CHECK && cyc == 3'd3);
 
     always_ff @(posedge clk or negedge rst_sync) begin
         if (!rst_sync) cyc <= 3'd0;
@@ -218,33 +230,29 @@ module slot_tune_cal (
     // Levels in each 25 ns half cycle h = 2 cyc (after a rising edge) or 2 cyc + 1 (after a falling edge):
     //                 h:   0 1 2 3 4 5 6 7 8 9
     //               shr:   1 0 0 0 0 0 0 0 0 0
-    //              drst:   0 1 0 0 0 1 0 0 0 0    check, P held: 0 1 1 1 1 1 0 0 0 0; N held: 0 1 0 0 0 1 1 1 1 1
+    //              drst:   0 1 0 0 0 1 0 0 0 0
     //               shp:   0 1 1 1 0 0 0 0 0 0
     //               shn:   0 0 0 0 0 1 1 1 0 0
     //             cmpck:   0 0 0 0 0 0 0 0 0 1
     localparam logic [9:0] SHR_H    = 10'b00_0000_0001;  // bit h
     localparam logic [9:0] DRST_H   = 10'b00_0010_0010;
-    localparam logic [9:0] DRST_P_H = 10'b00_0011_1110;  // through P's acquisition and T opening
-    localparam logic [9:0] DRST_N_H = 10'b11_1110_0010;  // through N's, then parked high
     localparam logic [9:0] SHP_H    = 10'b00_0000_1110;
     localparam logic [9:0] SHN_H    = 10'b00_1110_0000;
     localparam logic [9:0] CMPCK_H  = 10'b10_0000_0000;
     localparam logic [4:0] PARK     = 5'b00011;  // {cmpck, shn, shp, shr, drst}
     localparam logic [4:0] RESET    = 5'b00010;  // h = 0: sh_r high, the detector acquiring
 
-    function automatic logic [4:0] levels(input mode_t m, input logic [3:0] h, input logic n_held);
-        logic [9:0] drst;
-        drst = (m == CHECK) ? (n_held ? DRST_N_H : DRST_P_H) : DRST_H;
+    function automatic logic [4:0] levels(input mode_t m, input logic [3:0] h);
         case (m)
-            SEARCH, CHECK: levels = {CMPCK_H[h], SHN_H[h], SHP_H[h], SHR_H[h], drst[h]};
+            SEARCH, CHECK: levels = {CMPCK_H[h], SHN_H[h], SHP_H[h], SHR_H[h], DRST_H[h]};
             WAIT:          levels = RESET;
             default:       levels = PARK;
         endcase
     endfunction
 
     logic [4:0] want_r, want_f;  // {cmpck, shn, shp, shr, drst}
-    assign want_r = levels(mode_n, {cyc_n, 1'b0}, code_n[4]);          // after this rising edge
-    assign want_f = man_s ? PARK : levels(mode, {cyc, 1'b1}, held_n);  // after this falling edge
+    assign want_r = levels(mode_n, {cyc_n, 1'b0});          // after this rising edge
+    assign want_f = man_s ? PARK : levels(mode, {cyc, 1'b1});  // after this falling edge
 
     // each output is q_r ^ q_f: one of the two changes at each edge, so it moves at most once and cannot glitch
     logic [4:0] q_r, q_f;

@@ -2,14 +2,15 @@
 // Self-checking Icarus bench of slot_tune_cal alone, around a behavioural chain.
 //
 // The chain: with a tone the detected swing at code c is V(c) = 1000 - (c - b)^2, peaked at the best code b, and
-// 0 while the detector is held in reset; with no tone every read is 0. Each S/H half holds the read taken while
+// 0 while the detector is held in reset; with no tone every read is 0 (the detector's own level, alike in all). Each S/H half holds the read taken while
 // its control is high, and the comparator latches cmp = (2 (N - P) + off > 0) when cmp_clk rises, off = +1 or -1
 // its offset (it decides only ties, which a tone never gives).
 // Cases, each against a reference bisection and the sequence table (architecture, "One comparison"; the check's
 // window per "Interfaces"), every level sampled mid half cycle and every transition on a clock edge:
 //   - a tone, best code 0..31, rst_n released at 7 clock phases (0.9 and 0.3 ns before a rising edge, 0.3 and
 //     0.9 ns after, 12.5, 25 and 37.5 ns after), every other run with reset asserted mid-calibration; codes 0 and
-//     31 run the no-tone check and must come out with a tone (no flag, code kept);
+//     31 run the no-tone check (the final code against the far end) and must come out with a tone (no flag, code
+//     back on the final code by the 31st rising edge);
 //   - no tone, both offset signs, at the same 7 phases: the check, no_tone = 1, code 15;
 //   - manual code: on after DONE and mid-search, a change, off (a new search), and man_en high through reset;
 //   - recalibration: a one-clock pulse mid-search and after DONE, a long pulse after DONE, a pulse after a
@@ -86,7 +87,8 @@ module tb_slot_tune_cal;
         t_end = 1250.0;
         if (check_ref) begin
             d = (lo == 31);
-            c_chk = decide(read(lo, !d), read(lo, d));  // d = 1 holds N, d = 0 holds P
+            // d = 0 reads the far end on P, d = 1 on N
+            c_chk = d ? decide(read(lo, 1'b0), read(31 - lo, 1'b0)) : decide(read(31 - lo, 1'b0), read(lo, 1'b0));
             if (c_chk == d) begin
                 flag_ref = 1'b1;
                 after_ref = 15;
@@ -141,16 +143,17 @@ module tb_slot_tune_cal;
         end else if (r >= t_end) begin
             lv = {flag_ref, 7'b10_00011};
             c_exp = after_ref;
-        end else if (r >= 1250.0) begin  // the check's window on the final code
+        end else if (r >= 1250.0) begin  // the check: P and N on the final code and the far end, then final
             tc = r - 1250.0;
             lv[7:5] = 3'b001;
             lv[4] = (tc >= 225.0);
             lv[3] = (tc >= 125.0 && tc < 200.0);
             lv[2] = (tc >= 25.0 && tc < 100.0);
             lv[1] = (tc < 25.0);
-            if (final_ref == 31) lv[0] = (tc >= 25.0 && tc < 50.0) || (tc >= 125.0);
-            else                 lv[0] = (tc >= 25.0 && tc < 150.0);
-            c_exp = final_ref;
+            lv[0] = (tc >= 25.0 && tc < 50.0) || (tc >= 125.0 && tc < 150.0);
+            if (tc < 100.0)      c_exp = (final_ref == 31) ? final_ref : 31 - final_ref;
+            else if (tc < 200.0) c_exp = (final_ref == 31) ? 31 - final_ref : final_ref;
+            else                 c_exp = final_ref;
         end else begin
             c = $rtoi(r / 250.0);
             tc = r - 250.0 * c;

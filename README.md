@@ -71,13 +71,14 @@ The logic's user ports (`rtl/slot_tune_cal.sv`); tie recal, man_en and man_code 
   with the supply up and the tone on; the bench waits 3 us after the supply reaches 95%.
 - **done**: high when the code is final; EN = not DONE, so the detector chain is then off and cut from RF.
 - **no_tone**: set when the search found no tone; the code is then parked at 15, mid-range. When all five
-  decisions agree (the search ends at 0 or 31), the logic spends one more comparison, five cycles, on that
-  code: one S/H half reads with the detector released, the other with it held in reset. The flag rises when
-  the detected swing of the final code, seen at DP - DN, is smaller than the comparator and S/H input offset
-  pushing the same way, so that the offset, not the tone, decides again (that offset is 0.57 / 0.53 mV sigma at
-  tt / slow, `cmp_offset`, 30 samples, CI run of commit b3428ce). It is not stated as a tone level at RF: no run
-  has measured the detector at such small swings. done then rises at the 32nd rising edge after rst_n; the code
-  itself, with a tone, does not move after the 27th. With mixed decisions there is no check.
+  decisions agree (the search ends at f = 0 or 31), the logic spends one more comparison, five cycles, reading
+  f against the far end of the range (31 - f) on the S/H half that a tone makes lose (the far end on P when f = 0,
+  on N when f = 31). The flag rises when the detected swing of the final code, seen at DP - DN, exceeds that of
+  the far end by less than the comparator and S/H input offset pushing the same way, so that the offset, not the
+  tone, decides again (that offset is 0.57 / 0.53 mV sigma at tt / slow, `cmp_offset`, 30 samples, CI run of
+  commit b3428ce). It is not stated as a tone level at RF: no run has measured the detector at such small swings.
+  done then rises at the 32nd rising edge after rst_n; with a tone the code is back on f from the 29th (f = 0)
+  or the 31st (f = 31). With mixed decisions there is no check, and the code is final from the 27th.
 - **man_en, man_code**: man_en = 1 sets code = man_code, done = 1, EN = 0 and the controls parked, within four
   clock cycles; each is synchronized by two flops, bit by bit, so a change of man_code caught mid-way may stand
   one cycle as a mix of the old and new codes. man_en falling starts a new search, as recal does.

@@ -693,6 +693,14 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    comparison, the wait, a request, manual mode), man_code's first stage only in manual mode.
 6. **The flow took every core**: OpenROAD ran with `-threads 8` (ORFS's NUM_CORES defaults to nproc). Fix:
    NUM_CORES = 2 in `layout/logic/config.mk`.
+7. **The no-tone check never flagged no tone** (`logic_tb`, `signoff sim` at tt, 2026-12-22, commit cf43e77: 40
+   of 42 cases; both no-tone cases missed, the search ending at 0 and 31 with no_tone = 0). The check read the
+   final code with the detector released against a half held in reset, as the shared interface set it; the
+   detector's released level with no tone sits 237 mV above its reset level (pkdet on transistors at tt, fitted
+   in the same run: no-tone level 0.237 V, reset level ~0 V), far above the ~0.1 mV offset, so the released half
+   always won, tone or not. Fix: both halves released, the final code f against the far end 31 - f, on the half
+   that a tone makes lose; with no tone both read the detector's own level and only the offset decides. The code
+   is back on f at the 29th (f = 0) or the 31st (f = 31) rising edge.
 
 ## The model (model/, model_fit, model_cal)
 
