@@ -25,11 +25,9 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA  = 0 0 110 110
 export CORE_AREA = 10 10 100 100
 export PLACE_DENSITY = 0.5
-# the ports reach the analog blocks beside it: no port buffers (22 of them took ~3 uW)
+# the ports reach the analog blocks beside it: no port buffers
 export DONT_BUFFER_PORTS = 1
 
-# 43 sinks at 20 MHz: small buffers, large clusters (the default built 9 clkbuf_16; the clock is ~a third of the
-# logic's power)
-export CTS_BUF_LIST         = sky130_fd_sc_hd__clkbuf_4
-export CTS_CLUSTER_SIZE     = 50
-export CTS_CLUSTER_DIAMETER = 200
+# ~45 sinks at 20 MHz, a third of the logic's power: small buffers, large clusters, no dummy loads
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_4 \
+  -sink_clustering_size 50 -sink_clustering_max_diameter 200 -dont_use_dummy_load -sink_buffer_max_cap_derate 1.0

@@ -690,7 +690,10 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    ending in code, en = not done) and CTS on clkbuf_4 in clusters of 50: 73.7 uW (flops 40.6, clock 17.9,
    combinational 15.1). Fix: two of the kit's latch clock gates (`OPENROAD_CLKGATE`, sky130_fd_sc_hd__dlclkp_1):
    mode, cnt, lo, code, done and no_tone are clocked only at the edges where they can move (cycles 1 and 4 of a
-   comparison, the wait, a request, manual mode), man_code's first stage only in manual mode.
+   comparison, the wait, a request, manual mode), man_code's first stage only in manual mode: 61.2 uW (flops
+   25.1, clock 19.2, combinational 16.9), then no port buffers 60.5 uW, then CTS with no dummy load and its sink
+   buffers loaded to their Liberty limit 58.3 uW (the flow's own runs, 2026-12-22, commit f9829ff and its
+   config change).
 6. **The flow took every core**: OpenROAD ran with `-threads 8` (ORFS's NUM_CORES defaults to nproc). Fix:
    NUM_CORES = 2 in `layout/logic/config.mk`.
 7. **The no-tone check never flagged no tone** (`logic_tb`, `signoff sim` at tt, 2026-12-22, commit cf43e77: 40
