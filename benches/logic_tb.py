@@ -167,6 +167,9 @@ def check_search(lv, start, best, tone, misses, label):
     (25 edges on, 30 with the no-tone check) and en = not done. Returns the final code."""
     code, done, en, flag = lv["code"], lv["done"], lv["en"], lv["notone"]
     fifth = start + 25               # edge of the fifth decision
+    if fifth + CHECK_CYCLES > len(code):
+        misses.append(f"{label}: the run ends at edge {len(code)}, before the search's end")
+        return None, None
     searched = code[fifth - 1]
     checked = searched in (0, 31)
     want_done = fifth + (CHECK_CYCLES if checked else 0)
@@ -206,12 +209,13 @@ def main():
         cases.append(Case(f"no tone, offset {'+' if sign > 0 else '-'}", tone=0.0, offset_v=sign * max(off, 0.5e-3)))
     # manual: on at edge 35 (man_code 5 set at edge 33), change to 26 at edge 45, off at edge 55 (a new search)
     cases.append(Case("manual on, change, off", events=[(33, "code", 5), (35, "man", 1), (45, "code", 26),
-                                                        (55, "man", 0)], cycles=55 + 3 + SETTLE + 25 + 3))
+                                                        (55, "man", 0)],
+                      cycles=55 + 3 + SETTLE + 25 + CHECK_CYCLES + 3))
     # recal: one clock from edge 40 (after DONE), and from edge 12 (mid-search)
     cases.append(Case("recal after done", events=[(40, "recal", 1), (41, "recal", 0)],
-                      cycles=41 + 2 + SETTLE + 25 + 3))
+                      cycles=41 + 2 + SETTLE + 25 + CHECK_CYCLES + 3))
     cases.append(Case("recal mid-search", events=[(12, "recal", 1), (13, "recal", 0)],
-                      cycles=13 + 2 + SETTLE + 25 + 3))
+                      cycles=13 + 2 + SETTLE + 25 + CHECK_CYCLES + 3))
 
     misses, failed = [], 0
     for n, case in enumerate(cases, 1):
@@ -241,7 +245,7 @@ def main():
             if lv["done"][seen + 2 - 1] or lv["code"][seen + 2 - 1] != 15:
                 misses.append(f"{label}: no reset state after the request (edge {seen + 2})")
             final, _ = check_search(lv, seen + 2 + SETTLE, best, True, misses, label + ", search after recal")
-        print(f"case_{n}_final_code = {final}")
+        print(f"case_{n}_final_code = {-1 if final is None else final}")
         print(f"case_{n}_best_code = {best}")
         failed += len(misses) > before
         print(f"case_{n}_ok = {int(len(misses) == before)}")

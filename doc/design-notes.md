@@ -704,6 +704,10 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    always won, tone or not. Fix: both halves released, the final code f against the far end 31 - f, on the half
    that a tone makes lose; with no tone both read the detector's own level and only the offset decides. The code
    is back on f at the 29th (f = 0) or the 31st (f = 31) rising edge.
+8. **`logic_tb` crashed under the logic fault** (the halves' sense swapped, a scratch copy of commit f9829ff,
+   `signoff sim` at tt, 2026-12-22): the search walked to 0 or 31 and ran the no-tone check, so the cases of
+   manual code and recalibration ended before the second search did, and the bench stopped on an index (a crash
+   is no catch). Fix: each such case runs five more cycles, and a run that ends before a search's end is a miss.
 
 ## The model (model/, model_fit, model_cal)
 
