@@ -23,6 +23,7 @@
 #                        FROM=a cal_top run folder COMMIT=its commit DATE=its date records an earlier run
 #   make ci-values FROM=a clean clone's build   copies its spec values (runs/ci_values_*.csv)
 #   make yield-report    the model's yield from the last signoff run's model_cal draws (benches/model_yield.py)
+#   make logic-flow      recorded run: the logic through the stock OpenROAD flow (runs/logic_flow.csv, ~6-9 min)
 # `make cal` and `make check` install what they need first (target deps): the README's two set-up commands.
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -35,7 +36,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/slot_tune_cal.sv
 BUILD := build
 
-.PHONY: deps layout build rtl model cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean \
+.PHONY: deps layout build rtl model logic-flow cal bench signoff test test-python test-logic check coil-sweep tone-phase cal-mismatch crossings hd3-step read-pair-solver warp cal-half-step coil-sweep-edge clean \
 	datasheet array-cq hd3-power cal-transient ci-values yield-report model-yield
 
 # What the project imports from outside the machine's image: NumPy and pytest for the measurements, matplotlib
@@ -176,6 +177,11 @@ YIELD_OUT := $(BUILD)/records/model_yield
 model-yield: deps build layout
 	status=0; signoff sim $(CONFIG) model_cal --corner slow --samples 200 -j 3 --out $(YIELD_OUT) || status=$$?; \
 	$(PYTHON) benches/model_yield.py $(YIELD_OUT)/spec/model_cal --expect 200 --csv runs/model_yield.csv && exit $$status
+
+# The logic through ORFS on sky130hd, timed at slow and fast, its power at typical (benches/logic_flow.py, the same
+# script as the command bench logic_flow), failures too.
+logic-flow: deps
+	$(PYTHON) benches/logic_flow.py --csv runs/logic_flow.csv
 
 clean:
 	rm -rf $(BUILD)
