@@ -4,7 +4,7 @@
 #   make bench BENCH=array_ac CORNER=tt   one bench at one corner
 #   make signoff         `signoff run`, whole, on each configuration in signoff/
 #   make test            the measurements' tests and the logic's own bench
-#   make check           test, then signoff: the README's test command, which CI runs
+#   make check           test, then signoff, then the model's yield from its 200 draws: the README's test command, which CI runs
 #   make coil-sweep      recorded sweep: the coil moved so the best code visits 0..31 (long)
 #   make tone-phase      recorded run: cal_top at a second tone phase (long)
 #   make cal-mismatch    recorded run: cal_top at slow over 8 fixed mismatch seeds (long)
@@ -119,7 +119,7 @@ test-logic: $(BUILD)/rtl/tb_slot_tune_cal.vvp $(BUILD)/rtl/tb_slot_tune_cal_rese
 	vvp -n $(BUILD)/rtl/tb_slot_tune_cal.vvp
 	vvp -n $(BUILD)/rtl/tb_slot_tune_cal_reset.vvp
 
-check: deps build test signoff
+check: deps build test signoff yield-report
 
 coil-sweep: build
 	$(PYTHON) benches/sweeps.py coil

@@ -360,7 +360,7 @@ def total_line(cal_power, power_rows):
     if len(logic) != 1:
         return "The logic's power is not one figure in uW or mW, so no total is given."
     analog = number(cal_power[0], "value", "cal_power")
-    return (f"Analog core and logic together during calibration: {analog + logic[0][1]:.3f} mW at tt (limit 7: "
+    return (f"Analog core and logic together during calibration: {analog + logic[0][1]:.3f} mW at tt (the specification's limit 7: "
             f"0.4 mW), the logic's figure from its routed netlist, the core's from cal_top.")
 
 
@@ -380,7 +380,7 @@ def stress_line(rows, spec_limits):
     text = (f"Peak switch stress (|Vgs|, |Vgd|, |Vds|, codes 0, 16, 31, at {corners}): "
             + ", ".join(f"{worst[p]:.2f} V at {p:+.0f} dBm" for p in powers) + f"; the devices' bound is {bound:g} V")
     if over:
-        text += f", passed above +{max(within):.0f} dBm" if within else ", passed at every power recorded"
+        text += f", exceeded above +{max(within):.0f} dBm" if within else ", exceeded at every power recorded"
     return text + ". Keep the available input power at or below +10 dBm, where the rows hold it."
 
 
@@ -532,8 +532,10 @@ def build(runs, out):
         "Controls move on both clock edges (T = 50 ns at 20 MHz); one comparison takes five cycles, five "
         "comparisons 25, so the final code is on the array by about the 27th rising edge after RST_N rises "
         f"({edges} in the CI run (a)). When all five decisions are equal the logic spends "
-        "one more comparison window on the no-tone check (one half read with the detector held in reset); with "
-        "no tone, NO_TONE = 1 and the code parks on 15. DONE rises when the search (or the check) ends.",
+        "one more comparison window on the no-tone check: both halves read with the detector released, the final "
+        "code f (0 or 31) against the far end 31 - f, on the half that a tone makes lose; with no tone only the "
+        "offset decides, the same way again, NO_TONE = 1 and the code parks on 15. With a tone the code is back on "
+        "f by the 31st rising edge. DONE rises when the search (or the check) ends.",
         "",
         *table(("t (ns)", "Event"), TIMING),
         "",

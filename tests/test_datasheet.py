@@ -110,4 +110,4 @@ def test_stress_against_power_names_the_last_power_within_the_bound():
             for c, p, v in (("tt", "10", "1.78"), ("fast", "10", "1.96"), ("tt", "13", "1.88"), ("fast", "13", "2.09"))]
     for order in (rows, rows[::-1]):
         text = datasheet.stress_line(order, spec)
-        assert "1.96 V at +10 dBm, 2.09 V at +13 dBm" in text and "passed above +10 dBm" in text
+        assert "1.96 V at +10 dBm, 2.09 V at +13 dBm" in text and "exceeded above +10 dBm" in text

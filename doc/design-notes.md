@@ -764,5 +764,5 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     (model_cal's transistor reads, slow, 2026-12-22), so the check sees a tone every time: the model chain with no
     tone (sample 1's parameters, fresh OSDI) ends at code 0 with no_tone = 0; with a tone it lands on the best
     code (13), and with the peak moved to 31 or 0 it lands there, no_tone = 0. An earlier run that flagged no tone
-    used the stale build of item 7 (no-tone level at the reset level). Open: the check needs a held half that
-    reads the no-tone level (the logic's and the detector's owners).
+    used the stale build of item 7 (no-tone level at the reset level). Fixed in the logic, not the model: both
+    halves released, the final code against the far end (the logic's item 7; logic_tb's two no-tone cases pass).
