@@ -60,7 +60,7 @@ def fit(folder, header, netlist, vdd):
     a_high = max(v[2] for v in near.values())
     fig = parse_figures(run_ngspice(blocks_deck(header, netlist, vdd, a_high), "tb_blocks", folder))
     params.update(detector_params(fig, A_LOW_SHARE * a_high, a_high))
-    params["offset"] = offset(fig, vdd)
+    params["offset"], _ = offset(fig, vdd)  # (offset, near-tie decisions)
     return params
 
 
