@@ -57,7 +57,7 @@ First review (DR1-DR12)
      - Decision margin set at the tank at typical
      - high
      - ``cmp_offset`` over 30 mismatch samples prints the offset of the S/H and comparator (project row ``cmp_sh_offset_sigma``, sigma at most 1 mV); ``model_yield``
-     - ``cmp_offset``: 0.919 mV sigma over 30 samples at tt and 0.867 mV at slow (met, 1 mV); ``model_yield`` not built
+     - ``cmp_offset``: 0.57 / 0.53 mV sigma over 30 samples at tt / slow (CI run of commit b3428ce; met, 1 mV); ``model_yield``: 200 of 200 draws at slow land within one code of their own best code (``make model-yield``, 2026-12-22, ``runs/model_yield.csv``: each draw's blocks on transistors, the landing on the Verilog-A model with the logic; 95% interval 0.982-1.000), met
    * - DR8
      - +10 dBm overstress; the detector on RF
      - high
@@ -66,8 +66,8 @@ First review (DR1-DR12)
    * - DR9
      - No tone, and exact ties
      - medium
-     - ``cmp_zero`` shows the comparator's output at a rail with zero input (project row ``cmp_tie_rail``); the no-tone flag of the logic is stage 3
-     - ``cmp_zero`` (CI run of commit b3428ce): within 23 mV of a rail at tt, slow, fast (row at most 0.09 V, met); the no-tone flag is stage 3 (pending)
+     - ``cmp_zero`` shows the comparator's output at a rail with zero input (project row ``cmp_tie_rail``); the logic's no-tone check (when all five decisions agree, the final code against the far end, both halves released) with its flag ``no_tone`` and fallback code 15; ``logic_tb``'s two no-tone cases (offset of either sign) and the Icarus bench's 14
+     - ``cmp_zero`` (CI run of commit b3428ce): within 23 mV of a rail at tt, slow, fast (row at most 0.09 V, met); ``logic_tb`` (``signoff sim`` at tt, 2026-12-22, model around the logic, parameters fitted from the blocks at tt): both no-tone cases flag and park on 15, 42 of 42 cases pass; ``make test-logic``: 245 of 245. Not shown on transistors (no ``cal_top`` run without a tone; pending row ``no_tone_transistors``)
    * - DR10
      - CI time
      - medium
@@ -76,13 +76,13 @@ First review (DR1-DR12)
    * - DR11
      - The model near code 0
      - high
-     - ``model_agreement`` (stage 3)
-     - pending: the Verilog-A model is not built
+     - ``model_agreement``: ``model_fit`` takes C0, the bit weights and the loss from AC of the extracted array with its drivers at codes 0, 31 and each bit alone, at the same corner, then compares the model with the array at all 32 codes; project row ``model_peak_code`` compares the tank's peak by model and by transistors
+     - ``model_fit`` (``signoff sim`` at tt / slow / fast, 2026-12-22, array extracted): cap_error 0.005 / 0.008 / 0.013% (limit 3, target 1), worst at code 11 at tt; peak 16.163 / 13.322 / 19.737 by transistors against 16.164 / 13.322 / 19.738 by the model (met)
    * - DR12
      - Stage 2 is large
      - low
      - stage 2's landing
-     - corners and mismatch closed; the array drawn, DRC and LVS clean, and every row of the models configuration simulates its extraction (CI run, 2026-12-21); stage 3 (model, logic bench and flow, datasheet) not built
+     - corners and mismatch closed; the array drawn, DRC and LVS clean, and every row of the models configuration simulates its extraction (CI run, 2026-12-21); stage 3 (the model, the logic's bench and flow, the datasheet) built in one issue by three parallel branches (2026-12-22)
 
 Second review of the plan
 -------------------------
@@ -165,7 +165,7 @@ shortened before the last), with the array extracted, unless a row says otherwis
      - Measures whose names promise more
      - low
      - ``cal_top`` prints the drift of what moves DP - DN (``dpdn_drift_mv``) and the detuning between the detector on and parked; the README states the detuning and that ``cal_power`` leaves out the logic
-     - detuning 0.24 / 0.12 / 0.26 LSB at tt / slow / fast, best code the same in both states (README; CI run, array extracted); the logic's power is not yet measured (its flow is not built)
+     - detuning 0.24 / 0.12 / 0.26 LSB at tt / slow / fast, best code the same in both states (README; CI run, array extracted); the logic's power 58.3 uW at 20 MHz from the routed netlist with the Icarus calibration's activity (``make logic-flow``, 2026-12-22, ``runs/logic_flow.csv``; project row ``logic_power``, at most 60), stated beside ``cal_power`` in the README and the datasheet
    * - L9
      - Finger widths on a model-bin edge
      - medium
