@@ -13,8 +13,10 @@ Everything here is hand-written SPICE on the kit's devices, plain ngspice decks,
 SystemVerilog and a little Python for the measurements. The whole circuit is on transistors and calibrates
 at the typical, slow and fast corners; the array is drawn in Magic (`layout/dtc_array.tcl`), signed off
 in its own configuration (DRC, LVS), and every bench simulates its extraction with the other blocks'
-schematics. The Verilog-A model, the rest of the logic with its flow, and
-the datasheet are later work, listed in `signoff/pending` with every other open item.
+schematics. An event-free Verilog-A model of the array, detector, S/H and comparator (`model/`, OpenVAF) runs with the
+logic through d_cosim for the calibration yield over mismatch and for the logic's bench; the logic goes through the
+kit's stock OpenROAD flow on sky130_fd_sc_hd; the datasheet is `doc/datasheet.md` (`make datasheet`). Every open item
+is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -107,10 +109,10 @@ the array's rows also at -40/85 C and 1.62/1.98 V at each process corner).
 | 3 | step error <= 0.5 LSB | 0.017 LSB at tt; 0.021 LSB worst of 30 mismatch samples at tt | `array_ac`, array extracted | met |
 | 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -66.9 / -80.9 / -92.5 dBc (slow); tt -68.7 / -82.1 / -94.5 | `array_hd3`, whole core after DONE, array extracted, 12 points | met at tt, slow and fast |
 | 5 | lands within one code of the best code in 32 cycles | error 1 at tt (best 16, final 15: the AC peak sits at 15.54, 0.04 code above comparison 1's edge), 0 at slow (13, 13), 0 at fast (19, 19); final code from edge 24 at all three | `cal_top`, whole core with the logic, array extracted, the tone at trtol 0.02 | met at tt, slow and fast |
-| 6 | 99% of 200 draws land (model) | - | `model_cal` | not built (stage 3) |
-| 7 | power during calibration <= 0.4 mW | 0.205 mW at tt (the analog core alone: the logic is not in it, its flow is not built yet) | `cal_top`, array extracted | met |
+| 6 | 99% of 200 draws land (model) | 200 of 200 at slow (95% interval 0.982-1.000; `make model-yield`, 2026-12-22, `runs/model_yield.csv`) | `model_cal`: each draw's array, detector, S/H and comparator on transistors (array extracted), the landing on the model with the logic | met |
+| 7 | power during calibration <= 0.4 mW | 0.205 mW at tt, the analog core; beside it the logic's 58.3 uW at 20 MHz (routed netlist, `logic_flow`, `runs/logic_flow.csv`), 0.263 mW together | `cal_top`, array extracted; `logic_flow` | met |
 | S | settles within 1% in 100 ns (stretch) | 50.0 ns; all branches past their switching point in 25.5 ns | `array_settle`, slow, array extracted, VOFF from bias_ref | met (stretch) |
-| M | model against array within 3% | - | `model_fit` | not built (stage 3) |
+| M | model against array within 3% | 0.005 / 0.008 / 0.013% at tt / slow / fast; tank peak 16.163 / 13.322 / 19.737 by transistors, 16.164 / 13.322 / 19.738 by the model (`signoff sim`, 2026-12-22) | `model_fit`, array extracted with its drivers | met |
 | - | reference start-up within 2 us | within 5% before the supply reaches 95% at both ramps (0.018 us after it at slow, 1 us ramp) | `bias_startup`, every corner | met |
 
 The project's own rows (in `signoff/parts/` and `signoff/dtc_array.toml`), from the same run: read difference
@@ -180,6 +182,34 @@ one-code signal is 7.34 / 5.99 / 5.90 mV at tt / slow / fast (`code_signal`, at 
 **Detuning after DONE (design review L8).** The best code is found with the detector on RF and used with it
 cut off: the detector adds 22.7 / 14.6 / 21.9 fF to RF at tt / slow / fast, 0.24 / 0.13 / 0.27 LSB of the array's step (the CI run above); the best code is the same in both states at every corner (`cal_top`'s parked-state sweep). It is not compensated.
 
+**The model (limit 6, row M; design review DR11).** `model/` holds one Verilog-A file a block, with no events: the
+array as C(code) = C0 + sum of b_i dC_i with its loss as a series R, a quasi-static envelope of the bench's tank,
+the detector as a no-tone level plus gain times a power of the envelope through its low-pass with its reset, the
+S/H's two halves, and the comparator as a continuous decision with its offset. No parameter is typed in: `model_fit`
+takes C0, the bit weights and the loss from AC of the extracted array with its drivers at codes 0, 31 and each bit
+alone at the same corner, then compares the model with the array at all 32 codes (0.005 / 0.008 / 0.013% at tt /
+slow / fast, `signoff sim`, 2026-12-22; project row `model_peak_code`, the tank's fractional peak by model and by
+transistors within 0.1 code: 0.0007 / 0.0003 / 0.0009). `model_cal` runs each mismatch draw's array, detector, S/H
+and comparator on transistors in one ngspice process (the draw's own best code from the array's AC around the peak
+that the bits' admittances predict, the offset by bisection within the real sequence, the detector's reads at the
+draw's peak amplitude), then the model with the logic: 200 of 200 draws at slow land within one code of their own
+best code (197 on it; `make model-yield`, 2026-12-22, `runs/model_yield.csv`). A draw takes 22-48 s against the 15 s
+of DR10 (pending). The model leaves out ripple, bias drift, read difference and each read's amplitude error, which
+are transistor rows of their own (pending row `model_error_terms`).
+
+**The logic.** Beside the five comparisons, the logic now has a no-tone check (design review DR9: when all five
+decisions agree, one more comparison window reads the final code against the far end with both halves released;
+with no tone only the offset decides, the same way again, and the code parks on 15 with `no_tone` high), a manual
+code (`man_en`, `man_code`) and a recalibration request (`recal`), in the port table above. `logic_tb` runs the
+logic around the model, its parameters fitted in the same run from the blocks at tt: the best code at each of 0..31
+(the coil moved), reset released at five clock phases, no tone with the offset of either sign, manual code,
+recalibration: 42 of 42 pass, and the Icarus reset test finds no unknown output (`signoff sim`, 2026-12-22). The
+logic's own Icarus bench (`make test-logic`) passes 245 of 245. Through the stock OpenROAD flow on sky130_fd_sc_hd
+(`logic_flow`, `make logic-flow`, 2026-12-22, `runs/logic_flow.csv`): routed with no violation; setup slack 10.9 /
+13.8 ns and hold slack 0.665 / 0.176 ns at slow / fast, each timed with its own Liberty alone and a 5% derate; 58.3 uW
+at 20 MHz at tt with the activity of the Icarus calibration on the routed netlist (project row `logic_power`, at
+most 60); the Icarus bench on the routed netlist passes 245 of 245.
+
 **The bench's coil** is 14.49 nH (Q 30), sized on the extracted array so that the core resonates at code 15.5 at
 typical (`python3 benches/cal_top.py --coil` at tt, 2026-12-21, array extracted: C(15.5) = 2.801 pF); in the CI run
 it sets the best code at each corner (16 / 13 / 19).
@@ -218,11 +248,12 @@ in reset and the tone at trtol 0.02, on the same extracted array:
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`); it is
 the project's sign-off, and only its last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means
 that everything that failed is on the pending list `signoff/pending`). It also uses ngspice 45 with
-XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and pytest, KLayout's Python (`$PYTHON_EXE`, for the drawn
+XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy, pytest and matplotlib (the datasheet's plots), OpenVAF (the model), the kit's stock OpenROAD
+flow scripts (`$FLOW_HOME`, for `logic_flow`), KLayout's Python (`$PYTHON_EXE`, for the drawn
 wells' areas in `make layout`) and GNU make. The kit is SKY130 under `$PDK_ROOT`.
 
-Set-up, from a clone, is the two commands themselves: each installs what it needs first (NumPy and pytest
-through pip, when they are missing), builds the logic and draws the array, then runs.
+Set-up, from a clone, is the two commands themselves: each installs what it needs first (NumPy, pytest and
+matplotlib through pip, when they are missing), builds the logic and draws the array, then runs.
 
     make cal      # the main job: the whole core calibrating with its logic at typical (cal_top)
     make check    # the README's test command, which CI (`.ci/run`) runs on a clean clone
@@ -237,8 +268,8 @@ prints each one's output and wall time when both are done.
 | command | what it does |
 |---|---|
 | `make cal` | the main job: the whole core calibrating with its logic at typical (`cal_top`) |
-| `make check` | the tests, then `signoff` |
-| `make build`, `make layout` | the logic for d_cosim (`build/rtl/`); the array's GDS from `layout/dtc_array.tcl` and the netlist that both configurations simulate, Magic's extraction with each switch's fingers merged by `layout/merge_fingers.py` (`build/layout/`) |
+| `make check` | the tests, then `signoff`, then the model's yield read back from its 200 draws (`make yield-report`) |
+| `make build`, `make layout` | the logic for d_cosim (`build/rtl/`) and the model's OSDI (`build/model/`); the array's GDS from `layout/dtc_array.tcl` and the netlist that both configurations simulate, Magic's extraction with each switch's fingers merged by `layout/merge_fingers.py` (`build/layout/`) |
 | `make bench BENCH=array_ac CORNER=slow` | one bench at one corner |
 | `make signoff` | `signoff run`, whole, on each configuration |
 | `make test` | the measurements' tests and the logic's bench |
@@ -250,6 +281,12 @@ prints each one's output and wall time when both are done.
 | `make warp` | recorded: the bench's tank (coil, Q 30, the core at code 15.5 as one capacitor) in AC and in transients at step ceilings of 60 to 5 ps (`runs/warp.csv`, seconds) |
 | `make cal-half-step` | recorded: `cal_top` at slow at its own step and at half of it (`runs/cal_half_step.csv`, ~2 hours) |
 | `make coil-sweep-edge` | recorded: `cal_top` at tt and slow with the coil placed so that the AC peak sits at code 16.6 and 17.0 (`runs/coil_sweep_edge.csv`, ~1 hour a run at slow) |
+| `make datasheet` | `doc/datasheet.md` and its plots from the recorded runs below (`doc/datasheet.py`) |
+| `make model-yield` | recorded: `model_cal` over 200 draws at slow (`runs/model_yield.csv`, ~40 minutes at 3 cores) |
+| `make logic-flow` | recorded: the logic through the stock OpenROAD flow, its slack, routing and power (`runs/logic_flow.csv`, ~6 minutes) |
+| `make array-cq`, `make hd3-power` | recorded: `array_ac` at the three corners, extracted and schematic (`runs/array_cq.csv`); `array_hd3` over the input power (`runs/hd3_power.csv`) |
+| `make cal-transient` | recorded: `cal_top` at tt, its code, DP - DN and EN against time (`runs/cal_transient_tt.csv`) |
+| `make ci-values FROM=build` | copies a clean-clone CI run's spec values for the datasheet (`runs/ci_values_*.csv`) |
 
 Recorded runs are make targets, not CI; each writes its CSV with the command that made it on the first
 line, failures too.
@@ -258,9 +295,9 @@ line, failures too.
 
 `cells/` the circuits, one block a file, each size's reason beside its device; `benches/` the ngspice
 decks, the command bench `cal_top.py`, the post scripts and the measurement package `slotmeas`;
-`rtl/` the logic; `layout/` the array's drawing (`dtc_array.tcl`, Magic), the generator of its netlist for
+`rtl/` the logic; `model/` the Verilog-A model, one block a file; `layout/logic/` the logic's flow settings; `layout/` the array's drawing (`dtc_array.tcl`, Magic), the generator of its netlist for
 simulation (`merge_fingers.py`) and of its picture (`dtc_array_png.py`); `signoff/` the configurations (`slot_tune.toml`, the locked limits and one part per
 block group under `parts/`) and the pending list; `tests/` the measurements' tests with their inputs
 in `tests/cases/`, the logic's bench in `tests/logic/` and the planted faults in `tests/faults/`;
-`doc/design_review.rst` the project's review table, each finding with its severity; `doc/design-notes.md` each design failure met,
+`doc/datasheet.md` the datasheet with its generator `doc/datasheet.py`; `doc/design_review.rst` the project's review table, each finding with its severity; `doc/design-notes.md` each design failure met,
 with its cause and fix.
