@@ -50,7 +50,7 @@ before either read, P reading code k while SHP is high and N reading k + 1 while
 the comparator's INP, so CMPO = 1 means "rose"); `pkdet` has a VOFF port for its input switch, which
 floats at RF behind a series capacitor when the detector is off. One comparison takes five clock cycles,
 with controls on both edges (architecture, "One comparison"); the final code is on the array from the
-27th rising edge after reset at the latest (`cal_top` in the CI run of commit b3428ce: edge 24 at tt, slow and fast). One departure from the architecture's sequence: reset
+27th rising edge after reset at the latest (`cal_top` in the CI run of commit 8e01e8d: edge 24 at tt, slow and fast). One departure from the architecture's sequence: reset
 holds DRST low (the detector acquiring), not high, so that the first comparison's detector reset follows an
 acquisition as every later one does (design review C3; design notes, the logic's item 3).
 
@@ -91,11 +91,12 @@ The logic's user ports (`rtl/slot_tune_cal.sv`); tie recal, man_en and man_code 
 
 ## Results
 
-Figures come from one run of `.ci/run` in a clean clone of main (commit b3428ce) beside a copy of the shared
-documents, with an empty HOME, on 2026-12-21/22: 4874 s; `signoff/dtc_array.toml` SIGNOFF PASS in 972 s and
-`signoff/slot_tune.toml` SIGNOFF OPEN in 4807 s, every failed row on the pending list; 128 measurement tests and the logic bench's 224 cases passed. Four `cal_top` runs of `make coil-sweep-edge` shared the machine with
-the run's first 20 minutes; later commits change the README, the documents and `signoff/pending`'s rows without a
-colon (which signoff does not read). In both configurations the array is **extracted**:
+Figures come from one run of `.ci/run` in a clean clone of main (commit 8e01e8d) beside a copy of the shared
+documents, with an empty HOME, on 2026-12-22: 3184 s; `signoff/dtc_array.toml` SIGNOFF PASS in 462 s and
+`signoff/slot_tune.toml` SIGNOFF OPEN in 3140 s, open on two rows only (`read_amplitude_error`,
+`junction_tuning_ratio`), both on the pending list; 222 measurement tests, the logic bench's 245 cases and its reset
+test passed; the model's yield read back from the run's 200 draws: 200 of 200 (`make yield-report`). Later commits
+change records, documents and `signoff/pending`'s rows without a colon. In both configurations the array is **extracted**:
 Magic's C-only extraction of the drawn array, each switch's 15 fingers merged into one device
 (`layout/merge_fingers.py`), simulated with the other blocks (drivers, detector chain, reference) as transistor
 schematics in ngspice 45; signoff prints such a mixed run as "on the schematic". No figure comes from a model.
@@ -109,10 +110,10 @@ the array's rows also at -40/85 C and 1.62/1.98 V at each process corner).
 | 3 | step error <= 0.5 LSB | 0.017 LSB at tt; 0.021 LSB worst of 30 mismatch samples at tt | `array_ac`, array extracted | met |
 | 4 | HD3 <= -45 dBc at codes 0, 16, 31, +10 dBm | worst -66.9 / -80.9 / -92.5 dBc (slow); tt -68.7 / -82.1 / -94.5 | `array_hd3`, whole core after DONE, array extracted, 12 points | met at tt, slow and fast |
 | 5 | lands within one code of the best code in 32 cycles | error 1 at tt (best 16, final 15: the AC peak sits at 15.54, 0.04 code above comparison 1's edge), 0 at slow (13, 13), 0 at fast (19, 19); final code from edge 24 at all three | `cal_top`, whole core with the logic, array extracted, the tone at trtol 0.02 | met at tt, slow and fast |
-| 6 | 99% of 200 draws land (model) | 200 of 200 at slow (95% interval 0.982-1.000; `make model-yield`, 2026-12-22, `runs/model_yield.csv`) | `model_cal`: each draw's array, detector, S/H and comparator on transistors (array extracted), the landing on the model with the logic | met |
+| 6 | 99% of 200 draws land (model) | 200 of 200 at slow, 197 on their own best code (95% interval 0.982-1.000; the CI run, its draws in `runs/model_yield.csv`) | `model_cal`: each draw's array, detector, S/H and comparator on transistors (array extracted), the landing on the model with the logic | met |
 | 7 | power during calibration <= 0.4 mW | 0.205 mW at tt, the analog core; beside it the logic's 58.3 uW at 20 MHz (routed netlist, `logic_flow`, `runs/logic_flow.csv`), 0.263 mW together | `cal_top`, array extracted; `logic_flow` | met |
 | S | settles within 1% in 100 ns (stretch) | 50.0 ns; all branches past their switching point in 25.5 ns | `array_settle`, slow, array extracted, VOFF from bias_ref | met (stretch) |
-| M | model against array within 3% | 0.005 / 0.008 / 0.013% at tt / slow / fast; tank peak 16.163 / 13.322 / 19.737 by transistors, 16.164 / 13.322 / 19.738 by the model (`signoff sim`, 2026-12-22) | `model_fit`, array extracted with its drivers | met |
+| M | model against array within 3% | 0.005 / 0.008 / 0.013% at tt / slow / fast; tank peak by model and by transistors 0.0007 / 0.0003 / 0.0009 code apart (row `model_peak_code`, at most 0.1) | `model_fit`, array extracted with its drivers | met |
 | - | reference start-up within 2 us | within 5% before the supply reaches 95% at both ramps (0.018 us after it at slow, 1 us ramp) | `bias_startup`, every corner | met |
 
 The project's own rows (in `signoff/parts/` and `signoff/dtc_array.toml`), from the same run: read difference
@@ -124,7 +125,7 @@ detector input switch at most 1.78 and reverse biased (at most -0.03 V) V (1.98)
 `bias_ref` 38.2 uW at tt with EN = 1 (at most 40); VOFF's loop phase margin 76.6 / 96.5 / 79.7 at tt / slow / fast degrees (at least 45); pkdet's
 current while DRST is high 0.13-0.26 uA; at the port, Cmax/Cmin at least 3.03 and Q at Cmax at least 28.4, with the
 kit's junctions 2.961 (**missed at fast**, pending); in `cal_top`: the tone's warp 0.035 / 0.033 / 0.035 LSB at tt / slow / fast (at
-most 0.05), each bias's largest change between two holds 155 / 188 / 104 uV for VBD and 141 / 103 / 108 uV for IBD (at most 300), the
+most 0.05), each bias's largest change between two holds 167 / 183 / 110 uV for VBD and 143 / 102 / 104 uV for IBD (at most 300), the
 worst read 0.86 / 1.30 / 0.42% off its settled amplitude (at most 0.5: **missed** at tt and slow, pending), VOFF 10.8 / 14.1 / 12.2 mV off its level
 over the acquisitions (at most 20), DP and DN at least 0.51 V from either rail during calibration.
 
@@ -174,7 +175,7 @@ row on the extraction): the margin is to be won in the drawing.
 **Decision budget** (architecture, "Budgets"; at DP - DN, against a third of the least one-code signal; figures of
 the CI run above): comparator and S/H offset 0.57 / 0.53 mV sigma at tt / slow (`cmp_offset`, 30 samples; at most 1),
 read difference 0.35 / 0.03 / 0.28 mV at tt / slow / fast (at most 0.5), S/H-input ripple 0.24 / 0.13 / 0.40 mV p-p (at most 0.5), bias drift
-0.16 / 0.19 / 0.11 mV (at most 0.3), each read within 0.86 / 1.30 / 0.42% of its settled amplitude (at most 0.5%: missed, pending) and noise
+0.17 / 0.18 / 0.11 mV (at most 0.3), each read within 0.86 / 1.30 / 0.42% of its settled amplitude (at most 0.5%: missed, pending) and noise
 0.35 / 0.25 / 0.42 mV sigma (`decision_noise`, an estimate from `.noise`: the detector, filter and plate sampled at two T openings
 100 ns apart, the outputs' freeze, and the comparator's input pair over its integration; at most 1.5 mV). The least
 one-code signal is 7.34 / 5.99 / 5.90 mV at tt / slow / fast (`code_signal`, at least 4.5).
@@ -188,13 +189,13 @@ the detector as a no-tone level plus gain times a power of the envelope through 
 S/H's two halves, and the comparator as a continuous decision with its offset. No parameter is typed in: `model_fit`
 takes C0, the bit weights and the loss from AC of the extracted array with its drivers at codes 0, 31 and each bit
 alone at the same corner, then compares the model with the array at all 32 codes (0.005 / 0.008 / 0.013% at tt /
-slow / fast, `signoff sim`, 2026-12-22; project row `model_peak_code`, the tank's fractional peak by model and by
+slow / fast in the CI run; project row `model_peak_code`, the tank's fractional peak by model and by
 transistors within 0.1 code: 0.0007 / 0.0003 / 0.0009). `model_cal` runs each mismatch draw's array, detector, S/H
 and comparator on transistors in one ngspice process (the draw's own best code from the array's AC around the peak
 that the bits' admittances predict, the offset by bisection within the real sequence, the detector's reads at the
 draw's peak amplitude), then the model with the logic: 200 of 200 draws at slow land within one code of their own
-best code (197 on it; `make model-yield`, 2026-12-22, `runs/model_yield.csv`). A draw takes 22-48 s against the 15 s
-of DR10 (pending). The model leaves out ripple, bias drift, read difference and each read's amplitude error, which
+best code (197 on it; the CI run, `runs/model_yield.csv`; `make model-yield` at 3 cores gave the same, 2026-12-22).
+A draw took 18-31.6 s in the CI run (mean 23.0) against the 15 s of DR10 (pending). The model leaves out ripple, bias drift, read difference and each read's amplitude error, which
 are transistor rows of their own (pending row `model_error_terms`).
 
 **The logic.** Beside the five comparisons, the logic now has a no-tone check (design review DR9: when all five
@@ -203,9 +204,9 @@ with no tone only the offset decides, the same way again, and the code parks on 
 code (`man_en`, `man_code`) and a recalibration request (`recal`), in the port table above. `logic_tb` runs the
 logic around the model, its parameters fitted in the same run from the blocks at tt: the best code at each of 0..31
 (the coil moved), reset released at five clock phases, no tone with the offset of either sign, manual code,
-recalibration: 42 of 42 pass, and the Icarus reset test finds no unknown output (`signoff sim`, 2026-12-22). The
+recalibration: 42 of 42 pass, and the Icarus reset test finds no unknown output (the CI run). The
 logic's own Icarus bench (`make test-logic`) passes 245 of 245. Through the stock OpenROAD flow on sky130_fd_sc_hd
-(`logic_flow`, `make logic-flow`, 2026-12-22, `runs/logic_flow.csv`): routed with no violation; setup slack 10.9 /
+(`logic_flow` in the CI run; `make logic-flow`, 2026-12-22, `runs/logic_flow.csv`, gave the same): routed with no violation; setup slack 10.9 /
 13.8 ns and hold slack 0.665 / 0.176 ns at slow / fast, each timed with its own Liberty alone and a 5% derate; 58.3 uW
 at 20 MHz at tt with the activity of the Icarus calibration on the routed netlist (project row `logic_power`, at
 most 60); the Icarus bench on the routed netlist passes 245 of 245.
