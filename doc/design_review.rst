@@ -72,7 +72,7 @@ First review (DR1-DR12)
      - CI time
      - medium
      - CI's log prints each configuration's wall time and the whole run's
-     - clean-clone CI runs, 2026-12-21: **1337 s** (commit eebf35d) and **1536 s** (commit 7c713ff, comments and documents changed; every bench slower on the machine), within the 30-minute aim, the two configurations side by side (dtc_array 267 s on 2 cores, slot_tune 1309 s on 8), after the parts' rows were put first (cal_top starts first) and ``array_hd3``, ``array_ac`` and ``cmp_offset`` were shortened (design notes, the whole core's item 9); the runs of commits 76e215b and 78156ff took 1827 and 1884 s (met)
+     - clean-clone CI run of commit 8e01e8d (2026-12-22): **3184 s**, over the 30-minute aim (pending row ``cal_step_ci_time``): ``cal_top`` 40-43 minutes a corner since the tone runs at trtol 0.02 (design review C1; 1337 s in the run of commit eebf35d before it, 4874 s for commit b3428ce with four recorded runs beside it); ``model_cal``'s draws 18-31.6 s each against the 15 s budgeted (pending row ``model_cal_sample_time``); dtc_array 462 s beside slot_tune's 3140 s
    * - DR11
      - The model near code 0
      - high
@@ -277,8 +277,8 @@ as schematics).
        areas and perimeters in place of Magic's two well capacitors (``layout/kit_junctions.py``,
        ``layout/well_geometry.py``; project row ``junction_tuning_ratio``); a ``tool:`` row on the extraction
      - ``port_ac`` over 12 points: port Cmax/Cmin 3.03-3.06 at fast (worst 3.031, -40 C, 1.62 V), 3.23-3.26 at tt,
-       3.43-3.47 at slow, Q at Cmax at least 28.4 (met); with the kit's junctions 2.965-3.003 at fast, 3.11-3.16 at
-       tt, 3.26-3.31 at slow: **missed at the fast points by at most 1.2%**, pending; ``tool:`` row
+       3.43-3.47 at slow, Q at Cmax at least 28.4 (met); with the kit's junctions 2.961-3.006 at fast, 3.11-3.16 at
+       tt, 3.25-3.31 at slow (CI run of commit 8e01e8d): **missed at three fast points by at most 1.3%**, pending; ``tool:`` row
        ``well_junction_extraction``. The margin is to be won in the drawing (not attempted here)
    * - C5
      - Budgets of the next stage (the model's error terms, ``cmp_offset``'s time, CI time)

@@ -168,8 +168,8 @@ at the logic's after-DONE levels, at codes 0 and 31, on the extracted array as s
 kit's pw2dn and ps2dn in place of Magic's two well capacitors in each active unit, at the drawn unit's areas and
 perimeters (126.5 um^2 / 50.2 um and 206.5 um^2 / 61.6 um, read from the GDS by `layout/well_geometry.py`):
 Cmax/Cmin at the port 3.23-3.26 at tt, 3.43-3.47 at slow, 3.03-3.06 at fast (worst 3.031, -40 C, 1.62 V), Q at
-Cmax at least 28.4 (slow, 85 C, 1.62 V); with the kit's junctions 3.11-3.16, 3.26-3.31 and 2.965-3.003 (worst 2.965)
-(the CI run above, 12 points each). The kit's junctions miss 3 at the four fast points (row `junction_tuning_ratio`, pending, with a `tool:`
+Cmax at least 28.4 (slow, 85 C, 1.62 V); with the kit's junctions 3.11-3.16, 3.25-3.31 and 2.961-3.006 (worst 2.961)
+(the CI run above, 12 points each). The kit's junctions miss 3 at three of the four fast points (row `junction_tuning_ratio`, pending, with a `tool:`
 row on the extraction): the margin is to be won in the drawing.
 
 **Decision budget** (architecture, "Budgets"; at DP - DN, against a third of the least one-code signal; figures of
