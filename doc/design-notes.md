@@ -766,3 +766,18 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     code (13), and with the peak moved to 31 or 0 it lands there, no_tone = 0. An earlier run that flagged no tone
     used the stale build of item 7 (no-tone level at the reset level). Fixed in the logic, not the model: both
     halves released, the final code against the far end (the logic's item 7; logic_tb's two no-tone cases pass).
+11. **Time a draw 18-20 s; the detector's tone reads were not converged.** Before: 18.2 and 20.4 s
+    (`signoff sim ... model_cal --corner slow --samples 2 -j 1`, extracted array, load 1.7-2.3, 2026-12-22;
+    `sample_s`), split into `array_s` 5.5-6.4 s (set-up 2.3 s, nine AC points 3.2 s) and `blocks_s` 12-13 s. In
+    cal_blocks (seed 1 standalone, `rusage`): set-up 1 s, ramp and first comparison 2 s, five comparisons 4.4 s,
+    the quiet 1.85-3.28 us 2 s under the 1 ns ceiling, reads 2.7 s. A larger ceiling alone saved ~4 s but
+    moved det_gain and det_expo; so did `.option klu` alone at the same ceiling and trtol (seed 1: 0.505 / 1.447
+    to 0.575 / 1.615). Against a reference with the reads at trtol 0.1 (1 ns ceiling, KLU), seeds 1-6 of the
+    same decks: the old deck was off by -0.080..+0.050 in det_gain, -0.13..+0.12 in det_expo, -0.8..+1.8 ns in
+    det_tau, -1.4..+0.1 mV in det_vz. At A_LOW_SHARE = 0.8 the two tone reads sit ~25 mV apart, so ~2 mV of
+    step error in each moves the exponent by ~0.2. Fix: KLU, a 10 ns ceiling, and the reads from 5 ns before
+    T_ZERO at trtol 2. Against the same reference: det_gain -0.023..+0.049, det_expo -0.02..+0.16, det_tau
+    0..+0.24 ns, det_vz +0.3..+1.9 mV (the quiet settling on long steps), offset and decisions unchanged on all
+    six; against the old deck det_gain moves -0.06..+0.13 and det_expo -0.12..+0.29, inside the old deck's own
+    spread. Array figures (best and peak code, c0, lsb) unchanged: that deck is untouched. After: 14.3 and
+    15.4 s (same command and load). Still at DR10's 15 s, not under it; the 200 draws not rerun.
