@@ -775,9 +775,12 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
     to 0.575 / 1.615). Against a reference with the reads at trtol 0.1 (1 ns ceiling, KLU), seeds 1-6 of the
     same decks: the old deck was off by -0.080..+0.050 in det_gain, -0.13..+0.12 in det_expo, -0.8..+1.8 ns in
     det_tau, -1.4..+0.1 mV in det_vz. At A_LOW_SHARE = 0.8 the two tone reads sit ~25 mV apart, so ~2 mV of
-    step error in each moves the exponent by ~0.2. Fix: KLU, a 10 ns ceiling, and the reads from 5 ns before
-    T_ZERO at trtol 2. Against the same reference: det_gain -0.023..+0.049, det_expo -0.02..+0.16, det_tau
+    step error in each moves the exponent by ~0.2. Tried (branch commit 44973e7, not kept): KLU, a 10 ns ceiling, and
+    the reads from 5 ns before T_ZERO at trtol 2. Against the same reference: det_gain -0.023..+0.049, det_expo -0.02..+0.16, det_tau
     0..+0.24 ns, det_vz +0.3..+1.9 mV (the quiet settling on long steps), offset and decisions unchanged on all
     six; against the old deck det_gain moves -0.06..+0.13 and det_expo -0.12..+0.29, inside the old deck's own
     spread. Array figures (best and peak code, c0, lsb) unchanged: that deck is untouched. After: 14.3 and
-    15.4 s (same command and load). Still at DR10's 15 s, not under it; the 200 draws not rerun.
+    15.4 s (same command and load). Not kept: still at DR10's 15 s, not under it (more under CI's load), det_vz
+    and one seed's det_expo further from the reference than before, and KLU untried over 200 draws with a CI run
+    left to show it. What is left: the array deck's 5-6 s, and reads far enough apart (or under tight step control)
+    that the power law is well conditioned.
