@@ -132,6 +132,12 @@ module tb_slot_tune_cal;
         has_unknown = ((^{code, en, det_rst, sh_r, sh_p, sh_n, cmp_clk, done, no_tone}) === 1'bx);
     endfunction
 
+    // {cmp_clk, sh_n, sh_p, sh_r, det_rst} at tc ns into a comparison window
+    function automatic logic [4:0] window_levels(input real tc);
+        window_levels = {tc >= 225.0, tc >= 125.0 && tc < 200.0, tc >= 25.0 && tc < 100.0, tc < 25.0,
+                         (tc >= 25.0 && tc < 50.0) || (tc >= 125.0 && tc < 150.0)};
+    endfunction
+
     // expected levels at r ns after t0: {no_tone, done, en, cmp_clk, sh_n, sh_p, sh_r, det_rst} and code
     localparam logic [7:0] RESET_LV = 8'b0_01_00010;
     task automatic expected(input real r, output logic [7:0] lv, output integer c_exp);
@@ -146,11 +152,7 @@ module tb_slot_tune_cal;
         end else if (r >= 1250.0) begin  // the check: P and N on the final code and the far end, then final
             tc = r - 1250.0;
             lv[7:5] = 3'b001;
-            lv[4] = (tc >= 225.0);
-            lv[3] = (tc >= 125.0 && tc < 200.0);
-            lv[2] = (tc >= 25.0 && tc < 100.0);
-            lv[1] = (tc < 25.0);
-            lv[0] = (tc >= 25.0 && tc < 50.0) || (tc >= 125.0 && tc < 150.0);
+            lv[4:0] = window_levels(tc);
             if (tc < 100.0)      c_exp = (final_ref == 31) ? final_ref : 31 - final_ref;
             else if (tc < 200.0) c_exp = (final_ref == 31) ? 31 - final_ref : final_ref;
             else                 c_exp = final_ref;
@@ -158,11 +160,7 @@ module tb_slot_tune_cal;
             c = $rtoi(r / 250.0);
             tc = r - 250.0 * c;
             lv[7:5] = 3'b001;
-            lv[4] = (tc >= 225.0);
-            lv[3] = (tc >= 125.0 && tc < 200.0);
-            lv[2] = (tc >= 25.0 && tc < 100.0);
-            lv[1] = (tc < 25.0);
-            lv[0] = (tc >= 25.0 && tc < 50.0) || (tc >= 125.0 && tc < 150.0);
+            lv[4:0] = window_levels(tc);
             c_exp = (tc < 100.0) ? k_ref[c] : k_ref[c] + 1;
         end
     endtask
