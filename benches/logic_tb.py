@@ -24,9 +24,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import modelchain  # noqa: E402
 from cal_top import F_TONE, L_COIL, Q_COIL, R_SERIES, R_SOURCE, T_CLK, V_TONE, BenchError, run_ngspice  # noqa: E402
-from model_cal import (A_LOW_SHARE, BASIS, _near_codes, array_deck, blocks_deck, detector_params,  # noqa: E402
-                       offset)
-from modelchain import array_params, chain_deck, parse_figures, read_rows, signoff_env  # noqa: E402
+from model_cal import fit_array, fit_blocks  # noqa: E402
+from modelchain import chain_deck, signoff_env  # noqa: E402
 from slotmeas import MeasurementError  # noqa: E402
 from slotmeas.calibration import rising_edges  # noqa: E402
 from slotmeas.logic import codes, first_edge_from, per_edge  # noqa: E402
@@ -52,15 +51,8 @@ class Case:
 def fit(folder, header, netlist, vdd):
     """The model's parameters from the blocks on transistors, as model_cal takes them (one draw: the corner's
     nominal when signoff gives no seed)."""
-    for name in ("basis.txt", "near_basis.txt"):
-        (folder / name).unlink(missing_ok=True)
-    run_ngspice(array_deck(header, netlist, vdd, "basis.txt"), "tb_array", folder)
-    params = array_params(read_rows(folder / "basis.txt", BASIS))
-    near = read_rows(folder / "near_basis.txt", _near_codes(folder / "near_basis.txt"))
-    a_high = max(v[2] for v in near.values())
-    fig = parse_figures(run_ngspice(blocks_deck(header, netlist, vdd, a_high), "tb_blocks", folder))
-    params.update(detector_params(fig, A_LOW_SHARE * a_high, a_high))
-    params["offset"], _ = offset(fig, vdd)  # (offset, near-tie decisions)
+    params, near = fit_array(folder, header, netlist, vdd, "tb_array")
+    fit_blocks(params, folder, header, netlist, vdd, max(v[2] for v in near.values()), "tb_blocks")
     return params
 
 

@@ -215,16 +215,30 @@ def chain_result(path, vdd):
     return final, edge, int(w["v(notone)"][-1] > vdd / 2)
 
 
+def fit_array(folder, header, netlist, vdd, name="cal_array"):
+    """The model array's parameters from AC at code 0 and each bit alone, and the transistors' rows at the codes
+    around the peak that their sum predicts ({code: row})."""
+    for out in ("basis.txt", "near_basis.txt"):
+        (folder / out).unlink(missing_ok=True)
+    run_ngspice(array_deck(header, netlist, vdd, "basis.txt"), name, folder)
+    params = array_params(read_rows(folder / "basis.txt", BASIS))
+    return params, read_rows(folder / "near_basis.txt", _near_codes(folder / "near_basis.txt"))
+
+
+def fit_blocks(params, folder, header, netlist, vdd, a_high, name="cal_blocks"):
+    """Adds the detector's transfer and the S/H and comparator offset to params; returns the near-tie count."""
+    fig = parse_figures(run_ngspice(blocks_deck(header, netlist, vdd, a_high), name, folder))
+    params.update(detector_params(fig, A_LOW_SHARE * a_high, a_high))
+    params["offset"], off_rail = offset(fig, vdd)
+    return off_rail
+
+
 def main():
     start = time.monotonic()
     folder, header, netlist, vdd = signoff_env()
-    for name in ("basis.txt", "near_basis.txt", "chain.txt"):
-        (folder / name).unlink(missing_ok=True)
-    run_ngspice(array_deck(header, netlist, vdd, "basis.txt"), "cal_array", folder)
-    basis = read_rows(folder / "basis.txt", BASIS)
-    near = read_rows(folder / "near_basis.txt", _near_codes(folder / "near_basis.txt"))
+    (folder / "chain.txt").unlink(missing_ok=True)
+    params, near = fit_array(folder, header, netlist, vdd)
     t_array = time.monotonic() - start
-    params = array_params(basis)
     # the draw's best code among the simulated codes around the peak; it must not sit at their edge
     codes = sorted(near)
     mags = [near[k][2] for k in codes]
@@ -236,9 +250,7 @@ def main():
     peak = peak_code(mags) + codes[0] if len(codes) == 3 else float(best)
 
     a_high = max(mags)
-    fig = parse_figures(run_ngspice(blocks_deck(header, netlist, vdd, a_high), "cal_blocks", folder))
-    params.update(detector_params(fig, A_LOW_SHARE * a_high, a_high))
-    params["offset"], off_rail = offset(fig, vdd)
+    off_rail = fit_blocks(params, folder, header, netlist, vdd, a_high)
     # the detector's slope at the peak's amplitude (V/V), the figure that scales a comparison's signal
     slope = params["det_gain"] * params["det_expo"] * a_high ** (params["det_expo"] - 1)
     t_blocks = time.monotonic() - start

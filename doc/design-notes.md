@@ -715,6 +715,10 @@ showed them; all are schematic simulations in ngspice 45 on the kit's models unl
    `signoff sim` at tt, 2026-12-22): the search walked to 0 or 31 and ran the no-tone check, so the cases of
    manual code and recalibration ended before the second search did, and the bench stopped on an index (a crash
    is no catch). Fix: each such case runs five more cycles, and a run that ends before a search's end is a miss.
+9. **`logic_tb` stopped on main after the branches were merged** (`signoff sim` at tt, 2026-12-22, the merge
+   of the three branches): "bad operand type for abs(): 'tuple'". It repeated model_cal's fit step by step, and
+   model_cal's `offset` had since begun to return the near-tie count beside the offset. Fix: model_cal's fit is two
+   functions (`fit_array`, `fit_blocks`) that both benches call, decks unchanged.
 
 ## The model (model/, model_fit, model_cal)
 
