@@ -381,7 +381,9 @@ def stress_line(rows, spec_limits):
             + ", ".join(f"{worst[p]:.2f} V at {p:+.0f} dBm" for p in powers) + f"; the devices' bound is {bound:g} V")
     if over:
         text += f", exceeded above +{max(within):.0f} dBm" if within else ", exceeded at every power recorded"
-    return text + ". Keep the available input power at or below +10 dBm, where the rows hold it."
+    return (text + ". Keep the available input power at or below +10 dBm, where the rows hold it. These stress figures"
+            " hold at the tt, ss and ff corners. At the fs corner, hot and at 1.98 V, the off branches and the"
+            f" detector's input switch exceed {bound:g} V at +10 dBm after DONE; the project's benches do not run fs.")
 
 
 # ---- the page ----

@@ -111,3 +111,5 @@ def test_stress_against_power_names_the_last_power_within_the_bound():
     for order in (rows, rows[::-1]):
         text = datasheet.stress_line(order, spec)
         assert "1.96 V at +10 dBm, 2.09 V at +13 dBm" in text and "exceeded above +10 dBm" in text
+        assert text.endswith("At the fs corner, hot and at 1.98 V, the off branches and the detector's input switch"
+                             " exceed 1.98 V at +10 dBm after DONE; the project's benches do not run fs.")
