@@ -96,7 +96,7 @@ documents, with an empty HOME, on 2026-12-22: 3184 s; `signoff/dtc_array.toml` S
 `signoff/slot_tune.toml` SIGNOFF OPEN in 3140 s, open on two rows only (`read_amplitude_error`,
 `junction_tuning_ratio`), both on the pending list; 222 measurement tests, the logic bench's 245 cases and its reset
 test passed; the model's yield read back from the run's 200 draws: 200 of 200 (`make yield-report`). Later commits
-change records, documents, the text of `signoff/pending`'s rows, one function of the logic's own bench, and
+change records, documents (the datasheet's stress paragraph: the corners where its +10 dBm advice holds), the text of `signoff/pending`'s rows, one function of the logic's own bench, and
 model_cal's fit into two functions that `logic_tb` also calls (decks unchanged); the whole of `.ci/run` passed again
 on the last of them (closing note). In both configurations the array is **extracted**:
 Magic's C-only extraction of the drawn array, each switch's 15 fingers merged into one device
